@@ -1,0 +1,58 @@
+# Geometries for the device table
+
+set devices {}
+
+# Add the diode and mirror PMOS, and the 4/2 diode of the plan
+lappend devices {name pmos_mirror_w2_l1      model sky130_fd_pr__pfet_01v8_lvt w 2    l 1    nf 1 role pmos}
+lappend devices {name pmos_mirror_w4_l1      model sky130_fd_pr__pfet_01v8_lvt w 4    l 1    nf 1 role pmos}
+lappend devices {name pmos_mirror_w8_l1      model sky130_fd_pr__pfet_01v8_lvt w 8    l 1    nf 1 role pmos}
+lappend devices {name pmos_mirror_w16_l1     model sky130_fd_pr__pfet_01v8_lvt w 16   l 1    nf 1 role pmos}
+lappend devices {name pmos_mirror_w16_l8     model sky130_fd_pr__pfet_01v8_lvt w 16   l 8    nf 1 role pmos}
+lappend devices {name pmos_mirror_w32_l8     model sky130_fd_pr__pfet_01v8_lvt w 32   l 8    nf 1 role pmos}
+lappend devices {name pmos_mirror_w64_l8     model sky130_fd_pr__pfet_01v8_lvt w 64   l 8    nf 1 role pmos}
+lappend devices {name pmos_mirror_w96_l8     model sky130_fd_pr__pfet_01v8_lvt w 96   l 8    nf 1 role pmos}
+lappend devices {name pmos_mirror_w128_l8    model sky130_fd_pr__pfet_01v8_lvt w 128  l 8    nf 1 role pmos}
+lappend devices {name pmos_plan_w4_l2        model sky130_fd_pr__pfet_01v8_lvt w 4    l 2    nf 1 role pmos}
+
+# Add the native cascodes
+lappend devices {name native_w2_l0p5         model sky130_fd_pr__nfet_03v3_nvt w 2    l 0.5  nf 1 role native}
+lappend devices {name native_w4_l0p5         model sky130_fd_pr__nfet_03v3_nvt w 4    l 0.5  nf 1 role native}
+lappend devices {name native_w2_l0p9         model sky130_fd_pr__nfet_03v3_nvt w 2    l 0.9  nf 1 role native}
+lappend devices {name native_w4_l0p9         model sky130_fd_pr__nfet_03v3_nvt w 4    l 0.9  nf 1 role native}
+
+# Add the diode references
+lappend devices {name nref_lvt_w4_l1         model sky130_fd_pr__nfet_01v8_lvt w 4    l 1    nf 1 role nmos}
+lappend devices {name nref_lvt_w10_l1        model sky130_fd_pr__nfet_01v8_lvt w 10   l 1    nf 1 role nmos}
+lappend devices {name nref_lvt_w16_l1        model sky130_fd_pr__nfet_01v8_lvt w 16   l 1    nf 1 role nmos}
+lappend devices {name nref_w1_l1             model sky130_fd_pr__nfet_01v8     w 1    l 1    nf 1 role nmos}
+lappend devices {name nref_lvt_w24_l1        model sky130_fd_pr__nfet_01v8_lvt w 24   l 1    nf 1 role nmos}
+lappend devices {name nref_lvt_w32_l1        model sky130_fd_pr__nfet_01v8_lvt w 32   l 1    nf 1 role nmos}
+lappend devices {name nref_w2_l1             model sky130_fd_pr__nfet_01v8     w 2    l 1    nf 1 role nmos}
+lappend devices {name nref_w3_l1             model sky130_fd_pr__nfet_01v8     w 3    l 1    nf 1 role nmos}
+lappend devices {name nref_w4_l1             model sky130_fd_pr__nfet_01v8     w 4    l 1    nf 1 role nmos}
+lappend devices {name nref_w10_l1            model sky130_fd_pr__nfet_01v8     w 10   l 1    nf 1 role nmos}
+
+# Add the threshold inverter devices
+lappend devices {name inverter_n_w1_l0p35    model sky130_fd_pr__nfet_01v8_lvt w 1    l 0.35 nf 1 role nmos}
+lappend devices {name inverter_p_w1_l0p35    model sky130_fd_pr__pfet_01v8_lvt w 1    l 0.35 nf 1 role pmos}
+lappend devices {name inverter_n_w0p42_l0p35 model sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1 role nmos}
+lappend devices {name inverter_p_w0p42_l0p35 model sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1 role pmos}
+lappend devices {name latch_p_w0p84_l0p35    model sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1 role pmos}
+lappend devices {name inverter_n_w0p42_l1    model sky130_fd_pr__nfet_01v8_lvt w 0.42 l 1    nf 1 role nmos}
+lappend devices {name inverter_p_w0p42_l1    model sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1    nf 1 role pmos}
+
+# Add the switches and supply cuts
+lappend devices {name switch_n_w1_l0p15      model sky130_fd_pr__nfet_01v8     w 1    l 0.15 nf 1 role nmos}
+lappend devices {name switch_n_w1_l1         model sky130_fd_pr__nfet_01v8     w 1    l 1    nf 1 role nmos}
+lappend devices {name switch_p_w1_l0p15      model sky130_fd_pr__pfet_01v8     w 1    l 0.15 nf 1 role pmos}
+lappend devices {name switch_p_w2_l1         model sky130_fd_pr__pfet_01v8     w 2    l 1    nf 1 role pmos}
+lappend devices {name switch_n_w0p42_l0p5    model sky130_fd_pr__nfet_01v8     w 0.42 l 0.5  nf 1 role nmos}
+lappend devices {name switch_p_lvt_w2_l1     model sky130_fd_pr__pfet_01v8_lvt w 2    l 1    nf 1 role pmos}
+lappend devices {name logic_p_lvt_w1_l1      model sky130_fd_pr__pfet_01v8_lvt w 1    l 1    nf 1 role pmos}
+lappend devices {name cut_p_w16_l1           model sky130_fd_pr__pfet_01v8_lvt w 16   l 1    nf 1 role pmos}
+lappend devices {name cut_p_w8_l1            model sky130_fd_pr__pfet_01v8_lvt w 8    l 1    nf 1 role pmos}
+lappend devices {name cut_p_w0p84_l0p35      model sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1 role pmos}
+lappend devices {name cut_p_w0p84_l1         model sky130_fd_pr__pfet_01v8_lvt w 0.84 l 1    nf 1 role pmos}
+
+# Add the timing capacitor
+lappend devices {name mim_w22_l22            model sky130_fd_pr__cap_mim_m3_1  w 22   l 22   nf 1 role mim}

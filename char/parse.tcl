@@ -1,0 +1,204 @@
+# Device figures from ngspice curves
+
+namespace eval char {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable boltzmann_over_charge 8.617333262e-5
+}
+
+# Read a wrdata table into a dict of column name to values
+proc char::read_columns {text what} {
+    variable number
+    set names {}
+    set columns {}
+    set row 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+
+        # Take the first line as the column names
+        if {$names eq ""} {
+            set names [string tolower [regexp -all -inline {\S+} $line]]
+            if {[llength [lsort -unique $names]] != [llength $names]} {
+                error "$what: repeated column name in \"[string range $line 0 120]\""
+            }
+            foreach name $names {
+                dict set columns $name {}
+            }
+            continue
+        }
+
+        # Check every field of a data row
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$what: row $row has [llength $fields] values for [llength $names] columns: \"[string range $line 0 120]\""
+        }
+        foreach name $names field $fields {
+            if {![regexp $number $field]} {
+                error "$what: row $row cannot be parsed, \"$field\" is not a number"
+            }
+            dict lappend columns $name [expr {double($field)}]
+        }
+    }
+
+    if {$names eq ""} {
+        error "$what: no output"
+    }
+    if {$row == 0} {
+        error "$what: no data rows"
+    }
+    return $columns
+}
+
+# Fetch one column, failing if ngspice did not write it
+proc char::column {columns name what} {
+    set name [string tolower $name]
+    if {![dict exists $columns $name]} {
+        error "$what: missing column $name"
+    }
+    return [dict get $columns $name]
+}
+
+# Interpolate a curve linearly at x
+proc char::value_at {xs ys x} {
+    set last [expr {[llength $xs] - 1}]
+    if {$last < 1 || $x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "[format %g $x] is outside the sweep"
+    }
+    for {set index 1} {$index < $last && [lindex $xs $index] < $x} {incr index} {}
+    set x0 [lindex $xs [expr {$index - 1}]]
+    set x1 [lindex $xs $index]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    set y1 [lindex $ys $index]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Find the x where a rising current reaches a target
+#
+# The search walks down from the top of the sweep, so junction current and
+# GIDL at the far end of the sweep cannot produce a false crossing. Between
+# two positive points the current is interpolated on a log scale.
+proc char::crossing {xs ys target} {
+    set index [expr {[llength $ys] - 1}]
+    if {$index < 1 || [lindex $ys $index] < $target} {
+        error "current never reaches [format %g $target] A"
+    }
+    while {$index > 0 && [lindex $ys [expr {$index - 1}]] >= $target} {
+        incr index -1
+    }
+    if {$index == 0} {
+        error "current is above [format %g $target] A over the whole sweep"
+    }
+
+    set x0 [lindex $xs [expr {$index - 1}]]
+    set x1 [lindex $xs $index]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    set y1 [lindex $ys $index]
+    if {$y0 > 0} {
+        return [expr {$x0 + ($x1 - $x0) * log($target / $y0) / log($y1 / $y0)}]
+    }
+    return [expr {$x0 + ($x1 - $x0) * ($target - $y0) / ($y1 - $y0)}]
+}
+
+# Measure the constant-current threshold
+proc char::threshold {gates currents width length} {
+    return [crossing $gates $currents [expr {100e-9 * $width / $length}]]
+}
+
+# Measure mu*Cox from sqrt(Id) at two gate voltages
+proc char::current_factor {gates currents width length low high} {
+    set root_low [expr {sqrt(max(0.0, [value_at $gates $currents $low]))}]
+    set root_high [expr {sqrt(max(0.0, [value_at $gates $currents $high]))}]
+    set slope [expr {($root_high - $root_low) / ($high - $low)}]
+    return [expr {2.0 * $length / $width * $slope * $slope}]
+}
+
+# Measure the subthreshold slope factor over one decade below the threshold current
+proc char::slope_factor {gates currents width length celsius} {
+    variable boltzmann_over_charge
+    set reference [expr {100e-9 * $width / $length}]
+    set bottom [crossing $gates $currents [expr {$reference / 100.0}]]
+    set top [crossing $gates $currents [expr {$reference / 10.0}]]
+    set thermal [expr {$boltzmann_over_charge * ($celsius + 273.15)}]
+    return [expr {($top - $bottom) / ($thermal * log(10.0))}]
+}
+
+# List the figures that a device role must have
+proc char::figures {role} {
+    set transistor {vth kp n ioff_1v2 ioff_0v42}
+    switch -- $role {
+        nmos - pmos {
+            return [concat $transistor vgs_diode_200n vgs_diode_5u]
+        }
+        native {
+            return [concat $transistor vgs_200n vgs_5u id_vgs0]
+        }
+        mim {
+            return cap
+        }
+    }
+    error "unknown device role \"$role\""
+}
+
+# Check that every expected figure is a finite number
+proc char::check_table {table devices corners temperatures} {
+    set missing {}
+    foreach device $devices {
+        set name [dict get $device name]
+        foreach corner $corners {
+            foreach celsius $temperatures {
+                foreach figure [figures [dict get $device role]] {
+                    set path [list $name $corner $celsius $figure]
+                    if {![dict exists $table {*}$path]} {
+                        lappend missing $path
+                        continue
+                    }
+                    set value [dict get $table {*}$path]
+                    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                        lappend missing $path
+                    }
+                }
+            }
+        }
+    }
+    if {$missing ne ""} {
+        set shown [join [lrange $missing 0 9] ", "]
+        if {[llength $missing] > 10} {
+            append shown " and [expr {[llength $missing] - 10}] more"
+        }
+        error "missing values: $shown"
+    }
+}
+
+# Order temperatures by value and every other key by name
+proc char::sorted_keys {level value} {
+    if {$level == 2} {
+        return [lsort -real [dict keys $value]]
+    }
+    return [lsort [dict keys $value]]
+}
+
+# Format the table as a Tcl dict with one line per temperature
+proc char::format_table {table} {
+    set lines {}
+    foreach name [sorted_keys 0 $table] {
+        lappend lines "    $name \{"
+        set corners [dict get $table $name]
+        foreach corner [sorted_keys 1 $corners] {
+            lappend lines "        $corner \{"
+            set temperatures [dict get $corners $corner]
+            foreach celsius [sorted_keys 2 $temperatures] {
+                set values [dict get $temperatures $celsius]
+                set pairs {}
+                foreach figure [lsort [dict keys $values]] {
+                    lappend pairs $figure [format %.6g [dict get $values $figure]]
+                }
+                lappend lines "            $celsius \{$pairs\}"
+            }
+            lappend lines "        \}"
+        }
+        lappend lines "    \}"
+    }
+    return [join $lines \n]
+}
