@@ -10,18 +10,24 @@ if {[catch {
     set circuit [riot::layout::read_spice [file join $views cco.spice] cco]
     riot::layout::begin cco [file join $build cco] $circuit
 
-    # Place row nmos
-    riot::layout::row nmos {tap:psub:VSS XENN XC0 XCL XTA XTB XTS1 XTS2 XR0 XRF XRS XRY XRC XX1 XX2 XI1N XI2N XLA3 XLA4 XLB4 XLB5 XLB6 XG1N XG1M XG2N XG2M XON} -x 0 -y 0 -side down
-    # Place row pmos
-    riot::layout::row pmos {XENP XK0 XK1 XK2 XK3 XS1 XS2 XI1P XI2P XLA1 XLA2 XLB1 XLB2 XLB3 XG1P XG1Q XG2P XG2Q XOP tap:nwell:VDD} -above nmos -side up
-    # Place row mirror
-    riot::layout::row mirror {XD0 XD1 XD2 XD3} -above pmos -side up
+    # Place row bias
+    riot::layout::row bias {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC} -x 0 -y 0 -side down 
+    # Place row logic
+    riot::layout::row logic {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
+                      XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6 XE1P XE1N XF1P XF1N
+                      XON XOP XENN XENP XG2P XG2Q XG2N XG2M XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2} -above bias -side up -reserve 8
+    # Place row cuts
+    riot::layout::row cuts {XK1 XK2 XK0 XK3 tap:nwell:VDD} -above logic -side up -reserve 4
+    # Place row input
+    riot::layout::row input {XD1 XD0} -above cuts -side up -reserve 4
+    # Place row copy
+    riot::layout::row copy {XD3 XD2} -above input -side up -reserve 4
 
     # Lay XCT1 over the rows
-    riot::layout::cap XCT1 0 0 -anchor lowerleft -over {nmos pmos} -channel nmos
+    riot::layout::cap XCT1 0 0 -anchor lowerleft -over {bias logic} -channel logic
 
     # Lay XCT2 over the rows
-    riot::layout::cap XCT2 27.5 0 -anchor lowerleft -over {nmos pmos} -channel nmos
+    riot::layout::cap XCT2 27.5 0 -anchor lowerleft -over {bias logic} -channel logic
 
     # Route, check and write
     riot::layout::route

@@ -7,7 +7,7 @@ namespace eval riot::cco {
         iin_low        0.15
         iin_high       0.6
         cascode_min    0.15
-        margin         0.01
+        margin         0.02
         mirror_length  8
         mirror_finger  16
         mirror_widths  {32 64 96 128}
@@ -16,7 +16,8 @@ namespace eval riot::cco {
         native         {2 0.9}
         cut            {16 1}
         gate_oxide     8.4e-15
-        wire_load      2e-15
+        wire_load      20e-15
+        timing_load    60e-15
         inverter_widths {0.42 0.64 0.84 1.26}
     }
 }
@@ -78,24 +79,33 @@ proc riot::cco::on_current {geometry width length vdd corner temperature} {
     return [expr {0.5 * $kp * $width / $length * $overdrive * $overdrive}]
 }
 
-# Estimate the constant loop delay: threshold inverter and two latch gates
+# Estimate the constant loop delay: two gain stages, the latch and its buffers
 proc riot::cco::loop_delay {sizes vdd corner temperature} {
     lassign [dict get $sizes inverter] wn wp
     lassign [dict get $sizes latch] wln wlp
     set oxide [setting gate_oxide]
     set wire [setting wire_load]
+    set swing [expr {0.5 * $vdd}]
     lassign [riot::devices::size switch_p_lvt_w2_l1] switch_width switch_length
 
-    # Load the inverter with two latch gates, the latch with the switch gate
-    set inverter_load [expr {$oxide * 0.35 * ($wln + $wlp) + $wire}]
-    set latch_load [expr {$oxide * (0.35 * 2.0 * ($wln + $wlp) + $switch_width * $switch_length) + $wire}]
+    # Load each gain stage with the next one, the last with two latch gates
+    set stage_load [expr {$oxide * 0.35 * ($wn + $wp) + $wire}]
+    set latch_input [expr {$oxide * 0.35 * ($wln + $wlp) + $wire}]
+    set pull_down [on_current inverter_n_w0p42_l0p35 $wn 0.35 $vdd $corner $temperature]
+    set delay [expr {$stage_load * $swing / $pull_down + $latch_input * $swing / $pull_down}]
 
-    set inverter_current [on_current inverter_n_w0p42_l0p35 $wn 0.35 $vdd $corner $temperature]
+    # Add the latch pull-up and its series pull-down into the first buffer
+    set buffer_input [expr {$oxide * (0.42 * 0.15 + 0.42 * 1.0) + $wire}]
     set latch_pull_up [on_current latch_p_w0p84_l0p35 $wlp 0.35 $vdd $corner $temperature]
     set latch_pull_down [expr {0.5 * [on_current inverter_n_w0p42_l0p35 $wln 0.35 $vdd $corner $temperature]}]
-    set swing [expr {0.5 * $vdd}]
-    set delay [expr {$inverter_load * $swing / $inverter_current}]
-    set delay [expr {$delay + $latch_load * $swing / $latch_pull_up + $latch_load * $swing / $latch_pull_down}]
+    set delay [expr {$delay + $buffer_input * $swing / $latch_pull_up + $buffer_input * $swing / $latch_pull_down}]
+
+    # Add the two buffers, the second driving the switch gate and the wire
+    set second_input [expr {$oxide * (1.0 * 0.15 + 2.0 * 1.0) + $wire}]
+    set switch_load [expr {$oxide * $switch_width * $switch_length + 2.0 * $wire}]
+    set buffer_n [on_current switch_n_w1_l0p15 0.42 0.15 $vdd $corner $temperature]
+    set buffer_p [on_current logic_p_lvt_w1_l1 2.0 1.0 $vdd $corner $temperature]
+    set delay [expr {$delay + $second_input * $swing / $buffer_n + $switch_load * $swing / $buffer_p}]
     return $delay
 }
 
@@ -164,7 +174,7 @@ proc riot::cco::predict {sizes spec corner temperature current} {
 proc riot::cco::parasitic {sizes} {
     lassign [dict get $sizes inverter] wn wp
     set gates [expr {[setting gate_oxide] * 0.35 * ($wn + $wp)}]
-    return [expr {$gates + 4.0 * [setting wire_load]}]
+    return [expr {$gates + [setting timing_load]}]
 }
 
 # Size the CCO from the spec
@@ -273,43 +283,62 @@ proc riot::cco::devices {sizes} {
     # Mirror copy into the two timing capacitors
     riot::netlist::transistor devices K3 pfet_lvt S3 ENB VDD VDD $cut_width $cut_length mirror
     riot::netlist::fingers devices D3 pfet_lvt $main M PG S3 VDD $finger $length mirror
-    riot::netlist::transistor devices S1 pfet_lvt C1 Q M VDD 2 1 switches
-    riot::netlist::transistor devices S2 pfet_lvt C2 QB M VDD 2 1 switches
+    riot::netlist::transistor devices S1 pfet_lvt C1 Q2 M VDD 2 1 switches
+    riot::netlist::transistor devices S2 pfet_lvt C2 QB2 M VDD 2 1 switches
     riot::netlist::transistor devices X1 nfet C1 DIS1 VSS VSS 0.42 0.5 switches
     riot::netlist::transistor devices X2 nfet C2 DIS2 VSS VSS 0.42 0.5 switches
     riot::netlist::capacitor devices CT1 C1 VSS $side $side timing
     riot::netlist::capacitor devices CT2 C2 VSS $side $side timing
 
-    # Threshold inverters
+    # Threshold inverters, each followed by two gain stages that sharpen the slow ramp
     riot::netlist::transistor devices I1N nfet_lvt T1 C1 VSS VSS $wn 0.35 threshold
     riot::netlist::transistor devices I1P pfet_lvt T1 C1 VDD VDD $wp 0.35 threshold
+    riot::netlist::transistor devices J1N nfet_lvt U1 T1 VSS VSS $wn 0.35 threshold
+    riot::netlist::transistor devices J1P pfet_lvt U1 T1 VDD VDD $wp 0.35 threshold
+    riot::netlist::transistor devices H1N nfet_lvt V1 U1 VSS VSS $wn 0.35 threshold
+    riot::netlist::transistor devices H1P pfet_lvt V1 U1 VDD VDD $wp 0.35 threshold
     riot::netlist::transistor devices I2N nfet_lvt T2 C2 VSS VSS $wn 0.35 threshold
     riot::netlist::transistor devices I2P pfet_lvt T2 C2 VDD VDD $wp 0.35 threshold
+    riot::netlist::transistor devices J2N nfet_lvt U2 T2 VSS VSS $wn 0.35 threshold
+    riot::netlist::transistor devices J2P pfet_lvt U2 T2 VDD VDD $wp 0.35 threshold
+    riot::netlist::transistor devices H2N nfet_lvt V2 U2 VSS VSS $wn 0.35 threshold
+    riot::netlist::transistor devices H2P pfet_lvt V2 U2 VDD VDD $wp 0.35 threshold
 
     # Latch, held reset while EN is low
-    riot::netlist::transistor devices LA1 pfet_lvt Q T1 VDD VDD $wlp 0.35 latch
+    riot::netlist::transistor devices LA1 pfet_lvt Q V1 VDD VDD $wlp 0.35 latch
     riot::netlist::transistor devices LA2 pfet_lvt Q QB VDD VDD $wlp 0.35 latch
-    riot::netlist::transistor devices LA3 nfet_lvt Q T1 NA VSS $wln 0.35 latch
+    riot::netlist::transistor devices LA3 nfet_lvt Q V1 NA VSS $wln 0.35 latch
     riot::netlist::transistor devices LA4 nfet_lvt NA QB VSS VSS $wln 0.35 latch
-    riot::netlist::transistor devices LB1 pfet_lvt QB T2 VDD VDD $wlp 0.35 latch
+    riot::netlist::transistor devices LB1 pfet_lvt QB V2 VDD VDD $wlp 0.35 latch
     riot::netlist::transistor devices LB2 pfet_lvt QB Q VDD VDD $wlp 0.35 latch
     riot::netlist::transistor devices LB3 pfet_lvt QB EN VDD VDD $wlp 0.35 latch
-    riot::netlist::transistor devices LB4 nfet_lvt QB T2 NB VSS $wln 0.35 latch
+    riot::netlist::transistor devices LB4 nfet_lvt QB V2 NB VSS $wln 0.35 latch
     riot::netlist::transistor devices LB5 nfet_lvt NB Q NC VSS $wln 0.35 latch
     riot::netlist::transistor devices LB6 nfet_lvt NC EN VSS VSS $wln 0.35 latch
 
-    # Discharge drive from the far latch output, both on while EN is low
-    riot::netlist::transistor devices G1P pfet_lvt DIS1 QB VDD VDD 1 1 discharge
+    # Buffer both latch outputs, so the latch drives only its neighbour gates
+    # and regenerates before the switches and the discharge drive move
+    riot::netlist::transistor devices E1N nfet QB1 QB VSS VSS 0.42 0.15 buffer
+    riot::netlist::transistor devices E1P pfet_lvt QB1 QB VDD VDD 0.42 1 buffer
+    riot::netlist::transistor devices F1N nfet QB2 QB1 VSS VSS 1 0.15 buffer
+    riot::netlist::transistor devices F1P pfet_lvt QB2 QB1 VDD VDD 2 1 buffer
+    riot::netlist::transistor devices E2N nfet Q1 Q VSS VSS 0.42 0.15 buffer
+    riot::netlist::transistor devices E2P pfet_lvt Q1 Q VDD VDD 0.42 1 buffer
+    riot::netlist::transistor devices F2N nfet Q2 Q1 VSS VSS 1 0.15 buffer
+    riot::netlist::transistor devices F2P pfet_lvt Q2 Q1 VDD VDD 2 1 buffer
+
+    # Discharge drive, both on while EN is low
+    riot::netlist::transistor devices G1P pfet_lvt DIS1 QB2 VDD VDD 1 1 discharge
     riot::netlist::transistor devices G1Q pfet_lvt DIS1 EN VDD VDD 1 1 discharge
-    riot::netlist::transistor devices G1N nfet DIS1 QB G1 VSS 1 0.15 discharge
+    riot::netlist::transistor devices G1N nfet DIS1 QB2 G1 VSS 1 0.15 discharge
     riot::netlist::transistor devices G1M nfet G1 EN VSS VSS 1 0.15 discharge
-    riot::netlist::transistor devices G2P pfet_lvt DIS2 Q VDD VDD 1 1 discharge
+    riot::netlist::transistor devices G2P pfet_lvt DIS2 Q2 VDD VDD 1 1 discharge
     riot::netlist::transistor devices G2Q pfet_lvt DIS2 EN VDD VDD 1 1 discharge
-    riot::netlist::transistor devices G2N nfet DIS2 Q G2 VSS 1 0.15 discharge
+    riot::netlist::transistor devices G2N nfet DIS2 Q2 G2 VSS 1 0.15 discharge
     riot::netlist::transistor devices G2M nfet G2 EN VSS VSS 1 0.15 discharge
 
     # Output inverter
-    riot::netlist::transistor devices ON nfet OUT QB VSS VSS 1 0.15 output
-    riot::netlist::transistor devices OP pfet_lvt OUT QB VDD VDD 2 1 output
+    riot::netlist::transistor devices ON nfet OUT QB2 VSS VSS 1 0.15 output
+    riot::netlist::transistor devices OP pfet_lvt OUT QB2 VDD VDD 2 1 output
     return $devices
 }

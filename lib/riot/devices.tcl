@@ -47,6 +47,9 @@ proc riot::devices::corners {} {
 
 proc riot::devices::temperatures {} {
     variable table
+    if {![dict size $table]} {
+        return -code error "device table: not loaded"
+    }
     set first [lindex [dict keys $table] 0]
     set corner [lindex [dict keys [dict get $table $first]] 0]
     return [dict keys [dict get $table $first $corner]]

@@ -47,8 +47,8 @@ proc riot::main {arguments} {
 
     # Build every view in memory so a refusal writes nothing
     if {[catch {
-        set spec [spec::load $specPath]
         devices::load $root
+        set spec [spec::load $specPath]
         set views [views::build $spec [file tail $specPath]]
     } message options]} {
         if {[lindex [dict get $options -errorcode] 0] eq "RIOT"} {

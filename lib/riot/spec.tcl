@@ -11,7 +11,7 @@ proc riot::spec::refuse {key reason} {
 }
 
 proc riot::spec::number {key value low high unit} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || $value != $value} {
         refuse $key "'$value' is not a plain number in $unit (write 200e-9, not 200n)"
     }
     if {$value < $low || $value > $high} {
@@ -113,6 +113,9 @@ proc riot::spec::load {path} {
     }
     foreach temperature $temperatures {
         number temperatures $temperature -55 150 C
+        if {$temperature ni [riot::devices::temperatures]} {
+            refuse temperatures "no device figures at $temperature C; the device table holds [join [riot::devices::temperatures] {, }] C"
+        }
     }
     if {27 ni $temperatures} {
         refuse temperatures "27 C is missing; the predictions are made at tt and 27 C"

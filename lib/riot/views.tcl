@@ -72,12 +72,12 @@ proc riot::views::layout_script {cell specName rows caps} {
     lappend lines "    riot::layout::begin $cell \[file join \$build $cell\] \$circuit" ""
     set previous ""
     foreach row $rows {
-        lassign $row name side members
+        lassign $row name side members options
         lappend lines "    # Place row $name"
         if {$previous eq ""} {
-            lappend lines "    riot::layout::row $name [list $members] -x 0 -y 0 -side $side"
+            lappend lines "    riot::layout::row $name [list $members] -x 0 -y 0 -side $side $options"
         } else {
-            lappend lines "    riot::layout::row $name [list $members] -above $previous -side $side"
+            lappend lines "    riot::layout::row $name [list $members] -above $previous -side $side $options"
         }
         set previous $name
     }
@@ -97,33 +97,49 @@ proc riot::views::layout_script {cell specName rows caps} {
     return [join $lines \n]\n
 }
 
-# Plan the CCO rows: NMOS, small PMOS, then the mirror
+# Plan the CCO rows: bias, the timing logic in one row, supply cuts, mirror
 proc riot::views::cco_layout {devices specName sizes} {
-    set nmos {tap:psub:VSS}
-    set pmos {}
-    set mirror {}
-    set caps {}
-    foreach device $devices {
-        set name X[dict get $device name]
-        switch -glob -- [dict get $device kind] {
-            mim {lappend caps $name}
-            pfet* {
-                if {[dict get $device l] >= [riot::cco::setting mirror_length]} {
-                    lappend mirror $name
-                } else {
-                    lappend pmos $name
-                }
+    set order {
+        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC}
+        logic   up   {-reserve 8} {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
+                      XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6 XE1P XE1N XF1P XF1N
+                      XON XOP XENN XENP XG2P XG2Q XG2N XG2M XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2}
+        cuts    up   {-reserve 4} {XK1 XK2 XK0 XK3 tap:nwell:VDD}
+        input   up   {-reserve 4} {XD1 XD0}
+        copy    up   {-reserve 4} {XD3 XD2}
+    }
+
+    # Check that the plan places every device exactly once
+    set planned {}
+    set rows {}
+    foreach {name side options members} $order {
+        lappend rows [list $name $side $members $options]
+        foreach member $members {
+            if {![string match tap:* $member]} {
+                lappend planned $member
             }
-            default {lappend nmos $name}
         }
     }
-    lappend pmos tap:nwell:VDD
-    set rows [list [list nmos down $nmos] [list pmos up $pmos] [list mirror up $mirror]]
+    set caps {}
+    set listed {}
+    foreach device $devices {
+        set name X[dict get $device name]
+        if {[dict get $device kind] eq "mim"} {
+            lappend caps $name
+        } else {
+            lappend listed $name
+        }
+    }
+    if {[lsort $planned] ne [lsort $listed]} {
+        return -code error "cco layout: the row plan and the device list differ"
+    }
+
+    # Lay the capacitors side by side over the logic and bias rows
     set side [dict get $sizes timing_side]
     set placed {}
     set x 0
     foreach cap $caps {
-        lappend placed [list $cap $x 0 {nmos pmos} nmos]
+        lappend placed [list $cap $x 0 {bias logic} logic]
         set x [expr {$x + $side + 6}]
     }
     return [layout_script cco $specName $rows $placed]
@@ -140,7 +156,8 @@ proc riot::views::cco_sweep {sizes spec specName} {
     lappend lines {.param iin=200e-9} {VDD vdd 0 {vdd}} "VEN en 0 pwl(0 0 100n 0 110n {vdd})"
     lappend lines "* Sink the input current, with compliance down to 0 V"
     lappend lines {BSINK iin 0 I={iin}*tanh(max(V(iin),0)/0.02)}
-    lappend lines {XDUT vdd 0 en iin out cco} {.control}
+    lappend lines {XDUT vdd 0 en iin out cco}
+    lappend lines "* Integrate with gear: the trapezoidal rule rings on the fast latch edges" {.option method=gear} {.control}
     foreach current [sweep_currents $spec] {
         set slowest Inf
         foreach corner [dict get $spec corners] {
@@ -183,7 +200,8 @@ proc riot::views::cco_point {sizes spec specName} {
     lappend lines {VDD vdd 0 {vdd}} "VEN en 0 pwl(0 0 100n 0 110n {vdd})"
     lappend lines "* Sink the input current, with compliance down to 0 V"
     lappend lines "BSINK iin 0 I=[number $current]*tanh(max(V(iin),0)/0.02)"
-    lappend lines {XDUT vdd 0 en iin out cco} {.control}
+    lappend lines {XDUT vdd 0 en iin out cco}
+    lappend lines "* Integrate with gear: the trapezoidal rule rings on the fast latch edges" {.option method=gear} {.control}
     lappend lines "tran [number [expr {$period / 400.0}]] [number $stop]"
     lappend lines "meas tran edge_first when v(out)=$half rise=$settle_periods td=[number $settle_time]"
     lappend lines "meas tran edge_last when v(out)=$half rise=[expr {$settle_periods + $measure_periods}] td=[number $settle_time]"

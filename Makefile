@@ -1,0 +1,34 @@
+# riot-sizer build
+SPEC ?= specs/sky130_1v2.tcl
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
+
+.PHONY: all views layout test signoff table clean
+
+all: views layout
+
+# Write the netlists, benches and layout scripts
+views:
+	tclsh bin/riot-sizer $(SPEC) -o views
+
+# Draw each cell with Magic and write its GDS into build/gds
+layout: views
+	@mkdir -p build
+	@echo "layout: cco"
+	@$(MAGIC) views/cco_layout.tcl > build/cco.magic.log 2>&1 || { tail -20 build/cco.magic.log; exit 1; }
+	@grep 'riot-layout: wrote\|magic drc' build/cco.magic.log
+
+# Run the project's own tests
+test:
+	tclsh tests/all.tcl
+
+# Run the whole sign-off on what was just built
+signoff: layout
+	signoff run signoff/osc_pair.toml
+
+# Measure the device table again (outside CI)
+table:
+	tclsh char/characterise.tcl -j 2
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+# CCO sweep figures from a bench run
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib riot measure.tcl]
+
+proc fail {message} {
+    puts stderr "cco_sweep_post: $message"
+    exit 1
+}
+
+# Read the run's output
+foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; run this from signoff's post step"
+    }
+}
+set log [file join $env(SIGNOFF_DIR) run.log]
+if {[catch {open $log} channel]} {
+    fail "cannot read $log"
+}
+set text [read $channel]
+close $channel
+
+# Work out the figures
+if {[catch {
+    set points [riot::measure::sweep_points $text 9]
+    set table [apply {{path} {source $path; return $cco_predict}} [file join $root views cco_predict.tcl]]
+    set predicted [riot::measure::predictions $table $env(SIGNOFF_PROCESS) $env(SIGNOFF_TEMP)]
+    set linearity [riot::measure::linearity $points]
+    set error [riot::measure::prediction_error $points $predicted]
+} message]} {
+    fail $message
+}
+puts [format "linearity_pct = %.4f" $linearity]
+puts [format "prediction_error_pct = %.4f" $error]

@@ -1,0 +1,182 @@
+Design review
+=============
+
+Three reviewers read the plan of the oscillator pair and checked it by hand
+calculation, and no simulation was run for that review. Finding 10 came from a
+survey simulation run afterwards. The first table keeps every finding with the
+case that fails, the fix or the reason there is none, and the test or run that
+covers it. The second table holds the cases of a second review of the plan.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 24 24 24 12
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 1
+     - Loop delay eats the linearity row
+     - serious
+     - The plan let the loop delay take up to 6% of the period at 5 uA. The
+       linearity figure was then 2.8% on 9 points and 3.0% on 25, so it
+       depended on the grid, and a 1% drift of the mirror gain over the range
+       was enough to break the 3% row.
+     - The loop delay is held to 3% of the period at 5 uA (2 Td f at most
+       0.03, Td under about 3.5 ns). Each timing capacitor is about 1 pF, and
+       the figure is always taken on the same 9-point grid.
+     - The cco_sweep bench in ``signoff run`` judges cco_linearity at tt, ss
+       and ff at -40, 27 and 125 C on the extracted netlist.
+       ``tests/measure.test`` computes the figure of a synthetic delay-limited
+       response and expects 1.4% for an e_max of 3% on the 9-point grid.
+     - Fix built, and ``tests/measure.test`` passes. The row stays open until
+       ``signoff run`` meets it.
+   * - 2
+     - A fixed cascode gate cannot hold IIN
+     - serious
+     - The native's Vgs at 5 uA spreads by about 0.34 V over the corners and
+       temperatures and falls further at 200 nA. Any fixed gate voltage lets
+       V(IIN) move by at least 0.40 V, so no gate voltage fits the window and
+       the sizer would refuse its own default spec.
+     - The cascode gate is driven from a half-size replica native that carries
+       half the input current with its source at the target voltage, so the
+       native's threshold cancels. The sizer checks the headroom at every
+       corner, temperature and end of the range and refuses a spec where it
+       does not close.
+     - ``tests/equations.test`` compares the headroom with a hand calculation.
+       The sizer's headroom check refuses a spec that does not close.
+       ``bench/input_op.tcl``, run from ``tests/cco_sim.test``, finds the
+       operating point at 200 nA and 5 uA at every corner and temperature.
+     - Fix built. The sizer's run on the default spec leaves a headroom margin
+       of 0.013 V.
+   * - 3
+     - Planted starving-width fault goes uncaught
+     - serious
+     - Doubling a single starving device moves the fast-corner clock by only a
+       few percent, so it stays inside 160 kHz and the planted fault passes.
+     - Every starving device on both rails of every stage takes its width from
+       one parameter of the ring's layout script, and the fault doubles that
+       parameter (about 230 kHz at the fast corner by hand).
+     - The ring clock and its planted fault, which must fail clock_window.
+     - Not built yet.
+   * - 4
+     - EN shorted to VDD at the port cannot be caught
+     - serious
+     - A patch that joins the EN and VDD port nets stops extraction with an
+       error, and an error is not a caught fault.
+     - EN enters ``osc_pair`` through a buffer, and the fault ties the
+       buffered internal enable to VDD. The ring then runs with EN low and the
+       power-down current rises to several microamps.
+     - The ``osc_pair`` top cell and its planted fault, which must fail
+       power_down_current.
+     - Not built yet.
+   * - 5
+     - IIN floats in power-down
+     - serious
+     - With every path cut and the 1 uA sink still on, IIN falls until the
+       native's source junction conducts near -0.6 V. Devices with their gate
+       at VSS then turn on, and the sink is fed from VDD (1000 to 2000 nA
+       against the 100 nA row).
+     - Each supply path of the CCO has its own PMOS cut, and an NMOS clamp
+       pulls IIN to VSS while EN is low, so the sink is fed from VSS.
+     - The clamp and the PMOS cuts are built in the CCO. The supply bench with
+       the sink on belongs to the pair.
+     - Partly built. The supply bench is pending.
+   * - 6
+     - The top bench can overrun the CI time
+     - serious
+     - Fifteen runs of a transistor-level counter beside a CCO of several MHz
+       were estimated at 13 to 38 minutes on 2 cores, on top of 20 to 25
+       minutes for the rest of CI.
+     - The top bench runs exactly 4 clock periods and measures both
+       frequencies inside them. Each bench sets its time limit from one timed
+       local run.
+     - The timing table of the README and the CI log's timing of
+       ``signoff run``.
+     - Not built yet.
+   * - 7
+     - The power-down target does not close with lvt devices everywhere
+     - minor
+     - At least 17 devices are off with EN low. A short lvt PMOS leaks about
+       1 nA at tt and 27 C, so a 10 nA target cannot close, and the 100 nA row
+       holds only while each device stays under about 5 nA.
+     - lvt devices are used only in the threshold inverters and the latch, or
+       at a length of at least 1 um. The sizer is to sum the off-state leakage
+       against the target.
+     - ``tests/views.test`` checks the netlist for the lvt rule. The leakage
+       sum and the supply bench are pending.
+     - Partly built. Every lvt device of the CCO netlist outside the threshold
+       inverters and latch is at least 1 um long.
+   * - 8
+     - The count follows the supply
+     - minor
+     - With the starving gates at the rails, the count moves by about +33% at
+       1.1 V and -22% at 1.3 V against the 5% stretch row.
+     - No fix yet, because a starving bias that does not follow the supply is
+       a study for after the binding rows are met. The stretch row stays
+       measured and is listed as unmet with its figure.
+     - The drift bench.
+     - Not built yet.
+   * - 9
+     - The low end of the range is resolved coarsely
+     - minor
+     - With a ratio near 53 and M = 1, the count at 200 nA is 1.5 to 3.5
+       across corners, so 200 nA and 280 nA can give the same word. No row
+       catches it because the top bench runs at 5 uA.
+     - No circuit fix. The datasheet states the resolution at both ends of the
+       range, and a wider count lets the sizer choose a larger M.
+     - The resolution table of the datasheet.
+     - Not built yet.
+   * - 10
+     - The CCO stalls at 200 nA
+     - serious
+     - A survey CCO with its discharge switches driven straight from the latch
+       outputs stopped at 200 nA at 125 C at every process corner and at fs
+       and 27 C. The switch sank the whole input current before the latch
+       output could flip the other half of the latch.
+     - Each discharge switch is driven by a NAND of the far latch output and
+       EN, so a capacitor is discharged only after the latch has regenerated.
+     - ``bench/start_run.tcl``, run from ``tests/cco_sim.test``, starts and
+       runs the CCO at 200 nA at every corner and temperature.
+     - Fix built.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan was done by reading only, and nothing was
+simulated for it. It raised three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 40 16
+
+   * - No.
+     - Failing case
+     - Rule
+     - Status
+   * - 1
+     - A counter that wraps overflows at 1.1 V, where the count is highest,
+       and reads a 5 uA input as about 1.3 uA.
+     - The counter saturates at 2^W - 1. M is chosen from the largest count at
+       5 uA over every corner and 1.1 to 1.3 V, with margin.
+     - Not built yet, on the pending list.
+   * - 2
+     - With the sensing device's capacitance on IIN, the replica bias loop can
+       ring after EN releases IIN from 0 V and spoil the first count.
+     - The port table of the CCO gives a largest capacitance on IIN, and the
+       first count at 200 nA is checked. A simulation of the CCO with a
+       capacitor on IIN is planned for this.
+     - Open, on the pending list.
+   * - 3
+     - The window controller is specified with one window, but the proof bench
+       needs two.
+     - The controller clears on the rise of EN, blanks one period, counts M
+       periods, raises DONE and holds the word while EN is low. The top bench
+       counts the next M periods from the waveforms as its reference.
+     - Not built yet, on the pending list.

@@ -1,0 +1,89 @@
+# CCO sweep figures
+namespace eval riot::measure {}
+
+# Read the sweep points a bench printed, refusing anything garbled
+proc riot::measure::sweep_points {text count} {
+    set points {}
+    foreach line [split $text \n] {
+        if {![string match "sweep_point*" [string trim $line]]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3} {
+            return -code error "sweep: cannot read '$line'"
+        }
+        lassign $words - current frequency
+        if {![string is double -strict $current] || ![string is double -strict $frequency]} {
+            return -code error "sweep: '$line' holds no current and frequency"
+        }
+        if {!($current > 0) || !($frequency > 0) || $frequency == Inf} {
+            return -code error "sweep: '$line' holds a current or frequency that is not a positive number"
+        }
+        lappend points [list $current $frequency]
+    }
+    if {[llength $points] != $count} {
+        return -code error "sweep: found [llength $points] points, expected $count"
+    }
+    return $points
+}
+
+# Fit f = a + b I minimising the squared relative deviations (f - fit) / f
+proc riot::measure::fit {points} {
+    set s0 0.0
+    set s1 0.0
+    set s2 0.0
+    set t0 0.0
+    set t1 0.0
+    foreach point $points {
+        lassign $point current frequency
+        set weight [expr {1.0 / ($frequency * $frequency)}]
+        set s0 [expr {$s0 + $weight}]
+        set s1 [expr {$s1 + $weight * $current}]
+        set s2 [expr {$s2 + $weight * $current * $current}]
+        set t0 [expr {$t0 + $weight * $frequency}]
+        set t1 [expr {$t1 + $weight * $current * $frequency}]
+    }
+    set determinant [expr {$s0 * $s2 - $s1 * $s1}]
+    if {$determinant <= 0.0} {
+        return -code error "sweep: the points do not span a range of currents"
+    }
+    set slope [expr {($s0 * $t1 - $s1 * $t0) / $determinant}]
+    set offset [expr {($t0 - $slope * $s1) / $s0}]
+    return [list $offset $slope]
+}
+
+# Return the largest deviation from the fitted line, in percent of the line
+proc riot::measure::linearity {points} {
+    lassign [fit $points] offset slope
+    set worst 0.0
+    foreach point $points {
+        lassign $point current frequency
+        set line [expr {$offset + $slope * $current}]
+        set worst [expr {max($worst, abs($frequency - $line) / $line)}]
+    }
+    return [expr {100.0 * $worst}]
+}
+
+# Return the worst deviation of the predictions from the simulation, in percent
+proc riot::measure::prediction_error {points predicted} {
+    if {[llength $predicted] != 2 * [llength $points]} {
+        return -code error "prediction: [expr {[llength $predicted] / 2}] predicted points for [llength $points] simulated"
+    }
+    set worst 0.0
+    foreach point $points {current expected} $predicted {
+        lassign $point simulated frequency
+        if {abs($simulated - $current) > 1e-6 * $current} {
+            return -code error "prediction: predicted at $current A, simulated at $simulated A"
+        }
+        set worst [expr {max($worst, abs($expected - $frequency) / $frequency)}]
+    }
+    return [expr {100.0 * $worst}]
+}
+
+# Find the predictions for one corner and temperature
+proc riot::measure::predictions {table corner temperature} {
+    foreach key [dict keys [dict get $table $corner]] {
+        if {abs($key - $temperature) < 1e-6} {
+            return [dict get $table $corner $key]
+        }
+    }
+    return -code error "prediction: none at $corner and $temperature C"
+}

@@ -1,0 +1,303 @@
+# Generated view tests
+package require tcltest
+namespace import ::tcltest::test
+
+namespace eval views_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch /tmp/riot-tests-[pid]-views
+    variable specName sky130_1v2.tcl
+    variable runs {}
+}
+
+# Run the sizer from a working folder and keep its exit status and messages
+proc views_test::run {folder spec output} {
+    variable root
+    set here [pwd]
+    cd $folder
+    set code [catch {
+        exec [info nameofexecutable] [file join $root bin riot-sizer] $spec -o $output 2>@1
+    } message]
+    cd $here
+    return [list $code $message]
+}
+
+proc views_test::read_file {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc views_test::view {name} {
+    variable scratch
+    return [read_file [file join $scratch first $name]]
+}
+
+proc views_test::names {folder} {
+    return [lsort [glob -nocomplain -tails -directory $folder *]]
+}
+
+# Split the cco subcircuit into its ports and one dict per instance
+proc views_test::parse_subcircuit {text} {
+    set ports {}
+    set instances {}
+    set group ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set ports [lrange $words 2 end]
+            }
+            "\\*" {
+                set group [lindex $words 1]
+            }
+            X* {
+                set parameters [dict create]
+                set nodes {}
+                foreach word [lrange $words 1 end] {
+                    if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
+                        dict set parameters [string tolower $key] $value
+                    } else {
+                        lappend nodes $word
+                    }
+                }
+                set model [lindex $nodes end]
+                set nodes [lrange $nodes 0 end-1]
+                lappend instances [dict create name [lindex $words 0] model $model nodes $nodes \
+                    group $group parameters $parameters]
+            }
+        }
+    }
+    return [list $ports $instances]
+}
+
+proc views_test::transistors {instances} {
+    return [lmap instance $instances {
+        expr {[string match *fet* [dict get $instance model]] ? $instance : [continue]}
+    }]
+}
+
+proc views_test::is_lvt {instance} {
+    return [string match *fet_01v8_lvt [dict get $instance model]]
+}
+
+# Build the views twice: from the project root with a relative spec, and from scratch with an absolute one
+file delete -force $views_test::scratch
+file mkdir $views_test::scratch
+puts "views.test: two runs of the default spec into $views_test::scratch"
+lappend views_test::runs [views_test::run $views_test::root [file join specs $views_test::specName] \
+    [file join $views_test::scratch first]]
+lappend views_test::runs [views_test::run $views_test::scratch [file join $views_test::root specs $views_test::specName] \
+    [file join $views_test::scratch second]]
+lassign [views_test::parse_subcircuit [views_test::view cco.spice]] views_test::ports views_test::instances
+
+test views-runs {both runs of the sizer succeed} -body {
+    lmap run $views_test::runs {lindex $run 0}
+} -result {0 0}
+
+test views-identical {two runs give the same files, byte for byte} -body {
+    set first [file join $views_test::scratch first]
+    set second [file join $views_test::scratch second]
+    set names [views_test::names $first]
+    set different {}
+    foreach name $names {
+        if {![file exists [file join $second $name]] ||
+            [views_test::read_file [file join $first $name]] ne [views_test::read_file [file join $second $name]]} {
+            lappend different $name
+        }
+    }
+    list [expr {[llength $names] > 0}] [expr {$names eq [views_test::names $second]}] $different
+} -result {1 1 {}}
+
+test views-no-machine-details {no view holds a path, the host name or a date} -body {
+    set year [clock format [clock seconds] -format %Y]
+    set paths [list $views_test::root $views_test::scratch [pwd] /tmp/ /work/ /home/]
+    if {[info exists ::env(HOME)] && [string length $::env(HOME)] > 1} {
+        lappend paths $::env(HOME)/
+    }
+    set host [info hostname]
+    set months {Jan|Feb|Mar|Apr|May|Jun|Jul|Aug|Sep|Oct|Nov|Dec}
+    set found {}
+    foreach name [views_test::names [file join $views_test::scratch first]] {
+        set text [views_test::view $name]
+        foreach path $paths {
+            if {[string first $path $text] >= 0} {
+                lappend found "$name: path $path"
+            }
+        }
+        if {[regexp "\\m[string map {. \\.} $host]\\M" $text]} {
+            lappend found "$name: host name $host"
+        }
+        foreach {label pattern} [list date {\m\d{4}-\d\d-\d\d\M} time {\m\d\d:\d\d:\d\d\M} \
+                month "\\m($months)\\M \\d" year "\\m$year\\M"] {
+            if {[regexp -- $pattern $text match]} {
+                lappend found "$name: $label '$match'"
+            }
+        }
+    }
+    set found
+} -result {}
+
+test views-stamp {each view names the command that made it, on line 2 of a SPICE deck and line 1 elsewhere} -body {
+    set missing {}
+    foreach name [views_test::names [file join $views_test::scratch first]] {
+        set lines [split [views_test::view $name] \n]
+        set line [lindex $lines [expr {[file extension $name] eq ".sp" ? 1 : 0}]]
+        if {![string match "*tclsh bin/riot-sizer $views_test::specName*" $line]} {
+            lappend missing "$name: '$line'"
+        }
+    }
+    set missing
+} -result {}
+
+test views-deck-title {each SPICE deck starts with a title comment naming its bench} -body {
+    lmap name [views_test::names [file join $views_test::scratch first]] {
+        if {[file extension $name] ne ".sp"} continue
+        string match "\\* [file rootname $name]: *" [lindex [split [views_test::view $name] \n] 0]
+    }
+} -result {1 1}
+
+test views-ports {the cco subcircuit has the ports VDD VSS EN IIN OUT in that order} -body {
+    set views_test::ports
+} -result {VDD VSS EN IIN OUT}
+
+test views-cascode {the device between IIN and the diode PMOS is the nfet_03v3_nvt native} -body {
+    set transistors [views_test::transistors $views_test::instances]
+    set cascodes [lmap device $transistors {
+        expr {[lindex [dict get $device nodes] 2] eq "IIN" ? $device : [continue]}
+    }]
+    set diodes [lmap device $transistors {
+        lassign [dict get $device nodes] drain gate
+        expr {[string match *pfet* [dict get $device model]] && $drain eq $gate ? $drain : [continue]}
+    }]
+    list [llength $cascodes] [dict get [lindex $cascodes 0] model] \
+        [expr {[lindex [dict get [lindex $cascodes 0] nodes] 0] in $diodes}]
+} -result {1 sky130_fd_pr__nfet_03v3_nvt 1}
+
+test views-timing-capacitors {both timing capacitors are cap_mim_m3_1 and each drives a threshold inverter} -body {
+    set capacitors [lmap device $views_test::instances {
+        expr {[string match *fet* [dict get $device model]] ? [continue] : $device}
+    }]
+    set gates [lmap device [views_test::transistors $views_test::instances] {
+        expr {[views_test::is_lvt $device] ? [lindex [dict get $device nodes] 1] : [continue]}
+    }]
+    list [llength $capacitors] [lsort -unique [lmap device $capacitors {dict get $device model}]] \
+        [lmap device $capacitors {expr {[lindex [dict get $device nodes] 0] in $gates}}] \
+        [lmap device $capacitors {lindex [dict get $device nodes] 1}]
+} -result {2 sky130_fd_pr__cap_mim_m3_1 {1 1} {VSS VSS}}
+
+test views-threshold-inputs {the threshold stages start at the timing capacitors and drive each other} -body {
+    set tops [lmap device $views_test::instances {
+        expr {[string match *cap_mim* [dict get $device model]] ? [lindex [dict get $device nodes] 0] : [continue]}
+    }]
+    set devices [lmap device $views_test::instances {
+        expr {[dict get $device group] eq "threshold" ? $device : [continue]}
+    }]
+    set outputs [lmap device $devices {lindex [dict get $device nodes] 0}]
+
+    # Take each gate from a capacitor or from an earlier stage, and start a chain on each capacitor
+    set stray [lmap device $devices {
+        set gate [lindex [dict get $device nodes] 1]
+        expr {$gate in $tops || $gate in $outputs ? [continue] : [dict get $device name]}
+    }]
+    set gates [lmap device $devices {lindex [dict get $device nodes] 1}]
+    list [expr {[llength $devices] >= 4}] $stray [lmap top $tops {expr {$top in $gates}}] \
+        [lsort -unique [lmap device $devices {views_test::is_lvt $device}]]
+} -result {1 {} {1 1} 1}
+
+test views-lvt-placement {short lvt devices sit only in the threshold inverters and the latch} -body {
+    set misplaced {}
+    foreach device [views_test::transistors $views_test::instances] {
+        if {[views_test::is_lvt $device] && [dict get $device group] ni {threshold latch}
+            && [dict get $device parameters l] < 1.0} {
+            lappend misplaced "[dict get $device name] ([dict get $device group]) L=[dict get $device parameters l]"
+        }
+    }
+    set misplaced
+} -result {}
+
+test views-lvt-length {every lvt device is at least 0.35 um long} -body {
+    set short {}
+    foreach device [views_test::transistors $views_test::instances] {
+        if {[views_test::is_lvt $device] && [dict get $device parameters l] < 0.35} {
+            lappend short "[dict get $device name] L=[dict get $device parameters l]"
+        }
+    }
+    list [llength [lmap device $views_test::instances {expr {[views_test::is_lvt $device] ? 1 : [continue]}}]] $short
+} -match glob -result {[1-9]* {}}
+
+test views-no-multiplier {no SPICE view uses an m= multiplier} -body {
+    set found {}
+    foreach name [views_test::names [file join $views_test::scratch first]] {
+        if {[file extension $name] ni {.spice .sp}} continue
+        foreach line [split [views_test::view $name] \n] {
+            if {[regexp -nocase {\mm\s*=} $line]} {
+                lappend found "$name: $line"
+            }
+        }
+    }
+    set found
+} -result {}
+
+# Split the sweep deck into one list of control lines per point
+proc views_test::sweep_points {} {
+    set points {}
+    set point {}
+    foreach line [split [view cco_sweep.sp] \n] {
+        if {[string match alterparam* $line]} {
+            if {[llength $point]} {
+                lappend points $point
+            }
+            set point [list $line]
+        } elseif {[llength $point] && $line ne ".endc"} {
+            lappend point $line
+        } elseif {$line eq ".endc" && [llength $point]} {
+            lappend points $point
+            set point {}
+        }
+    }
+    return $points
+}
+
+test views-sweep-currents {the sweep has 9 points spaced evenly in log(I) from 200 nA to 5 uA} -body {
+    set currents {}
+    foreach line [split [views_test::view cco_sweep.sp] \n] {
+        if {[regexp {^alterparam\s+iin\s*=\s*(\S+)$} $line -> value]} {
+            lappend currents $value
+        }
+    }
+    set step [expr {pow(25.0, 1.0 / 8.0)}]
+    set uneven {}
+    for {set index 1} {$index < [llength $currents]} {incr index} {
+        set ratio [expr {[lindex $currents $index] / [lindex $currents $index-1]}]
+        if {abs($ratio / $step - 1.0) > 1e-5} {
+            lappend uneven "point $index: ratio $ratio"
+        }
+    }
+    list [llength $currents] [expr {abs([lindex $currents 0] / 200e-9 - 1.0) < 1e-6}] \
+        [expr {abs([lindex $currents end] / 5e-6 - 1.0) < 1e-6}] $uneven
+} -result {9 1 1 {}}
+
+test views-sweep-counts {every sweep point settles and measures the same number of periods} -body {
+    set shapes {}
+    foreach point [views_test::sweep_points] {
+        set first ""
+        set last ""
+        set measured ""
+        set delay ""
+        set runs 0
+        foreach line $point {
+            regexp {edge_first when .* rise=(\d+) td=(\S+)} $line -> first delay
+            regexp {edge_last when .* rise=(\d+)} $line -> last
+            regexp {let freq = (\d+)/\(edge_last-edge_first\)} $line -> measured
+            if {[string match "tran *" $line]} {
+                incr runs
+            }
+        }
+        lappend shapes [list $runs $first $last $measured $delay [expr {$last ne "" && $first ne "" && $last - $first == $measured}]]
+    }
+    list [llength $shapes] [llength [lsort -unique $shapes]] [lindex $shapes 0]
+} -match glob -result {9 1 {1 [1-9] [1-9]* [1-9]* * 1}}
+
+file delete -force $views_test::scratch
+::tcltest::cleanupTests
