@@ -42,11 +42,7 @@ proc equations_test::hand_threshold {wn wp vdd corner temperature} {
 # Work out the loop delay by hand for inverter {0.42 0.42} and latch {0.42 0.84}
 proc equations_test::hand_delay {corner temperature} {
     set oxide 8.4e-15
-    set wire 2e-15
-
-    # Load the inverter with one latch pair, the latch with two pairs and the 2/1 switch
-    set inverterLoad [expr {$oxide * 0.35 * (0.42 + 0.84) + $wire}]
-    set latchLoad [expr {$oxide * (0.35 * 2 * (0.42 + 0.84) + 2 * 1) + $wire}]
+    set wire 20e-15
 
     # Drive with saturation currents at full gate drive
     set vtn [figure inverter_n_w0p42_l0p35 $corner $temperature vth]
@@ -55,9 +51,25 @@ proc equations_test::hand_delay {corner temperature} {
     set kp [figure latch_p_w0p84_l0p35 $corner $temperature kp]
     set pullDown [expr {0.5 * $kn * (0.42 / 0.35) * (1.2 - $vtn) ** 2}]
     set pullUp [expr {0.5 * $kp * (0.84 / 0.35) * (1.2 - $vtp) ** 2}]
+    set vbn [figure switch_n_w1_l0p15 $corner $temperature vth]
+    set kbn [figure switch_n_w1_l0p15 $corner $temperature kp]
+    set vbp [figure logic_p_lvt_w1_l1 $corner $temperature vth]
+    set kbp [figure logic_p_lvt_w1_l1 $corner $temperature kp]
+    set bufferDown [expr {0.5 * $kbn * (0.42 / 0.15) * (1.2 - $vbn) ** 2}]
+    set bufferUp [expr {0.5 * $kbp * (2.0 / 1.0) * (1.2 - $vbp) ** 2}]
 
-    # Add the inverter, the latch pull-up and the stacked latch pull-down over half the supply
-    return [expr {$inverterLoad * 0.6 / $pullDown + $latchLoad * 0.6 / $pullUp + $latchLoad * 0.6 / (0.5 * $pullDown)}]
+    # Load a gain stage with the next one, the last with a latch pair
+    set stageLoad [expr {$oxide * 0.35 * (0.42 + 0.42) + $wire}]
+    set latchInput [expr {$oxide * 0.35 * (0.42 + 0.84) + $wire}]
+    set first [expr {$stageLoad * 0.6 / $pullDown + $latchInput * 0.6 / $pullDown}]
+
+    # Load the latch with the small first buffer, the buffers with the 2/1 switch
+    set bufferInput [expr {$oxide * (0.42 * 0.15 + 0.42 * 1.0) + $wire}]
+    set latch [expr {$bufferInput * 0.6 / $pullUp + $bufferInput * 0.6 / (0.5 * $pullDown)}]
+    set secondInput [expr {$oxide * (1.0 * 0.15 + 2.0 * 1.0) + $wire}]
+    set switchLoad [expr {$oxide * 2.0 * 1.0 + 2.0 * $wire}]
+    set buffers [expr {$secondInput * 0.6 / $bufferDown + $switchLoad * 0.6 / $bufferUp}]
+    return [expr {$first + $latch + $buffers}]
 }
 
 test equations-target-default {target frequency is R = 25 * 1.4 * sqrt(2.4) times the 80 kHz centre} -body {
@@ -105,10 +117,10 @@ test equations-timing-side {timing side is sqrt(C / density) rounded up to 0.5 u
         [expr {$side >= $exact && $side < $exact + 0.5 && fmod($side, 0.5) == 0.0}]
 } -result {ok 21.47 21.5 1}
 
-test equations-loop-delay-ss {loop delay at ss and -40 C is the sum of the three stage delays} -body {
+test equations-loop-delay-ss {loop delay at ss and -40 C is the sum of the gain, latch and buffer stage delays} -body {
     set delay [riot::cco::loop_delay $equations_test::sizes 1.2 ss -40]
     list [equations_test::near $delay [equations_test::hand_delay ss -40] 1e-9] \
-        [equations_test::near $delay 1.3948e-9 0.01]
+        [equations_test::near $delay 4.1063e-9 0.01]
 } -result {ok ok}
 
 test equations-headroom-ss-5u {headroom at ss, -40 C and 5 uA: V(IIN) = Vgs(std) - Vgs(lvt), Vds = VDD - Vcut - Vsg - V(IIN)} -body {
@@ -164,8 +176,8 @@ test equations-margin-centre {a row alone gives its own least margin, 0.15 V fro
 test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V_M / I + 2 Td)} -body {
     set density [expr {[equations_test::figure mim_w22_l22 tt 27 cap] / 484.0}]
 
-    # Add one inverter's gates and four wire loads to the MIM capacitor
-    set capacitance [expr {$density * 21.5 * 21.5 + 8.4e-15 * 0.35 * (0.42 + 0.42) + 4 * 2e-15}]
+    # Add one inverter's gates and the timing node's wiring to the MIM capacitor
+    set capacitance [expr {$density * 21.5 * 21.5 + 8.4e-15 * 0.35 * (0.42 + 0.42) + 60e-15}]
     set vm [equations_test::hand_threshold 0.42 0.42 1.2 tt 27]
     set delay [equations_test::hand_delay tt 27]
     set results {}
@@ -173,7 +185,7 @@ test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V_M / 
         set frequency [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 $current]
         lappend results [equations_test::near $frequency [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * $delay)}] 1e-9]
     }
-    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 854.2e3 0.01]
+    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 807.1e3 0.01]
 } -result {ok ok ok ok}
 
 ::tcltest::cleanupTests
