@@ -47,20 +47,32 @@ Timing loop
 Two ``cap_mim_m3_1`` capacitors (C1 and C2) are charged in turn through lvt
 PMOS charge switches. Each capacitor drives a threshold inverter of
 ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at L 0.35 um, and the
-inverter's switching threshold is the reference voltage, so no separate
-reference is needed. The inverter outputs drive a NAND latch with outputs Q
-and QB. Q low turns on the charge switch of C1, and QB low turns on the
-charge switch of C2.
+inverter's switching threshold V_M is the reference voltage, so no separate
+reference is needed. Two more inverters of the same size follow each
+threshold inverter. The ramp on the capacitor is slow, so a single inverter
+crosses its threshold slowly and late by an amount that grows with the ramp
+rate. The two gain stages sharpen the crossing and keep that error small. The
+third stage drives the set or reset input of a NAND latch with outputs Q and
+QB.
 
-Each discharge switch is driven by a NAND of the far latch output and EN. When
-C1 reaches V_M, its inverter output falls and Q rises. That turns off the
-charge switch of C1 and releases C2. QB then falls and turns on the charge
-switch of C2, and only after that does the NAND of QB and EN turn on the
-discharge switch of C1. The capacitor is therefore discharged only after the
-latch has regenerated, so the discharge switch cannot sink the input current
-while the latch is still undecided (the design review of the plan,
-finding 10). The second half period runs the same way with the roles swapped.
-OUT is the inverse of QB.
+The latch drives only two small buffers, so it regenerates quickly. Each
+buffer is two inverters, and the first one switches high, near 0.7 V. Q low
+turns on the charge switch of C1 through its buffer, and QB low turns on the
+charge switch of C2. Because the first buffer inverters switch high, a charge
+switch turns off only after the latch has regenerated, and at the latch's
+midpoint both switches are on. No capacitor can then be left parked at its
+threshold with both switches off, which a start-up run at ff and 27 C showed
+with buffers that switched low.
+
+Each discharge switch is driven by a NAND of the buffered far latch output
+and EN. When C1 reaches V_M, the set input falls and Q rises. QB then falls,
+the buffers turn the charge current over to C2, and only after that does the
+NAND of the buffered QB and EN turn on the discharge switch of C1. The
+capacitor is therefore discharged only after the latch has regenerated, so
+the discharge switch cannot sink the input current while the latch is still
+undecided (the design review of the plan, finding 10). The second half period
+runs the same way with the roles swapped. OUT is the inverse of the buffered
+QB.
 
 Power-down
 ~~~~~~~~~~
@@ -174,7 +186,10 @@ its linear region. The cascode's V_DS is what remains. The rules are:
 
 * V(IIN) is at least 0.15 V and at most 0.6 V.
 * V_DS of the cascode is at least 0.15 V.
-* The smallest margin against these rules is at least 0.01 V.
+* The smallest margin against these rules is at least 0.02 V. The operating
+  point bench (``bench/input_op.tcl``) reads V(IIN) up to 0.047 V below the
+  sizer's figure at sf and -40 C, so the margin is kept above the table's
+  resolution.
 
 The sizer tries mirror widths of 32, 64, 96 and 128 um at L 8 um and takes the
 narrowest that closes. For each width it tries standard reference widths of
@@ -185,27 +200,32 @@ with any of these is refused.
 Loop delay
 ~~~~~~~~~~
 
-The loop delay is the threshold inverter and the two latch gates. The sizer
-estimates each stage as its load charged through half the supply by the
-square-law current of the driving device at full gate drive, and counts the
-stacked NAND pull-down at half current. It widens the threshold inverters
-(0.42, 0.64, 0.84 or 1.26 um for both devices) and the latch (the same NMOS
-width, twice that for the PMOS) until
+The loop delay is the chain from the capacitor's crossing to the charge
+switch. The sizer adds the two gain stages, the latch pull-up and its stacked
+pull-down into the first buffer, and the two buffer inverters, the last one
+driving the switch gate. Each stage is its load charged through half the
+supply by the square-law current of the driving device at full gate drive.
+Every logic node carries 20 fF of wiring, a figure taken from the extracted
+layout. The sizer widens the threshold inverters and gain stages (0.42, 0.64,
+0.84 or 1.26 um for both devices) and the latch (the same NMOS width, twice
+that for the PMOS) until
 
 .. math::
 
    2\, T_d\, f_{max} \le 0.03
 
 at every corner and temperature. A spec that misses this budget at the widest
-choice is refused.
+choice is refused. The estimate leaves out the slow crossing of the first
+threshold inverter, which the extracted cco_sweep runs show as the main bend
+at ss and -40 C.
 
 Predictions
 ~~~~~~~~~~~
 
 The sizer predicts the frequency at each sweep current at every corner and
 temperature from the first equation. It takes C as the MIM capacitance at that
-corner plus the gates of the threshold inverter and the wiring, and V_M and Td
-at that corner and temperature.
+corner plus the gates of the threshold inverter and 60 fF of wiring on the
+timing node, and V_M and Td at that corner and temperature.
 
 Sizes for the default spec
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,21 +239,21 @@ The sizer's run on ``specs/sky130_1v2.tcl`` chose these sizes.
    * - Part
      - Size
    * - Diode and mirror PMOS
-     - 96 um in 6 fingers, L 8 um
+     - 128 um in 8 fingers, L 8 um
    * - Standard and lvt reference
-     - 4 um and 24 um at L 1 um, built at half width for half the current
-   * - Threshold inverter NMOS and PMOS
-     - 0.42 um and 0.42 um, L 0.35 um
+     - 4 um and 32 um at L 1 um, built at half width for half the current
+   * - Threshold inverter and gain stages, NMOS and PMOS
+     - 0.84 um and 0.84 um, L 0.35 um
    * - Latch NMOS and PMOS
-     - 0.42 um and 0.84 um, L 0.35 um
+     - 0.84 um and 1.68 um, L 0.35 um
    * - Timing capacitor
      - 21.5 um square (0.937 pF at tt)
    * - Target frequency at 5 uA, f_max
      - 4.338 MHz
    * - Loop delay share, 2 Td f_max
-     - 1.35%
+     - 2.79%
    * - Smallest headroom margin
-     - 0.013 V
+     - 0.022 V
 
 Running the sizer
 -----------------

@@ -316,14 +316,16 @@ proc riot::cco::devices {sizes} {
     riot::netlist::transistor devices LB5 nfet_lvt NB Q NC VSS $wln 0.35 latch
     riot::netlist::transistor devices LB6 nfet_lvt NC EN VSS VSS $wln 0.35 latch
 
-    # Buffer both latch outputs, so the latch drives only its neighbour gates
-    # and regenerates before the switches and the discharge drive move
-    riot::netlist::transistor devices E1N nfet QB1 QB VSS VSS 0.42 0.15 buffer
-    riot::netlist::transistor devices E1P pfet_lvt QB1 QB VDD VDD 0.42 1 buffer
+    # Buffer both latch outputs, so the latch drives only its neighbour gates.
+    # The first buffers switch high, near 0.7 V: a charge switch then turns
+    # off only after the latch has regenerated, and at the latch's midpoint
+    # both switches are on, so no capacitor is left parked at its threshold.
+    riot::netlist::transistor devices E1N nfet QB1 QB VSS VSS 0.42 1 buffer
+    riot::netlist::transistor devices E1P pfet_lvt QB1 QB VDD VDD 1 1 buffer
     riot::netlist::transistor devices F1N nfet QB2 QB1 VSS VSS 1 0.15 buffer
     riot::netlist::transistor devices F1P pfet_lvt QB2 QB1 VDD VDD 2 1 buffer
-    riot::netlist::transistor devices E2N nfet Q1 Q VSS VSS 0.42 0.15 buffer
-    riot::netlist::transistor devices E2P pfet_lvt Q1 Q VDD VDD 0.42 1 buffer
+    riot::netlist::transistor devices E2N nfet Q1 Q VSS VSS 0.42 1 buffer
+    riot::netlist::transistor devices E2P pfet_lvt Q1 Q VDD VDD 1 1 buffer
     riot::netlist::transistor devices F2N nfet Q2 Q1 VSS VSS 1 0.15 buffer
     riot::netlist::transistor devices F2P pfet_lvt Q2 Q1 VDD VDD 2 1 buffer
 
