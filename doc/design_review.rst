@@ -150,7 +150,8 @@ Second review of the plan
 -------------------------
 
 A second review of the plan was done by reading only, and nothing was
-simulated for it. It raised three cases.
+simulated for it. It raised three cases. The shortest simulation that could
+show each case was run where the part exists, and only the CCO exists so far.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +171,13 @@ simulated for it. It raised three cases.
      - With the sensing device's capacitance on IIN, the replica bias loop can
        ring after EN releases IIN from 0 V and spoil the first count.
      - The port table of the CCO gives a largest capacitance on IIN, and the
-       first count at 200 nA is checked. A simulation of the CCO with a
-       capacitor on IIN is planned for this.
-     - Open, on the pending list.
+       first count at 200 nA is checked. ``bench/iin_settle.tcl`` runs the
+       schematic CCO at 200 nA, tt and 27 C from EN rising. Unloaded, every
+       period is within 2% of the final one after 8.3 us. With 20 pF on IIN
+       the periods swing between 3.9 and 14 us, and they settle only after
+       40.6 us, longer than the one blanked clock period of 12.5 us.
+     - Holds. Open, on the pending list, and kept as the known miss
+       ``iin-cap-20pf`` in ``tests/iin_cap.test``.
    * - 3
      - The window controller is specified with one window, but the proof bench
        needs two.

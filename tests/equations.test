@@ -173,19 +173,31 @@ test equations-margin-centre {a row alone gives its own least margin, 0.15 V fro
     format %.6f [riot::cco::headroom_margin [list [dict get $equations_test::rows centre]]]
 } -result 0.150000
 
-test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V_M / I + 2 Td)} -body {
+test equations-ramp-tt {ramp lateness at tt and 27 C is sqrt(C_stage VDD / (gm I / C))} -body {
+    set vm [equations_test::hand_threshold 0.42 0.42 1.2 tt 27]
+    set gmn [expr {[equations_test::figure inverter_n_w0p42_l0p35 tt 27 kp] * 0.42 / 0.35 * ($vm - [equations_test::figure inverter_n_w0p42_l0p35 tt 27 vth])}]
+    set gmp [expr {[equations_test::figure inverter_p_w0p42_l0p35 tt 27 kp] * 0.42 / 0.35 * (1.2 - $vm - [equations_test::figure inverter_p_w0p42_l0p35 tt 27 vth])}]
+    set stage [expr {8.4e-15 * 0.35 * 0.84 + 5e-15}]
+    set expected [expr {sqrt($stage * 1.2 / (($gmn + $gmp) * 5e-6 / 1e-12))}]
+    set late [riot::cco::ramp_delay $equations_test::sizes 1.2 tt 27 5e-6 1e-12]
+    set slower [riot::cco::ramp_delay $equations_test::sizes 1.2 tt 27 [expr {5e-6 / 4.0}] 1e-12]
+    list [equations_test::near $late $expected 1e-9] [equations_test::near [expr {$slower / $late}] 2.0 1e-9]
+} -result {ok ok}
+
+test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V_M / I + 2 (Td + ramp lateness))} -body {
     set density [expr {[equations_test::figure mim_w22_l22 tt 27 cap] / 484.0}]
 
     # Add one inverter's gates and the timing node's wiring to the MIM capacitor
-    set capacitance [expr {$density * 21.5 * 21.5 + 8.4e-15 * 0.35 * (0.42 + 0.42) + 60e-15}]
+    set capacitance [expr {$density * 21.5 * 21.5 + 8.4e-15 * 0.35 * (0.42 + 0.42) + 70e-15}]
     set vm [equations_test::hand_threshold 0.42 0.42 1.2 tt 27]
     set delay [equations_test::hand_delay tt 27]
     set results {}
     foreach current {200e-9 1e-6 5e-6} {
+        set late [riot::cco::ramp_delay $equations_test::sizes 1.2 tt 27 $current $capacitance]
         set frequency [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 $current]
-        lappend results [equations_test::near $frequency [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * $delay)}] 1e-9]
+        lappend results [equations_test::near $frequency [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * ($delay + $late))}] 1e-9]
     }
-    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 807.1e3 0.01]
+    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 780.4e3 0.01]
 } -result {ok ok ok ok}
 
 ::tcltest::cleanupTests

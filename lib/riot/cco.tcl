@@ -17,7 +17,8 @@ namespace eval riot::cco {
         cut            {16 1}
         gate_oxide     8.4e-15
         wire_load      20e-15
-        timing_load    60e-15
+        timing_load    70e-15
+        stage_wire     5e-15
         inverter_widths {0.42 0.64 0.84 1.26}
     }
 }
@@ -160,6 +161,26 @@ proc riot::cco::headroom_margin {rows} {
     return $worst
 }
 
+# Estimate how late the threshold inverter's output crosses on a ramp
+#
+# The input ramps at I/C through V_M, so the output current grows as
+# gm * slope * t and has to move the next stage's gate and wire by half the
+# supply: t = sqrt(C_stage * VDD / (gm * slope)). The lateness falls as
+# 1/sqrt(I), so it bends the response but is no constant delay.
+proc riot::cco::ramp_delay {sizes vdd corner temperature current capacitance} {
+    lassign [dict get $sizes inverter] wn wp
+    set vm [threshold_voltage $sizes $vdd $corner $temperature]
+    set vtn [riot::devices::figure inverter_n_w0p42_l0p35 $corner $temperature vth]
+    set vtp [riot::devices::figure inverter_p_w0p42_l0p35 $corner $temperature vth]
+    set kn [riot::devices::figure inverter_n_w0p42_l0p35 $corner $temperature kp]
+    set kp [riot::devices::figure inverter_p_w0p42_l0p35 $corner $temperature kp]
+    set floor 0.05
+    set gm [expr {$kn * $wn / 0.35 * max($vm - $vtn, $floor) + $kp * $wp / 0.35 * max($vdd - $vm - $vtp, $floor)}]
+    set load [expr {[setting gate_oxide] * 0.35 * ($wn + $wp) + [setting stage_wire]}]
+    set slope [expr {$current / $capacitance}]
+    return [expr {sqrt($load * $vdd / ($gm * $slope))}]
+}
+
 # Predict the CCO frequency at one current
 proc riot::cco::predict {sizes spec corner temperature current} {
     set vdd [dict get $spec vdd]
@@ -167,7 +188,8 @@ proc riot::cco::predict {sizes spec corner temperature current} {
     set capacitance [expr {[mim_density $corner $temperature] * $side * $side + [parasitic $sizes]}]
     set vm [threshold_voltage $sizes $vdd $corner $temperature]
     set delay [loop_delay $sizes $vdd $corner $temperature]
-    return [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * $delay)}]
+    set late [ramp_delay $sizes $vdd $corner $temperature $current $capacitance]
+    return [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * ($delay + $late))}]
 }
 
 # Add the gates and switch drains that load each timing node

@@ -97,14 +97,14 @@ proc riot::views::layout_script {cell specName rows caps} {
     return [join $lines \n]\n
 }
 
-# Plan the CCO rows: bias, the timing logic in one row, supply cuts, mirror
+# Plan the CCO rows: bias and supply cuts, the timing logic in two rows, mirror
 proc riot::views::cco_layout {devices specName sizes} {
     set order {
-        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC}
-        logic   up   {-reserve 8} {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
-                      XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6 XE1P XE1N XF1P XF1N
-                      XON XOP XENN XENP XG2P XG2Q XG2N XG2M XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2}
-        cuts    up   {-reserve 4} {XK1 XK2 XK0 XK3 tap:nwell:VDD}
+        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XK1 XK2 XK0 XK3 tap:nwell:VDD}
+        logic   up   {-reserve 8 -spacing 2} {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
+                      XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6}
+        output  up   {-reserve 8} {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M
+                      XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2}
         input   up   {-reserve 4} {XD1 XD0}
         copy    up   {-reserve 4} {XD3 XD2}
     }
