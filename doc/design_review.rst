@@ -35,8 +35,10 @@ Findings
        and ff at -40, 27 and 125 C on the extracted netlist.
        ``tests/measure.test`` computes the figure of a synthetic delay-limited
        response and expects 1.4% for an e_max of 3% on the 9-point grid.
-     - Fix built, and ``tests/measure.test`` passes. The row stays open until
-       ``signoff run`` meets it.
+     - Fix built, and ``tests/measure.test`` passes. The row is still unmet
+       at ss: the ``signoff run`` of 22 Dec 2026 reads 3.87% at -40 C and
+       3.25% at 27 C, and 2.3 to 2.9% at tt, ff and ss at 125 C. It stays on
+       the pending list with its attempts.
    * - 2
      - A fixed cascode gate cannot hold IIN
      - serious
@@ -54,7 +56,8 @@ Findings
        ``bench/input_op.tcl``, run from ``tests/cco_sim.test``, finds the
        operating point at 200 nA and 5 uA at every corner and temperature.
      - Fix built. The sizer's run on the default spec leaves a headroom margin
-       of 0.013 V.
+       of 0.022 V, and ``bench/input_op.tcl`` passes at all 30 points, with
+       the lowest V(IIN) at sf, -40 C and 200 nA.
    * - 3
      - Planted starving-width fault goes uncaught
      - serious
@@ -140,11 +143,13 @@ Findings
        outputs stopped at 200 nA at 125 C at every process corner and at fs
        and 27 C. The switch sank the whole input current before the latch
        output could flip the other half of the latch.
-     - Each discharge switch is driven by a NAND of the far latch output and
-       EN, so a capacitor is discharged only after the latch has regenerated.
+     - Each discharge switch is driven by a NAND of the buffered far latch
+       output and EN, so a capacitor is discharged only after the latch has
+       regenerated. The charge switches are driven make-before-break, so a
+       capacitor cannot be left at its threshold with both switches off.
      - ``bench/start_run.tcl``, run from ``tests/cco_sim.test``, starts and
        runs the CCO at 200 nA at every corner and temperature.
-     - Fix built.
+     - Fix built, and the start-and-run case passes at all 15 points.
 
 Second review of the plan
 -------------------------
