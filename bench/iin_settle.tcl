@@ -30,7 +30,7 @@ file copy -force $netlist $copy
 set stop 80e-6
 set lines [list ".include \"$copy\"" "VDD vdd 0 1.2" "VEN en 0 pwl(0 0 100n 0 110n 1.2)"]
 lappend lines "BSINK iin 0 I=$current*tanh(max(V(iin),0)/0.02)" "CIN iin 0 $capacitance"
-lappend lines "XDUT vdd 0 en iin out cco" ".option method=gear" .control
+lappend lines "XDUT vdd 0 en iin out cco" ".option method=gear trtol=1" .control
 lappend lines "tran 5n $stop" "set wr_singlescale" "wrdata [file join $folder out.txt] v(out)" .endc
 bench::write_deck $folder "riot iin_settle at $corner and $temperature C" $corner $temperature $lines
 puts "iin_settle: $capacitance F on IIN, $current A, $corner $temperature C"

@@ -1,5 +1,7 @@
 # ngspice runs for the benches
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char parse.tcl]
+
 namespace eval bench {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable passives {ss high ff low}
@@ -54,33 +56,6 @@ proc bench::scratch {name} {
     return $folder
 }
 
-# Expand a section of the kit library into its cards
-#
-# This is the expansion of char/characterise.tcl, so the benches take the
-# same passive corners at ss and ff as the device table.
-proc bench::kit_section {path name} {
-    set cards {}
-    set inside 0
-    foreach line [split [read_file $path] \n] {
-        if {!$inside} {
-            set inside [regexp "^\\.lib $name\[ \t\]*\$" $line]
-            continue
-        }
-        if {[string match .endl* $line]} {
-            return $cards
-        }
-        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
-        if {[string match ".lib *" $line]} {
-            lappend cards {*}[kit_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
-        } elseif {[string match ".include *" $line]} {
-            lappend cards ".include [file join [file dirname $path] [lindex $words 1]]"
-        } elseif {[string match .* $line]} {
-            lappend cards $line
-        }
-    }
-    error "no section $name in $path"
-}
-
 # Write the model cards of a corner, with the passive corner at ss and ff
 proc bench::model_cards {corner folder} {
     variable passives
@@ -92,7 +67,7 @@ proc bench::model_cards {corner folder} {
         return ".lib \"$library\" $corner"
     }
     set level [dict get $passives $corner]
-    set text [join [kit_section $library $corner] \n]
+    set text [join [char::kit_section $library $corner] \n]
     if {[string first res_nom $text] < 0} {
         error "section $corner of sky130.lib.spice names no passive corner to replace"
     }

@@ -86,15 +86,16 @@ puts [format "start_run: %s, %g A, slowest prediction %.0f Hz, %d periods of %.2
 
 # Write the deck of one corner and temperature
 #
-# Gear integration and a step near 5 ns are used because trapezoidal
-# ringing in the latch made false edges with longer steps.
+# Gear integration with trtol=1 is used: with the default truncation error
+# a latch edge inside one 5 ns step could lose its set pulse and give a
+# false edge, which a run with 0.5 ns steps did not show.
 proc write_deck {folder corner temperature} {
     global copy supply current enable_time step stop
     set rise [expr {$enable_time + 10e-9}]
     set lines [list ".include \"$copy\""]
     lappend lines "VDD vdd 0 $supply" "VEN en 0 pwl(0 0 $enable_time 0 $rise $supply)"
     lappend lines "BSINK iin 0 I=$current*tanh(max(V(iin),0)/0.02)"
-    lappend lines "XDUT vdd 0 en iin out cco" ".option method=gear" .control
+    lappend lines "XDUT vdd 0 en iin out cco" ".option method=gear trtol=1" .control
     lappend lines "tran [format %.6g $step] [format %.6g $stop]" "set wr_singlescale" "set wr_vecnames"
     lappend lines "wrdata [file join $folder out.txt] v(out)" "let stop_time = time\[length(time) - 1\]" "print stop_time" .endc
     bench::write_deck $folder "riot start_run at $corner and $temperature C" $corner $temperature $lines

@@ -89,33 +89,6 @@ if {[llength [lsort -unique $names]] != [llength $names]} {
 }
 puts "characterise: [llength $devices] geometries, [llength $corners] corners, [llength $temperatures] temperatures, $jobs parallel runs"
 
-# Expand a section of the kit library into its cards
-#
-# This follows the sign-off tool, which writes the cards out so that the
-# passive corner can be swapped in at ss and ff.
-proc kit_section {path name} {
-    set cards {}
-    set inside 0
-    foreach line [split [read_file $path] \n] {
-        if {!$inside} {
-            set inside [regexp "^\\.lib $name\[ \t\]*\$" $line]
-            continue
-        }
-        if {[string match .endl* $line]} {
-            return $cards
-        }
-        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
-        if {[string match ".lib *" $line]} {
-            lappend cards {*}[kit_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
-        } elseif {[string match ".include *" $line]} {
-            lappend cards ".include [file join [file dirname $path] [lindex $words 1]]"
-        } elseif {[string match .* $line]} {
-            lappend cards $line
-        }
-    }
-    error "no section $name in $path"
-}
-
 # Write the model cards of a corner
 proc model_cards {corner folder} {
     global kit_library passives
@@ -123,7 +96,7 @@ proc model_cards {corner folder} {
         return ".lib \"$kit_library\" $corner"
     }
     set level [dict get $passives $corner]
-    set text [join [kit_section $kit_library $corner] \n]
+    set text [join [char::kit_section $kit_library $corner] \n]
     if {[string first res_nom $text] < 0} {
         error "section $corner of sky130.lib.spice names no passive corner to replace"
     }

@@ -202,3 +202,33 @@ proc char::format_table {table} {
     }
     return [join $lines \n]
 }
+
+# Expand a section of the kit library into its cards
+#
+# This follows the sign-off tool, which writes the cards out so that the
+# passive corner can be swapped in at ss and ff.
+proc char::kit_section {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set cards {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            set inside [regexp "^\\.lib $name\[ \t\]*\$" $line]
+            continue
+        }
+        if {[string match .endl* $line]} {
+            return $cards
+        }
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
+        if {[string match ".lib *" $line]} {
+            lappend cards {*}[kit_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
+        } elseif {[string match ".include *" $line]} {
+            lappend cards ".include [file join [file dirname $path] [lindex $words 1]]"
+        } elseif {[string match .* $line]} {
+            lappend cards $line
+        }
+    }
+    error "no section $name in $path"
+}

@@ -145,49 +145,15 @@ proc riot::views::cco_layout {devices specName sizes} {
     return [layout_script cco $specName $rows $placed]
 }
 
-# Write the sweep bench: a fixed count of periods at each point
-proc riot::views::cco_sweep {sizes spec specName} {
+# Write the bench lines that run one current: a fixed count of periods
+#
+# The run lasts twice the settle and measure periods at the slowest
+# predicted frequency over every corner and temperature.
+proc riot::views::count_periods {sizes spec current result} {
     variable settle_time
     variable settle_periods
     variable measure_periods
-    set vdd [dict get $spec vdd]
-    set half [number [expr {0.5 * $vdd}]]
-    set lines [list "* cco_sweep: CCO frequency at 9 input currents" [stamp * $specName]]
-    lappend lines {.param iin=200e-9} {VDD vdd 0 {vdd}} "VEN en 0 pwl(0 0 100n 0 110n {vdd})"
-    lappend lines "* Sink the input current, with compliance down to 0 V"
-    lappend lines {BSINK iin 0 I={iin}*tanh(max(V(iin),0)/0.02)}
-    lappend lines {XDUT vdd 0 en iin out cco}
-    lappend lines "* Integrate with gear: the trapezoidal rule rings on the fast latch edges" {.option method=gear} {.control}
-    foreach current [sweep_currents $spec] {
-        set slowest Inf
-        foreach corner [dict get $spec corners] {
-            foreach temperature [dict get $spec temperatures] {
-                set slowest [expr {min($slowest, [riot::cco::predict $sizes $spec $corner $temperature $current])}]
-            }
-        }
-        set period [expr {1.0 / $slowest}]
-        set stop [expr {$settle_time + 2.0 * ($settle_periods + $measure_periods + 2) * $period}]
-        set first $settle_periods
-        set last [expr {$settle_periods + $measure_periods}]
-        lappend lines "alterparam iin=[number $current]" reset
-        lappend lines "tran [number [expr {$period / 400.0}]] [number $stop]"
-        lappend lines "meas tran edge_first when v(out)=$half rise=$first td=[number $settle_time]"
-        lappend lines "meas tran edge_last when v(out)=$half rise=$last td=[number $settle_time]"
-        lappend lines "let freq = $measure_periods/(edge_last-edge_first)"
-        lappend lines "echo \"sweep_point [number $current] \$&freq\""
-    }
-    lappend lines {.endc} {.end}
-    return [join $lines \n]\n
-}
-
-# Write the single-point bench at 1 uA for the mismatch row
-proc riot::views::cco_point {sizes spec specName} {
-    variable settle_time
-    variable settle_periods
-    variable measure_periods
-    set vdd [dict get $spec vdd]
-    set half [number [expr {0.5 * $vdd}]]
-    set current 1e-6
+    set half [number [expr {0.5 * [dict get $spec vdd]}]]
     set slowest Inf
     foreach corner [dict get $spec corners] {
         foreach temperature [dict get $spec temperatures] {
@@ -196,17 +162,44 @@ proc riot::views::cco_point {sizes spec specName} {
     }
     set period [expr {1.0 / $slowest}]
     set stop [expr {$settle_time + 2.0 * ($settle_periods + $measure_periods + 2) * $period}]
-    set lines [list "* cco_point: CCO frequency at 1 uA" [stamp * $specName]]
-    lappend lines {VDD vdd 0 {vdd}} "VEN en 0 pwl(0 0 100n 0 110n {vdd})"
-    lappend lines "* Sink the input current, with compliance down to 0 V"
-    lappend lines "BSINK iin 0 I=[number $current]*tanh(max(V(iin),0)/0.02)"
-    lappend lines {XDUT vdd 0 en iin out cco}
-    lappend lines "* Integrate with gear: the trapezoidal rule rings on the fast latch edges" {.option method=gear} {.control}
-    lappend lines "tran [number [expr {$period / 400.0}]] [number $stop]"
+    set last [expr {$settle_periods + $measure_periods}]
+    set lines [list "tran [number [expr {$period / 400.0}]] [number $stop]"]
     lappend lines "meas tran edge_first when v(out)=$half rise=$settle_periods td=[number $settle_time]"
-    lappend lines "meas tran edge_last when v(out)=$half rise=[expr {$settle_periods + $measure_periods}] td=[number $settle_time]"
-    lappend lines "let freq_mhz = 1e-6*$measure_periods/(edge_last-edge_first)"
-    lappend lines {echo "freq_mhz = $&freq_mhz"}
+    lappend lines "meas tran edge_last when v(out)=$half rise=$last td=[number $settle_time]"
+    lappend lines "let $result = $measure_periods/(edge_last-edge_first)"
+    return $lines
+}
+
+# Write the common head of a CCO bench, up to its control block
+proc riot::views::bench_head {title specName sink} {
+    set lines [list "* $title" [stamp * $specName]]
+    lappend lines {.param iin=200e-9} {VDD vdd 0 {vdd}} "VEN en 0 pwl(0 0 100n 0 110n {vdd})"
+    lappend lines "* Sink the input current, with compliance down to 0 V"
+    lappend lines "BSINK iin 0 I=$sink*tanh(max(V(iin),0)/0.02)"
+    lappend lines {XDUT vdd 0 en iin out cco}
+    lappend lines "* Integrate with gear and a tight truncation error: with the default trtol"
+    lappend lines "* a latch edge inside one long step can lose a set pulse"
+    lappend lines {.option method=gear trtol=1} {.control}
+    return $lines
+}
+
+# Write the sweep bench: a fixed count of periods at each point
+proc riot::views::cco_sweep {sizes spec specName} {
+    set lines [bench_head "cco_sweep: CCO frequency at 9 input currents" $specName "{iin}"]
+    foreach current [sweep_currents $spec] {
+        lappend lines "alterparam iin=[number $current]" reset
+        lappend lines {*}[count_periods $sizes $spec $current freq]
+        lappend lines "echo \"sweep_point [number $current] \$&freq\""
+    }
+    lappend lines {.endc} {.end}
+    return [join $lines \n]\n
+}
+
+# Write the single-point bench at 1 uA for the mismatch row
+proc riot::views::cco_point {sizes spec specName} {
+    set lines [bench_head "cco_point: CCO frequency at 1 uA" $specName 1e-06]
+    lappend lines {*}[count_periods $sizes $spec 1e-6 freq]
+    lappend lines {let freq_mhz = 1e-6*freq} {echo "freq_mhz = $&freq_mhz"}
     lappend lines {.endc} {.end}
     return [join $lines \n]\n
 }
