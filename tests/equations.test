@@ -24,7 +24,7 @@ proc equations_test::figure {name corner temperature what} {
 # Set up the default spec and the sizes that the sizer picks for it
 set equations_test::spec [riot::spec::load [file join $equations_test::root specs sky130_1v2.tcl]]
 set equations_test::sizes {
-    inverter {0.42 0.42} latch {0.42 0.84} mirror_width 96 target_std 4 target_lvt 24 timing_side 21.5
+    inverter {0.42 0.42} latch {0.42 0.84} mirror_width 96 target_std 4 target_lvt 24 timing_side 21.5 compensation 0
 }
 
 # Work out the square-law switching threshold by hand
@@ -199,5 +199,25 @@ test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V_M / 
     }
     lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 780.4e3 0.01]
 } -result {ok ok ok ok}
+
+test equations-series-tt {series native at tt and 27 C is 1 / (kp W/L (VDD - V_M - Vt))} -body {
+    set sizes [dict replace $equations_test::sizes compensation 1.5]
+    set vm [equations_test::hand_threshold 0.42 0.42 1.2 tt 27]
+    set kp [equations_test::figure native_w2_l0p9 tt 27 kp]
+    set vth [equations_test::figure native_w2_l0p9 tt 27 vth]
+    set expected [expr {1.0 / ($kp * 1.5 / 0.9 * (1.2 - $vm - $vth))}]
+    list [equations_test::near [riot::cco::series_resistance $sizes 1.2 tt 27] $expected 1e-9] \
+        [riot::cco::series_resistance $equations_test::sizes 1.2 tt 27]
+} -result {ok 0.0}
+
+test equations-predict-compensated {the series native makes the stage trip R C earlier} -body {
+    set sizes [dict replace $equations_test::sizes compensation 1.5]
+    set density [expr {[equations_test::figure mim_w22_l22 tt 27 cap] / 484.0}]
+    set capacitance [expr {$density * 21.5 * 21.5 + 8.4e-15 * 0.35 * (0.42 + 0.42) + 70e-15}]
+    set plain [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 5e-6]
+    set early [expr {[riot::cco::series_resistance $sizes 1.2 tt 27] * $capacitance}]
+    set expected [expr {1.0 / (1.0 / $plain - 2.0 * $early)}]
+    equations_test::near [riot::cco::predict $sizes $equations_test::spec tt 27 5e-6] $expected 1e-9
+} -result ok
 
 ::tcltest::cleanupTests

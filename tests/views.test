@@ -174,7 +174,24 @@ test views-cascode {the device between IIN and the diode PMOS is the nfet_03v3_n
         [expr {[lindex [dict get [lindex $cascodes 0] nodes] 0] in $diodes}]
 } -result {1 sky130_fd_pr__nfet_03v3_nvt 1}
 
-test views-timing-capacitors {both timing capacitors are cap_mim_m3_1 and each drives a threshold inverter} -body {
+# Find the node that senses a capacitor: its top plate, or the far side of
+# a series native whose gate is held at VDD
+proc views_test::sense_node {instances top} {
+    foreach device $instances {
+        if {![string match *nfet_03v3_nvt [dict get $device model]]} continue
+        lassign [dict get $device nodes] drain gate source
+        if {$gate ne "VDD"} continue
+        if {$source eq $top} {
+            return $drain
+        }
+        if {$drain eq $top} {
+            return $source
+        }
+    }
+    return $top
+}
+
+test views-timing-capacitors {both timing capacitors are cap_mim_m3_1 and each drives a threshold inverter, directly or through a series native} -body {
     set capacitors [lmap device $views_test::instances {
         expr {[string match *fet* [dict get $device model]] ? [continue] : $device}
     }]
@@ -182,13 +199,13 @@ test views-timing-capacitors {both timing capacitors are cap_mim_m3_1 and each d
         expr {[views_test::is_lvt $device] ? [lindex [dict get $device nodes] 1] : [continue]}
     }]
     list [llength $capacitors] [lsort -unique [lmap device $capacitors {dict get $device model}]] \
-        [lmap device $capacitors {expr {[lindex [dict get $device nodes] 0] in $gates}}] \
+        [lmap device $capacitors {expr {[views_test::sense_node $views_test::instances [lindex [dict get $device nodes] 0]] in $gates}}] \
         [lmap device $capacitors {lindex [dict get $device nodes] 1}]
 } -result {2 sky130_fd_pr__cap_mim_m3_1 {1 1} {VSS VSS}}
 
 test views-threshold-inputs {the threshold stages start at the timing capacitors and drive each other} -body {
     set tops [lmap device $views_test::instances {
-        expr {[string match *cap_mim* [dict get $device model]] ? [lindex [dict get $device nodes] 0] : [continue]}
+        expr {[string match *cap_mim* [dict get $device model]] ? [views_test::sense_node $views_test::instances [lindex [dict get $device nodes] 0]] : [continue]}
     }]
     set devices [lmap device $views_test::instances {
         expr {[dict get $device group] eq "threshold" ? $device : [continue]}

@@ -20,6 +20,8 @@ namespace eval riot::cco {
         timing_load    70e-15
         stage_wire     5e-15
         inverter_widths {0.42 0.64 0.84 1.26}
+        series_length  0.9
+        series_widths  {0 1 1.5 2 3 4}
     }
 }
 
@@ -189,7 +191,8 @@ proc riot::cco::predict {sizes spec corner temperature current} {
     set vm [threshold_voltage $sizes $vdd $corner $temperature]
     set delay [loop_delay $sizes $vdd $corner $temperature]
     set late [ramp_delay $sizes $vdd $corner $temperature $current $capacitance]
-    return [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * ($delay + $late))}]
+    set early [expr {[series_resistance $sizes $vdd $corner $temperature] * $capacitance}]
+    return [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * ($delay + $late - $early))}]
 }
 
 # Add the gates and switch drains that load each timing node
@@ -256,7 +259,58 @@ proc riot::cco::size {spec} {
     }
     dict set sizes delay_share $worst
     dict set sizes timing_side [timing_side $sizes $spec]
+
+    # Pick the series native that best straightens the predicted sweep
+    dict set sizes compensation [compensation $sizes $spec]
     return $sizes
+}
+
+# Return the worst predicted linearity over the corners and temperatures
+proc riot::cco::predicted_linearity {sizes spec} {
+    lassign [dict get $spec input_current] low high
+    set worst 0.0
+    foreach corner [dict get $spec corners] {
+        foreach temperature [dict get $spec temperatures] {
+            set points {}
+            for {set index 0} {$index < 9} {incr index} {
+                set current [expr {$low * pow($high / $low, $index / 8.0)}]
+                lappend points [list $current [predict $sizes $spec $corner $temperature $current]]
+            }
+            set worst [expr {max($worst, [riot::measure::linearity $points])}]
+        }
+    }
+    return $worst
+}
+
+# Return the on-resistance of the series native at the threshold crossing
+#
+# Its gate is at VDD and its source near V_M when the stage trips, so it
+# conducts in its linear region with an overdrive of VDD - V_M - Vt.
+proc riot::cco::series_resistance {sizes vdd corner temperature} {
+    set width [dict get $sizes compensation]
+    if {$width == 0} {
+        return 0.0
+    }
+    set vm [threshold_voltage $sizes $vdd $corner $temperature]
+    set vth [riot::devices::figure native_w2_l0p9 $corner $temperature vth]
+    set kp [riot::devices::figure native_w2_l0p9 $corner $temperature kp]
+    set overdrive [expr {max($vdd - $vm - $vth, 0.1)}]
+    return [expr {1.0 / ($kp * $width / [setting series_length] * $overdrive)}]
+}
+
+# Choose the series native between switch and capacitor
+#
+# The threshold stage sees the capacitor voltage plus I R, so it trips
+# R C earlier at every current, which cancels that much of the loop delay.
+proc riot::cco::compensation {sizes spec} {
+    set best {}
+    foreach width [setting series_widths] {
+        set figure [predicted_linearity [dict replace $sizes compensation $width] $spec]
+        if {$best eq "" || $figure < [lindex $best 1] - 1e-9} {
+            set best [list $width $figure]
+        }
+    }
+    return [lindex $best 0]
 }
 
 # Build the CCO device list from its sizes
@@ -274,6 +328,10 @@ proc riot::cco::devices {sizes} {
     lassign [dict get $sizes inverter] wn wp
     lassign [dict get $sizes latch] wln wlp
     set side [dict get $sizes timing_side]
+
+    # Sense each capacitor through its series native, where there is one
+    set series [dict get $sizes compensation]
+    lassign [expr {$series > 0 ? {X1 X2} : {C1 C2}}] sense1 sense2
 
     # Enable inverter
     riot::netlist::transistor devices ENN nfet ENB EN VSS VSS 1 0.15 enable
@@ -305,22 +363,26 @@ proc riot::cco::devices {sizes} {
     # Mirror copy into the two timing capacitors
     riot::netlist::transistor devices K3 pfet_lvt S3 ENB VDD VDD $cut_width $cut_length mirror
     riot::netlist::fingers devices D3 pfet_lvt $main M PG S3 VDD $finger $length mirror
-    riot::netlist::transistor devices S1 pfet_lvt C1 Q2 M VDD 2 1 switches
-    riot::netlist::transistor devices S2 pfet_lvt C2 QB2 M VDD 2 1 switches
+    riot::netlist::transistor devices S1 pfet_lvt $sense1 Q2 M VDD 2 1 switches
+    riot::netlist::transistor devices S2 pfet_lvt $sense2 QB2 M VDD 2 1 switches
     riot::netlist::transistor devices X1 nfet C1 DIS1 VSS VSS 0.42 0.5 switches
     riot::netlist::transistor devices X2 nfet C2 DIS2 VSS VSS 0.42 0.5 switches
+    if {$series > 0} {
+        riot::netlist::transistor devices TR1 native X1 VDD C1 VSS $series [setting series_length] timing
+        riot::netlist::transistor devices TR2 native X2 VDD C2 VSS $series [setting series_length] timing
+    }
     riot::netlist::capacitor devices CT1 C1 VSS $side $side timing
     riot::netlist::capacitor devices CT2 C2 VSS $side $side timing
 
     # Threshold inverters, each followed by two gain stages that sharpen the slow ramp
-    riot::netlist::transistor devices I1N nfet_lvt T1 C1 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices I1P pfet_lvt T1 C1 VDD VDD $wp 0.35 threshold
+    riot::netlist::transistor devices I1N nfet_lvt T1 $sense1 VSS VSS $wn 0.35 threshold
+    riot::netlist::transistor devices I1P pfet_lvt T1 $sense1 VDD VDD $wp 0.35 threshold
     riot::netlist::transistor devices J1N nfet_lvt U1 T1 VSS VSS $wn 0.35 threshold
     riot::netlist::transistor devices J1P pfet_lvt U1 T1 VDD VDD $wp 0.35 threshold
     riot::netlist::transistor devices H1N nfet_lvt V1 U1 VSS VSS $wn 0.35 threshold
     riot::netlist::transistor devices H1P pfet_lvt V1 U1 VDD VDD $wp 0.35 threshold
-    riot::netlist::transistor devices I2N nfet_lvt T2 C2 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices I2P pfet_lvt T2 C2 VDD VDD $wp 0.35 threshold
+    riot::netlist::transistor devices I2N nfet_lvt T2 $sense2 VSS VSS $wn 0.35 threshold
+    riot::netlist::transistor devices I2P pfet_lvt T2 $sense2 VDD VDD $wp 0.35 threshold
     riot::netlist::transistor devices J2N nfet_lvt U2 T2 VSS VSS $wn 0.35 threshold
     riot::netlist::transistor devices J2P pfet_lvt U2 T2 VDD VDD $wp 0.35 threshold
     riot::netlist::transistor devices H2N nfet_lvt V2 U2 VSS VSS $wn 0.35 threshold

@@ -44,12 +44,13 @@ proc riot::views::predictions {sizes spec} {
 # Write the sizing report beside the netlist
 proc riot::views::report {sizes spec specName devices} {
     set lines [list [stamp # $specName] "# CCO sizes, headroom check and loop delay" ""]
-    foreach key {mirror_width target_std target_lvt inverter latch timing_side} {
+    foreach key {mirror_width target_std target_lvt inverter latch timing_side compensation} {
         lappend lines [format "%-14s %s" $key [dict get $sizes $key]]
     }
     lappend lines [format "%-14s %.3g pF" timing_cap [expr {1e12 * [riot::cco::mim_density tt 27] * pow([dict get $sizes timing_side], 2)}]]
     lappend lines [format "%-14s %.4g Hz" target_5u [riot::cco::target_frequency $spec]]
     lappend lines [format "%-14s %.2f %%" delay_share [expr {100.0 * [dict get $sizes delay_share]}]]
+    lappend lines [format "%-14s %.2f %%" linearity [riot::cco::predicted_linearity $sizes $spec]]
     lappend lines [format "%-14s %.0f um2" gate_area [riot::netlist::gate_area $devices]]
     lappend lines "" "# corner temp current V(IIN) Vsg Vcut Vds(cascode)"
     foreach row [riot::cco::headroom_table $sizes $spec] {
@@ -99,15 +100,31 @@ proc riot::views::layout_script {cell specName rows caps} {
 
 # Plan the CCO rows: bias and supply cuts, the timing logic in two rows, mirror
 proc riot::views::cco_layout {devices specName sizes} {
-    set order {
-        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XK1 XK2 XK0 XK3 tap:nwell:VDD}
-        logic   up   {-reserve 8 -spacing 2} {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
-                      XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6}
-        output  up   {-reserve 8} {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M
-                      XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2}
-        input   up   {-reserve 4} {XD1 XD0}
-        copy    up   {-reserve 4} {XD3 XD2}
+    set left {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
+              XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6}
+    set right {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M
+               XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2}
+
+    # Put each series resistor beside its charge switch
+    set caps {}
+    set listed {}
+    foreach device $devices {
+        set name X[dict get $device name]
+        switch [dict get $device kind] {
+            mim {lappend caps $name}
+            default {lappend listed $name}
+        }
     }
+    if {"XTR1" in $listed} {
+        set left [linsert $left 0 XTR1]
+        lappend right XTR2
+    }
+    set order [list \
+        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XK1 XK2 XK0 XK3 tap:nwell:VDD} \
+        logic   up   {-reserve 8 -spacing 2} $left \
+        output  up   {-reserve 8} $right \
+        input   up   {-reserve 4} {XD1 XD0} \
+        copy    up   {-reserve 4} {XD3 XD2}]
 
     # Check that the plan places every device exactly once
     set planned {}
@@ -118,16 +135,6 @@ proc riot::views::cco_layout {devices specName sizes} {
             if {![string match tap:* $member]} {
                 lappend planned $member
             }
-        }
-    }
-    set caps {}
-    set listed {}
-    foreach device $devices {
-        set name X[dict get $device name]
-        if {[dict get $device kind] eq "mim"} {
-            lappend caps $name
-        } else {
-            lappend listed $name
         }
     }
     if {[lsort $planned] ne [lsort $listed]} {
