@@ -55,6 +55,15 @@ rate. The two gain stages sharpen the crossing and keep that error small. The
 third stage drives the set or reset input of a NAND latch with outputs Q and
 QB.
 
+The threshold inverter does not sense the capacitor directly. A native
+``nfet_03v3_nvt`` with its gate at VDD sits between each charge switch and its
+capacitor, and the inverter senses the switch side. While the capacitor
+charges, that node rides I R above the capacitor, so the stage trips R C
+earlier at every current. This cancels most of the loop delay, which would
+otherwise bend the response down at the top of the range. The native
+conducts in its linear region with an overdrive of VDD - V_M - Vt when the
+stage trips, and the discharge switch acts on the capacitor itself.
+
 The latch drives only two small buffers, so it regenerates quickly. Each
 buffer is two inverters, and the first one switches high, near 0.7 V. Q low
 turns on the charge switch of C1 through its buffer, and QB low turns on the
@@ -219,13 +228,39 @@ choice is refused. The estimate leaves out the slow crossing of the first
 threshold inverter, which the extracted cco_sweep runs show as the main bend
 at ss and -40 C.
 
+Delay compensation
+~~~~~~~~~~~~~~~~~~
+
+The sizer predicts the linearity figure of the 9-point sweep at every corner
+and temperature from the frequency equation below, and picks the width of the
+series native (none, 1, 1.5, 2, 3 or 4 um, at L 0.9 um) that gives the
+smallest worst figure. The native's resistance at the crossing is
+
+.. math::
+
+   R = \frac{1}{k_p\,(W/L)\,(V_{DD} - V_M - V_t)}
+
+with k_p and V_t of the native from the device table.
+
 Predictions
 ~~~~~~~~~~~
 
 The sizer predicts the frequency at each sweep current at every corner and
-temperature from the first equation. It takes C as the MIM capacitance at that
-corner plus the gates of the threshold inverter and 60 fF of wiring on the
-timing node, and V_M and Td at that corner and temperature.
+temperature as
+
+.. math::
+
+   f = \frac{1}{2 C V_M / I + 2 (T_d + t_r(I) - R C)},
+   \qquad t_r = \sqrt{\frac{C_{stage} V_{DD}}{g_m I / C}}
+
+C is the MIM capacitance at that corner plus the gates of the threshold
+inverter and 70 fF on the timing node (wiring from the extracted layout and
+the switch junctions). t_r is how late the threshold inverter's output
+crosses on the ramp: its output current grows as g_m times the ramp rate
+times the time, and it must move the next stage's gate and 5 fF of wire by
+half the supply. g_m is the square-law transconductance of both devices at
+V_M. t_r falls as the inverse square root of the current, so it bends the
+response without being a constant delay.
 
 Sizes for the default spec
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -246,12 +281,16 @@ The sizer's run on ``specs/sky130_1v2.tcl`` chose these sizes.
      - 0.84 um and 0.84 um, L 0.35 um
    * - Latch NMOS and PMOS
      - 0.84 um and 1.68 um, L 0.35 um
+   * - Series native
+     - 1.5 um, L 0.9 um
    * - Timing capacitor
      - 21.5 um square (0.937 pF at tt)
    * - Target frequency at 5 uA, f_max
      - 4.338 MHz
    * - Loop delay share, 2 Td f_max
      - 2.79%
+   * - Predicted worst linearity
+     - 1.96%
    * - Smallest headroom margin
      - 0.022 V
 
@@ -385,5 +424,57 @@ extracted one.
 Measured figures
 ----------------
 
-This place is kept for the measured figures of the CCO. They come from
-``signoff run`` and are given in the README's table of measured figures.
+The figures below come from ``signoff sim signoff/osc_pair.toml cco_sweep``
+on the netlist that Magic extracted from the layout, run on 22 Dec 2026 with
+the sizes above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 16
+
+   * - Corner
+     - Temperature
+     - linearity_pct
+     - prediction_error_pct
+   * - tt
+     - -40 C
+     - 1.36
+     - 7.63
+   * - tt
+     - 27 C
+     - 0.83
+     - 6.91
+   * - tt
+     - 125 C
+     - 0.28
+     - 6.88
+   * - ss
+     - -40 C
+     - 2.17
+     - 8.41
+   * - ss
+     - 27 C
+     - 1.10
+     - 6.38
+   * - ss
+     - 125 C
+     - 0.34
+     - 5.53
+   * - ff
+     - -40 C
+     - 1.08
+     - 8.02
+   * - ff
+     - 27 C
+     - 0.79
+     - 7.81
+   * - ff
+     - 125 C
+     - 0.30
+     - 8.58
+
+The cco_linearity row (at most 3%) is met at every point, with the worst
+figure at ss and -40 C, and cco_prediction is judged at tt and 27 C only. The
+``signoff run`` inside ``.ci/run`` on the same commit gave the same figures,
+a layout area of 14558 um2 (figure cco.area_um2) and a cco_sigma of 0.0115
+over 30 mismatch samples at tt (stretch row, at most 0.03).

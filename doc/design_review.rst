@@ -35,10 +35,14 @@ Findings
        and ff at -40, 27 and 125 C on the extracted netlist.
        ``tests/measure.test`` computes the figure of a synthetic delay-limited
        response and expects 1.4% for an e_max of 3% on the 9-point grid.
-     - Fix built, and ``tests/measure.test`` passes. The row is still unmet
-       at ss: the ``signoff run`` of 22 Dec 2026 reads 3.87% at -40 C and
-       3.25% at 27 C, and 2.3 to 2.9% at tt, ff and ss at 125 C. It stays on
-       the pending list with its attempts.
+     - Fix built, and ``tests/measure.test`` passes. A series native
+       between each charge switch and its capacitor cancels most of the
+       remaining loop delay. The extracted cco_sweep runs of 22 Dec 2026
+       read at most 2.17% (ss, -40 C). Before that compensation the worst
+       figure was 3.87% at ss and -40 C, after attempts with one threshold
+       inverter (tt 4.4 to 5.2%), gathered timing logic (tt 2.6 to 3.1%),
+       two gain stages with a buffered latch (ss -40 C 3.68%) and
+       make-before-break switch drive (ss -40 C 3.87%).
    * - 2
      - A fixed cascode gate cannot hold IIN
      - serious

@@ -46,18 +46,18 @@ a message that names the key, and nothing is written.
 
 ## Run times
 
-The times below were measured on this project's development machine.
-Each figure comes from the `signoff run` and CI runs named in the table.
+Every figure below comes from one run of `.ci/run` on a clean clone of main,
+held to 2 cores with `taskset -c 0,1`, on 22 Dec 2026 (the commit that added
+the series native to the CCO). Each ngspice run uses one thread.
 
-| Item | Time | Cores | Run |
-|---|---|---|---|
-| cco_sweep, one corner and temperature (9 points, extracted) | 110 to 120 s | one ngspice thread, 8 cores shared | `signoff run`, 22 Dec 2026 |
-| cco_point, one mismatch sample (extracted) | 20 to 24 s | one ngspice thread, 8 cores shared | `signoff run`, 22 Dec 2026 |
-| whole `signoff run signoff/osc_pair.toml` | 3 min 59 s | 8 | `signoff run`, 22 Dec 2026 |
-| whole `signoff run` inside `.ci/run` | 5 min 1 s | 8 | `.ci/run` on a clean clone, 22 Dec 2026 |
-| `make test` (96 tests) | about 2 min 10 s | 8 | `.ci/run` on a clean clone, 22 Dec 2026 |
-| whole `.ci/run` | 7 min 12 s | 8 | `.ci/run` on a clean clone, 22 Dec 2026 |
+| Item | Time |
+|---|---|
+| cco_sweep, one corner and temperature, 9 points on the extracted netlist | 88 to 127 s |
+| cco_point, one mismatch sample on the extracted netlist | 11 to 13 s |
+| `make test` (97 tests passed, 1 known miss skipped) | 108 s |
+| the known-miss run of `tests/iin_cap.test` | 19 s |
+| whole `signoff run signoff/osc_pair.toml` | 724 s on 2 cores |
+| whole `.ci/run` | 853 s on 2 cores |
 
 The sign-off runs 9 cco_sweep runs for cco_linearity, one more at tt and
-27 C for cco_prediction, and 30 cco_point samples for cco_sigma. A run of
-`.ci/run` held to 2 cores is being measured and its figures go in this table.
+27 C for cco_prediction, and 30 cco_point samples for cco_sigma.
