@@ -66,12 +66,7 @@ proc bench::model_cards {corner folder} {
     if {![dict exists $passives $corner]} {
         return ".lib \"$library\" $corner"
     }
-    set level [dict get $passives $corner]
-    set text [join [char::kit_section $library $corner] \n]
-    if {[string first res_nom $text] < 0} {
-        error "section $corner of sky130.lib.spice names no passive corner to replace"
-    }
-    set text [string map [list res_nom res_$level cap_nom cap_$level res_typical__cap_typical res_${level}__cap_$level] $text]
+    set text [char::passive_cards $library $corner [dict get $passives $corner]]
     set path [file join $folder models.spice]
     write_file $path $text\n
     return ".include \"$path\""

@@ -232,3 +232,12 @@ proc char::kit_section {path name} {
     }
     error "no section $name in $path"
 }
+
+# Return the cards of a corner with its passive corner swapped in
+proc char::passive_cards {library corner level} {
+    set text [join [kit_section $library $corner] \n]
+    if {[string first res_nom $text] < 0} {
+        error "section $corner of sky130.lib.spice names no passive corner to replace"
+    }
+    return [string map [list res_nom res_$level cap_nom cap_$level res_typical__cap_typical res_${level}__cap_$level] $text]
+}
