@@ -63,13 +63,7 @@ proc bench::model_cards {corner folder} {
     if {$corner ni {tt ss ff sf fs}} {
         error "unknown corner \"$corner\""
     }
-    if {![dict exists $passives $corner]} {
-        return ".lib \"$library\" $corner"
-    }
-    set text [char::passive_cards $library $corner [dict get $passives $corner]]
-    set path [file join $folder models.spice]
-    write_file $path $text\n
-    return ".include \"$path\""
+    return [char::model_cards $library $passives $corner $folder]
 }
 
 # Write a deck and the ngspice settings into a run folder

@@ -92,13 +92,7 @@ puts "characterise: [llength $devices] geometries, [llength $corners] corners, [
 # Write the model cards of a corner
 proc model_cards {corner folder} {
     global kit_library passives
-    if {![dict exists $passives $corner]} {
-        return ".lib \"$kit_library\" $corner"
-    }
-    set text [char::passive_cards $kit_library $corner [dict get $passives $corner]]
-    set path [file join $folder models.spice]
-    write_file $path $text\n
-    return ".include \"$path\""
+    return [char::model_cards $kit_library $passives $corner $folder]
 }
 
 # Write the deck of one corner and temperature

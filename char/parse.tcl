@@ -241,3 +241,16 @@ proc char::passive_cards {library corner level} {
     }
     return [string map [list res_nom res_$level cap_nom cap_$level res_typical__cap_typical res_${level}__cap_$level] $text]
 }
+
+# Return the model line of a corner, writing out its cards where a passive
+# corner has to be swapped in
+proc char::model_cards {library passives corner folder} {
+    if {![dict exists $passives $corner]} {
+        return ".lib \"$library\" $corner"
+    }
+    set path [file join $folder models.spice]
+    set channel [open $path w]
+    puts $channel [passive_cards $library $corner [dict get $passives $corner]]
+    close $channel
+    return ".include \"$path\""
+}

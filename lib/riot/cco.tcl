@@ -272,8 +272,7 @@ proc riot::cco::predicted_linearity {sizes spec} {
     foreach corner [dict get $spec corners] {
         foreach temperature [dict get $spec temperatures] {
             set points {}
-            for {set index 0} {$index < 9} {incr index} {
-                set current [expr {$low * pow($high / $low, $index / 8.0)}]
+            foreach current [riot::measure::grid $low $high] {
                 lappend points [list $current [predict $sizes $spec $corner $temperature $current]]
             }
             set worst [expr {max($worst, [riot::measure::linearity $points])}]

@@ -1,6 +1,15 @@
 # CCO sweep figures
 namespace eval riot::measure {}
 
+# Space sweep currents evenly in log(I), both ends included
+proc riot::measure::grid {low high {count 9}} {
+    set currents {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend currents [expr {$low * pow($high / $low, double($index) / ($count - 1))}]
+    }
+    return $currents
+}
+
 # Read the sweep points a bench printed, refusing anything garbled
 proc riot::measure::sweep_points {text count} {
     set points {}

@@ -9,11 +9,7 @@ namespace eval riot::views {
 # Space the sweep points evenly in log(I), both ends included
 proc riot::views::sweep_currents {spec {count 9}} {
     lassign [dict get $spec input_current] low high
-    set currents {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend currents [expr {$low * pow($high / $low, double($index) / ($count - 1))}]
-    }
-    return $currents
+    return [riot::measure::grid $low $high $count]
 }
 
 # Format a number the same way on every run
