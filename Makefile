@@ -3,7 +3,7 @@ SPEC ?= specs/sky130_1v2.tcl
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
-.PHONY: all views layout test signoff table clean
+.PHONY: all views layout test signoff crossings table clean
 
 all: views layout
 
@@ -25,6 +25,11 @@ test:
 # Run the whole sign-off on what was just built
 signoff: layout
 	signoff run signoff/osc_pair.toml
+
+# Run the CCO sweep at the supply, process and passive crossings (outside CI)
+crossings: layout
+	signoff extract signoff/osc_pair.toml cco
+	tclsh bench/crossings.tcl -netlist build/extracted/cco.spice -o build/crossings.txt
 
 # Measure the device table again (outside CI)
 table:
