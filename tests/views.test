@@ -155,7 +155,7 @@ test views-deck-title {each SPICE deck starts with a title comment naming its be
         if {[file extension $name] ne ".sp"} continue
         string match "\\* [file rootname $name]: *" [lindex [split [views_test::view $name] \n] 0]
     }
-} -result {1 1}
+} -result {1 1 1}
 
 test views-ports {the cco subcircuit has the ports VDD VSS EN IIN OUT in that order} -body {
     set views_test::ports
@@ -315,6 +315,69 @@ test views-sweep-counts {every sweep point settles and measures the same number 
     }
     list [llength $shapes] [llength [lsort -unique $shapes]] [lindex $shapes 0]
 } -match glob -result {9 1 {1 [1-9] [1-9]* [1-9]* * 1}}
+
+# List each operating point of a deck with the figures it prints and their expressions
+proc views_test::operating_points {text} {
+    set points {}
+    set current ""
+    set defined [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\.param\s+iin\s*=\s*(\S+)$} $line -> value]} {
+            set current $value
+        } elseif {$line eq ".control"} {
+            set inside 1
+        } elseif {$line eq ".endc"} {
+            set inside 0
+        } elseif {!$inside || $line eq "" || $line eq "reset"} {
+            continue
+        } elseif {[regexp {^alterparam\s+iin\s*=\s*(\S+)$} $line -> value]} {
+            set current $value
+        } elseif {$line eq "op"} {
+            lappend points [list $current {}]
+            set defined [dict create]
+        } elseif {[regexp {^let\s+(\w+)\s*=\s*(.+)$} $line -> name expression]} {
+            dict set defined $name [string map {" " ""} $expression]
+        } elseif {[regexp {^echo\s+"(\w+) = \$&(\w+)"$} $line -> label name] && $label eq $name} {
+            if {![dict exists $defined $name] || ![llength $points]} {
+                error "$name is printed before it is computed"
+            }
+            lset points end 1 [concat [lindex $points end 1] [list $name [dict get $defined $name]]]
+        } else {
+            error "unexpected control line '$line'"
+        }
+    }
+    return $points
+}
+
+set views_test::figures {iin_v v(iin) cascode_vds v(xdut.pg)-v(iin)}
+
+test views-input-op {the input_op deck prints V(IIN) and the cascode Vds at 200 nA and at 5 uA} -body {
+    set points [views_test::operating_points [views_test::view input_op.sp]]
+    list [lmap point $points {format %.3g [lindex $point 0]}] \
+        [lmap point $points {expr {[lindex $point 1] eq $views_test::figures}}]
+} -result {{2e-07 5e-06} {1 1}}
+
+test views-input-op-enable {the input_op deck holds EN at the supply from time zero} -body {
+    regexp -line {^VEN en 0 \{vdd\}$} [views_test::view input_op.sp]
+} -result 1
+
+test views-input-op-missing {a deck that prints the cascode Vds at 200 nA only is told apart} -body {
+    set text [views_test::view input_op.sp]
+    set last [string last {echo "cascode_vds} $text]
+    set text [string replace $text $last [expr {[string first \n $text $last]}] ""]
+    set points [views_test::operating_points $text]
+    lmap point $points {expr {[lindex $point 1] eq $views_test::figures}}
+} -result {1 0}
+
+test views-input-op-unset {a figure printed before it is computed fails} -body {
+    views_test::operating_points [string map {{let iin_v = v(iin)} {let other = v(iin)}} [views_test::view input_op.sp]]
+} -returnCodes error -result {iin_v is printed before it is computed}
+
+test views-input-op-garbled {a garbled control line fails} -body {
+    views_test::operating_points [string map {{echo "iin_v = $&iin_v"} {echo "iin_v $&iin_v"}} [views_test::view input_op.sp]]
+} -returnCodes error -result {unexpected control line 'echo "iin_v $&iin_v"'}
 
 file delete -force $views_test::scratch
 ::tcltest::cleanupTests

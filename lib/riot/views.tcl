@@ -207,6 +207,28 @@ proc riot::views::cco_point {sizes spec specName} {
     return [join $lines \n]\n
 }
 
+# Write the operating point bench of the input branch at both ends of the range
+#
+# EN is a DC source here: the pulse of the transient benches starts low, and
+# an operating point taken at time zero would see the block powered down.
+proc riot::views::input_op {spec specName} {
+    lassign [dict get $spec input_current] low high
+    set lines [list "* input_op: V(IIN) and cascode Vds at [number $low] A and [number $high] A" [stamp * $specName]]
+    lappend lines ".param iin=[number $low]" {VDD vdd 0 {vdd}} {VEN en 0 {vdd}}
+    lappend lines "* Sink the input current, with compliance down to 0 V"
+    lappend lines "BSINK iin 0 I={iin}*tanh(max(V(iin),0)/0.02)"
+    lappend lines {XDUT vdd 0 en iin out cco} {.control}
+    foreach current [list $low $high] {
+        if {$current != $low} {
+            lappend lines "alterparam iin=[number $current]" reset
+        }
+        lappend lines op {let iin_v = v(iin)} {let cascode_vds = v(xdut.pg)-v(iin)}
+        lappend lines {echo "iin_v = $&iin_v"} {echo "cascode_vds = $&cascode_vds"}
+    }
+    lappend lines {.endc} {.end}
+    return [join $lines \n]\n
+}
+
 # Size the pair and return every view as a dict of file name and text
 proc riot::views::build {spec specName} {
     variable ports
@@ -220,6 +242,7 @@ proc riot::views::build {spec specName} {
     dict set views cco_layout.tcl [cco_layout $devices $specName $sizes]
     dict set views cco_sweep.sp [cco_sweep $sizes $spec $specName]
     dict set views cco_point.sp [cco_point $sizes $spec $specName]
+    dict set views input_op.sp [input_op $spec $specName]
     return $views
 }
 
