@@ -15,6 +15,9 @@ set frequency 1e6
 set passives {ss high ff low}
 set drains {linear 0.1 saturation 1.2 leakage 0.42 native 0.3}
 set overdrives {0.2 0.4}
+set early_drains {0.4 0.5 0.6}
+set early_step 0.05
+set early_currents {200n 200e-9 5u 5e-6}
 set log_errors {^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|could not find a valid modelname|Unable to open|cannot open|singular matrix|^Undefined parameter}
 
 proc fail {message} {
@@ -73,6 +76,8 @@ proc load_devices {path} {
 }
 set devices [load_devices [file join $here devices.tcl]]
 set names {}
+set batches {}
+set pmos_devices {}
 foreach device $devices {
     foreach key {name model w l nf role} {
         if {![dict exists $device $key]} {
@@ -83,11 +88,20 @@ foreach device $devices {
         fail "char/devices.tcl: $message"
     }
     lappend names [dict get $device name]
+    set batch [expr {[dict exists $device batch] ? [dict get $device batch] : 1}]
+    if {![string is integer -strict $batch] || $batch < 1} {
+        fail "char/devices.tcl: [dict get $device name] has batch \"$batch\", not a positive integer"
+    }
+    dict lappend batches $batch $device
+    if {[dict get $device role] eq "pmos"} {
+        lappend pmos_devices $device
+    }
 }
 if {[llength [lsort -unique $names]] != [llength $names]} {
     fail "char/devices.tcl repeats a device name"
 }
-puts "characterise: [llength $devices] geometries, [llength $corners] corners, [llength $temperatures] temperatures, $jobs parallel runs"
+set batches [lsort -integer -stride 2 -index 0 $batches]
+puts "characterise: [llength $devices] geometries in [expr {[llength $batches] / 2}] batches, [llength $corners] corners, [llength $temperatures] temperatures, $char::mismatch_seeds mismatch seeds, $jobs parallel runs"
 
 # Write the model cards of a corner
 proc model_cards {corner folder} {
@@ -95,14 +109,14 @@ proc model_cards {corner folder} {
     return [char::model_cards $kit_library $passives $corner $folder]
 }
 
-# Write the deck of one corner and temperature
+# Write the deck of one corner, temperature and batch
 #
 # PMOS sources sit at the rail and their gates follow rail minus the sweep,
 # so one sweep gives |Vgs| for both polarities. Each probe records the sign
 # that turns the sense current into the normal drain current.
-proc write_deck {folder corner celsius} {
-    global devices supply sweep_start sweep_stop sweep_step frequency drains
-    set lines [list "* riot-char devices at $corner and $celsius C" [model_cards $corner $folder] ".temp $celsius"]
+proc write_deck {folder corner celsius devices title} {
+    global supply sweep_start sweep_stop sweep_step frequency drains
+    set lines [list "* $title" [model_cards $corner $folder] ".temp $celsius"]
     lappend lines "Vgate gate 0 0" "Vrail rail 0 $supply" "Egate pgate 0 rail gate 1"
     set probes {}
     set capacitors {}
@@ -169,20 +183,110 @@ proc write_deck {folder corner celsius} {
     lappend lines .endc .end
 
     write_file [file join $folder deck.sp] [join $lines \n]\n
-    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    write_settings $folder
     return $probes
 }
 
-# Turn the curves of one run into figures
-proc measure {folder corner celsius probes} {
-    global devices sweep_start sweep_stop sweep_step overdrives
-    set what "$corner [format %g $celsius] C"
-    set columns [char::read_columns [read_file [file join $folder dc.txt]] "$what dc.txt"]
-    set gates [char::column $columns v-sweep "$what dc.txt"]
+# Write the settings that every run reads
+proc write_settings {folder} {
+    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# Write the output conductance deck of one corner and temperature
+#
+# A diode-connected copy carrying the bias current sets each gate, so the
+# output device sits at its own vgs_diode figure while its drain steps
+# through the sweep.
+proc write_early_deck {folder corner celsius devices} {
+    global supply early_drains early_step early_currents
+    set lines [list "* riot-char output conductance at $corner and $celsius C" [model_cards $corner $folder] ".temp $celsius"]
+    lappend lines "Vrail rail 0 $supply" "Vdrain rail out [lindex $early_drains 1]"
+    set probes {}
+    set index 0
+    foreach device $devices {
+        incr index
+        dict with device {
+            foreach {label current} $early_currents {
+                set suffix ${label}_$index
+                lappend lines "Ibias_$suffix gate_$suffix 0 $current" \
+                    "Xdiode_$suffix gate_$suffix gate_$suffix rail rail $model w=$w l=$l nf=$nf" \
+                    "Xout_$suffix drain_$suffix gate_$suffix rail rail $model w=$w l=$l nf=$nf" \
+                    "Vout_$suffix drain_$suffix out 0"
+                dict set probes $name early_$label i(vout_$suffix)
+            }
+        }
+    }
+
+    # Add the control block
+    set vectors {}
+    dict for {name figures} $probes {
+        lappend vectors {*}[dict values $figures]
+    }
+    lappend lines .control "dc Vdrain [lindex $early_drains 0] [lindex $early_drains end] $early_step" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata [file join $folder early.txt] $vectors" .endc .end
+    write_file [file join $folder deck.sp] [join $lines \n]\n
+    write_settings $folder
+    return $probes
+}
+
+# Write the mismatch circuit with the threshold probe of every PMOS
+#
+# The cards of the kit's mismatch section are written out once, because
+# ngspice takes several seconds to read a section through .lib and every
+# seed reads the circuit again.
+proc write_mismatch_circuit {path devices} {
+    global kit_library supply drains
+    set models [file join [file dirname $path] mismatch_models.spice]
+    write_file $models [join [char::kit_section $kit_library ${char::mismatch_corner}_mm] \n]\n
+    set lines [list "* riot-char mismatch sample" ".include \"$models\"" ".temp $char::mismatch_celsius"]
+    lappend lines "Vgate gate 0 0" "Vrail rail 0 $supply" "Egate pgate 0 rail gate 1"
+    set probes {}
+    set index 0
+    foreach device $devices {
+        incr index
+        dict with device {
+            lappend lines "Vlinear_$index linear_$index rail -[dict get $drains linear]" \
+                "Xlinear_$index linear_$index pgate rail rail $model w=$w l=$l nf=$nf"
+            dict set probes $name i(vlinear_$index)
+        }
+    }
+    lappend lines .end
+    write_file $path [join $lines \n]\n
+    return $probes
+}
+
+# Write the deck of one mismatch seed
+#
+# The seed is set before the circuit is read, because the kit draws its
+# mismatch when the subcircuits are expanded. ngspice reads rndseed only at
+# start-up and in setseed, so setseed follows the set.
+proc write_mismatch_deck {folder seed circuit probes} {
+    global sweep_start sweep_stop sweep_step
+    set lines [list "* riot-char mismatch seed $seed" .control "set rndseed=$seed" setseed "source $circuit"]
+    lappend lines "dc Vgate $sweep_start $sweep_stop $sweep_step" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata [file join $folder dc.txt] [dict values $probes]" .endc .end
+    write_file [file join $folder deck.sp] [join $lines \n]\n
+    write_settings $folder
+}
+
+# Read the gate sweep of a run, checking that it is complete
+proc read_sweep {folder file what} {
+    global sweep_start sweep_stop sweep_step
+    set columns [char::read_columns [read_file [file join $folder $file]] "$what $file"]
+    set gates [char::column $columns v-sweep "$what $file"]
     set points [expr {round(($sweep_stop - $sweep_start) / $sweep_step) + 1}]
     if {[llength $gates] != $points || abs([lindex $gates end] - $sweep_stop) > $sweep_step / 2} {
         error "$what: the sweep stopped at [lindex $gates end] V after [llength $gates] of $points points"
     }
+    return $columns
+}
+
+# Turn the curves of one run into figures
+proc measure {folder corner celsius probes devices} {
+    global sweep_start sweep_stop sweep_step overdrives
+    set what "$corner [format %g $celsius] C"
+    set columns [read_sweep $folder dc.txt $what]
+    set gates [char::column $columns v-sweep "$what dc.txt"]
     set capacitance {}
     foreach device $devices {
         if {[dict get $device role] eq "mim"} {
@@ -229,19 +333,89 @@ proc measure {folder corner celsius probes} {
     return $figures
 }
 
-# Prepare one run folder per corner and temperature
+# Turn the drain steps of one run into Early voltages
+proc measure_early {folder corner celsius probes} {
+    global early_drains early_step
+    set what "$corner [format %g $celsius] C early.txt"
+    return [char::early_figures [read_file [file join $folder early.txt]] $probes $early_drains $early_step $what]
+}
+
+# Turn the mismatch samples into the deviation of each threshold
+proc measure_mismatch {folders probes devices} {
+    set samples {}
+    foreach folder $folders {
+        set what "mismatch [file tail $folder]"
+        set columns [read_sweep $folder dc.txt $what]
+        set gates [char::column $columns v-sweep "$what dc.txt"]
+        foreach device $devices {
+            dict with device {
+                set currents [char::column $columns [dict get $probes $name] "$what dc.txt"]
+                if {[catch {char::threshold $gates $currents $w $l} vth]} {
+                    error "$what $name: $vth"
+                }
+                dict lappend samples $name $vth
+            }
+        }
+    }
+    return [char::mismatch_deviations $samples]
+}
+
+# Name the run folder of a corner, temperature and batch
+proc batch_folder {corner celsius batch} {
+    global scratch
+    set folder [file join $scratch ${corner}_$celsius]
+    if {$batch > 1} {
+        append folder _batch$batch
+    }
+    return $folder
+}
+
+# Prepare one run folder per corner, temperature and batch
 set scratch /tmp/riot-char-[pid]
 file delete -force $scratch
 file mkdir $scratch
 set queue {}
 foreach corner $corners {
     foreach celsius $temperatures {
-        set folder [file join $scratch ${corner}_$celsius]
-        file mkdir $folder
-        if {[catch {write_deck $folder $corner $celsius} probes($corner,$celsius)]} {
-            fail "cannot write the deck of $corner [format %g $celsius] C: $probes($corner,$celsius)"
+        set label "$corner [format %g $celsius] C"
+        dict for {batch members} $batches {
+            set folder [batch_folder $corner $celsius $batch]
+            set title "riot-char devices at $corner and $celsius C"
+            if {$batch > 1} {
+                append title ", batch $batch"
+            }
+            file mkdir $folder
+            if {[catch {write_deck $folder $corner $celsius $members $title} probes($corner,$celsius,$batch)]} {
+                fail "cannot write the deck of $label: $probes($corner,$celsius,$batch)"
+            }
+            lappend queue [list [expr {$batch > 1 ? "$label batch $batch" : $label}] $folder]
         }
-        lappend queue [list $corner $celsius $folder]
+        if {$pmos_devices ne ""} {
+            set folder [file join $scratch ${corner}_${celsius}_early]
+            file mkdir $folder
+            if {[catch {write_early_deck $folder $corner $celsius $pmos_devices} early_probes($corner,$celsius)]} {
+                fail "cannot write the output conductance deck of $label: $early_probes($corner,$celsius)"
+            }
+            lappend queue [list "$label early" $folder]
+        }
+    }
+}
+
+# Prepare one run folder per mismatch seed
+set mismatch_folders {}
+if {$pmos_devices ne ""} {
+    set circuit [file join $scratch mismatch.sp]
+    if {[catch {write_mismatch_circuit $circuit $pmos_devices} mismatch_probes]} {
+        fail "cannot write the mismatch circuit: $mismatch_probes"
+    }
+    for {set seed 1} {$seed <= $char::mismatch_seeds} {incr seed} {
+        set folder [file join $scratch seed_$seed]
+        file mkdir $folder
+        if {[catch {write_mismatch_deck $folder $seed $circuit $mismatch_probes} message]} {
+            fail "cannot write the deck of mismatch seed $seed: $message"
+        }
+        lappend mismatch_folders $folder
+        lappend queue [list "mismatch seed $seed" $folder]
     }
 }
 set total [llength $queue]
@@ -255,21 +429,21 @@ proc launch {} {
     global queue running jobs env failures
     while {$running < $jobs && [llength $queue] && $failures eq ""} {
         set queue [lassign $queue run]
-        lassign $run corner celsius folder
+        lassign $run label folder
         set env(SPICE_USERINIT_DIR) $folder
         set home [pwd]
         cd $folder
         set opened [catch {open |[list ngspice -b deck.sp 2>@1] r} channel]
         cd $home
         if {$opened} {
-            lappend failures "$corner [format %g $celsius] C: cannot start ngspice ($channel)"
+            lappend failures "$label: cannot start ngspice ($channel)"
             break
         }
         fconfigure $channel -blocking 0
         fileevent $channel readable [list collect $run $channel [clock milliseconds]]
         set ::output_of($channel) ""
         incr running
-        puts "characterise: $corner [format %g $celsius] C started"
+        puts "characterise: $label started"
     }
     if {$running == 0} {
         set ::done 1
@@ -284,7 +458,7 @@ proc collect {run channel begun} {
         return
     }
     fconfigure $channel -blocking 1
-    lassign $run corner celsius folder
+    lassign $run label folder
     set problems {}
     if {[catch {close $channel} message]} {
         lappend problems "ngspice exited with an error ([lindex [split $message \n] end])"
@@ -301,10 +475,10 @@ proc collect {run channel begun} {
     incr finished
     set seconds [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]]
     if {$problems ne ""} {
-        lappend failures "$corner [format %g $celsius] C: [join [lrange $problems 0 2] {; }] (see [file join $folder ngspice.log])"
-        puts "characterise: $corner [format %g $celsius] C failed after $seconds s"
+        lappend failures "$label: [join [lrange $problems 0 2] {; }] (see [file join $folder ngspice.log])"
+        puts "characterise: $label failed after $seconds s"
     } else {
-        puts "characterise: $corner [format %g $celsius] C done in $seconds s ($finished of $total)"
+        puts "characterise: $label done in $seconds s ($finished of $total)"
     }
     launch
 }
@@ -323,12 +497,35 @@ puts "characterise: simulations took [format %.1f [expr {([clock milliseconds] -
 set table {}
 foreach corner $corners {
     foreach celsius $temperatures {
-        if {[catch {measure [file join $scratch ${corner}_$celsius] $corner $celsius $probes($corner,$celsius)} figures]} {
-            fail "$figures; the table was not written, runs are kept in $scratch"
+        dict for {batch members} $batches {
+            set folder [batch_folder $corner $celsius $batch]
+            if {[catch {measure $folder $corner $celsius $probes($corner,$celsius,$batch) $members} figures]} {
+                fail "$figures; the table was not written, runs are kept in $scratch"
+            }
+            dict for {name values} $figures {
+                dict set table $name $corner $celsius $values
+            }
         }
-        dict for {name values} $figures {
-            dict set table $name $corner $celsius $values
+        if {$pmos_devices ne ""} {
+            if {[catch {measure_early [file join $scratch ${corner}_${celsius}_early] $corner $celsius $early_probes($corner,$celsius)} figures]} {
+                fail "$figures; the table was not written, runs are kept in $scratch"
+            }
+            dict for {name values} $figures {
+                dict for {figure value} $values {
+                    dict set table $name $corner $celsius $figure $value
+                }
+            }
         }
+    }
+}
+
+# Measure the mismatch samples
+if {$pmos_devices ne ""} {
+    if {[catch {measure_mismatch $mismatch_folders $mismatch_probes $pmos_devices} figures]} {
+        fail "$figures; the table was not written, runs are kept in $scratch"
+    }
+    dict for {name values} $figures {
+        dict set table $name $char::mismatch_corner $char::mismatch_celsius sigma_vth [dict get $values sigma_vth]
     }
 }
 if {[catch {char::check_table $table $devices $corners $temperatures} message]} {
@@ -359,6 +556,13 @@ set header {
 # vgs_5u          native Vgs at 5 uA and Vds 0.3 V
 # id_vgs0         native Id at Vgs 0 and Vds 0.3 V
 # cap             MIM capacitance from an AC run at 1 MHz (F)
+# early_200n      PMOS Early voltage Id / gds at |Vds| 0.5 V, with |Vgs| held
+#                 at vgs_diode_200n by a diode-connected copy carrying 200 nA
+#                 and gds from |Vds| 0.4 V and 0.6 V (V)
+# early_5u        the same at vgs_diode_5u and 5 uA (V)
+# sigma_vth       PMOS sample standard deviation (n - 1) of vth over 30
+#                 samples of the kit's tt_mm section, one run for each
+#                 rndseed from 1 to 30, given at tt and 27 C only
 }
 set text [string trimleft $header \n]
 append text "\nset sky130_devices \{\n[char::format_table $table]\n\}\n"

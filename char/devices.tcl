@@ -1,5 +1,9 @@
 # Geometries for the device table
 
+# Geometries marked batch 2 are simulated in a deck of their own. The
+# picoampere leakage figures sit below the solver's absolute tolerance and
+# move in the last digit whenever a deck gains devices, so later additions
+# go into a new batch to keep the earlier figures as they were.
 set devices {}
 
 # Add the diode and mirror PMOS, and the 4/2 diode of the plan
@@ -12,6 +16,14 @@ lappend devices {name pmos_mirror_w32_l8     model sky130_fd_pr__pfet_01v8_lvt w
 lappend devices {name pmos_mirror_w64_l8     model sky130_fd_pr__pfet_01v8_lvt w 64   l 8    nf 1 role pmos}
 lappend devices {name pmos_mirror_w96_l8     model sky130_fd_pr__pfet_01v8_lvt w 96   l 8    nf 1 role pmos}
 lappend devices {name pmos_mirror_w128_l8    model sky130_fd_pr__pfet_01v8_lvt w 128  l 8    nf 1 role pmos}
+lappend devices {name pmos_mirror_w16_l2     model sky130_fd_pr__pfet_01v8_lvt w 16   l 2    nf 1 role pmos batch 2}
+lappend devices {name pmos_mirror_w32_l2     model sky130_fd_pr__pfet_01v8_lvt w 32   l 2    nf 1 role pmos batch 2}
+lappend devices {name pmos_mirror_w64_l2     model sky130_fd_pr__pfet_01v8_lvt w 64   l 2    nf 1 role pmos batch 2}
+lappend devices {name pmos_mirror_w128_l2    model sky130_fd_pr__pfet_01v8_lvt w 128  l 2    nf 1 role pmos batch 2}
+lappend devices {name pmos_mirror_w16_l4     model sky130_fd_pr__pfet_01v8_lvt w 16   l 4    nf 1 role pmos batch 2}
+lappend devices {name pmos_mirror_w32_l4     model sky130_fd_pr__pfet_01v8_lvt w 32   l 4    nf 1 role pmos batch 2}
+lappend devices {name pmos_mirror_w64_l4     model sky130_fd_pr__pfet_01v8_lvt w 64   l 4    nf 1 role pmos batch 2}
+lappend devices {name pmos_mirror_w128_l4    model sky130_fd_pr__pfet_01v8_lvt w 128  l 4    nf 1 role pmos batch 2}
 lappend devices {name pmos_plan_w4_l2        model sky130_fd_pr__pfet_01v8_lvt w 4    l 2    nf 1 role pmos}
 
 # Add the native cascodes
@@ -48,6 +60,9 @@ lappend devices {name switch_p_w1_l0p15      model sky130_fd_pr__pfet_01v8     w
 lappend devices {name switch_p_w2_l1         model sky130_fd_pr__pfet_01v8     w 2    l 1    nf 1 role pmos}
 lappend devices {name switch_n_w0p42_l0p5    model sky130_fd_pr__nfet_01v8     w 0.42 l 0.5  nf 1 role nmos}
 lappend devices {name switch_p_lvt_w2_l1     model sky130_fd_pr__pfet_01v8_lvt w 2    l 1    nf 1 role pmos}
+lappend devices {name switch_p_lvt_w4_l1     model sky130_fd_pr__pfet_01v8_lvt w 4    l 1    nf 1 role pmos batch 2}
+lappend devices {name switch_p_lvt_w8_l1     model sky130_fd_pr__pfet_01v8_lvt w 8    l 1    nf 1 role pmos batch 2}
+lappend devices {name switch_p_lvt_w16_l1    model sky130_fd_pr__pfet_01v8_lvt w 16   l 1    nf 1 role pmos batch 2}
 lappend devices {name logic_p_lvt_w1_l1      model sky130_fd_pr__pfet_01v8_lvt w 1    l 1    nf 1 role pmos}
 lappend devices {name cut_p_w16_l1           model sky130_fd_pr__pfet_01v8_lvt w 16   l 1    nf 1 role pmos}
 lappend devices {name cut_p_w8_l1            model sky130_fd_pr__pfet_01v8_lvt w 8    l 1    nf 1 role pmos}

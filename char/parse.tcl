@@ -3,6 +3,9 @@
 namespace eval char {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable boltzmann_over_charge 8.617333262e-5
+    variable mismatch_corner tt
+    variable mismatch_celsius 27
+    variable mismatch_seeds 30
 }
 
 # Read a wrdata table into a dict of column name to values
@@ -124,12 +127,92 @@ proc char::slope_factor {gates currents width length celsius} {
     return [expr {($top - $bottom) / ($thermal * log(10.0))}]
 }
 
-# List the figures that a device role must have
-proc char::figures {role} {
+# Measure the Early voltage Id / gds, with gds taken between two drain voltages
+proc char::early_voltage {drains currents low middle high} {
+    set current [value_at $drains $currents $middle]
+    set conductance [expr {([value_at $drains $currents $high] - [value_at $drains $currents $low]) / ($high - $low)}]
+    if {!($current > 0)} {
+        error "drain current [format %g $current] A at [format %g $middle] V is not positive"
+    }
+    if {!($conductance > 0)} {
+        error "output conductance [format %g $conductance] S is not positive"
+    }
+    return [expr {$current / $conductance}]
+}
+
+# Return the sample standard deviation of a list
+proc char::deviation {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "$count samples are too few for a deviation"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "sample \"$value\" is not a finite number"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ($count - 1))}]
+}
+
+# Turn the drain sweep of one run into the Early voltage of every probe
+proc char::early_figures {text probes drains step what} {
+    set columns [read_columns $text $what]
+    set sweep [column $columns v-sweep $what]
+    lassign $drains low middle high
+    set points [expr {round(($high - $low) / $step) + 1}]
+    if {[llength $sweep] != $points || abs([lindex $sweep end] - $high) > $step / 2} {
+        error "$what: the drain sweep stopped at [lindex $sweep end] V after [llength $sweep] of $points points"
+    }
+    set figures {}
+    dict for {name vectors} $probes {
+        dict for {figure vector} $vectors {
+            if {[catch {early_voltage $sweep [column $columns $vector $what] $low $middle $high} value]} {
+                error "$what $name $figure: $value"
+            }
+            dict set figures $name $figure $value
+        }
+    }
+    return $figures
+}
+
+# Turn the threshold samples of every geometry into its deviation
+proc char::mismatch_deviations {samples} {
+    variable mismatch_seeds
+    set figures {}
+    dict for {name values} $samples {
+        if {[llength $values] != $mismatch_seeds} {
+            error "$name has [llength $values] of $mismatch_seeds mismatch samples"
+        }
+        if {[catch {deviation $values} value]} {
+            error "$name: $value"
+        }
+        dict set figures $name sigma_vth $value
+    }
+    return $figures
+}
+
+# List the figures that a device role must have at a corner and temperature
+#
+# Without a corner and temperature only the role is checked.
+proc char::figures {role {corner ""} {celsius ""}} {
+    variable mismatch_corner
+    variable mismatch_celsius
     set transistor {vth kp n ioff_1v2 ioff_0v42}
     switch -- $role {
-        nmos - pmos {
+        nmos {
             return [concat $transistor vgs_diode_200n vgs_diode_5u]
+        }
+        pmos {
+            set figures [concat $transistor vgs_diode_200n vgs_diode_5u early_200n early_5u]
+            if {$corner eq $mismatch_corner && $celsius ne "" && $celsius == $mismatch_celsius} {
+                lappend figures sigma_vth
+            }
+            return $figures
         }
         native {
             return [concat $transistor vgs_200n vgs_5u id_vgs0]
@@ -148,7 +231,7 @@ proc char::check_table {table devices corners temperatures} {
         set name [dict get $device name]
         foreach corner $corners {
             foreach celsius $temperatures {
-                foreach figure [figures [dict get $device role]] {
+                foreach figure [figures [dict get $device role] $corner $celsius] {
                     set path [list $name $corner $celsius $figure]
                     if {![dict exists $table {*}$path]} {
                         lappend missing $path

@@ -20,114 +20,121 @@
 # vgs_5u          native Vgs at 5 uA and Vds 0.3 V
 # id_vgs0         native Id at Vgs 0 and Vds 0.3 V
 # cap             MIM capacitance from an AC run at 1 MHz (F)
+# early_200n      PMOS Early voltage Id / gds at |Vds| 0.5 V, with |Vgs| held
+#                 at vgs_diode_200n by a diode-connected copy carrying 200 nA
+#                 and gds from |Vds| 0.4 V and 0.6 V (V)
+# early_5u        the same at vgs_diode_5u and 5 uA (V)
+# sigma_vth       PMOS sample standard deviation (n - 1) of vth over 30
+#                 samples of the kit's tt_mm section, one run for each
+#                 rndseed from 1 to 30, given at tt and 27 C only
 
 set sky130_devices {
     cut_p_w0p84_l0p35 {
         ff {
-            -40 {ioff_0v42 2.44214e-10 ioff_1v2 5.80783e-10 kp 5.42813e-05 n 2.21529 vgs_diode_200n 0.294417 vgs_diode_5u 0.562058 vth 0.336764}
-            27 {ioff_0v42 1.64957e-08 ioff_1v2 3.70538e-08 kp 3.97038e-05 n 1.86581 vgs_diode_200n 0.17236 vgs_diode_5u 0.477976 vth 0.204395}
-            125 {ioff_0v42 3.50592e-07 ioff_1v2 6.35491e-07 kp 2.81578e-05 n 1.67253 vgs_diode_200n 0.0515962 vgs_diode_5u 0.362501 vth 0.0227301}
+            -40 {early_200n 0.786655 early_5u 1.50313 ioff_0v42 2.44214e-10 ioff_1v2 5.80783e-10 kp 5.42813e-05 n 2.21529 vgs_diode_200n 0.294417 vgs_diode_5u 0.562058 vth 0.336764}
+            27 {early_200n 0.889319 early_5u 1.58952 ioff_0v42 1.64957e-08 ioff_1v2 3.70538e-08 kp 3.97038e-05 n 1.86581 vgs_diode_200n 0.17236 vgs_diode_5u 0.477976 vth 0.204395}
+            125 {early_200n 1.15473 early_5u 1.56373 ioff_0v42 3.50592e-07 ioff_1v2 6.35491e-07 kp 2.81578e-05 n 1.67253 vgs_diode_200n 0.0515962 vgs_diode_5u 0.362501 vth 0.0227301}
         }
         fs {
-            -40 {ioff_0v42 1.98218e-09 ioff_1v2 4.69434e-09 kp 4.54475e-05 n 2.26124 vgs_diode_200n 0.237706 vgs_diode_5u 0.523463 vth 0.274677}
-            27 {ioff_0v42 5.61209e-08 ioff_1v2 1.21122e-07 kp 3.33368e-05 n 1.90206 vgs_diode_200n 0.121712 vgs_diode_5u 0.443305 vth 0.143873}
-            125 {ioff_0v42 6.54568e-07 ioff_1v2 1.08508e-06 kp 2.3746e-05 n 1.6935 vgs_diode_200n 0.035813 vgs_diode_5u 0.338592 vth -0.0364607}
+            -40 {early_200n 0.830871 early_5u 1.57494 ioff_0v42 1.98218e-09 ioff_1v2 4.69434e-09 kp 4.54475e-05 n 2.26124 vgs_diode_200n 0.237706 vgs_diode_5u 0.523463 vth 0.274677}
+            27 {early_200n 0.953677 early_5u 1.61595 ioff_0v42 5.61209e-08 ioff_1v2 1.21122e-07 kp 3.33368e-05 n 1.90206 vgs_diode_200n 0.121712 vgs_diode_5u 0.443305 vth 0.143873}
+            125 {early_200n 1.32984 early_5u 1.50049 ioff_0v42 6.54568e-07 ioff_1v2 1.08508e-06 kp 2.3746e-05 n 1.6935 vgs_diode_200n 0.035813 vgs_diode_5u 0.338592 vth -0.0364607}
         }
         sf {
-            -40 {ioff_0v42 4.35256e-13 ioff_1v2 1.22247e-12 kp 6.6149e-05 n 2.12082 vgs_diode_200n 0.566949 vgs_diode_5u 0.808444 vth 0.631653}
-            27 {ioff_0v42 7.62986e-12 ioff_1v2 1.75669e-11 kp 4.96706e-05 n 1.80309 vgs_diode_200n 0.437818 vgs_diode_5u 0.719666 vth 0.497656}
-            125 {ioff_0v42 3.04535e-09 ioff_1v2 6.53009e-09 kp 3.5385e-05 n 1.63986 vgs_diode_200n 0.266632 vgs_diode_5u 0.590911 vth 0.315189}
+            -40 {early_200n 0.717557 early_5u 1.33834 ioff_0v42 4.35256e-13 ioff_1v2 1.22247e-12 kp 6.6149e-05 n 2.12082 vgs_diode_200n 0.566949 vgs_diode_5u 0.808444 vth 0.631653}
+            27 {early_200n 0.79687 early_5u 1.49255 ioff_0v42 7.62986e-12 ioff_1v2 1.75669e-11 kp 4.96706e-05 n 1.80309 vgs_diode_200n 0.437818 vgs_diode_5u 0.719666 vth 0.497656}
+            125 {early_200n 0.921934 early_5u 1.61072 ioff_0v42 3.04535e-09 ioff_1v2 6.53009e-09 kp 3.5385e-05 n 1.63986 vgs_diode_200n 0.266632 vgs_diode_5u 0.590911 vth 0.315189}
         }
         ss {
-            -40 {ioff_0v42 4.78785e-13 ioff_1v2 1.32557e-12 kp 5.97349e-05 n 2.16434 vgs_diode_200n 0.513693 vgs_diode_5u 0.767182 vth 0.574394}
-            27 {ioff_0v42 3.90099e-11 ioff_1v2 8.8701e-11 kp 4.38476e-05 n 1.8338 vgs_diode_200n 0.38627 vgs_diode_5u 0.682017 vth 0.442072}
-            125 {ioff_0v42 9.19483e-09 ioff_1v2 1.95687e-08 kp 3.07781e-05 n 1.65754 vgs_diode_200n 0.217428 vgs_diode_5u 0.557521 vth 0.261167}
+            -40 {early_200n 0.739399 early_5u 1.42151 ioff_0v42 4.78785e-13 ioff_1v2 1.32557e-12 kp 5.97349e-05 n 2.16434 vgs_diode_200n 0.513693 vgs_diode_5u 0.767182 vth 0.574394}
+            27 {early_200n 0.826559 early_5u 1.56132 ioff_0v42 3.90099e-11 ioff_1v2 8.8701e-11 kp 4.38476e-05 n 1.8338 vgs_diode_200n 0.38627 vgs_diode_5u 0.682017 vth 0.442072}
+            125 {early_200n 0.964064 early_5u 1.63129 ioff_0v42 9.19483e-09 ioff_1v2 1.95687e-08 kp 3.07781e-05 n 1.65754 vgs_diode_200n 0.217428 vgs_diode_5u 0.557521 vth 0.261167}
         }
         tt {
-            -40 {ioff_0v42 4.09943e-12 ioff_1v2 9.91673e-12 kp 5.82056e-05 n 2.18982 vgs_diode_200n 0.403416 vgs_diode_5u 0.663351 vth 0.455596}
-            27 {ioff_0v42 9.72629e-10 ioff_1v2 2.20834e-09 kp 4.22812e-05 n 1.84972 vgs_diode_200n 0.277775 vgs_diode_5u 0.578622 vth 0.32329}
-            125 {ioff_0v42 6.9343e-08 ioff_1v2 1.41414e-07 kp 2.96502e-05 n 1.66507 vgs_diode_200n 0.11851 vgs_diode_5u 0.456241 vth 0.142021}
+            -40 {early_200n 0.760199 early_5u 1.46417 ioff_0v42 4.09943e-12 ioff_1v2 9.91673e-12 kp 5.82056e-05 n 2.18982 vgs_diode_200n 0.403416 vgs_diode_5u 0.663351 vth 0.455596}
+            27 {early_200n 0.853405 early_5u 1.57961 ioff_0v42 9.72629e-10 ioff_1v2 2.20834e-09 kp 4.22812e-05 n 1.84972 sigma_vth 0.0222333 vgs_diode_200n 0.277775 vgs_diode_5u 0.578622 vth 0.32329}
+            125 {early_200n 1.01614 early_5u 1.60644 ioff_0v42 6.9343e-08 ioff_1v2 1.41414e-07 kp 2.96502e-05 n 1.66507 vgs_diode_200n 0.11851 vgs_diode_5u 0.456241 vth 0.142021}
         }
     }
     cut_p_w0p84_l1 {
         ff {
-            -40 {ioff_0v42 1.05484e-12 ioff_1v2 2.16871e-12 kp 5.97901e-05 n 2.20797 vgs_diode_200n 0.494955 vgs_diode_5u 0.877811 vth 0.460896}
-            27 {ioff_0v42 1.60277e-10 ioff_1v2 2.31894e-10 kp 4.22024e-05 n 1.86053 vgs_diode_200n 0.372864 vgs_diode_5u 0.81461 vth 0.331098}
-            125 {ioff_0v42 1.29065e-08 ioff_1v2 1.67579e-08 kp 2.95193e-05 n 1.66022 vgs_diode_200n 0.206533 vgs_diode_5u 0.715409 vth 0.152345}
+            -40 {early_200n 3.45148 early_5u 2.94921 ioff_0v42 1.05484e-12 ioff_1v2 2.16871e-12 kp 5.97901e-05 n 2.20797 vgs_diode_200n 0.494955 vgs_diode_5u 0.877811 vth 0.460896}
+            27 {early_200n 3.8841 early_5u 2.25333 ioff_0v42 1.60277e-10 ioff_1v2 2.31894e-10 kp 4.22024e-05 n 1.86053 vgs_diode_200n 0.372864 vgs_diode_5u 0.81461 vth 0.331098}
+            125 {early_200n 4.38908 early_5u 1.61946 ioff_0v42 1.29065e-08 ioff_1v2 1.67579e-08 kp 2.95193e-05 n 1.66022 vgs_diode_200n 0.206533 vgs_diode_5u 0.715409 vth 0.152345}
         }
         fs {
-            -40 {ioff_0v42 7.0823e-12 ioff_1v2 1.14375e-11 kp 5.1134e-05 n 2.23452 vgs_diode_200n 0.434973 vgs_diode_5u 0.842442 vth 0.398221}
-            27 {ioff_0v42 7.98636e-10 ioff_1v2 1.14963e-09 kp 3.6676e-05 n 1.8838 vgs_diode_200n 0.314718 vgs_diode_5u 0.781203 vth 0.269927}
-            125 {ioff_0v42 3.43613e-08 ioff_1v2 4.27395e-08 kp 2.6015e-05 n 1.67303 vgs_diode_200n 0.157554 vgs_diode_5u 0.686078 vth 0.0927716}
+            -40 {early_200n 3.63949 early_5u 2.6273 ioff_0v42 7.0823e-12 ioff_1v2 1.14375e-11 kp 5.1134e-05 n 2.23452 vgs_diode_200n 0.434973 vgs_diode_5u 0.842442 vth 0.398221}
+            27 {early_200n 4.05825 early_5u 2.00011 ioff_0v42 7.98636e-10 ioff_1v2 1.14963e-09 kp 3.6676e-05 n 1.8838 vgs_diode_200n 0.314718 vgs_diode_5u 0.781203 vth 0.269927}
+            125 {early_200n 4.57558 early_5u 1.4553 ioff_0v42 3.43613e-08 ioff_1v2 4.27395e-08 kp 2.6015e-05 n 1.67303 vgs_diode_200n 0.157554 vgs_diode_5u 0.686078 vth 0.0927716}
         }
         sf {
-            -40 {ioff_0v42 4.30063e-13 ioff_1v2 1.2101e-12 kp 7.4047e-05 n 2.14278 vgs_diode_200n 0.737901 vgs_diode_5u 1.08436 vth 0.71045}
-            27 {ioff_0v42 5.77553e-13 ioff_1v2 1.42357e-12 kp 5.18563e-05 n 1.81194 vgs_diode_200n 0.615455 vgs_diode_5u 1.02148 vth 0.580356}
-            125 {ioff_0v42 1.12258e-10 ioff_1v2 1.53261e-10 kp 3.59006e-05 n 1.63508 vgs_diode_200n 0.444473 vgs_diode_5u 0.919244 vth 0.401984}
+            -40 {early_200n 3.02624 early_5u 3.6429 ioff_0v42 4.30063e-13 ioff_1v2 1.2101e-12 kp 7.4047e-05 n 2.14278 vgs_diode_200n 0.737901 vgs_diode_5u 1.08436 vth 0.71045}
+            27 {early_200n 3.5094 early_5u 2.82908 ioff_0v42 5.77553e-13 ioff_1v2 1.42357e-12 kp 5.18563e-05 n 1.81194 vgs_diode_200n 0.615455 vgs_diode_5u 1.02148 vth 0.580356}
+            125 {early_200n 4.06215 early_5u 2.00102 ioff_0v42 1.12258e-10 ioff_1v2 1.53261e-10 kp 3.59006e-05 n 1.63508 vgs_diode_200n 0.444473 vgs_diode_5u 0.919244 vth 0.401984}
         }
         ss {
-            -40 {ioff_0v42 4.3056e-13 ioff_1v2 1.21086e-12 kp 6.70547e-05 n 2.17061 vgs_diode_200n 0.682495 vgs_diode_5u 1.04512 vth 0.652849}
-            27 {ioff_0v42 1.20315e-12 ioff_1v2 2.33147e-12 kp 4.67774e-05 n 1.83262 vgs_diode_200n 0.561574 vgs_diode_5u 0.985204 vth 0.524326}
-            125 {ioff_0v42 3.52786e-10 ioff_1v2 4.8067e-10 kp 3.23802e-05 n 1.64615 vgs_diode_200n 0.392371 vgs_diode_5u 0.887104 vth 0.34773}
+            -40 {early_200n 3.1793 early_5u 3.41068 ioff_0v42 4.3056e-13 ioff_1v2 1.21086e-12 kp 6.70547e-05 n 2.17061 vgs_diode_200n 0.682495 vgs_diode_5u 1.04512 vth 0.652849}
+            27 {early_200n 3.65811 early_5u 2.59249 ioff_0v42 1.20315e-12 ioff_1v2 2.33147e-12 kp 4.67774e-05 n 1.83262 vgs_diode_200n 0.561574 vgs_diode_5u 0.985204 vth 0.524326}
+            125 {early_200n 4.19897 early_5u 1.82367 ioff_0v42 3.52786e-10 ioff_1v2 4.8067e-10 kp 3.23802e-05 n 1.64615 vgs_diode_200n 0.392371 vgs_diode_5u 0.887104 vth 0.34773}
         }
         tt {
-            -40 {ioff_0v42 4.48903e-13 ioff_1v2 1.23906e-12 kp 6.44015e-05 n 2.18916 vgs_diode_200n 0.588373 vgs_diode_5u 0.959044 vth 0.556597}
-            27 {ioff_0v42 1.21212e-11 ioff_1v2 1.81312e-11 kp 4.49563e-05 n 1.84613 vgs_diode_200n 0.466725 vgs_diode_5u 0.897533 vth 0.427405}
-            125 {ioff_0v42 2.32944e-09 ioff_1v2 3.13749e-09 kp 3.11619e-05 n 1.65294 vgs_diode_200n 0.297374 vgs_diode_5u 0.79867 vth 0.24971}
+            -40 {early_200n 3.31201 early_5u 3.1956 ioff_0v42 4.48903e-13 ioff_1v2 1.23906e-12 kp 6.44015e-05 n 2.18916 vgs_diode_200n 0.588373 vgs_diode_5u 0.959044 vth 0.556597}
+            27 {early_200n 3.76855 early_5u 2.43197 ioff_0v42 1.21212e-11 ioff_1v2 1.81312e-11 kp 4.49563e-05 n 1.84613 sigma_vth 0.0133488 vgs_diode_200n 0.466725 vgs_diode_5u 0.897533 vth 0.427405}
+            125 {early_200n 4.28277 early_5u 1.72722 ioff_0v42 2.32944e-09 ioff_1v2 3.13749e-09 kp 3.11619e-05 n 1.65294 vgs_diode_200n 0.297374 vgs_diode_5u 0.79867 vth 0.24971}
         }
     }
     cut_p_w16_l1 {
         ff {
-            -40 {ioff_0v42 1.67309e-12 ioff_1v2 3.03947e-12 kp 7.95139e-05 n 2.26405 vgs_diode_200n 0.40671 vgs_diode_5u 0.575725 vth 0.524664}
-            27 {ioff_0v42 4.56617e-10 ioff_1v2 6.349e-10 kp 5.50057e-05 n 1.88129 vgs_diode_200n 0.26748 vgs_diode_5u 0.463099 vth 0.400724}
-            125 {ioff_0v42 5.77004e-08 ioff_1v2 7.48973e-08 kp 3.72412e-05 n 1.65528 vgs_diode_200n 0.0895319 vgs_diode_5u 0.305003 vth 0.230967}
+            -40 {early_200n 1.96276 early_5u 3.99344 ioff_0v42 1.67309e-12 ioff_1v2 3.03947e-12 kp 7.95139e-05 n 2.26405 vgs_diode_200n 0.40671 vgs_diode_5u 0.575725 vth 0.524664}
+            27 {early_200n 2.34253 early_5u 4.56107 ioff_0v42 4.56617e-10 ioff_1v2 6.349e-10 kp 5.50057e-05 n 1.88129 vgs_diode_200n 0.26748 vgs_diode_5u 0.463099 vth 0.400724}
+            125 {early_200n 2.91026 early_5u 5.19614 ioff_0v42 5.77004e-08 ioff_1v2 7.48973e-08 kp 3.72412e-05 n 1.65528 vgs_diode_200n 0.0895319 vgs_diode_5u 0.305003 vth 0.230967}
         }
         fs {
-            -40 {ioff_0v42 1.17154e-11 ioff_1v2 1.77745e-11 kp 7.23665e-05 n 2.27938 vgs_diode_200n 0.347935 vgs_diode_5u 0.518381 vth 0.465033}
-            27 {ioff_0v42 2.31139e-09 ioff_1v2 3.20184e-09 kp 5.05009e-05 n 1.89636 vgs_diode_200n 0.208828 vgs_diode_5u 0.406179 vth 0.341541}
-            125 {ioff_0v42 1.642e-07 ioff_1v2 2.09201e-07 kp 3.44839e-05 n 1.66371 vgs_diode_200n 0.0477553 vgs_diode_5u 0.249684 vth 0.172067}
+            -40 {early_200n 2.01803 early_5u 4.20719 ioff_0v42 1.17154e-11 ioff_1v2 1.77745e-11 kp 7.23665e-05 n 2.27938 vgs_diode_200n 0.347935 vgs_diode_5u 0.518381 vth 0.465033}
+            27 {early_200n 2.40534 early_5u 4.76434 ioff_0v42 2.31139e-09 ioff_1v2 3.20184e-09 kp 5.05009e-05 n 1.89636 vgs_diode_200n 0.208828 vgs_diode_5u 0.406179 vth 0.341541}
+            125 {early_200n 3.09391 early_5u 5.385 ioff_0v42 1.642e-07 ioff_1v2 2.09201e-07 kp 3.44839e-05 n 1.66371 vgs_diode_200n 0.0477553 vgs_diode_5u 0.249684 vth 0.172067}
         }
         sf {
-            -40 {ioff_0v42 4.30267e-13 ioff_1v2 1.21041e-12 kp 9.27203e-05 n 2.19754 vgs_diode_200n 0.6298 vgs_diode_5u 0.796321 vth 0.751449}
-            27 {ioff_0v42 1.1789e-12 ioff_1v2 2.2478e-12 kp 6.4779e-05 n 1.82889 vgs_diode_200n 0.491179 vgs_diode_5u 0.682222 vth 0.625975}
-            125 {ioff_0v42 6.44351e-10 ioff_1v2 8.43186e-10 kp 4.39193e-05 n 1.62905 vgs_diode_200n 0.304925 vgs_diode_5u 0.522118 vth 0.455069}
+            -40 {early_200n 1.88923 early_5u 3.56255 ioff_0v42 4.30267e-13 ioff_1v2 1.21041e-12 kp 9.27203e-05 n 2.19754 vgs_diode_200n 0.6298 vgs_diode_5u 0.796321 vth 0.751449}
+            27 {early_200n 2.26731 early_5u 4.17479 ioff_0v42 1.1789e-12 ioff_1v2 2.2478e-12 kp 6.4779e-05 n 1.82889 vgs_diode_200n 0.491179 vgs_diode_5u 0.682222 vth 0.625975}
+            125 {early_200n 2.79499 early_5u 4.88191 ioff_0v42 6.44351e-10 ioff_1v2 8.43186e-10 kp 4.39193e-05 n 1.62905 vgs_diode_200n 0.304925 vgs_diode_5u 0.522118 vth 0.455069}
         }
         ss {
-            -40 {ioff_0v42 4.3214e-13 ioff_1v2 1.21315e-12 kp 9.00527e-05 n 2.21177 vgs_diode_200n 0.575746 vgs_diode_5u 0.742753 vth 0.696187}
-            27 {ioff_0v42 4.01078e-12 ioff_1v2 6.16015e-12 kp 6.22066e-05 n 1.84064 vgs_diode_200n 0.436936 vgs_diode_5u 0.629109 vth 0.571189}
-            125 {ioff_0v42 2.01532e-09 ioff_1v2 2.62962e-09 kp 4.19124e-05 n 1.6356 vgs_diode_200n 0.250939 vgs_diode_5u 0.469373 vth 0.400669}
+            -40 {early_200n 1.92667 early_5u 3.72429 ioff_0v42 4.3214e-13 ioff_1v2 1.21315e-12 kp 9.00527e-05 n 2.21177 vgs_diode_200n 0.575746 vgs_diode_5u 0.742753 vth 0.696187}
+            27 {early_200n 2.31132 early_5u 4.33982 ioff_0v42 4.01078e-12 ioff_1v2 6.16015e-12 kp 6.22066e-05 n 1.84064 vgs_diode_200n 0.436936 vgs_diode_5u 0.629109 vth 0.571189}
+            125 {early_200n 2.84832 early_5u 5.04081 ioff_0v42 2.01532e-09 ioff_1v2 2.62962e-09 kp 4.19124e-05 n 1.6356 vgs_diode_200n 0.250939 vgs_diode_5u 0.469373 vth 0.400669}
         }
         tt {
-            -40 {ioff_0v42 4.81941e-13 ioff_1v2 1.28625e-12 kp 8.59684e-05 n 2.23805 vgs_diode_200n 0.491019 vgs_diode_5u 0.658872 vth 0.610167}
-            27 {ioff_0v42 4.16466e-11 ioff_1v2 5.83277e-11 kp 5.91036e-05 n 1.86039 vgs_diode_200n 0.351929 vgs_diode_5u 0.545743 vth 0.485706}
-            125 {ioff_0v42 1.14061e-08 ioff_1v2 1.48893e-08 kp 3.97612e-05 n 1.64512 vgs_diode_200n 0.167375 vgs_diode_5u 0.386613 vth 0.315599}
+            -40 {early_200n 1.94203 early_5u 3.85313 ioff_0v42 4.81941e-13 ioff_1v2 1.28625e-12 kp 8.59684e-05 n 2.23805 vgs_diode_200n 0.491019 vgs_diode_5u 0.658872 vth 0.610167}
+            27 {early_200n 2.32421 early_5u 4.44707 ioff_0v42 4.16466e-11 ioff_1v2 5.83277e-11 kp 5.91036e-05 n 1.86039 sigma_vth 0.00359242 vgs_diode_200n 0.351929 vgs_diode_5u 0.545743 vth 0.485706}
+            125 {early_200n 2.86273 early_5u 5.11591 ioff_0v42 1.14061e-08 ioff_1v2 1.48893e-08 kp 3.97612e-05 n 1.64512 vgs_diode_200n 0.167375 vgs_diode_5u 0.386613 vth 0.315599}
         }
     }
     cut_p_w8_l1 {
         ff {
-            -40 {ioff_0v42 1.0485e-12 ioff_1v2 2.12025e-12 kp 7.97051e-05 n 2.26369 vgs_diode_200n 0.440219 vgs_diode_5u 0.624966 vth 0.524738}
-            27 {ioff_0v42 2.27802e-10 ioff_1v2 3.17053e-10 kp 5.51388e-05 n 1.88093 vgs_diode_200n 0.304596 vgs_diode_5u 0.521264 vth 0.400771}
-            125 {ioff_0v42 2.88109e-08 ioff_1v2 3.73992e-08 kp 3.73324e-05 n 1.65506 vgs_diode_200n 0.127218 vgs_diode_5u 0.372741 vth 0.230986}
+            -40 {early_200n 2.15334 early_5u 4.83106 ioff_0v42 1.0485e-12 ioff_1v2 2.12025e-12 kp 7.97051e-05 n 2.26369 vgs_diode_200n 0.440219 vgs_diode_5u 0.624966 vth 0.524738}
+            27 {early_200n 2.56232 early_5u 5.33919 ioff_0v42 2.27802e-10 ioff_1v2 3.17053e-10 kp 5.51388e-05 n 1.88093 vgs_diode_200n 0.304596 vgs_diode_5u 0.521264 vth 0.400771}
+            125 {early_200n 3.15238 early_5u 5.72064 ioff_0v42 2.88109e-08 ioff_1v2 3.73992e-08 kp 3.73324e-05 n 1.65506 vgs_diode_200n 0.127218 vgs_diode_5u 0.372741 vth 0.230986}
         }
         fs {
-            -40 {ioff_0v42 6.09927e-12 ioff_1v2 9.53125e-12 kp 7.23297e-05 n 2.27954 vgs_diode_200n 0.38115 vgs_diode_5u 0.56927 vth 0.464928}
-            27 {ioff_0v42 1.15957e-09 ioff_1v2 1.60659e-09 kp 5.04802e-05 n 1.89652 vgs_diode_200n 0.245749 vgs_diode_5u 0.466029 vth 0.341446}
-            125 {ioff_0v42 8.22433e-08 ioff_1v2 1.04777e-07 kp 3.44731e-05 n 1.6638 vgs_diode_200n 0.0772896 vgs_diode_5u 0.318941 vth 0.171983}
+            -40 {early_200n 2.23395 early_5u 5.06248 ioff_0v42 6.09927e-12 ioff_1v2 9.53125e-12 kp 7.23297e-05 n 2.27954 vgs_diode_200n 0.38115 vgs_diode_5u 0.56927 vth 0.464928}
+            27 {early_200n 2.65081 early_5u 5.52851 ioff_0v42 1.15957e-09 ioff_1v2 1.60659e-09 kp 5.04802e-05 n 1.89652 vgs_diode_200n 0.245749 vgs_diode_5u 0.466029 vth 0.341446}
+            125 {early_200n 3.32899 early_5u 5.82855 ioff_0v42 8.22433e-08 ioff_1v2 1.04777e-07 kp 3.44731e-05 n 1.6638 vgs_diode_200n 0.0772896 vgs_diode_5u 0.318941 vth 0.171983}
         }
         sf {
-            -40 {ioff_0v42 4.30139e-13 ioff_1v2 1.2102e-12 kp 9.26983e-05 n 2.19727 vgs_diode_200n 0.664734 vgs_diode_5u 0.843363 vth 0.752974}
-            27 {ioff_0v42 7.88793e-13 ioff_1v2 1.70719e-12 kp 6.47929e-05 n 1.8287 vgs_diode_200n 0.529181 vgs_diode_5u 0.738122 vth 0.627497}
-            125 {ioff_0v42 3.12399e-10 ioff_1v2 4.09134e-10 kp 4.3943e-05 n 1.62896 vgs_diode_200n 0.347605 vgs_diode_5u 0.587347 vth 0.456588}
+            -40 {early_200n 2.02584 early_5u 4.36912 ioff_0v42 4.30139e-13 ioff_1v2 1.2102e-12 kp 9.26983e-05 n 2.19727 vgs_diode_200n 0.664734 vgs_diode_5u 0.843363 vth 0.752974}
+            27 {early_200n 2.43291 early_5u 4.98746 ioff_0v42 7.88793e-13 ioff_1v2 1.70719e-12 kp 6.47929e-05 n 1.8287 vgs_diode_200n 0.529181 vgs_diode_5u 0.738122 vth 0.627497}
+            125 {early_200n 2.99295 early_5u 5.5558 ioff_0v42 3.12399e-10 ioff_1v2 4.09134e-10 kp 4.3943e-05 n 1.62896 vgs_diode_200n 0.347605 vgs_diode_5u 0.587347 vth 0.456588}
         }
         ss {
-            -40 {ioff_0v42 4.31027e-13 ioff_1v2 1.2115e-12 kp 8.98318e-05 n 2.21207 vgs_diode_200n 0.610518 vgs_diode_5u 0.790534 vth 0.697542}
-            27 {ioff_0v42 2.15608e-12 ioff_1v2 3.59617e-12 kp 6.20732e-05 n 1.84093 vgs_diode_200n 0.474944 vgs_diode_5u 0.685886 vth 0.572577}
-            125 {ioff_0v42 9.80601e-10 ioff_1v2 1.27985e-09 kp 4.18316e-05 n 1.63579 vgs_diode_200n 0.293501 vgs_diode_5u 0.5357 vth 0.402093}
+            -40 {early_200n 2.08036 early_5u 4.55963 ioff_0v42 4.31027e-13 ioff_1v2 1.2115e-12 kp 8.98318e-05 n 2.21207 vgs_diode_200n 0.610518 vgs_diode_5u 0.790534 vth 0.697542}
+            27 {early_200n 2.49539 early_5u 5.16492 ioff_0v42 2.15608e-12 ioff_1v2 3.59617e-12 kp 6.20732e-05 n 1.84093 vgs_diode_200n 0.474944 vgs_diode_5u 0.685886 vth 0.572577}
+            125 {early_200n 3.06601 early_5u 5.69236 ioff_0v42 9.80601e-10 ioff_1v2 1.27985e-09 kp 4.18316e-05 n 1.63579 vgs_diode_200n 0.293501 vgs_diode_5u 0.5357 vth 0.402093}
         }
         tt {
-            -40 {ioff_0v42 4.55323e-13 ioff_1v2 1.24716e-12 kp 8.59891e-05 n 2.23798 vgs_diode_200n 0.525187 vgs_diode_5u 0.707209 vth 0.61088}
-            27 {ioff_0v42 2.06349e-11 ioff_1v2 2.92099e-11 kp 5.91226e-05 n 1.86036 vgs_diode_200n 0.389529 vgs_diode_5u 0.603068 vth 0.486422}
-            125 {ioff_0v42 5.62418e-09 ioff_1v2 7.34223e-09 kp 3.97763e-05 n 1.64511 vgs_diode_200n 0.20886 vgs_diode_5u 0.453568 vth 0.316322}
+            -40 {early_200n 2.1132 early_5u 4.69178 ioff_0v42 4.55323e-13 ioff_1v2 1.24716e-12 kp 8.59891e-05 n 2.23798 vgs_diode_200n 0.525187 vgs_diode_5u 0.707209 vth 0.61088}
+            27 {early_200n 2.52539 early_5u 5.25277 ioff_0v42 2.06349e-11 ioff_1v2 2.92099e-11 kp 5.91226e-05 n 1.86036 sigma_vth 0.00238059 vgs_diode_200n 0.389529 vgs_diode_5u 0.603068 vth 0.486422}
+            125 {early_200n 3.09619 early_5u 5.71212 ioff_0v42 5.62418e-09 ioff_1v2 7.34223e-09 kp 3.97763e-05 n 1.64511 vgs_diode_200n 0.20886 vgs_diode_5u 0.453568 vth 0.316322}
         }
     }
     inverter_n_w0p42_l0p35 {
@@ -213,137 +220,137 @@ set sky130_devices {
     }
     inverter_p_w0p42_l0p35 {
         ff {
-            -40 {ioff_0v42 5.06286e-10 ioff_1v2 1.24568e-09 kp 5.05075e-05 n 2.25226 vgs_diode_200n 0.29685 vgs_diode_5u 0.647834 vth 0.300727}
-            27 {ioff_0v42 2.04145e-08 ioff_1v2 4.68873e-08 kp 3.65587e-05 n 1.89763 vgs_diode_200n 0.182883 vgs_diode_5u 0.582901 vth 0.167743}
-            125 {ioff_0v42 2.86288e-07 ioff_1v2 5.15379e-07 kp 2.5617e-05 n 1.6936 vgs_diode_200n 0.0697635 vgs_diode_5u 0.490334 vth -0.0159197}
+            -40 {early_200n 0.815997 early_5u 1.42196 ioff_0v42 5.06286e-10 ioff_1v2 1.24568e-09 kp 5.05075e-05 n 2.25226 vgs_diode_200n 0.29685 vgs_diode_5u 0.647834 vth 0.300727}
+            27 {early_200n 0.92684 early_5u 1.39091 ioff_0v42 2.04145e-08 ioff_1v2 4.68873e-08 kp 3.65587e-05 n 1.89763 vgs_diode_200n 0.182883 vgs_diode_5u 0.582901 vth 0.167743}
+            125 {early_200n 1.17695 early_5u 1.24646 ioff_0v42 2.86288e-07 ioff_1v2 5.15379e-07 kp 2.5617e-05 n 1.6936 vgs_diode_200n 0.0697635 vgs_diode_5u 0.490334 vth -0.0159197}
         }
         fs {
-            -40 {ioff_0v42 4.75065e-09 ioff_1v2 1.11182e-08 kp 3.8111e-05 n 2.32993 vgs_diode_200n 0.229958 vgs_diode_5u 0.625087 vth 0.224043}
-            27 {ioff_0v42 7.06942e-08 ioff_1v2 1.40072e-07 kp 2.79931e-05 n 1.96495 vgs_diode_200n 0.128556 vgs_diode_5u 0.56608 vth 0.0951479}
-            125 {ioff_0v42 5.02184e-07 ioff_1v2 7.72993e-07 kp 1.99583e-05 n 1.73148 vgs_diode_200n 0.0531418 vgs_diode_5u 0.485055 vth -0.0844505}
+            -40 {early_200n 1.00538 early_5u 1.43851 ioff_0v42 4.75065e-09 ioff_1v2 1.11182e-08 kp 3.8111e-05 n 2.32993 vgs_diode_200n 0.229958 vgs_diode_5u 0.625087 vth 0.224043}
+            27 {early_200n 1.16407 early_5u 1.32649 ioff_0v42 7.06942e-08 ioff_1v2 1.40072e-07 kp 2.79931e-05 n 1.96495 vgs_diode_200n 0.128556 vgs_diode_5u 0.56608 vth 0.0951479}
+            125 {early_200n 1.45906 early_5u 1.13856 ioff_0v42 5.02184e-07 ioff_1v2 7.72993e-07 kp 1.99583e-05 n 1.73148 vgs_diode_200n 0.0531418 vgs_diode_5u 0.485055 vth -0.0844505}
         }
         sf {
-            -40 {ioff_0v42 4.32836e-13 ioff_1v2 1.21673e-12 kp 6.3954e-05 n 2.16917 vgs_diode_200n 0.607619 vgs_diode_5u 0.917517 vth 0.637602}
-            27 {ioff_0v42 4.23162e-12 ioff_1v2 9.8225e-12 kp 4.69157e-05 n 1.84063 vgs_diode_200n 0.484179 vgs_diode_5u 0.848118 vth 0.505251}
-            125 {ioff_0v42 1.55943e-09 ioff_1v2 3.32446e-09 kp 3.27587e-05 n 1.66282 vgs_diode_200n 0.318246 vgs_diode_5u 0.743175 vth 0.32366}
+            -40 {early_200n 0.789079 early_5u 1.47434 ioff_0v42 4.32836e-13 ioff_1v2 1.21673e-12 kp 6.3954e-05 n 2.16917 vgs_diode_200n 0.607619 vgs_diode_5u 0.917517 vth 0.637602}
+            27 {early_200n 0.893038 early_5u 1.49779 ioff_0v42 4.23162e-12 ioff_1v2 9.8225e-12 kp 4.69157e-05 n 1.84063 vgs_diode_200n 0.484179 vgs_diode_5u 0.848118 vth 0.505251}
+            125 {early_200n 1.04562 early_5u 1.41233 ioff_0v42 1.55943e-09 ioff_1v2 3.32446e-09 kp 3.27587e-05 n 1.66282 vgs_diode_200n 0.318246 vgs_diode_5u 0.743175 vth 0.32366}
         }
         ss {
-            -40 {ioff_0v42 4.84003e-13 ioff_1v2 1.32944e-12 kp 5.2969e-05 n 2.2523 vgs_diode_200n 0.545574 vgs_diode_5u 0.890228 vth 0.564709}
-            27 {ioff_0v42 3.20613e-11 ioff_1v2 6.7402e-11 kp 3.77376e-05 n 1.90535 vgs_diode_200n 0.425167 vgs_diode_5u 0.827873 vth 0.437512}
-            125 {ioff_0v42 5.51571e-09 ioff_1v2 1.06181e-08 kp 2.60193e-05 n 1.69787 vgs_diode_200n 0.262874 vgs_diode_5u 0.731689 vth 0.261358}
+            -40 {early_200n 1.02548 early_5u 1.6244 ioff_0v42 4.84003e-13 ioff_1v2 1.32944e-12 kp 5.2969e-05 n 2.2523 vgs_diode_200n 0.545574 vgs_diode_5u 0.890228 vth 0.564709}
+            27 {early_200n 1.1681 early_5u 1.5329 ioff_0v42 3.20613e-11 ioff_1v2 6.7402e-11 kp 3.77376e-05 n 1.90535 vgs_diode_200n 0.425167 vgs_diode_5u 0.827873 vth 0.437512}
+            125 {early_200n 1.35809 early_5u 1.35216 ioff_0v42 5.51571e-09 ioff_1v2 1.06181e-08 kp 2.60193e-05 n 1.69787 vgs_diode_200n 0.262874 vgs_diode_5u 0.731689 vth 0.261358}
         }
         tt {
-            -40 {ioff_0v42 6.29936e-12 ioff_1v2 1.51295e-11 kp 5.28724e-05 n 2.25117 vgs_diode_200n 0.419005 vgs_diode_5u 0.764579 vth 0.433652}
-            27 {ioff_0v42 1.08086e-09 ioff_1v2 2.44298e-09 kp 3.78291e-05 n 1.90011 vgs_diode_200n 0.300036 vgs_diode_5u 0.70013 vth 0.303099}
-            125 {ioff_0v42 5.26335e-08 ioff_1v2 1.02847e-07 kp 2.621e-05 n 1.69517 vgs_diode_200n 0.149098 vgs_diode_5u 0.603754 vth 0.122619}
+            -40 {early_200n 0.875802 early_5u 1.4987 ioff_0v42 6.29936e-12 ioff_1v2 1.51295e-11 kp 5.28724e-05 n 2.25117 vgs_diode_200n 0.419005 vgs_diode_5u 0.764579 vth 0.433652}
+            27 {early_200n 0.994034 early_5u 1.44932 ioff_0v42 1.08086e-09 ioff_1v2 2.44298e-09 kp 3.78291e-05 n 1.90011 sigma_vth 0.0239109 vgs_diode_200n 0.300036 vgs_diode_5u 0.70013 vth 0.303099}
+            125 {early_200n 1.18489 early_5u 1.29757 ioff_0v42 5.26335e-08 ioff_1v2 1.02847e-07 kp 2.621e-05 n 1.69517 vgs_diode_200n 0.149098 vgs_diode_5u 0.603754 vth 0.122619}
         }
     }
     inverter_p_w0p42_l1 {
         ff {
-            -40 {ioff_0v42 7.53689e-13 ioff_1v2 1.70662e-12 kp 6.87361e-05 n 2.16517 vgs_diode_200n 0.533864 vgs_diode_5u 0.999726 vth 0.450792}
-            27 {ioff_0v42 7.40899e-11 ioff_1v2 1.07528e-10 kp 5.00245e-05 n 1.81864 vgs_diode_200n 0.422214 vgs_diode_5u 0.953051 vth 0.323726}
-            125 {ioff_0v42 5.73055e-09 ioff_1v2 7.52521e-09 kp 3.60572e-05 n 1.63248 vgs_diode_200n 0.266044 vgs_diode_5u 0.876271 vth 0.150187}
+            -40 {early_200n 4.08727 early_5u 2.04733 ioff_0v42 7.53689e-13 ioff_1v2 1.70662e-12 kp 6.87361e-05 n 2.16517 vgs_diode_200n 0.533864 vgs_diode_5u 0.999726 vth 0.450792}
+            27 {early_200n 4.53061 early_5u 1.53776 ioff_0v42 7.40899e-11 ioff_1v2 1.07528e-10 kp 5.00245e-05 n 1.81864 vgs_diode_200n 0.422214 vgs_diode_5u 0.953051 vth 0.323726}
+            125 {early_200n 4.97959 early_5u 1.16733 ioff_0v42 5.73055e-09 ioff_1v2 7.52521e-09 kp 3.60572e-05 n 1.63248 vgs_diode_200n 0.266044 vgs_diode_5u 0.876271 vth 0.150187}
         }
         fs {
-            -40 {ioff_0v42 3.69507e-12 ioff_1v2 6.12712e-12 kp 5.9436e-05 n 2.19066 vgs_diode_200n 0.476018 vgs_diode_5u 0.970094 vth 0.388333}
-            27 {ioff_0v42 3.66974e-10 ioff_1v2 5.19466e-10 kp 4.39425e-05 n 1.83907 vgs_diode_200n 0.365622 vgs_diode_5u 0.924856 vth 0.262516}
-            125 {ioff_0v42 1.55966e-08 ioff_1v2 1.94604e-08 kp 3.19903e-05 n 1.64394 vgs_diode_200n 0.215086 vgs_diode_5u 0.852774 vth 0.0905019}
+            -40 {early_200n 4.47193 early_5u 1.7335 ioff_0v42 3.69507e-12 ioff_1v2 6.12712e-12 kp 5.9436e-05 n 2.19066 vgs_diode_200n 0.476018 vgs_diode_5u 0.970094 vth 0.388333}
+            27 {early_200n 4.87171 early_5u 1.34651 ioff_0v42 3.66974e-10 ioff_1v2 5.19466e-10 kp 4.39425e-05 n 1.83907 vgs_diode_200n 0.365622 vgs_diode_5u 0.924856 vth 0.262516}
+            125 {early_200n 5.21042 early_5u 1.06264 ioff_0v42 1.55966e-08 ioff_1v2 1.94604e-08 kp 3.19903e-05 n 1.64394 vgs_diode_200n 0.215086 vgs_diode_5u 0.852774 vth 0.0905019}
         }
         sf {
-            -40 {ioff_0v42 4.30008e-13 ioff_1v2 1.21001e-12 kp 8.12014e-05 n 2.09322 vgs_diode_200n 0.811101 vgs_diode_5u 1.25045 vth 0.738792}
-            27 {ioff_0v42 4.54082e-13 ioff_1v2 1.24421e-12 kp 6.05311e-05 n 1.76931 vgs_diode_200n 0.697891 vgs_diode_5u 1.19946 vth 0.610631}
-            125 {ioff_0v42 2.24228e-11 ioff_1v2 3.06307e-11 kp 4.3811e-05 n 1.60791 vgs_diode_200n 0.538872 vgs_diode_5u 1.11732 vth 0.437034}
+            -40 {early_200n 3.73729 early_5u 2.46402 ioff_0v42 4.30008e-13 ioff_1v2 1.21001e-12 kp 8.12014e-05 n 2.09322 vgs_diode_200n 0.811101 vgs_diode_5u 1.25045 vth 0.738792}
+            27 {early_200n 4.23586 early_5u 1.82625 ioff_0v42 4.54082e-13 ioff_1v2 1.24421e-12 kp 6.05311e-05 n 1.76931 vgs_diode_200n 0.697891 vgs_diode_5u 1.19946 vth 0.610631}
+            125 {early_200n 4.74946 early_5u 1.34372 ioff_0v42 2.24228e-11 ioff_1v2 3.06307e-11 kp 4.3811e-05 n 1.60791 vgs_diode_200n 0.538872 vgs_diode_5u 1.11732 vth 0.437034}
         }
         ss {
-            -40 {ioff_0v42 4.30064e-13 ioff_1v2 1.21009e-12 kp 7.33624e-05 n 2.11827 vgs_diode_200n 0.760493 vgs_diode_5u 1.22042 vth 0.684537}
-            27 {ioff_0v42 5.42613e-13 ioff_1v2 1.3663e-12 kp 5.51548e-05 n 1.78599 vgs_diode_200n 0.647999 vgs_diode_5u 1.16988 vth 0.557361}
-            125 {ioff_0v42 6.65612e-11 ioff_1v2 8.79109e-11 kp 4.00417e-05 n 1.61704 vgs_diode_200n 0.490039 vgs_diode_5u 1.09118 vth 0.385245}
+            -40 {early_200n 4.17186 early_5u 2.1272 ioff_0v42 4.30064e-13 ioff_1v2 1.21009e-12 kp 7.33624e-05 n 2.11827 vgs_diode_200n 0.760493 vgs_diode_5u 1.22042 vth 0.684537}
+            27 {early_200n 4.64417 early_5u 1.61212 ioff_0v42 5.42613e-13 ioff_1v2 1.3663e-12 kp 5.51548e-05 n 1.78599 vgs_diode_200n 0.647999 vgs_diode_5u 1.16988 vth 0.557361}
+            125 {early_200n 5.05447 early_5u 1.22524 ioff_0v42 6.65612e-11 ioff_1v2 8.79109e-11 kp 4.00417e-05 n 1.61704 vgs_diode_200n 0.490039 vgs_diode_5u 1.09118 vth 0.385245}
         }
         tt {
-            -40 {ioff_0v42 4.34851e-13 ioff_1v2 1.21731e-12 kp 7.3685e-05 n 2.14042 vgs_diode_200n 0.644715 vgs_diode_5u 1.10023 vth 0.565813}
-            27 {ioff_0v42 3.57009e-12 ioff_1v2 5.66945e-12 kp 5.3685e-05 n 1.80157 vgs_diode_200n 0.53296 vgs_diode_5u 1.05365 vth 0.438916}
-            125 {ioff_0v42 7.03517e-10 ioff_1v2 9.37518e-10 kp 3.84237e-05 n 1.62459 vgs_diode_200n 0.375429 vgs_diode_5u 0.977641 vth 0.266276}
+            -40 {early_200n 4.07155 early_5u 2.15459 ioff_0v42 4.34851e-13 ioff_1v2 1.21731e-12 kp 7.3685e-05 n 2.14042 vgs_diode_200n 0.644715 vgs_diode_5u 1.10023 vth 0.565813}
+            27 {early_200n 4.53604 early_5u 1.60693 ioff_0v42 3.57009e-12 ioff_1v2 5.66945e-12 kp 5.3685e-05 n 1.80157 sigma_vth 0.0152667 vgs_diode_200n 0.53296 vgs_diode_5u 1.05365 vth 0.438916}
+            125 {early_200n 4.97492 early_5u 1.20854 ioff_0v42 7.03517e-10 ioff_1v2 9.37518e-10 kp 3.84237e-05 n 1.62459 vgs_diode_200n 0.375429 vgs_diode_5u 0.977641 vth 0.266276}
         }
     }
     inverter_p_w1_l0p35 {
         ff {
-            -40 {ioff_0v42 2.55604e-10 ioff_1v2 5.98539e-10 kp 5.43175e-05 n 2.21965 vgs_diode_200n 0.289699 vgs_diode_5u 0.54385 vth 0.341387}
-            27 {ioff_0v42 1.74698e-08 ioff_1v2 3.85491e-08 kp 3.96761e-05 n 1.87387 vgs_diode_200n 0.166637 vgs_diode_5u 0.456283 vth 0.209622}
-            125 {ioff_0v42 3.84569e-07 ioff_1v2 6.83826e-07 kp 2.81678e-05 n 1.6848 vgs_diode_200n 0.0473244 vgs_diode_5u 0.337404 vth 0.0291051}
+            -40 {early_200n 0.799338 early_5u 1.51815 ioff_0v42 2.55604e-10 ioff_1v2 5.98539e-10 kp 5.43175e-05 n 2.21965 vgs_diode_200n 0.289699 vgs_diode_5u 0.54385 vth 0.341387}
+            27 {early_200n 0.905918 early_5u 1.61638 ioff_0v42 1.74698e-08 ioff_1v2 3.85491e-08 kp 3.96761e-05 n 1.87387 vgs_diode_200n 0.166637 vgs_diode_5u 0.456283 vth 0.209622}
+            125 {early_200n 1.18622 early_5u 1.61717 ioff_0v42 3.84569e-07 ioff_1v2 6.83826e-07 kp 2.81678e-05 n 1.6848 vgs_diode_200n 0.0473244 vgs_diode_5u 0.337404 vth 0.0291051}
         }
         fs {
-            -40 {ioff_0v42 1.93753e-09 ioff_1v2 4.47783e-09 kp 4.56982e-05 n 2.26134 vgs_diode_200n 0.233954 vgs_diode_5u 0.503582 vth 0.279972}
-            27 {ioff_0v42 5.79965e-08 ioff_1v2 1.21716e-07 kp 3.3571e-05 n 1.90223 vgs_diode_200n 0.116444 vgs_diode_5u 0.419326 vth 0.149585}
-            125 {ioff_0v42 7.25237e-07 ioff_1v2 1.16598e-06 kp 2.3966e-05 n 1.69271 vgs_diode_200n 0.032011 vgs_diode_5u 0.310966 vth -0.0302072}
+            -40 {early_200n 0.862421 early_5u 1.64313 ioff_0v42 1.93753e-09 ioff_1v2 4.47783e-09 kp 4.56982e-05 n 2.26134 vgs_diode_200n 0.233954 vgs_diode_5u 0.503582 vth 0.279972}
+            27 {early_200n 0.994972 early_5u 1.69595 ioff_0v42 5.79965e-08 ioff_1v2 1.21716e-07 kp 3.3571e-05 n 1.90223 vgs_diode_200n 0.116444 vgs_diode_5u 0.419326 vth 0.149585}
+            125 {early_200n 1.40962 early_5u 1.59356 ioff_0v42 7.25237e-07 ioff_1v2 1.16598e-06 kp 2.3966e-05 n 1.69271 vgs_diode_200n 0.032011 vgs_diode_5u 0.310966 vth -0.0302072}
         }
         sf {
-            -40 {ioff_0v42 4.37052e-13 ioff_1v2 1.22633e-12 kp 6.58701e-05 n 2.12916 vgs_diode_200n 0.557028 vgs_diode_5u 0.788636 vth 0.627811}
-            27 {ioff_0v42 9.60525e-12 ioff_1v2 2.1475e-11 kp 4.93802e-05 n 1.80749 vgs_diode_200n 0.426607 vgs_diode_5u 0.69597 vth 0.494286}
-            125 {ioff_0v42 3.70754e-09 ioff_1v2 7.69675e-09 kp 3.52106e-05 n 1.6413 vgs_diode_200n 0.2535 vgs_diode_5u 0.562178 vth 0.312397}
+            -40 {early_200n 0.747376 early_5u 1.40076 ioff_0v42 4.37052e-13 ioff_1v2 1.22633e-12 kp 6.58701e-05 n 2.12916 vgs_diode_200n 0.557028 vgs_diode_5u 0.788636 vth 0.627811}
+            27 {early_200n 0.834606 early_5u 1.56092 ioff_0v42 9.60525e-12 ioff_1v2 2.1475e-11 kp 4.93802e-05 n 1.80749 vgs_diode_200n 0.426607 vgs_diode_5u 0.69597 vth 0.494286}
+            125 {early_200n 0.970102 early_5u 1.68705 ioff_0v42 3.70754e-09 ioff_1v2 7.69675e-09 kp 3.52106e-05 n 1.6413 vgs_diode_200n 0.2535 vgs_diode_5u 0.562178 vth 0.312397}
         }
         ss {
-            -40 {ioff_0v42 4.86172e-13 ioff_1v2 1.33862e-12 kp 5.94232e-05 n 2.1713 vgs_diode_200n 0.504949 vgs_diode_5u 0.746753 vth 0.570569}
-            27 {ioff_0v42 4.56139e-11 ioff_1v2 9.97696e-11 kp 4.36618e-05 n 1.83169 vgs_diode_200n 0.375436 vgs_diode_5u 0.657006 vth 0.438551}
-            125 {ioff_0v42 1.0849e-08 ioff_1v2 2.2071e-08 kp 3.07011e-05 n 1.64596 vgs_diode_200n 0.203599 vgs_diode_5u 0.526328 vth 0.257551}
+            -40 {early_200n 0.788018 early_5u 1.53933 ioff_0v42 4.86172e-13 ioff_1v2 1.33862e-12 kp 5.94232e-05 n 2.1713 vgs_diode_200n 0.504949 vgs_diode_5u 0.746753 vth 0.570569}
+            27 {early_200n 0.887636 early_5u 1.68387 ioff_0v42 4.56139e-11 ioff_1v2 9.97696e-11 kp 4.36618e-05 n 1.83169 vgs_diode_200n 0.375436 vgs_diode_5u 0.657006 vth 0.438551}
+            125 {early_200n 1.04228 early_5u 1.75461 ioff_0v42 1.0849e-08 ioff_1v2 2.2071e-08 kp 3.07011e-05 n 1.64596 vgs_diode_200n 0.203599 vgs_diode_5u 0.526328 vth 0.257551}
         }
         tt {
-            -40 {ioff_0v42 4.57776e-12 ioff_1v2 1.08134e-11 kp 5.80116e-05 n 2.19436 vgs_diode_200n 0.396789 vgs_diode_5u 0.644183 vth 0.456281}
-            27 {ioff_0v42 1.08661e-09 ioff_1v2 2.39834e-09 kp 4.22049e-05 n 1.85225 vgs_diode_200n 0.26943 vgs_diode_5u 0.555222 vth 0.324411}
-            125 {ioff_0v42 7.78691e-08 ioff_1v2 1.5342e-07 kp 2.96771e-05 n 1.66549 vgs_diode_200n 0.109526 vgs_diode_5u 0.42784 vth 0.143697}
+            -40 {early_200n 0.791133 early_5u 1.52827 ioff_0v42 4.57776e-12 ioff_1v2 1.08134e-11 kp 5.80116e-05 n 2.19436 vgs_diode_200n 0.396789 vgs_diode_5u 0.644183 vth 0.456281}
+            27 {early_200n 0.891851 early_5u 1.65067 ioff_0v42 1.08661e-09 ioff_1v2 2.39834e-09 kp 4.22049e-05 n 1.85225 sigma_vth 0.0176264 vgs_diode_200n 0.26943 vgs_diode_5u 0.555222 vth 0.324411}
+            125 {early_200n 1.06957 early_5u 1.69055 ioff_0v42 7.78691e-08 ioff_1v2 1.5342e-07 kp 2.96771e-05 n 1.66549 vgs_diode_200n 0.109526 vgs_diode_5u 0.42784 vth 0.143697}
         }
     }
     latch_p_w0p84_l0p35 {
         ff {
-            -40 {ioff_0v42 2.44214e-10 ioff_1v2 5.80783e-10 kp 5.42813e-05 n 2.21529 vgs_diode_200n 0.294417 vgs_diode_5u 0.562058 vth 0.336764}
-            27 {ioff_0v42 1.64957e-08 ioff_1v2 3.70538e-08 kp 3.97038e-05 n 1.86581 vgs_diode_200n 0.17236 vgs_diode_5u 0.477976 vth 0.204395}
-            125 {ioff_0v42 3.50592e-07 ioff_1v2 6.35491e-07 kp 2.81578e-05 n 1.67253 vgs_diode_200n 0.0515962 vgs_diode_5u 0.362501 vth 0.0227301}
+            -40 {early_200n 0.786655 early_5u 1.50313 ioff_0v42 2.44214e-10 ioff_1v2 5.80783e-10 kp 5.42813e-05 n 2.21529 vgs_diode_200n 0.294417 vgs_diode_5u 0.562058 vth 0.336764}
+            27 {early_200n 0.889319 early_5u 1.58952 ioff_0v42 1.64957e-08 ioff_1v2 3.70538e-08 kp 3.97038e-05 n 1.86581 vgs_diode_200n 0.17236 vgs_diode_5u 0.477976 vth 0.204395}
+            125 {early_200n 1.15473 early_5u 1.56373 ioff_0v42 3.50592e-07 ioff_1v2 6.35491e-07 kp 2.81578e-05 n 1.67253 vgs_diode_200n 0.0515962 vgs_diode_5u 0.362501 vth 0.0227301}
         }
         fs {
-            -40 {ioff_0v42 1.98218e-09 ioff_1v2 4.69434e-09 kp 4.54475e-05 n 2.26124 vgs_diode_200n 0.237706 vgs_diode_5u 0.523463 vth 0.274677}
-            27 {ioff_0v42 5.61209e-08 ioff_1v2 1.21122e-07 kp 3.33368e-05 n 1.90206 vgs_diode_200n 0.121712 vgs_diode_5u 0.443305 vth 0.143873}
-            125 {ioff_0v42 6.54568e-07 ioff_1v2 1.08508e-06 kp 2.3746e-05 n 1.6935 vgs_diode_200n 0.035813 vgs_diode_5u 0.338592 vth -0.0364607}
+            -40 {early_200n 0.830871 early_5u 1.57494 ioff_0v42 1.98218e-09 ioff_1v2 4.69434e-09 kp 4.54475e-05 n 2.26124 vgs_diode_200n 0.237706 vgs_diode_5u 0.523463 vth 0.274677}
+            27 {early_200n 0.953677 early_5u 1.61595 ioff_0v42 5.61209e-08 ioff_1v2 1.21122e-07 kp 3.33368e-05 n 1.90206 vgs_diode_200n 0.121712 vgs_diode_5u 0.443305 vth 0.143873}
+            125 {early_200n 1.32984 early_5u 1.50049 ioff_0v42 6.54568e-07 ioff_1v2 1.08508e-06 kp 2.3746e-05 n 1.6935 vgs_diode_200n 0.035813 vgs_diode_5u 0.338592 vth -0.0364607}
         }
         sf {
-            -40 {ioff_0v42 4.35255e-13 ioff_1v2 1.22247e-12 kp 6.6149e-05 n 2.12082 vgs_diode_200n 0.566949 vgs_diode_5u 0.808444 vth 0.631653}
-            27 {ioff_0v42 7.62986e-12 ioff_1v2 1.75669e-11 kp 4.96706e-05 n 1.80309 vgs_diode_200n 0.437818 vgs_diode_5u 0.719666 vth 0.497656}
-            125 {ioff_0v42 3.04535e-09 ioff_1v2 6.53009e-09 kp 3.5385e-05 n 1.63986 vgs_diode_200n 0.266632 vgs_diode_5u 0.590911 vth 0.315189}
+            -40 {early_200n 0.717557 early_5u 1.33834 ioff_0v42 4.35255e-13 ioff_1v2 1.22247e-12 kp 6.6149e-05 n 2.12082 vgs_diode_200n 0.566949 vgs_diode_5u 0.808444 vth 0.631653}
+            27 {early_200n 0.79687 early_5u 1.49255 ioff_0v42 7.62986e-12 ioff_1v2 1.75669e-11 kp 4.96706e-05 n 1.80309 vgs_diode_200n 0.437818 vgs_diode_5u 0.719666 vth 0.497656}
+            125 {early_200n 0.921934 early_5u 1.61072 ioff_0v42 3.04535e-09 ioff_1v2 6.53009e-09 kp 3.5385e-05 n 1.63986 vgs_diode_200n 0.266632 vgs_diode_5u 0.590911 vth 0.315189}
         }
         ss {
-            -40 {ioff_0v42 4.78785e-13 ioff_1v2 1.32557e-12 kp 5.97349e-05 n 2.16434 vgs_diode_200n 0.513693 vgs_diode_5u 0.767182 vth 0.574394}
-            27 {ioff_0v42 3.90099e-11 ioff_1v2 8.8701e-11 kp 4.38476e-05 n 1.8338 vgs_diode_200n 0.38627 vgs_diode_5u 0.682017 vth 0.442072}
-            125 {ioff_0v42 9.19483e-09 ioff_1v2 1.95687e-08 kp 3.07781e-05 n 1.65754 vgs_diode_200n 0.217428 vgs_diode_5u 0.557521 vth 0.261167}
+            -40 {early_200n 0.739399 early_5u 1.42151 ioff_0v42 4.78785e-13 ioff_1v2 1.32557e-12 kp 5.97349e-05 n 2.16434 vgs_diode_200n 0.513693 vgs_diode_5u 0.767182 vth 0.574394}
+            27 {early_200n 0.826559 early_5u 1.56132 ioff_0v42 3.90099e-11 ioff_1v2 8.8701e-11 kp 4.38476e-05 n 1.8338 vgs_diode_200n 0.38627 vgs_diode_5u 0.682017 vth 0.442072}
+            125 {early_200n 0.964064 early_5u 1.63129 ioff_0v42 9.19483e-09 ioff_1v2 1.95687e-08 kp 3.07781e-05 n 1.65754 vgs_diode_200n 0.217428 vgs_diode_5u 0.557521 vth 0.261167}
         }
         tt {
-            -40 {ioff_0v42 4.09943e-12 ioff_1v2 9.91673e-12 kp 5.82056e-05 n 2.18982 vgs_diode_200n 0.403416 vgs_diode_5u 0.663351 vth 0.455596}
-            27 {ioff_0v42 9.72629e-10 ioff_1v2 2.20834e-09 kp 4.22812e-05 n 1.84972 vgs_diode_200n 0.277775 vgs_diode_5u 0.578622 vth 0.32329}
-            125 {ioff_0v42 6.9343e-08 ioff_1v2 1.41414e-07 kp 2.96502e-05 n 1.66507 vgs_diode_200n 0.11851 vgs_diode_5u 0.456241 vth 0.142021}
+            -40 {early_200n 0.760199 early_5u 1.46417 ioff_0v42 4.09943e-12 ioff_1v2 9.91673e-12 kp 5.82056e-05 n 2.18982 vgs_diode_200n 0.403416 vgs_diode_5u 0.663351 vth 0.455596}
+            27 {early_200n 0.853405 early_5u 1.57961 ioff_0v42 9.72629e-10 ioff_1v2 2.20834e-09 kp 4.22812e-05 n 1.84972 sigma_vth 0.0159797 vgs_diode_200n 0.277775 vgs_diode_5u 0.578622 vth 0.32329}
+            125 {early_200n 1.01614 early_5u 1.60644 ioff_0v42 6.9343e-08 ioff_1v2 1.41414e-07 kp 2.96502e-05 n 1.66507 vgs_diode_200n 0.11851 vgs_diode_5u 0.456241 vth 0.142021}
         }
     }
     logic_p_lvt_w1_l1 {
         ff {
-            -40 {ioff_0v42 1.11056e-12 ioff_1v2 2.24453e-12 kp 6.02855e-05 n 2.20983 vgs_diode_200n 0.488078 vgs_diode_5u 0.847117 vth 0.465764}
-            27 {ioff_0v42 1.78106e-10 ioff_1v2 2.55441e-10 kp 4.2318e-05 n 1.86691 vgs_diode_200n 0.363414 vgs_diode_5u 0.778916 vth 0.335433}
-            125 {ioff_0v42 1.46904e-08 ioff_1v2 1.89652e-08 kp 2.94434e-05 n 1.67304 vgs_diode_200n 0.195265 vgs_diode_5u 0.673839 vth 0.156398}
+            -40 {early_200n 3.33898 early_5u 3.20875 ioff_0v42 1.11056e-12 ioff_1v2 2.24453e-12 kp 6.02855e-05 n 2.20983 vgs_diode_200n 0.488078 vgs_diode_5u 0.847117 vth 0.465764}
+            27 {early_200n 3.77205 early_5u 2.50121 ioff_0v42 1.78106e-10 ioff_1v2 2.55441e-10 kp 4.2318e-05 n 1.86691 vgs_diode_200n 0.363414 vgs_diode_5u 0.778916 vth 0.335433}
+            125 {early_200n 4.28905 early_5u 1.79867 ioff_0v42 1.46904e-08 ioff_1v2 1.89652e-08 kp 2.94434e-05 n 1.67304 vgs_diode_200n 0.195265 vgs_diode_5u 0.673839 vth 0.156398}
         }
         fs {
-            -40 {ioff_0v42 7.60614e-12 ioff_1v2 1.21701e-11 kp 5.09181e-05 n 2.23829 vgs_diode_200n 0.426495 vgs_diode_5u 0.810598 vth 0.402209}
-            27 {ioff_0v42 9.18171e-10 ioff_1v2 1.31371e-09 kp 3.62641e-05 n 1.88909 vgs_diode_200n 0.303295 vgs_diode_5u 0.744469 vth 0.272906}
-            125 {ioff_0v42 4.10433e-08 ioff_1v2 5.07763e-08 kp 2.54942e-05 n 1.67737 vgs_diode_200n 0.144615 vgs_diode_5u 0.64362 vth 0.0942342}
+            -40 {early_200n 3.50366 early_5u 2.85865 ioff_0v42 7.60614e-12 ioff_1v2 1.21701e-11 kp 5.09181e-05 n 2.23829 vgs_diode_200n 0.426495 vgs_diode_5u 0.810598 vth 0.402209}
+            27 {early_200n 3.92007 early_5u 2.20681 ioff_0v42 9.18171e-10 ioff_1v2 1.31371e-09 kp 3.62641e-05 n 1.88909 vgs_diode_200n 0.303295 vgs_diode_5u 0.744469 vth 0.272906}
+            125 {early_200n 4.45354 early_5u 1.59647 ioff_0v42 4.10433e-08 ioff_1v2 5.07763e-08 kp 2.54942e-05 n 1.67737 vgs_diode_200n 0.144615 vgs_diode_5u 0.64362 vth 0.0942342}
         }
         sf {
-            -40 {ioff_0v42 4.30081e-13 ioff_1v2 1.21012e-12 kp 7.35135e-05 n 2.14781 vgs_diode_200n 0.725382 vgs_diode_5u 1.05129 vth 0.708767}
-            27 {ioff_0v42 6.2727e-13 ioff_1v2 1.4938e-12 kp 5.12944e-05 n 1.81702 vgs_diode_200n 0.599733 vgs_diode_5u 0.982693 vth 0.577501}
-            125 {ioff_0v42 1.51511e-10 ioff_1v2 2.05532e-10 kp 3.52778e-05 n 1.63892 vgs_diode_200n 0.425048 vgs_diode_5u 0.873613 vth 0.397425}
+            -40 {early_200n 2.92671 early_5u 3.80723 ioff_0v42 4.30081e-13 ioff_1v2 1.21012e-12 kp 7.35135e-05 n 2.14781 vgs_diode_200n 0.725382 vgs_diode_5u 1.05129 vth 0.708767}
+            27 {early_200n 3.39883 early_5u 3.05453 ioff_0v42 6.2727e-13 ioff_1v2 1.4938e-12 kp 5.12944e-05 n 1.81702 vgs_diode_200n 0.599733 vgs_diode_5u 0.982693 vth 0.577501}
+            125 {early_200n 3.94254 early_5u 2.20209 ioff_0v42 1.51511e-10 ioff_1v2 2.05532e-10 kp 3.52778e-05 n 1.63892 vgs_diode_200n 0.425048 vgs_diode_5u 0.873613 vth 0.397425}
         }
         ss {
-            -40 {ioff_0v42 4.30678e-13 ioff_1v2 1.21104e-12 kp 6.61445e-05 n 2.17781 vgs_diode_200n 0.667922 vgs_diode_5u 1.01021 vth 0.649711}
-            27 {ioff_0v42 1.45934e-12 ioff_1v2 2.69841e-12 kp 4.58175e-05 n 1.83621 vgs_diode_200n 0.543254 vgs_diode_5u 0.944581 vth 0.519488}
-            125 {ioff_0v42 4.98738e-10 ioff_1v2 6.77255e-10 kp 3.135e-05 n 1.64107 vgs_diode_200n 0.369132 vgs_diode_5u 0.839392 vth 0.339858}
+            -40 {early_200n 3.05072 early_5u 3.55625 ioff_0v42 4.30678e-13 ioff_1v2 1.21104e-12 kp 6.61445e-05 n 2.17781 vgs_diode_200n 0.667922 vgs_diode_5u 1.01021 vth 0.649711}
+            27 {early_200n 3.51378 early_5u 2.78737 ioff_0v42 1.45934e-12 ioff_1v2 2.69841e-12 kp 4.58175e-05 n 1.83621 vgs_diode_200n 0.543254 vgs_diode_5u 0.944581 vth 0.519488}
+            125 {early_200n 4.03968 early_5u 1.98962 ioff_0v42 4.98738e-10 ioff_1v2 6.77255e-10 kp 3.135e-05 n 1.64107 vgs_diode_200n 0.369132 vgs_diode_5u 0.839392 vth 0.339858}
         }
         tt {
-            -40 {ioff_0v42 4.52452e-13 ioff_1v2 1.24429e-12 kp 6.40255e-05 n 2.19358 vgs_diode_200n 0.57795 vgs_diode_5u 0.927225 vth 0.557694}
-            27 {ioff_0v42 1.49108e-11 ioff_1v2 2.20412e-11 kp 4.44418e-05 n 1.85136 vgs_diode_200n 0.453172 vgs_diode_5u 0.860334 vth 0.427421}
-            125 {ioff_0v42 2.94648e-09 ioff_1v2 3.94427e-09 kp 3.05625e-05 n 1.65703 vgs_diode_200n 0.280472 vgs_diode_5u 0.754971 vth 0.24812}
+            -40 {early_200n 3.19513 early_5u 3.40011 ioff_0v42 4.52452e-13 ioff_1v2 1.24429e-12 kp 6.40255e-05 n 2.19358 vgs_diode_200n 0.57795 vgs_diode_5u 0.927225 vth 0.557694}
+            27 {early_200n 3.64385 early_5u 2.65506 ioff_0v42 1.49108e-11 ioff_1v2 2.20412e-11 kp 4.44418e-05 n 1.85136 sigma_vth 0.0104913 vgs_diode_200n 0.453172 vgs_diode_5u 0.860334 vth 0.427421}
+            125 {early_200n 4.15587 early_5u 1.90089 ioff_0v42 2.94648e-09 ioff_1v2 3.94427e-09 kp 3.05625e-05 n 1.65703 vgs_diode_200n 0.280472 vgs_diode_5u 0.754971 vth 0.24812}
         }
     }
     mim_w22_l22 {
@@ -751,274 +758,490 @@ set sky130_devices {
             125 {ioff_0v42 3.4887e-11 ioff_1v2 4.00008e-11 kp 0.000158313 n 1.47142 vgs_diode_200n 0.431427 vgs_diode_5u 0.624755 vth 0.47553}
         }
     }
-    pmos_mirror_w128_l8 {
+    pmos_mirror_w128_l2 {
         ff {
-            -40 {ioff_0v42 8.49543e-13 ioff_1v2 1.65907e-12 kp 6.6095e-05 n 2.17646 vgs_diode_200n 0.434767 vgs_diode_5u 0.605627 vth 0.53995}
-            27 {ioff_0v42 2.23102e-10 ioff_1v2 2.36213e-10 kp 4.31546e-05 n 1.8403 vgs_diode_200n 0.290679 vgs_diode_5u 0.490867 vth 0.413349}
-            125 {ioff_0v42 3.85675e-08 ioff_1v2 4.01151e-08 kp 2.82535e-05 n 1.6469 vgs_diode_200n 0.0982446 vgs_diode_5u 0.327756 vth 0.239419}
+            -40 {early_200n 3.43075 early_5u 5.82868 ioff_0v42 2.17998e-12 ioff_1v2 3.38677e-12 kp 7.15106e-05 n 2.15527 vgs_diode_200n 0.366791 vgs_diode_5u 0.517156 vth 0.538921}
+            27 {early_200n 4.1991 early_5u 6.83814 ioff_0v42 9.64769e-10 ioff_1v2 1.15433e-09 kp 4.93308e-05 n 1.8156 vgs_diode_200n 0.217976 vgs_diode_5u 0.38492 vth 0.410274}
+            125 {early_200n 5.40004 early_5u 8.138 ioff_0v42 1.78086e-07 ioff_1v2 2.04102e-07 kp 3.40551e-05 n 1.63185 vgs_diode_200n 0.0367259 vgs_diode_5u 0.204995 vth 0.234116}
         }
         fs {
-            -40 {ioff_0v42 4.01384e-12 ioff_1v2 5.04595e-12 kp 5.97119e-05 n 2.19319 vgs_diode_200n 0.376262 vgs_diode_5u 0.55012 vth 0.482511}
-            27 {ioff_0v42 1.09551e-09 ioff_1v2 1.15683e-09 kp 3.95498e-05 n 1.85409 vgs_diode_200n 0.231996 vgs_diode_5u 0.435529 vth 0.356179}
-            125 {ioff_0v42 1.09283e-07 ioff_1v2 1.13278e-07 kp 2.62043e-05 n 1.65392 vgs_diode_200n 0.0502257 vgs_diode_5u 0.272734 vth 0.182427}
+            -40 {early_200n 3.47514 early_5u 6.07452 ioff_0v42 1.61118e-11 ioff_1v2 2.06984e-11 kp 6.50141e-05 n 2.17361 vgs_diode_200n 0.307133 vgs_diode_5u 0.458208 vth 0.479945}
+            27 {early_200n 4.24865 early_5u 7.07834 ioff_0v42 4.94459e-09 ioff_1v2 5.9073e-09 kp 4.54362e-05 n 1.82941 vgs_diode_200n 0.158398 vgs_diode_5u 0.326145 vth 0.351601}
+            125 {early_200n 5.79475 early_5u 8.42763 ioff_0v42 5.18475e-07 ioff_1v2 5.8826e-07 kp 3.17016e-05 n 1.63889 vgs_diode_200n 0.015578 vgs_diode_5u 0.148434 vth 0.175636}
         }
         sf {
-            -40 {ioff_0v42 4.30211e-13 ioff_1v2 1.21016e-12 kp 8.38278e-05 n 2.10997 vgs_diode_200n 0.650533 vgs_diode_5u 0.813605 vth 0.753348}
-            27 {ioff_0v42 9.41247e-13 ioff_1v2 1.74961e-12 kp 5.47653e-05 n 1.79218 vgs_diode_200n 0.507472 vgs_diode_5u 0.697928 vth 0.62582}
-            125 {ioff_0v42 5.39961e-10 ioff_1v2 5.63615e-10 kp 3.55131e-05 n 1.62305 vgs_diode_200n 0.313054 vgs_diode_5u 0.534358 vth 0.451227}
+            -40 {early_200n 3.37295 early_5u 5.22118 ioff_0v42 4.30544e-13 ioff_1v2 1.21066e-12 kp 8.89758e-05 n 2.09065 vgs_diode_200n 0.587907 vgs_diode_5u 0.735921 vth 0.758496}
+            27 {early_200n 4.14609 early_5u 6.26709 ioff_0v42 2.34229e-12 ioff_1v2 3.49488e-12 kp 6.05869e-05 n 1.7724 vgs_diode_200n 0.440223 vgs_diode_5u 0.603736 vth 0.629263}
+            125 {early_200n 5.22796 early_5u 7.59228 ioff_0v42 2.17714e-09 ioff_1v2 2.50796e-09 kp 4.11955e-05 n 1.6105 vgs_diode_200n 0.233578 vgs_diode_5u 0.423143 vth 0.452777}
         }
         ss {
-            -40 {ioff_0v42 4.311e-13 ioff_1v2 1.21115e-12 kp 8.10389e-05 n 2.12694 vgs_diode_200n 0.597167 vgs_diode_5u 0.761721 vth 0.700367}
-            27 {ioff_0v42 2.74514e-12 ioff_1v2 3.65331e-12 kp 5.23468e-05 n 1.80381 vgs_diode_200n 0.453892 vgs_diode_5u 0.646419 vth 0.573145}
-            125 {ioff_0v42 1.61854e-09 ioff_1v2 1.68782e-09 kp 3.37853e-05 n 1.62883 vgs_diode_200n 0.259548 vgs_diode_5u 0.483083 vth 0.398808}
+            -40 {early_200n 3.40461 early_5u 5.40076 ioff_0v42 4.33986e-13 ioff_1v2 1.21487e-12 kp 8.53824e-05 n 2.10806 vgs_diode_200n 0.533232 vgs_diode_5u 0.681892 vth 0.704142}
+            27 {early_200n 4.182 early_5u 6.44921 ioff_0v42 9.39532e-12 ioff_1v2 1.19142e-11 kp 5.78784e-05 n 1.78371 vgs_diode_200n 0.385309 vgs_diode_5u 0.549786 vth 0.57519}
+            125 {early_200n 5.27111 early_5u 7.77541 ioff_0v42 6.72042e-09 ioff_1v2 7.73415e-09 kp 3.92916e-05 n 1.61619 vgs_diode_200n 0.179385 vgs_diode_5u 0.369278 vth 0.398963}
         }
         tt {
-            -40 {ioff_0v42 4.51306e-13 ioff_1v2 1.23275e-12 kp 7.44117e-05 n 2.15223 vgs_diode_200n 0.515904 vgs_diode_5u 0.683266 vth 0.619933}
-            27 {ioff_0v42 2.34489e-11 ioff_1v2 2.55041e-11 kp 4.79899e-05 n 1.82181 vgs_diode_200n 0.372207 vgs_diode_5u 0.568292 vth 0.493035}
-            125 {ioff_0v42 8.26815e-09 ioff_1v2 8.61565e-09 kp 3.10584e-05 n 1.6377 vgs_diode_200n 0.178023 vgs_diode_5u 0.405086 vth 0.318925}
+            -40 {early_200n 3.4154 early_5u 5.60494 ioff_0v42 5.13201e-13 ioff_1v2 1.31326e-12 kp 7.91496e-05 n 2.13187 vgs_diode_200n 0.449879 vgs_diode_5u 0.599394 vth 0.621331}
+            27 {early_200n 4.1883 early_5u 6.63569 ioff_0v42 9.46161e-11 ioff_1v2 1.13751e-10 kp 5.38742e-05 n 1.79934 sigma_vth 0.000666628 vgs_diode_200n 0.301464 vgs_diode_5u 0.467202 vth 0.492531}
+            125 {early_200n 5.28358 early_5u 7.943 ioff_0v42 3.61988e-08 ioff_1v2 4.16453e-08 kp 3.6764e-05 n 1.62383 vgs_diode_200n 0.0987982 vgs_diode_5u 0.286698 vth 0.316361}
+        }
+    }
+    pmos_mirror_w128_l4 {
+        ff {
+            -40 {early_200n 6.64722 early_5u 13.7319 ioff_0v42 1.75782e-12 ioff_1v2 2.71628e-12 kp 6.4668e-05 n 2.18411 vgs_diode_200n 0.389865 vgs_diode_5u 0.548956 vth 0.530266}
+            27 {early_200n 8.11749 early_5u 15.6013 ioff_0v42 6.14843e-10 ioff_1v2 6.81189e-10 kp 4.34897e-05 n 1.84326 vgs_diode_200n 0.243792 vgs_diode_5u 0.425976 vth 0.404499}
+            125 {early_200n 10.3122 early_5u 17.5673 ioff_0v42 9.48767e-08 ioff_1v2 1.02234e-07 kp 2.94151e-05 n 1.64743 vgs_diode_200n 0.0568603 vgs_diode_5u 0.254884 vth 0.23143}
+        }
+        fs {
+            -40 {early_200n 6.77484 early_5u 14.2687 ioff_0v42 1.18603e-11 ioff_1v2 1.41735e-11 kp 5.83661e-05 n 2.20092 vgs_diode_200n 0.33119 vgs_diode_5u 0.491852 vth 0.472642}
+            27 {early_200n 8.24695 early_5u 16.065 ioff_0v42 3.01709e-09 ioff_1v2 3.33819e-09 kp 3.98709e-05 n 1.85725 vgs_diode_200n 0.184985 vgs_diode_5u 0.369022 vth 0.347108}
+            125 {early_200n 11.0883 early_5u 17.9602 ioff_0v42 2.67982e-07 ioff_1v2 2.86763e-07 kp 2.73037e-05 n 1.65462 vgs_diode_200n 0.0258624 vgs_diode_5u 0.199027 vth 0.174145}
+        }
+        sf {
+            -40 {early_200n 6.34947 early_5u 12.1201 ioff_0v42 4.30433e-13 ioff_1v2 1.21051e-12 kp 8.32559e-05 n 2.11804 vgs_diode_200n 0.606889 vgs_diode_5u 0.761831 vth 0.744831}
+            27 {early_200n 7.8374 early_5u 14.2203 ioff_0v42 1.78962e-12 ioff_1v2 2.71444e-12 kp 5.51654e-05 n 1.79527 vgs_diode_200n 0.462317 vgs_diode_5u 0.638547 vth 0.618425}
+            125 {early_200n 9.85883 early_5u 16.5051 ioff_0v42 1.30419e-09 ioff_1v2 1.41206e-09 kp 3.66641e-05 n 1.62361 vgs_diode_200n 0.263801 vgs_diode_5u 0.467109 vth 0.445041}
+        }
+        ss {
+            -40 {early_200n 6.43399 early_5u 12.5439 ioff_0v42 4.33265e-13 ioff_1v2 1.21368e-12 kp 7.98264e-05 n 2.13522 vgs_diode_200n 0.553394 vgs_diode_5u 0.709176 vth 0.691755}
+            27 {early_200n 7.92491 early_5u 14.6099 ioff_0v42 6.62698e-12 ioff_1v2 8.06516e-12 kp 5.25805e-05 n 1.80709 vgs_diode_200n 0.40845 vgs_diode_5u 0.586046 vth 0.565572}
+            125 {early_200n 9.95311 early_5u 16.8353 ioff_0v42 3.92572e-09 ioff_1v2 4.24758e-09 kp 3.48787e-05 n 1.6295 vgs_diode_200n 0.210219 vgs_diode_5u 0.414669 vth 0.392361}
+        }
+        tt {
+            -40 {early_200n 6.53223 early_5u 13.1227 ioff_0v42 4.95881e-13 ioff_1v2 1.28461e-12 kp 7.29011e-05 n 2.16025 vgs_diode_200n 0.471569 vgs_diode_5u 0.628846 vth 0.610807}
+            27 {early_200n 8.01357 early_5u 15.0986 ioff_0v42 6.3103e-11 ioff_1v2 7.05569e-11 kp 4.82421e-05 n 1.82493 sigma_vth 0.000400512 vgs_diode_200n 0.326009 vgs_diode_5u 0.505797 vth 0.484832}
+            125 {early_200n 10.0489 early_5u 17.198 ioff_0v42 2.02428e-08 ioff_1v2 2.18866e-08 kp 3.21929e-05 n 1.6383 vgs_diode_200n 0.129085 vgs_diode_5u 0.334415 vth 0.311712}
+        }
+    }
+    pmos_mirror_w128_l8 {
+        ff {
+            -40 {early_200n 14.2291 early_5u 33.1969 ioff_0v42 8.49543e-13 ioff_1v2 1.65907e-12 kp 6.6095e-05 n 2.17646 vgs_diode_200n 0.434767 vgs_diode_5u 0.605627 vth 0.53995}
+            27 {early_200n 17.4005 early_5u 37.0102 ioff_0v42 2.23102e-10 ioff_1v2 2.36213e-10 kp 4.31546e-05 n 1.8403 vgs_diode_200n 0.290679 vgs_diode_5u 0.490867 vth 0.413349}
+            125 {early_200n 21.7977 early_5u 39.7524 ioff_0v42 3.85675e-08 ioff_1v2 4.01151e-08 kp 2.82535e-05 n 1.6469 vgs_diode_200n 0.0982446 vgs_diode_5u 0.327756 vth 0.239419}
+        }
+        fs {
+            -40 {early_200n 14.5747 early_5u 34.2806 ioff_0v42 4.01384e-12 ioff_1v2 5.04595e-12 kp 5.97119e-05 n 2.19319 vgs_diode_200n 0.376262 vgs_diode_5u 0.55012 vth 0.482511}
+            27 {early_200n 17.7337 early_5u 37.7734 ioff_0v42 1.09551e-09 ioff_1v2 1.15683e-09 kp 3.95498e-05 n 1.85409 vgs_diode_200n 0.231996 vgs_diode_5u 0.435529 vth 0.356179}
+            125 {early_200n 22.7613 early_5u 40.0238 ioff_0v42 1.09283e-07 ioff_1v2 1.13278e-07 kp 2.62043e-05 n 1.65392 vgs_diode_200n 0.0502257 vgs_diode_5u 0.272734 vth 0.182427}
+        }
+        sf {
+            -40 {early_200n 13.1998 early_5u 29.3886 ioff_0v42 4.30211e-13 ioff_1v2 1.21016e-12 kp 8.38278e-05 n 2.10997 vgs_diode_200n 0.650533 vgs_diode_5u 0.813605 vth 0.753348}
+            27 {early_200n 16.393 early_5u 34.0531 ioff_0v42 9.41247e-13 ioff_1v2 1.74961e-12 kp 5.47653e-05 n 1.79218 vgs_diode_200n 0.507472 vgs_diode_5u 0.697928 vth 0.62582}
+            125 {early_200n 20.7097 early_5u 38.2251 ioff_0v42 5.39961e-10 ioff_1v2 5.63615e-10 kp 3.55131e-05 n 1.62305 vgs_diode_200n 0.313054 vgs_diode_5u 0.534358 vth 0.451227}
+        }
+        ss {
+            -40 {early_200n 13.4217 early_5u 30.2866 ioff_0v42 4.311e-13 ioff_1v2 1.21115e-12 kp 8.10389e-05 n 2.12694 vgs_diode_200n 0.597167 vgs_diode_5u 0.761721 vth 0.700367}
+            27 {early_200n 16.6169 early_5u 34.7974 ioff_0v42 2.74514e-12 ioff_1v2 3.65331e-12 kp 5.23468e-05 n 1.80381 vgs_diode_200n 0.453892 vgs_diode_5u 0.646419 vth 0.573145}
+            125 {early_200n 20.9341 early_5u 38.6725 ioff_0v42 1.61854e-09 ioff_1v2 1.68782e-09 kp 3.37853e-05 n 1.62883 vgs_diode_200n 0.259548 vgs_diode_5u 0.483083 vth 0.398808}
+        }
+        tt {
+            -40 {early_200n 13.7999 early_5u 31.7182 ioff_0v42 4.51306e-13 ioff_1v2 1.23275e-12 kp 7.44117e-05 n 2.15223 vgs_diode_200n 0.515904 vgs_diode_5u 0.683266 vth 0.619933}
+            27 {early_200n 16.9873 early_5u 35.9177 ioff_0v42 2.34489e-11 ioff_1v2 2.55041e-11 kp 4.79899e-05 n 1.82181 sigma_vth 0.000315516 vgs_diode_200n 0.372207 vgs_diode_5u 0.568292 vth 0.493035}
+            125 {early_200n 21.3041 early_5u 39.2671 ioff_0v42 8.26815e-09 ioff_1v2 8.61565e-09 kp 3.10584e-05 n 1.6377 vgs_diode_200n 0.178023 vgs_diode_5u 0.405086 vth 0.318925}
         }
     }
     pmos_mirror_w16_l1 {
         ff {
-            -40 {ioff_0v42 1.67309e-12 ioff_1v2 3.03947e-12 kp 7.95139e-05 n 2.26405 vgs_diode_200n 0.40671 vgs_diode_5u 0.575725 vth 0.524664}
-            27 {ioff_0v42 4.56617e-10 ioff_1v2 6.349e-10 kp 5.50057e-05 n 1.88129 vgs_diode_200n 0.26748 vgs_diode_5u 0.463099 vth 0.400724}
-            125 {ioff_0v42 5.77004e-08 ioff_1v2 7.48973e-08 kp 3.72412e-05 n 1.65528 vgs_diode_200n 0.0895319 vgs_diode_5u 0.305003 vth 0.230967}
+            -40 {early_200n 1.96276 early_5u 3.99344 ioff_0v42 1.67309e-12 ioff_1v2 3.03947e-12 kp 7.95139e-05 n 2.26405 vgs_diode_200n 0.40671 vgs_diode_5u 0.575725 vth 0.524664}
+            27 {early_200n 2.34253 early_5u 4.56107 ioff_0v42 4.56617e-10 ioff_1v2 6.349e-10 kp 5.50057e-05 n 1.88129 vgs_diode_200n 0.26748 vgs_diode_5u 0.463099 vth 0.400724}
+            125 {early_200n 2.91026 early_5u 5.19614 ioff_0v42 5.77004e-08 ioff_1v2 7.48973e-08 kp 3.72412e-05 n 1.65528 vgs_diode_200n 0.0895319 vgs_diode_5u 0.305003 vth 0.230967}
         }
         fs {
-            -40 {ioff_0v42 1.17154e-11 ioff_1v2 1.77745e-11 kp 7.23665e-05 n 2.27938 vgs_diode_200n 0.347935 vgs_diode_5u 0.518381 vth 0.465033}
-            27 {ioff_0v42 2.31139e-09 ioff_1v2 3.20184e-09 kp 5.05009e-05 n 1.89636 vgs_diode_200n 0.208828 vgs_diode_5u 0.406179 vth 0.341541}
-            125 {ioff_0v42 1.642e-07 ioff_1v2 2.09201e-07 kp 3.44839e-05 n 1.66371 vgs_diode_200n 0.0477553 vgs_diode_5u 0.249684 vth 0.172067}
+            -40 {early_200n 2.01803 early_5u 4.20719 ioff_0v42 1.17154e-11 ioff_1v2 1.77745e-11 kp 7.23665e-05 n 2.27938 vgs_diode_200n 0.347935 vgs_diode_5u 0.518381 vth 0.465033}
+            27 {early_200n 2.40534 early_5u 4.76434 ioff_0v42 2.31139e-09 ioff_1v2 3.20184e-09 kp 5.05009e-05 n 1.89636 vgs_diode_200n 0.208828 vgs_diode_5u 0.406179 vth 0.341541}
+            125 {early_200n 3.09391 early_5u 5.385 ioff_0v42 1.642e-07 ioff_1v2 2.09201e-07 kp 3.44839e-05 n 1.66371 vgs_diode_200n 0.0477553 vgs_diode_5u 0.249684 vth 0.172067}
         }
         sf {
-            -40 {ioff_0v42 4.30267e-13 ioff_1v2 1.21041e-12 kp 9.27203e-05 n 2.19754 vgs_diode_200n 0.6298 vgs_diode_5u 0.796321 vth 0.751449}
-            27 {ioff_0v42 1.1789e-12 ioff_1v2 2.2478e-12 kp 6.4779e-05 n 1.82889 vgs_diode_200n 0.491179 vgs_diode_5u 0.682222 vth 0.625975}
-            125 {ioff_0v42 6.44351e-10 ioff_1v2 8.43186e-10 kp 4.39193e-05 n 1.62905 vgs_diode_200n 0.304925 vgs_diode_5u 0.522118 vth 0.455069}
+            -40 {early_200n 1.88923 early_5u 3.56255 ioff_0v42 4.30267e-13 ioff_1v2 1.21041e-12 kp 9.27203e-05 n 2.19754 vgs_diode_200n 0.6298 vgs_diode_5u 0.796321 vth 0.751449}
+            27 {early_200n 2.26731 early_5u 4.17479 ioff_0v42 1.1789e-12 ioff_1v2 2.2478e-12 kp 6.4779e-05 n 1.82889 vgs_diode_200n 0.491179 vgs_diode_5u 0.682222 vth 0.625975}
+            125 {early_200n 2.79499 early_5u 4.88191 ioff_0v42 6.44351e-10 ioff_1v2 8.43186e-10 kp 4.39193e-05 n 1.62905 vgs_diode_200n 0.304925 vgs_diode_5u 0.522118 vth 0.455069}
         }
         ss {
-            -40 {ioff_0v42 4.32127e-13 ioff_1v2 1.21315e-12 kp 9.00527e-05 n 2.21177 vgs_diode_200n 0.575746 vgs_diode_5u 0.742753 vth 0.696187}
-            27 {ioff_0v42 4.01078e-12 ioff_1v2 6.16015e-12 kp 6.22066e-05 n 1.84064 vgs_diode_200n 0.436936 vgs_diode_5u 0.629109 vth 0.571189}
-            125 {ioff_0v42 2.01532e-09 ioff_1v2 2.62962e-09 kp 4.19124e-05 n 1.6356 vgs_diode_200n 0.250939 vgs_diode_5u 0.469373 vth 0.400669}
+            -40 {early_200n 1.92667 early_5u 3.72429 ioff_0v42 4.32127e-13 ioff_1v2 1.21315e-12 kp 9.00527e-05 n 2.21177 vgs_diode_200n 0.575746 vgs_diode_5u 0.742753 vth 0.696187}
+            27 {early_200n 2.31132 early_5u 4.33982 ioff_0v42 4.01078e-12 ioff_1v2 6.16015e-12 kp 6.22066e-05 n 1.84064 vgs_diode_200n 0.436936 vgs_diode_5u 0.629109 vth 0.571189}
+            125 {early_200n 2.84832 early_5u 5.04081 ioff_0v42 2.01532e-09 ioff_1v2 2.62962e-09 kp 4.19124e-05 n 1.6356 vgs_diode_200n 0.250939 vgs_diode_5u 0.469373 vth 0.400669}
         }
         tt {
-            -40 {ioff_0v42 4.81955e-13 ioff_1v2 1.28625e-12 kp 8.59684e-05 n 2.23805 vgs_diode_200n 0.491019 vgs_diode_5u 0.658872 vth 0.610167}
-            27 {ioff_0v42 4.16466e-11 ioff_1v2 5.83277e-11 kp 5.91036e-05 n 1.86039 vgs_diode_200n 0.351929 vgs_diode_5u 0.545743 vth 0.485706}
-            125 {ioff_0v42 1.14061e-08 ioff_1v2 1.48893e-08 kp 3.97612e-05 n 1.64512 vgs_diode_200n 0.167375 vgs_diode_5u 0.386613 vth 0.315599}
+            -40 {early_200n 1.94203 early_5u 3.85313 ioff_0v42 4.81955e-13 ioff_1v2 1.28625e-12 kp 8.59684e-05 n 2.23805 vgs_diode_200n 0.491019 vgs_diode_5u 0.658872 vth 0.610167}
+            27 {early_200n 2.32421 early_5u 4.44707 ioff_0v42 4.16466e-11 ioff_1v2 5.83277e-11 kp 5.91036e-05 n 1.86039 sigma_vth 0.00221225 vgs_diode_200n 0.351929 vgs_diode_5u 0.545743 vth 0.485706}
+            125 {early_200n 2.86273 early_5u 5.11591 ioff_0v42 1.14061e-08 ioff_1v2 1.48893e-08 kp 3.97612e-05 n 1.64512 vgs_diode_200n 0.167375 vgs_diode_5u 0.386613 vth 0.315599}
+        }
+    }
+    pmos_mirror_w16_l2 {
+        ff {
+            -40 {early_200n 4.41896 early_5u 10.417 ioff_0v42 6.47107e-13 ioff_1v2 1.48006e-12 kp 7.16823e-05 n 2.15492 vgs_diode_200n 0.46145 vgs_diode_5u 0.648188 vth 0.539071}
+            27 {early_200n 5.2926 early_5u 11.1953 ioff_0v42 1.20341e-10 ioff_1v2 1.44595e-10 kp 4.94475e-05 n 1.81531 vgs_diode_200n 0.321033 vgs_diode_5u 0.538505 vth 0.410403}
+            125 {early_200n 6.50833 early_5u 11.3785 ioff_0v42 2.21967e-08 ioff_1v2 2.54406e-08 kp 3.41356e-05 n 1.63168 vgs_diode_200n 0.133687 vgs_diode_5u 0.38079 vth 0.234222}
+        }
+        fs {
+            -40 {early_200n 4.5675 early_5u 10.751 ioff_0v42 2.38778e-12 ioff_1v2 3.64302e-12 kp 6.50061e-05 n 2.17371 vgs_diode_200n 0.402036 vgs_diode_5u 0.592862 vth 0.479997}
+            27 {early_200n 5.44326 early_5u 11.401 ioff_0v42 6.17774e-10 ioff_1v2 7.38665e-10 kp 4.54322e-05 n 1.82951 vgs_diode_200n 0.261639 vgs_diode_5u 0.483398 vth 0.351661}
+            125 {early_200n 6.79607 early_5u 11.3827 ioff_0v42 6.47488e-08 ioff_1v2 7.34648e-08 kp 3.17e-05 n 1.63894 vgs_diode_200n 0.0811767 vgs_diode_5u 0.326542 vth 0.175705}
+        }
+        sf {
+            -40 {early_200n 4.09166 early_5u 9.48576 ioff_0v42 4.30073e-13 ioff_1v2 1.21008e-12 kp 8.90047e-05 n 2.09047 vgs_diode_200n 0.68189 vgs_diode_5u 0.85901 vth 0.759676}
+            27 {early_200n 4.97959 early_5u 10.6094 ioff_0v42 6.61235e-13 ioff_1v2 1.4863e-12 kp 6.06191e-05 n 1.7723 vgs_diode_200n 0.542305 vgs_diode_5u 0.749014 vth 0.630446}
+            125 {early_200n 6.17137 early_5u 11.3078 ioff_0v42 2.65922e-10 ioff_1v2 3.06957e-10 kp 4.12228e-05 n 1.61045 vgs_diode_200n 0.352832 vgs_diode_5u 0.590825 vth 0.453962}
+        }
+        ss {
+            -40 {early_200n 4.19532 early_5u 9.79814 ioff_0v42 4.30475e-13 ioff_1v2 1.21059e-12 kp 8.52323e-05 n 2.10834 vgs_diode_200n 0.627635 vgs_diode_5u 0.806881 vth 0.705231}
+            27 {early_200n 5.08838 early_5u 10.8522 ioff_0v42 1.51826e-12 ioff_1v2 2.50932e-12 kp 5.77836e-05 n 1.78395 vgs_diode_200n 0.487906 vgs_diode_5u 0.697253 vth 0.576308}
+            125 {early_200n 6.28705 early_5u 11.4247 ioff_0v42 8.22005e-10 ioff_1v2 9.46631e-10 kp 3.92296e-05 n 1.61634 vgs_diode_200n 0.298574 vgs_diode_5u 0.539406 vth 0.400117}
+        }
+        tt {
+            -40 {early_200n 4.30012 early_5u 10.1094 ioff_0v42 4.40162e-13 ioff_1v2 1.22262e-12 kp 7.91891e-05 n 2.13179 vgs_diode_200n 0.544459 vgs_diode_5u 0.727057 vth 0.621949}
+            27 {early_200n 5.18429 early_5u 11.0354 ioff_0v42 1.20017e-11 ioff_1v2 1.50368e-11 kp 5.38997e-05 n 1.79931 sigma_vth 0.00177572 vgs_diode_200n 0.404346 vgs_diode_5u 0.617444 vth 0.493156}
+            125 {early_200n 6.37809 early_5u 11.4242 ioff_0v42 4.46985e-09 ioff_1v2 5.14309e-09 kp 3.67808e-05 n 1.62383 vgs_diode_200n 0.215224 vgs_diode_5u 0.459593 vth 0.316994}
+        }
+    }
+    pmos_mirror_w16_l4 {
+        ff {
+            -40 {early_200n 9.99723 early_5u 19.2488 ioff_0v42 5.9449e-13 ioff_1v2 1.39661e-12 kp 6.48358e-05 n 2.18378 vgs_diode_200n 0.488088 vgs_diode_5u 0.715262 vth 0.530447}
+            27 {early_200n 11.7511 early_5u 17.8576 ioff_0v42 7.67545e-11 ioff_1v2 8.56793e-11 kp 4.35995e-05 n 1.84296 vgs_diode_200n 0.354348 vgs_diode_5u 0.621405 vth 0.404657}
+            125 {early_200n 13.9837 early_5u 14.2849 ioff_0v42 1.18187e-08 ioff_1v2 1.27361e-08 kp 2.94887e-05 n 1.64726 vgs_diode_200n 0.173225 vgs_diode_5u 0.481409 vth 0.231564}
+        }
+        fs {
+            -40 {early_200n 10.3855 early_5u 19.0448 ioff_0v42 1.85345e-12 ioff_1v2 2.82437e-12 kp 5.83722e-05 n 2.20099 vgs_diode_200n 0.429745 vgs_diode_5u 0.664905 vth 0.47276}
+            27 {early_200n 12.1198 early_5u 17.289 ioff_0v42 3.76424e-10 ioff_1v2 4.17129e-10 kp 3.98754e-05 n 1.85732 vgs_diode_200n 0.296116 vgs_diode_5u 0.571054 vth 0.347234}
+            125 {early_200n 14.4578 early_5u 13.4529 ioff_0v42 3.34284e-08 ioff_1v2 3.57723e-08 kp 2.73074e-05 n 1.65467 vgs_diode_200n 0.117972 vgs_diode_5u 0.431513 vth 0.174279}
+        }
+        sf {
+            -40 {early_200n 8.92179 early_5u 19.289 ioff_0v42 4.30045e-13 ioff_1v2 1.21006e-12 kp 8.32945e-05 n 2.11781 vgs_diode_200n 0.704792 vgs_diode_5u 0.910869 vth 0.745925}
+            27 {early_200n 10.7548 early_5u 19.1547 ioff_0v42 5.9476e-13 ioff_1v2 1.39233e-12 kp 5.52038e-05 n 1.79514 vgs_diode_200n 0.571262 vgs_diode_5u 0.816769 vth 0.619522}
+            125 {early_200n 13.0457 early_5u 16.6315 ioff_0v42 1.59726e-10 ioff_1v2 1.73591e-10 kp 3.66948e-05 n 1.62356 vgs_diode_200n 0.389359 vgs_diode_5u 0.676133 vth 0.446141}
+        }
+        ss {
+            -40 {early_200n 9.20544 early_5u 19.4598 ioff_0v42 4.30371e-13 ioff_1v2 1.21044e-12 kp 7.9702e-05 n 2.13547 vgs_diode_200n 0.651503 vgs_diode_5u 0.862011 vth 0.69279}
+            27 {early_200n 11.0342 early_5u 19.0073 ioff_0v42 1.18327e-12 ioff_1v2 2.04328e-12 kp 5.25049e-05 n 1.80732 vgs_diode_200n 0.517968 vgs_diode_5u 0.768308 vth 0.566638}
+            125 {early_200n 13.3167 early_5u 16.1583 ioff_0v42 4.80885e-10 ioff_1v2 5.20967e-10 kp 3.48307e-05 n 1.62965 vgs_diode_200n 0.33609 vgs_diode_5u 0.628135 vth 0.393464}
+        }
+        tt {
+            -40 {early_200n 9.58447 early_5u 19.4467 ioff_0v42 4.38045e-13 ioff_1v2 1.21912e-12 kp 7.29526e-05 n 2.16017 vgs_diode_200n 0.569709 vgs_diode_5u 0.787788 vth 0.611416}
+            27 {early_200n 11.3794 early_5u 18.5252 ioff_0v42 8.13147e-12 ioff_1v2 9.7316e-12 kp 4.82741e-05 n 1.82489 sigma_vth 0.00146324 vgs_diode_200n 0.436043 vgs_diode_5u 0.694113 vth 0.485446}
+            125 {early_200n 13.6249 early_5u 15.289 ioff_0v42 2.50046e-09 ioff_1v2 2.70419e-09 kp 3.22133e-05 n 1.63829 vgs_diode_200n 0.254177 vgs_diode_5u 0.554068 vth 0.312334}
         }
     }
     pmos_mirror_w16_l8 {
         ff {
-            -40 {ioff_0v42 4.81941e-13 ioff_1v2 1.2656e-12 kp 6.62704e-05 n 2.17614 vgs_diode_200n 0.53664 vgs_diode_5u 0.813134 vth 0.540152}
-            27 {ioff_0v42 2.80755e-11 ioff_1v2 3.03865e-11 kp 4.3266e-05 n 1.84001 vgs_diode_200n 0.408668 vgs_diode_5u 0.736532 vth 0.413528}
-            125 {ioff_0v42 4.8027e-09 ioff_1v2 4.99614e-09 kp 2.83256e-05 n 1.64675 vgs_diode_200n 0.23211 vgs_diode_5u 0.617908 vth 0.239571}
+            -40 {early_200n 23.9635 early_5u 33.34 ioff_0v42 4.81941e-13 ioff_1v2 1.2656e-12 kp 6.62704e-05 n 2.17614 vgs_diode_200n 0.53664 vgs_diode_5u 0.813134 vth 0.540152}
+            27 {early_200n 28.0642 early_5u 24.1126 ioff_0v42 2.80755e-11 ioff_1v2 3.03865e-11 kp 4.3266e-05 n 1.84001 vgs_diode_200n 0.408668 vgs_diode_5u 0.736532 vth 0.413528}
+            125 {early_200n 32.8902 early_5u 12.5407 ioff_0v42 4.8027e-09 ioff_1v2 4.99614e-09 kp 2.83256e-05 n 1.64675 vgs_diode_200n 0.23211 vgs_diode_5u 0.617908 vth 0.239571}
         }
         fs {
-            -40 {ioff_0v42 8.7573e-13 ioff_1v2 1.6871e-12 kp 5.97232e-05 n 2.19327 vgs_diode_200n 0.479044 vgs_diode_5u 0.766813 vth 0.482662}
-            27 {ioff_0v42 1.36793e-10 ioff_1v2 1.45111e-10 kp 3.95572e-05 n 1.85418 vgs_diode_200n 0.351236 vgs_diode_5u 0.690309 vth 0.356337}
-            125 {ioff_0v42 1.36241e-08 ioff_1v2 1.4123e-08 kp 2.62096e-05 n 1.65397 vgs_diode_200n 0.175359 vgs_diode_5u 0.572093 vth 0.182593}
+            -40 {early_200n 24.9056 early_5u 31.0304 ioff_0v42 8.7573e-13 ioff_1v2 1.6871e-12 kp 5.97232e-05 n 2.19327 vgs_diode_200n 0.479044 vgs_diode_5u 0.766813 vth 0.482662}
+            27 {early_200n 28.9176 early_5u 21.5281 ioff_0v42 1.36793e-10 ioff_1v2 1.45111e-10 kp 3.95572e-05 n 1.85418 vgs_diode_200n 0.351236 vgs_diode_5u 0.690309 vth 0.356337}
+            125 {early_200n 33.6662 early_5u 10.7681 ioff_0v42 1.36241e-08 ioff_1v2 1.4123e-08 kp 2.62096e-05 n 1.65397 vgs_diode_200n 0.175359 vgs_diode_5u 0.572093 vth 0.182593}
         }
         sf {
-            -40 {ioff_0v42 4.3001e-13 ioff_1v2 1.21002e-12 kp 8.38537e-05 n 2.10977 vgs_diode_200n 0.750927 vgs_diode_5u 0.997906 vth 0.75441}
-            27 {ioff_0v42 4.92016e-13 ioff_1v2 1.27546e-12 kp 5.48008e-05 n 1.79204 vgs_diode_200n 0.622495 vgs_diode_5u 0.919812 vth 0.626882}
-            125 {ioff_0v42 6.63993e-11 ioff_1v2 6.99762e-11 kp 3.55435e-05 n 1.62301 vgs_diode_200n 0.445792 vgs_diode_5u 0.798979 vth 0.45229}
+            -40 {early_200n 21.0084 early_5u 38.3518 ioff_0v42 4.3001e-13 ioff_1v2 1.21002e-12 kp 8.38537e-05 n 2.10977 vgs_diode_200n 0.750927 vgs_diode_5u 0.997906 vth 0.75441}
+            27 {early_200n 25.3168 early_5u 31.5745 ioff_0v42 4.92016e-13 ioff_1v2 1.27546e-12 kp 5.48008e-05 n 1.79204 vgs_diode_200n 0.622495 vgs_diode_5u 0.919812 vth 0.626882}
+            125 {early_200n 30.4891 early_5u 19.0791 ioff_0v42 6.63993e-11 ioff_1v2 6.99762e-11 kp 3.55435e-05 n 1.62301 vgs_diode_200n 0.445792 vgs_diode_5u 0.798979 vth 0.45229}
         }
         ss {
-            -40 {ioff_0v42 4.30121e-13 ioff_1v2 1.21014e-12 kp 8.09046e-05 n 2.1272 vgs_diode_200n 0.697925 vgs_diode_5u 0.950804 vth 0.701377}
-            27 {ioff_0v42 7.11584e-13 ioff_1v2 1.50718e-12 kp 5.22711e-05 n 1.80403 vgs_diode_200n 0.569722 vgs_diode_5u 0.87358 vth 0.574184}
-            125 {ioff_0v42 1.98571e-10 ioff_1v2 2.0774e-10 kp 3.37402e-05 n 1.62898 vgs_diode_200n 0.393125 vgs_diode_5u 0.753801 vth 0.399883}
+            -40 {early_200n 21.6952 early_5u 37.5158 ioff_0v42 4.30121e-13 ioff_1v2 1.21014e-12 kp 8.09046e-05 n 2.1272 vgs_diode_200n 0.697925 vgs_diode_5u 0.950804 vth 0.701377}
+            27 {early_200n 25.9808 early_5u 29.9544 ioff_0v42 7.11584e-13 ioff_1v2 1.50718e-12 kp 5.22711e-05 n 1.80403 vgs_diode_200n 0.569722 vgs_diode_5u 0.87358 vth 0.574184}
+            125 {early_200n 31.0901 early_5u 17.3808 ioff_0v42 1.98571e-10 ioff_1v2 2.0774e-10 kp 3.37402e-05 n 1.62898 vgs_diode_200n 0.393125 vgs_diode_5u 0.753801 vth 0.399883}
         }
         tt {
-            -40 {ioff_0v42 4.32598e-13 ioff_1v2 1.21278e-12 kp 7.44636e-05 n 2.15217 vgs_diode_200n 0.617093 vgs_diode_5u 0.880577 vth 0.620541}
-            27 {ioff_0v42 3.25868e-12 ioff_1v2 4.19541e-12 kp 4.8023e-05 n 1.82178 vgs_diode_200n 0.489024 vgs_diode_5u 0.803876 vth 0.493646}
-            125 {ioff_0v42 1.02152e-09 ioff_1v2 1.06513e-09 kp 3.10795e-05 n 1.63771 vgs_diode_200n 0.31239 vgs_diode_5u 0.684873 vth 0.319543}
+            -40 {early_200n 22.784 early_5u 35.7789 ioff_0v42 4.32598e-13 ioff_1v2 1.21278e-12 kp 7.44636e-05 n 2.15217 vgs_diode_200n 0.617093 vgs_diode_5u 0.880577 vth 0.620541}
+            27 {early_200n 26.9927 early_5u 27.241 ioff_0v42 3.25868e-12 ioff_1v2 4.19541e-12 kp 4.8023e-05 n 1.82178 sigma_vth 0.000891369 vgs_diode_200n 0.489024 vgs_diode_5u 0.803876 vth 0.493646}
+            125 {early_200n 31.9698 early_5u 14.9459 ioff_0v42 1.02152e-09 ioff_1v2 1.06513e-09 kp 3.10795e-05 n 1.63771 vgs_diode_200n 0.31239 vgs_diode_5u 0.684873 vth 0.319543}
         }
     }
     pmos_mirror_w2_l1 {
         ff {
-            -40 {ioff_0v42 1.37621e-12 ioff_1v2 2.56873e-12 kp 7.07439e-05 n 2.18633 vgs_diode_200n 0.475191 vgs_diode_5u 0.745145 vth 0.494268}
-            27 {ioff_0v42 2.03161e-10 ioff_1v2 2.76701e-10 kp 4.94588e-05 n 1.91611 vgs_diode_200n 0.346673 vgs_diode_5u 0.658603 vth 0.366814}
-            125 {ioff_0v42 1.61482e-08 ioff_1v2 2.03561e-08 kp 3.48916e-05 n 1.79101 vgs_diode_200n 0.178785 vgs_diode_5u 0.533895 vth 0.196287}
+            -40 {early_200n 3.06228 early_5u 4.41663 ioff_0v42 1.37621e-12 ioff_1v2 2.56873e-12 kp 7.07439e-05 n 2.18633 vgs_diode_200n 0.475191 vgs_diode_5u 0.745145 vth 0.494268}
+            27 {early_200n 3.52972 early_5u 3.85329 ioff_0v42 2.03161e-10 ioff_1v2 2.76701e-10 kp 4.94588e-05 n 1.91611 vgs_diode_200n 0.346673 vgs_diode_5u 0.658603 vth 0.366814}
+            125 {early_200n 4.11967 early_5u 2.97729 ioff_0v42 1.61482e-08 ioff_1v2 2.03561e-08 kp 3.48916e-05 n 1.79101 vgs_diode_200n 0.178785 vgs_diode_5u 0.533895 vth 0.196287}
         }
         fs {
-            -40 {ioff_0v42 7.44571e-12 ioff_1v2 1.12785e-11 kp 6.2903e-05 n 2.21114 vgs_diode_200n 0.414568 vgs_diode_5u 0.696421 vth 0.432927}
-            27 {ioff_0v42 8.79471e-10 ioff_1v2 1.19307e-09 kp 4.42491e-05 n 1.92644 vgs_diode_200n 0.286773 vgs_diode_5u 0.61161 vth 0.306008}
-            125 {ioff_0v42 4.29096e-08 ioff_1v2 5.26466e-08 kp 3.13571e-05 n 1.79127 vgs_diode_200n 0.126641 vgs_diode_5u 0.490324 vth 0.13591}
+            -40 {early_200n 3.21149 early_5u 4.28128 ioff_0v42 7.44571e-12 ioff_1v2 1.12785e-11 kp 6.2903e-05 n 2.21114 vgs_diode_200n 0.414568 vgs_diode_5u 0.696421 vth 0.432927}
+            27 {early_200n 3.68016 early_5u 3.65422 ioff_0v42 8.79471e-10 ioff_1v2 1.19307e-09 kp 4.42491e-05 n 1.92644 vgs_diode_200n 0.286773 vgs_diode_5u 0.61161 vth 0.306008}
+            125 {early_200n 4.3255 early_5u 2.75451 ioff_0v42 4.29096e-08 ioff_1v2 5.26466e-08 kp 3.13571e-05 n 1.79127 vgs_diode_200n 0.126641 vgs_diode_5u 0.490324 vth 0.13591}
         }
         sf {
-            -40 {ioff_0v42 4.30414e-13 ioff_1v2 1.21059e-12 kp 8.10929e-05 n 2.12752 vgs_diode_200n 0.707793 vgs_diode_5u 0.959154 vth 0.729931}
-            27 {ioff_0v42 9.94997e-13 ioff_1v2 1.97769e-12 kp 5.76968e-05 n 1.87854 vgs_diode_200n 0.578366 vgs_diode_5u 0.869867 vth 0.601325}
-            125 {ioff_0v42 2.68265e-10 ioff_1v2 3.45776e-10 kp 4.10178e-05 n 1.766 vgs_diode_200n 0.404123 vgs_diode_5u 0.739871 vth 0.429236}
+            -40 {early_200n 2.78958 early_5u 4.70952 ioff_0v42 4.30414e-13 ioff_1v2 1.21059e-12 kp 8.10929e-05 n 2.12752 vgs_diode_200n 0.707793 vgs_diode_5u 0.959154 vth 0.729931}
+            27 {early_200n 3.27097 early_5u 4.30558 ioff_0v42 9.94997e-13 ioff_1v2 1.97769e-12 kp 5.76968e-05 n 1.87854 vgs_diode_200n 0.578366 vgs_diode_5u 0.869867 vth 0.601325}
+            125 {early_200n 3.85128 early_5u 3.50051 ioff_0v42 2.68265e-10 ioff_1v2 3.45776e-10 kp 4.10178e-05 n 1.766 vgs_diode_200n 0.404123 vgs_diode_5u 0.739871 vth 0.429236}
         }
         ss {
-            -40 {ioff_0v42 4.32528e-13 ioff_1v2 1.21363e-12 kp 7.68047e-05 n 2.14808 vgs_diode_200n 0.651696 vgs_diode_5u 0.909619 vth 0.672905}
-            27 {ioff_0v42 2.71323e-12 ioff_1v2 4.3112e-12 kp 5.39382e-05 n 1.88579 vgs_diode_200n 0.522623 vgs_diode_5u 0.822361 vth 0.544954}
-            125 {ioff_0v42 7.36551e-10 ioff_1v2 9.47227e-10 kp 3.79624e-05 n 1.76495 vgs_diode_200n 0.349076 vgs_diode_5u 0.69459 vth 0.37353}
+            -40 {early_200n 2.89766 early_5u 4.68124 ioff_0v42 4.32528e-13 ioff_1v2 1.21363e-12 kp 7.68047e-05 n 2.14808 vgs_diode_200n 0.651696 vgs_diode_5u 0.909619 vth 0.672905}
+            27 {early_200n 3.38357 early_5u 4.20001 ioff_0v42 2.71323e-12 ioff_1v2 4.3112e-12 kp 5.39382e-05 n 1.88579 vgs_diode_200n 0.522623 vgs_diode_5u 0.822361 vth 0.544954}
+            125 {early_200n 3.96557 early_5u 3.34077 ioff_0v42 7.36551e-10 ioff_1v2 9.47227e-10 kp 3.79624e-05 n 1.76495 vgs_diode_200n 0.349076 vgs_diode_5u 0.69459 vth 0.37353}
         }
         tt {
-            -40 {ioff_0v42 4.8004e-13 ioff_1v2 1.28182e-12 kp 7.47855e-05 n 2.16675 vgs_diode_200n 0.563222 vgs_diode_5u 0.826296 vth 0.583339}
-            27 {ioff_0v42 2.26793e-11 ioff_1v2 3.14399e-11 kp 5.21505e-05 n 1.90066 vgs_diode_200n 0.434353 vgs_diode_5u 0.739455 vth 0.455674}
-            125 {ioff_0v42 3.62219e-09 ioff_1v2 4.63803e-09 kp 3.66153e-05 n 1.7778 vgs_diode_200n 0.262329 vgs_diode_5u 0.612952 vth 0.284748}
+            -40 {early_200n 2.97735 early_5u 4.56391 ioff_0v42 4.8004e-13 ioff_1v2 1.28182e-12 kp 7.47855e-05 n 2.16675 vgs_diode_200n 0.563222 vgs_diode_5u 0.826296 vth 0.583339}
+            27 {early_200n 3.45443 early_5u 4.03903 ioff_0v42 2.26793e-11 ioff_1v2 3.14399e-11 kp 5.21505e-05 n 1.90066 sigma_vth 0.00833337 vgs_diode_200n 0.434353 vgs_diode_5u 0.739455 vth 0.455674}
+            125 {early_200n 4.03008 early_5u 3.16887 ioff_0v42 3.62219e-09 ioff_1v2 4.63803e-09 kp 3.66153e-05 n 1.7778 vgs_diode_200n 0.262329 vgs_diode_5u 0.612952 vth 0.284748}
+        }
+    }
+    pmos_mirror_w32_l2 {
+        ff {
+            -40 {early_200n 3.92025 early_5u 8.73064 ioff_0v42 8.66057e-13 ioff_1v2 1.75243e-12 kp 7.15842e-05 n 2.15512 vgs_diode_200n 0.428865 vgs_diode_5u 0.597064 vth 0.538986}
+            27 {early_200n 4.74034 early_5u 9.81588 ioff_0v42 2.4097e-10 ioff_1v2 2.8884e-10 kp 4.93809e-05 n 1.81547 vgs_diode_200n 0.284902 vgs_diode_5u 0.478613 vth 0.410329}
+            125 {early_200n 5.9248 early_5u 10.8482 ioff_0v42 4.44663e-08 ioff_1v2 5.09633e-08 kp 3.40897e-05 n 1.63178 vgs_diode_200n 0.0950318 vgs_diode_5u 0.311834 vth 0.234162}
+        }
+        fs {
+            -40 {early_200n 4.02106 early_5u 9.09471 ioff_0v42 4.34837e-12 ioff_1v2 6.07949e-12 kp 6.50107e-05 n 2.17366 vgs_diode_200n 0.369474 vgs_diode_5u 0.539872 vth 0.479967}
+            27 {early_200n 4.84469 early_5u 10.1266 ioff_0v42 1.23589e-09 ioff_1v2 1.47704e-09 kp 4.54345e-05 n 1.82945 vgs_diode_200n 0.22542 vgs_diode_5u 0.421657 vth 0.351627}
+            125 {early_200n 6.24612 early_5u 11.0812 ioff_0v42 1.29567e-07 ioff_1v2 1.47007e-07 kp 3.17009e-05 n 1.63891 vgs_diode_200n 0.0501587 vgs_diode_5u 0.255892 vth 0.175666}
+        }
+        sf {
+            -40 {early_200n 3.71731 early_5u 7.77599 ioff_0v42 4.30142e-13 ioff_1v2 1.21016e-12 kp 8.8988e-05 n 2.09056 vgs_diode_200n 0.648926 vgs_diode_5u 0.811988 vth 0.759002}
+            27 {early_200n 4.54652 early_5u 9.02028 ioff_0v42 9.01348e-13 ioff_1v2 1.77317e-12 kp 6.06009e-05 n 1.77236 vgs_diode_200n 0.506211 vgs_diode_5u 0.693192 vth 0.629769}
+            125 {early_200n 5.68248 early_5u 10.2935 ioff_0v42 5.38916e-10 ioff_1v2 6.21343e-10 kp 4.12071e-05 n 1.61049 vgs_diode_200n 0.311374 vgs_diode_5u 0.525991 vth 0.453285}
+        }
+        ss {
+            -40 {early_200n 3.78624 early_5u 8.06778 ioff_0v42 4.30989e-13 ioff_1v2 1.2112e-12 kp 8.53179e-05 n 2.10819 vgs_diode_200n 0.594659 vgs_diode_5u 0.75883 vth 0.704608}
+            27 {early_200n 4.62027 early_5u 9.28949 ioff_0v42 2.64334e-12 ioff_1v2 3.85263e-12 kp 5.78379e-05 n 1.7838 vgs_diode_200n 0.451677 vgs_diode_5u 0.640315 vth 0.575669}
+            125 {early_200n 5.76342 early_5u 10.5146 ioff_0v42 1.66455e-09 ioff_1v2 1.91618e-09 kp 3.9265e-05 n 1.61625 vgs_diode_200n 0.257082 vgs_diode_5u 0.473329 vth 0.399457}
+        }
+        tt {
+            -40 {early_200n 3.84793 early_5u 8.39071 ioff_0v42 4.5057e-13 ioff_1v2 1.23557e-12 kp 7.91665e-05 n 2.13183 vgs_diode_200n 0.511671 vgs_diode_5u 0.677634 vth 0.621596}
+            27 {early_200n 4.67547 early_5u 9.54975 ioff_0v42 2.38029e-11 ioff_1v2 2.91379e-11 kp 5.38851e-05 n 1.79933 sigma_vth 0.00102152 vgs_diode_200n 0.368157 vgs_diode_5u 0.55917 vth 0.492799}
+            125 {early_200n 5.81791 early_5u 10.6832 ioff_0v42 9.00241e-09 ioff_1v2 1.03575e-08 kp 3.67712e-05 n 1.62383 vgs_diode_200n 0.174177 vgs_diode_5u 0.392168 vth 0.316632}
+        }
+    }
+    pmos_mirror_w32_l4 {
+        ff {
+            -40 {early_200n 8.43381 early_5u 18.8004 ioff_0v42 7.60669e-13 ioff_1v2 1.58513e-12 kp 6.47399e-05 n 2.18397 vgs_diode_200n 0.45436 vgs_diode_5u 0.647254 vth 0.530344}
+            27 {early_200n 10.0635 early_5u 19.4494 ioff_0v42 1.53622e-10 ioff_1v2 1.7075e-10 kp 4.35368e-05 n 1.84313 vgs_diode_200n 0.315453 vgs_diode_5u 0.541781 vth 0.404567}
+            125 {early_200n 12.2598 early_5u 18.6161 ioff_0v42 2.3684e-08 ioff_1v2 2.55213e-08 kp 2.94466e-05 n 1.64736 vgs_diode_200n 0.129832 vgs_diode_5u 0.388678 vth 0.231488}
+        }
+        fs {
+            -40 {early_200n 8.71574 early_5u 19.1555 ioff_0v42 3.283e-12 ioff_1v2 4.44566e-12 kp 5.83687e-05 n 2.20095 vgs_diode_200n 0.395812 vgs_diode_5u 0.593757 vth 0.472692}
+            27 {early_200n 10.3374 early_5u 19.524 ioff_0v42 7.53661e-10 ioff_1v2 8.34423e-10 kp 3.98728e-05 n 1.85728 vgs_diode_200n 0.256914 vgs_diode_5u 0.488356 vth 0.347162}
+            125 {early_200n 12.7752 early_5u 18.331 ioff_0v42 6.69359e-08 ioff_1v2 7.16281e-08 kp 2.73053e-05 n 1.65464 vgs_diode_200n 0.077898 vgs_diode_5u 0.335783 vth 0.174202}
+        }
+        sf {
+            -40 {early_200n 7.67537 early_5u 17.4498 ioff_0v42 4.30087e-13 ioff_1v2 1.21013e-12 kp 8.32723e-05 n 2.11794 vgs_diode_200n 0.671096 vgs_diode_5u 0.850702 vth 0.7453}
+            27 {early_200n 9.35007 early_5u 18.9569 ioff_0v42 7.65443e-13 ioff_1v2 1.58116e-12 kp 5.51818e-05 n 1.79523 vgs_diode_200n 0.532882 vgs_diode_5u 0.74487 vth 0.618896}
+            125 {early_200n 11.5289 early_5u 19.2208 ioff_0v42 3.23202e-10 ioff_1v2 3.50495e-10 kp 3.66773e-05 n 1.62359 vgs_diode_200n 0.345434 vgs_diode_5u 0.591355 vth 0.445512}
+        }
+        ss {
+            -40 {early_200n 7.87361 early_5u 17.8872 ioff_0v42 4.30794e-13 ioff_1v2 1.21091e-12 kp 7.97733e-05 n 2.13534 vgs_diode_200n 0.617755 vgs_diode_5u 0.800061 vth 0.692198}
+            27 {early_200n 9.54872 early_5u 19.2114 ioff_0v42 1.96082e-12 ioff_1v2 2.90341e-12 kp 5.25483e-05 n 1.80719 vgs_diode_200n 0.479379 vgs_diode_5u 0.694529 vth 0.566028}
+            125 {early_200n 11.7284 early_5u 19.211 ioff_0v42 9.72962e-10 ioff_1v2 1.05329e-09 kp 3.4858e-05 n 1.62956 vgs_diode_200n 0.291967 vgs_diode_5u 0.541271 vth 0.392834}
+        }
+        tt {
+            -40 {early_200n 8.13908 early_5u 18.3755 ioff_0v42 4.4631e-13 ioff_1v2 1.22848e-12 kp 7.29231e-05 n 2.16022 vgs_diode_200n 0.536008 vgs_diode_5u 0.723096 vth 0.611068}
+            27 {early_200n 9.79371 early_5u 19.3789 ioff_0v42 1.5984e-11 ioff_1v2 1.84203e-11 kp 4.82558e-05 n 1.82491 sigma_vth 0.000772813 vgs_diode_200n 0.397323 vgs_diode_5u 0.617657 vth 0.485095}
+            125 {early_200n 11.9582 early_5u 18.9741 ioff_0v42 5.035e-09 ioff_1v2 5.44445e-09 kp 3.22017e-05 n 1.63829 vgs_diode_200n 0.210079 vgs_diode_5u 0.464454 vth 0.311978}
         }
     }
     pmos_mirror_w32_l8 {
         ff {
-            -40 {ioff_0v42 5.34447e-13 ioff_1v2 1.3218e-12 kp 6.61702e-05 n 2.17632 vgs_diode_200n 0.500806 vgs_diode_5u 0.726718 vth 0.540037}
-            27 {ioff_0v42 5.59356e-11 ioff_1v2 5.97895e-11 kp 4.32023e-05 n 1.84017 vgs_diode_200n 0.366386 vgs_diode_5u 0.634499 vth 0.413426}
-            125 {ioff_0v42 9.62617e-09 ioff_1v2 1.00131e-08 kp 2.82844e-05 n 1.64684 vgs_diode_200n 0.183512 vgs_diode_5u 0.496794 vth 0.239484}
+            -40 {early_200n 19.6414 early_5u 40.1044 ioff_0v42 5.34447e-13 ioff_1v2 1.3218e-12 kp 6.61702e-05 n 2.17632 vgs_diode_200n 0.500806 vgs_diode_5u 0.726718 vth 0.540037}
+            27 {early_200n 23.406 early_5u 37.0598 ioff_0v42 5.59356e-11 ioff_1v2 5.97895e-11 kp 4.32023e-05 n 1.84017 vgs_diode_200n 0.366386 vgs_diode_5u 0.634499 vth 0.413426}
+            125 {early_200n 28.2036 early_5u 28.1669 ioff_0v42 9.62617e-09 ioff_1v2 1.00131e-08 kp 2.82844e-05 n 1.64684 vgs_diode_200n 0.183512 vgs_diode_5u 0.496794 vth 0.239484}
         }
         fs {
-            -40 {ioff_0v42 1.32402e-12 ioff_1v2 2.16693e-12 kp 5.97167e-05 n 2.19322 vgs_diode_200n 0.442654 vgs_diode_5u 0.676448 vth 0.482576}
-            27 {ioff_0v42 2.73753e-10 ioff_1v2 2.89641e-10 kp 3.9553e-05 n 1.85413 vgs_diode_200n 0.308311 vgs_diode_5u 0.584354 vth 0.356247}
-            125 {ioff_0v42 2.72896e-08 ioff_1v2 2.82879e-08 kp 2.62065e-05 n 1.65394 vgs_diode_200n 0.126821 vgs_diode_5u 0.446954 vth 0.182498}
+            -40 {early_200n 20.3597 early_5u 39.6645 ioff_0v42 1.32402e-12 ioff_1v2 2.16693e-12 kp 5.97167e-05 n 2.19322 vgs_diode_200n 0.442654 vgs_diode_5u 0.676448 vth 0.482576}
+            27 {early_200n 24.0824 early_5u 35.6902 ioff_0v42 2.73753e-10 ioff_1v2 2.89641e-10 kp 3.9553e-05 n 1.85413 vgs_diode_200n 0.308311 vgs_diode_5u 0.584354 vth 0.356247}
+            125 {early_200n 28.9535 early_5u 26.1527 ioff_0v42 2.72896e-08 ioff_1v2 2.82879e-08 kp 2.62065e-05 n 1.65394 vgs_diode_200n 0.126821 vgs_diode_5u 0.446954 vth 0.182498}
         }
         sf {
-            -40 {ioff_0v42 4.30045e-13 ioff_1v2 1.21004e-12 kp 8.38393e-05 n 2.1099 vgs_diode_200n 0.716042 vgs_diode_5u 0.920883 vth 0.753803}
-            27 {ioff_0v42 5.56194e-13 ioff_1v2 1.34318e-12 kp 5.47806e-05 n 1.79212 vgs_diode_200n 0.581568 vgs_diode_5u 0.827386 vth 0.626275}
-            125 {ioff_0v42 1.34043e-10 ioff_1v2 1.40488e-10 kp 3.55262e-05 n 1.62303 vgs_diode_200n 0.398497 vgs_diode_5u 0.688291 vth 0.451682}
+            -40 {early_200n 17.4136 early_5u 39.6803 ioff_0v42 4.30045e-13 ioff_1v2 1.21004e-12 kp 8.38393e-05 n 2.1099 vgs_diode_200n 0.716042 vgs_diode_5u 0.920883 vth 0.753803}
+            27 {early_200n 21.2654 early_5u 39.7602 ioff_0v42 5.56194e-13 ioff_1v2 1.34318e-12 kp 5.47806e-05 n 1.79212 vgs_diode_200n 0.581568 vgs_diode_5u 0.827386 vth 0.626275}
+            125 {early_200n 26.1772 early_5u 33.8154 ioff_0v42 1.34043e-10 ioff_1v2 1.40488e-10 kp 3.55262e-05 n 1.62303 vgs_diode_200n 0.398497 vgs_diode_5u 0.688291 vth 0.451682}
         }
         ss {
-            -40 {ioff_0v42 4.30253e-13 ioff_1v2 1.21028e-12 kp 8.09813e-05 n 2.12705 vgs_diode_200n 0.662807 vgs_diode_5u 0.871823 vth 0.7008}
-            27 {ioff_0v42 1.00202e-12 ioff_1v2 1.81372e-12 kp 5.23144e-05 n 1.80391 vgs_diode_200n 0.528415 vgs_diode_5u 0.778964 vth 0.57359}
-            125 {ioff_0v42 4.01407e-10 ioff_1v2 4.19163e-10 kp 3.3766e-05 n 1.6289 vgs_diode_200n 0.345385 vgs_diode_5u 0.640521 vth 0.399268}
+            -40 {early_200n 17.916 early_5u 40.0015 ioff_0v42 4.30253e-13 ioff_1v2 1.21028e-12 kp 8.09813e-05 n 2.12705 vgs_diode_200n 0.662807 vgs_diode_5u 0.871823 vth 0.7008}
+            27 {early_200n 21.7642 early_5u 39.3649 ioff_0v42 1.00202e-12 ioff_1v2 1.81372e-12 kp 5.23144e-05 n 1.80391 vgs_diode_200n 0.528415 vgs_diode_5u 0.778964 vth 0.57359}
+            125 {early_200n 26.6566 early_5u 32.606 ioff_0v42 4.01407e-10 ioff_1v2 4.19163e-10 kp 3.3766e-05 n 1.6289 vgs_diode_200n 0.345385 vgs_diode_5u 0.640521 vth 0.399268}
         }
         tt {
-            -40 {ioff_0v42 4.35263e-13 ioff_1v2 1.21563e-12 kp 7.4434e-05 n 2.1522 vgs_diode_200n 0.58169 vgs_diode_5u 0.798328 vth 0.620193}
-            27 {ioff_0v42 6.14279e-12 ioff_1v2 7.2393e-12 kp 4.80041e-05 n 1.8218 vgs_diode_200n 0.447285 vgs_diode_5u 0.70593 vth 0.493297}
-            125 {ioff_0v42 2.05672e-09 ioff_1v2 2.14374e-09 kp 3.10674e-05 n 1.63771 vgs_diode_200n 0.264201 vgs_diode_5u 0.567972 vth 0.31919}
+            -40 {early_200n 18.7379 early_5u 40.2511 ioff_0v42 4.35263e-13 ioff_1v2 1.21563e-12 kp 7.4434e-05 n 2.1522 vgs_diode_200n 0.58169 vgs_diode_5u 0.798328 vth 0.620193}
+            27 {early_200n 22.554 early_5u 38.4457 ioff_0v42 6.14279e-12 ioff_1v2 7.2393e-12 kp 4.80041e-05 n 1.8218 sigma_vth 0.000615615 vgs_diode_200n 0.447285 vgs_diode_5u 0.70593 vth 0.493297}
+            125 {early_200n 27.3951 early_5u 30.5566 ioff_0v42 2.05672e-09 ioff_1v2 2.14374e-09 kp 3.10674e-05 n 1.63771 vgs_diode_200n 0.264201 vgs_diode_5u 0.567972 vth 0.31919}
         }
     }
     pmos_mirror_w4_l1 {
         ff {
-            -40 {ioff_0v42 1.05286e-12 ioff_1v2 2.13787e-12 kp 7.28884e-05 n 2.17659 vgs_diode_200n 0.457836 vgs_diode_5u 0.67838 vth 0.512575}
-            27 {ioff_0v42 2.00614e-10 ioff_1v2 2.82529e-10 kp 5.02732e-05 n 1.86615 vgs_diode_200n 0.324502 vgs_diode_5u 0.580237 vth 0.38501}
-            125 {ioff_0v42 2.2292e-08 ioff_1v2 2.90496e-08 kp 3.45506e-05 n 1.71029 vgs_diode_200n 0.149689 vgs_diode_5u 0.439907 vth 0.212572}
+            -40 {early_200n 2.37359 early_5u 4.80614 ioff_0v42 1.05286e-12 ioff_1v2 2.13787e-12 kp 7.28884e-05 n 2.17659 vgs_diode_200n 0.457836 vgs_diode_5u 0.67838 vth 0.512575}
+            27 {early_200n 2.79263 early_5u 4.80935 ioff_0v42 2.00614e-10 ioff_1v2 2.82529e-10 kp 5.02732e-05 n 1.86615 vgs_diode_200n 0.324502 vgs_diode_5u 0.580237 vth 0.38501}
+            125 {early_200n 3.38042 early_5u 4.38429 ioff_0v42 2.2292e-08 ioff_1v2 2.90496e-08 kp 3.45506e-05 n 1.71029 vgs_diode_200n 0.149689 vgs_diode_5u 0.439907 vth 0.212572}
         }
         fs {
-            -40 {ioff_0v42 5.64658e-12 ioff_1v2 8.94006e-12 kp 6.54802e-05 n 2.20067 vgs_diode_200n 0.398398 vgs_diode_5u 0.626254 vth 0.452673}
-            27 {ioff_0v42 9.48038e-10 ioff_1v2 1.3251e-09 kp 4.55184e-05 n 1.88301 vgs_diode_200n 0.265519 vgs_diode_5u 0.529017 vth 0.32564}
-            125 {ioff_0v42 6.10241e-08 ioff_1v2 7.72997e-08 kp 3.15206e-05 n 1.72033 vgs_diode_200n 0.0992687 vgs_diode_5u 0.391169 vth 0.153712}
+            -40 {early_200n 2.50702 early_5u 4.90923 ioff_0v42 5.64658e-12 ioff_1v2 8.94006e-12 kp 6.54802e-05 n 2.20067 vgs_diode_200n 0.398398 vgs_diode_5u 0.626254 vth 0.452673}
+            27 {early_200n 2.93734 early_5u 4.81034 ioff_0v42 9.48038e-10 ioff_1v2 1.3251e-09 kp 4.55184e-05 n 1.88301 vgs_diode_200n 0.265519 vgs_diode_5u 0.529017 vth 0.32564}
+            125 {early_200n 3.6178 early_5u 4.25339 ioff_0v42 6.10241e-08 ioff_1v2 7.72997e-08 kp 3.15206e-05 n 1.72033 vgs_diode_200n 0.0992687 vgs_diode_5u 0.391169 vth 0.153712}
         }
         sf {
-            -40 {ioff_0v42 4.3022e-13 ioff_1v2 1.21033e-12 kp 8.50005e-05 n 2.10931 vgs_diode_200n 0.684049 vgs_diode_5u 0.891008 vth 0.741715}
-            27 {ioff_0v42 8.89568e-13 ioff_1v2 1.85282e-12 kp 5.98509e-05 n 1.82615 vgs_diode_200n 0.550424 vgs_diode_5u 0.790674 vth 0.612949}
-            125 {ioff_0v42 3.17649e-10 ioff_1v2 4.19718e-10 kp 4.15025e-05 n 1.69084 vgs_diode_200n 0.369893 vgs_diode_5u 0.646681 vth 0.439423}
+            -40 {early_200n 2.19161 early_5u 4.66398 ioff_0v42 4.3022e-13 ioff_1v2 1.21033e-12 kp 8.50005e-05 n 2.10931 vgs_diode_200n 0.684049 vgs_diode_5u 0.891008 vth 0.741715}
+            27 {early_200n 2.61275 early_5u 4.88349 ioff_0v42 8.89568e-13 ioff_1v2 1.85282e-12 kp 5.98509e-05 n 1.82615 vgs_diode_200n 0.550424 vgs_diode_5u 0.790674 vth 0.612949}
+            125 {early_200n 3.1652 early_5u 4.72301 ioff_0v42 3.17649e-10 ioff_1v2 4.19718e-10 kp 4.15025e-05 n 1.69084 vgs_diode_200n 0.369893 vgs_diode_5u 0.646681 vth 0.439423}
         }
         ss {
-            -40 {ioff_0v42 4.31559e-13 ioff_1v2 1.2123e-12 kp 8.17421e-05 n 2.13037 vgs_diode_200n 0.62944 vgs_diode_5u 0.840133 vth 0.686111}
-            27 {ioff_0v42 2.48957e-12 ioff_1v2 4.0769e-12 kp 5.67217e-05 n 1.83994 vgs_diode_200n 0.495972 vgs_diode_5u 0.74095 vth 0.557993}
-            125 {ioff_0v42 9.31013e-10 ioff_1v2 1.22312e-09 kp 3.8992e-05 n 1.6993 vgs_diode_200n 0.316033 vgs_diode_5u 0.598249 vth 0.385184}
+            -40 {early_200n 2.29113 early_5u 4.814 ioff_0v42 4.31559e-13 ioff_1v2 1.2123e-12 kp 8.17421e-05 n 2.13037 vgs_diode_200n 0.62944 vgs_diode_5u 0.840133 vth 0.686111}
+            27 {early_200n 2.72433 early_5u 4.96462 ioff_0v42 2.48957e-12 ioff_1v2 4.0769e-12 kp 5.67217e-05 n 1.83994 vgs_diode_200n 0.495972 vgs_diode_5u 0.74095 vth 0.557993}
+            125 {early_200n 3.29068 early_5u 4.6995 ioff_0v42 9.31013e-10 ioff_1v2 1.22312e-09 kp 3.8992e-05 n 1.6993 vgs_diode_200n 0.316033 vgs_diode_5u 0.598249 vth 0.385184}
         }
         tt {
-            -40 {ioff_0v42 4.61225e-13 ioff_1v2 1.25627e-12 kp 7.85461e-05 n 2.15297 vgs_diode_200n 0.543404 vgs_diode_5u 0.758335 vth 0.599043}
-            27 {ioff_0v42 2.10512e-11 ioff_1v2 3.00535e-11 kp 5.40042e-05 n 1.85256 vgs_diode_200n 0.409944 vgs_diode_5u 0.659748 vth 0.471237}
-            125 {ioff_0v42 4.76844e-09 ioff_1v2 6.27008e-09 kp 3.69553e-05 n 1.70462 vgs_diode_200n 0.231227 vgs_diode_5u 0.518016 vth 0.298674}
+            -40 {early_200n 2.32803 early_5u 4.81565 ioff_0v42 4.61225e-13 ioff_1v2 1.25627e-12 kp 7.85461e-05 n 2.15297 vgs_diode_200n 0.543404 vgs_diode_5u 0.758335 vth 0.599043}
+            27 {early_200n 2.75427 early_5u 4.89649 ioff_0v42 2.10512e-11 ioff_1v2 3.00535e-11 kp 5.40042e-05 n 1.85256 sigma_vth 0.00560821 vgs_diode_200n 0.409944 vgs_diode_5u 0.659748 vth 0.471237}
+            125 {early_200n 3.31905 early_5u 4.55516 ioff_0v42 4.76844e-09 ioff_1v2 6.27008e-09 kp 3.69553e-05 n 1.70462 vgs_diode_200n 0.231227 vgs_diode_5u 0.518016 vth 0.298674}
+        }
+    }
+    pmos_mirror_w64_l2 {
+        ff {
+            -40 {early_200n 3.61085 early_5u 7.12287 ioff_0v42 1.30404e-12 ioff_1v2 2.29721e-12 kp 7.15351e-05 n 2.15522 vgs_diode_200n 0.397183 vgs_diode_5u 0.554512 vth 0.538943}
+            27 {early_200n 4.3979 early_5u 8.21469 ioff_0v42 4.82235e-10 ioff_1v2 5.77337e-10 kp 4.93475e-05 n 1.81556 vgs_diode_200n 0.250565 vgs_diode_5u 0.428627 vth 0.410292}
+            125 {early_200n 5.58015 early_5u 9.50118 ioff_0v42 8.90062e-08 ioff_1v2 1.02009e-07 kp 3.40666e-05 n 1.63182 vgs_diode_200n 0.061754 vgs_diode_5u 0.254617 vth 0.234131}
+        }
+        fs {
+            -40 {early_200n 3.67764 early_5u 7.43696 ioff_0v42 8.26952e-12 ioff_1v2 1.09524e-11 kp 6.5013e-05 n 2.17363 vgs_diode_200n 0.337728 vgs_diode_5u 0.496183 vth 0.479952}
+            27 {early_200n 4.46914 early_5u 8.5092 ioff_0v42 2.47212e-09 ioff_1v2 2.95379e-09 kp 4.54356e-05 n 1.82943 vgs_diode_200n 0.191011 vgs_diode_5u 0.370523 vth 0.35161}
+            125 {early_200n 5.94692 early_5u 9.79584 ioff_0v42 2.59203e-07 ioff_1v2 2.94091e-07 kp 3.17013e-05 n 1.6389 vgs_diode_200n 0.0286965 vgs_diode_5u 0.197893 vth 0.175646}
+        }
+        sf {
+            -40 {early_200n 3.49628 early_5u 6.32256 ioff_0v42 4.30267e-13 ioff_1v2 1.21033e-12 kp 8.89799e-05 n 2.09061 vgs_diode_200n 0.617492 vgs_diode_5u 0.771977 vth 0.758665}
+            27 {early_200n 4.28969 early_5u 7.48818 ioff_0v42 1.38162e-12 ioff_1v2 2.34705e-12 kp 6.05916e-05 n 1.77239 vgs_diode_200n 0.472256 vgs_diode_5u 0.645859 vth 0.629432}
+            125 {early_200n 5.39113 early_5u 8.86829 ioff_0v42 1.08498e-09 ioff_1v2 1.2502e-09 kp 4.11994e-05 n 1.6105 vgs_diode_200n 0.271728 vgs_diode_5u 0.471394 vth 0.452946}
+        }
+        ss {
+            -40 {early_200n 3.5421 early_5u 6.55999 ioff_0v42 4.3196e-13 ioff_1v2 1.21242e-12 kp 8.53609e-05 n 2.1081 vgs_diode_200n 0.563079 vgs_diode_5u 0.718227 vth 0.704297}
+            27 {early_200n 4.33999 early_5u 7.72156 ioff_0v42 4.89397e-12 ioff_1v2 6.53974e-12 kp 5.78649e-05 n 1.78374 vgs_diode_200n 0.417543 vgs_diode_5u 0.592304 vth 0.57535}
+            125 {early_200n 5.44865 early_5u 9.08905 ioff_0v42 3.34981e-09 ioff_1v2 3.85547e-09 kp 3.92827e-05 n 1.61621 vgs_diode_200n 0.217442 vgs_diode_5u 0.417968 vth 0.399128}
+        }
+        tt {
+            -40 {early_200n 3.57283 early_5u 6.83088 ioff_0v42 4.71428e-13 ioff_1v2 1.26147e-12 kp 7.91552e-05 n 2.13185 vgs_diode_200n 0.480018 vgs_diode_5u 0.636168 vth 0.621419}
+            27 {early_200n 4.36551 early_5u 7.96063 ioff_0v42 4.74071e-11 ioff_1v2 5.7342e-11 kp 5.38779e-05 n 1.79934 sigma_vth 0.00068557 vgs_diode_200n 0.333902 vgs_diode_5u 0.51026 vth 0.49262}
+            125 {early_200n 5.47671 early_5u 9.28633 ioff_0v42 1.80678e-08 ioff_1v2 2.07867e-08 kp 3.67664e-05 n 1.62383 vgs_diode_200n 0.135239 vgs_diode_5u 0.335906 vth 0.316451}
+        }
+    }
+    pmos_mirror_w64_l4 {
+        ff {
+            -40 {early_200n 7.34877 early_5u 16.465 ioff_0v42 1.09307e-12 ioff_1v2 1.96218e-12 kp 6.4692e-05 n 2.18406 vgs_diode_200n 0.42176 vgs_diode_5u 0.593321 vth 0.530292}
+            27 {early_200n 8.88148 early_5u 18.0749 ioff_0v42 3.07362e-10 ioff_1v2 3.40895e-10 kp 4.35054e-05 n 1.84322 vgs_diode_200n 0.278758 vgs_diode_5u 0.47835 vth 0.404522}
+            125 {early_200n 11.0504 early_5u 19.1838 ioff_0v42 4.74148e-08 ioff_1v2 5.10921e-08 kp 2.94256e-05 n 1.64741 vgs_diode_200n 0.0904339 vgs_diode_5u 0.315214 vth 0.23145}
+        }
+        fs {
+            -40 {early_200n 7.54313 early_5u 17.0133 ioff_0v42 6.14214e-12 ioff_1v2 7.68827e-12 kp 5.83669e-05 n 2.20093 vgs_diode_200n 0.363148 vgs_diode_5u 0.537634 vth 0.472658}
+            27 {early_200n 9.07387 early_5u 18.4712 ioff_0v42 1.50814e-09 ioff_1v2 1.66901e-09 kp 3.98715e-05 n 1.85726 vgs_diode_200n 0.220051 vgs_diode_5u 0.42279 vth 0.347126}
+            125 {early_200n 11.6839 early_5u 19.3651 ioff_0v42 1.33951e-07 ioff_1v2 1.4334e-07 kp 2.73042e-05 n 1.65462 vgs_diode_200n 0.0466559 vgs_diode_5u 0.260374 vth 0.174164}
+        }
+        sf {
+            -40 {early_200n 6.85369 early_5u 14.7254 ioff_0v42 4.30184e-13 ioff_1v2 1.21026e-12 kp 8.32614e-05 n 2.11801 vgs_diode_200n 0.638484 vgs_diode_5u 0.802491 vth 0.744988}
+            27 {early_200n 8.41411 early_5u 16.7945 ioff_0v42 1.10689e-12 ioff_1v2 1.95891e-12 kp 5.51709e-05 n 1.79526 vgs_diode_200n 0.496683 vgs_diode_5u 0.687127 vth 0.618582}
+            125 {early_200n 10.4983 early_5u 18.5614 ioff_0v42 6.50192e-10 ioff_1v2 7.04344e-10 kp 3.66685e-05 n 1.6236 vgs_diode_200n 0.303805 vgs_diode_5u 0.523662 vth 0.445198}
+        }
+        ss {
+            -40 {early_200n 6.98557 early_5u 15.2068 ioff_0v42 4.31627e-13 ioff_1v2 1.21183e-12 kp 7.98089e-05 n 2.13526 vgs_diode_200n 0.585109 vgs_diode_5u 0.750611 vth 0.691902}
+            27 {early_200n 8.54818 early_5u 17.1918 ioff_0v42 3.51613e-12 ioff_1v2 4.62394e-12 kp 5.25698e-05 n 1.80712 vgs_diode_200n 0.443006 vgs_diode_5u 0.635475 vth 0.565724}
+            125 {early_200n 10.6371 early_5u 18.8198 ioff_0v42 1.9572e-09 ioff_1v2 2.11804e-09 kp 3.48718e-05 n 1.62952 vgs_diode_200n 0.250247 vgs_diode_5u 0.472147 vth 0.392519}
+        }
+        tt {
+            -40 {early_200n 7.15555 early_5u 15.8335 ioff_0v42 4.62796e-13 ioff_1v2 1.24719e-12 kp 7.29084e-05 n 2.16024 vgs_diode_200n 0.503392 vgs_diode_5u 0.671606 vth 0.610894}
+            27 {early_200n 8.70459 early_5u 17.6442 ioff_0v42 3.16902e-11 ioff_1v2 3.5799e-11 kp 4.82467e-05 n 1.82493 sigma_vth 0.000613665 vgs_diode_200n 0.360788 vgs_diode_5u 0.556585 vth 0.48492}
+            125 {early_200n 10.7909 early_5u 19.0257 ioff_0v42 1.01043e-08 ioff_1v2 1.09251e-08 kp 3.21959e-05 n 1.63829 vgs_diode_200n 0.168553 vgs_diode_5u 0.393274 vth 0.311801}
         }
     }
     pmos_mirror_w64_l8 {
         ff {
-            -40 {ioff_0v42 6.39544e-13 ioff_1v2 1.43422e-12 kp 6.61201e-05 n 2.17642 vgs_diode_200n 0.467255 vgs_diode_5u 0.659222 vth 0.539979}
-            27 {ioff_0v42 1.11657e-10 ioff_1v2 1.18597e-10 kp 4.31705e-05 n 1.84026 vgs_diode_200n 0.327452 vgs_diode_5u 0.554567 vth 0.413375}
-            125 {ioff_0v42 1.92733e-08 ioff_1v2 2.0047e-08 kp 2.82638e-05 n 1.64688 vgs_diode_200n 0.139235 vgs_diode_5u 0.402468 vth 0.239441}
+            -40 {early_200n 16.4425 early_5u 38.492 ioff_0v42 6.39544e-13 ioff_1v2 1.43422e-12 kp 6.61201e-05 n 2.17642 vgs_diode_200n 0.467255 vgs_diode_5u 0.659222 vth 0.539979}
+            27 {early_200n 19.8692 early_5u 40.3032 ioff_0v42 1.11657e-10 ioff_1v2 1.18597e-10 kp 4.31705e-05 n 1.84026 vgs_diode_200n 0.327452 vgs_diode_5u 0.554567 vth 0.413375}
+            125 {early_200n 24.4477 early_5u 38.4912 ioff_0v42 1.92733e-08 ioff_1v2 2.0047e-08 kp 2.82638e-05 n 1.64688 vgs_diode_200n 0.139235 vgs_diode_5u 0.402468 vth 0.239441}
         }
         fs {
-            -40 {ioff_0v42 2.22061e-12 ioff_1v2 3.12661e-12 kp 5.97135e-05 n 2.1932 vgs_diode_200n 0.408849 vgs_diode_5u 0.605889 vth 0.482533}
-            27 {ioff_0v42 5.47673e-10 ioff_1v2 5.78703e-10 kp 3.95509e-05 n 1.85411 vgs_diode_200n 0.269005 vgs_diode_5u 0.501388 vth 0.356202}
-            125 {ioff_0v42 5.46206e-08 ioff_1v2 5.66179e-08 kp 2.6205e-05 n 1.65392 vgs_diode_200n 0.0844321 vgs_diode_5u 0.349558 vth 0.182451}
+            -40 {early_200n 16.9564 early_5u 39.2192 ioff_0v42 2.22061e-12 ioff_1v2 3.12661e-12 kp 5.97135e-05 n 2.1932 vgs_diode_200n 0.408849 vgs_diode_5u 0.605889 vth 0.482533}
+            27 {early_200n 20.3614 early_5u 40.3915 ioff_0v42 5.47673e-10 ioff_1v2 5.78703e-10 kp 3.95509e-05 n 1.85411 vgs_diode_200n 0.269005 vgs_diode_5u 0.501388 vth 0.356202}
+            125 {early_200n 25.2051 early_5u 37.7289 ioff_0v42 5.46206e-08 ioff_1v2 5.66179e-08 kp 2.6205e-05 n 1.65392 vgs_diode_200n 0.0844321 vgs_diode_5u 0.349558 vth 0.182451}
         }
         sf {
-            -40 {ioff_0v42 4.30045e-13 ioff_1v2 1.21008e-12 kp 8.38316e-05 n 2.10995 vgs_diode_200n 0.682859 vgs_diode_5u 0.861372 vth 0.7535}
-            27 {ioff_0v42 6.84564e-13 ioff_1v2 1.47865e-12 kp 5.47705e-05 n 1.79216 vgs_diode_200n 0.543533 vgs_diode_5u 0.755624 vth 0.625971}
-            125 {ioff_0v42 2.69347e-10 ioff_1v2 2.81528e-10 kp 3.55175e-05 n 1.62305 vgs_diode_200n 0.354704 vgs_diode_5u 0.602709 vth 0.451379}
+            -40 {early_200n 14.8755 early_5u 35.283 ioff_0v42 4.30045e-13 ioff_1v2 1.21008e-12 kp 8.38316e-05 n 2.10995 vgs_diode_200n 0.682859 vgs_diode_5u 0.861372 vth 0.7535}
+            27 {early_200n 18.3419 early_5u 38.926 ioff_0v42 6.84564e-13 ioff_1v2 1.47865e-12 kp 5.47705e-05 n 1.79216 vgs_diode_200n 0.543533 vgs_diode_5u 0.755624 vth 0.625971}
+            125 {early_200n 22.9223 early_5u 39.7938 ioff_0v42 2.69347e-10 ioff_1v2 2.81528e-10 kp 3.55175e-05 n 1.62305 vgs_diode_200n 0.354704 vgs_diode_5u 0.602709 vth 0.451379}
         }
         ss {
-            -40 {ioff_0v42 4.30572e-13 ioff_1v2 1.21057e-12 kp 8.10197e-05 n 2.12697 vgs_diode_200n 0.629541 vgs_diode_5u 0.810671 vth 0.700511}
-            27 {ioff_0v42 1.58309e-12 ioff_1v2 2.4269e-12 kp 5.2336e-05 n 1.80385 vgs_diode_200n 0.490142 vgs_diode_5u 0.705408 vth 0.573293}
-            125 {ioff_0v42 8.07112e-10 ioff_1v2 8.42044e-10 kp 3.37789e-05 n 1.62885 vgs_diode_200n 0.301343 vgs_diode_5u 0.552889 vth 0.398961}
+            -40 {early_200n 15.2207 early_5u 36.1132 ioff_0v42 4.30572e-13 ioff_1v2 1.21057e-12 kp 8.10197e-05 n 2.12697 vgs_diode_200n 0.629541 vgs_diode_5u 0.810671 vth 0.700511}
+            27 {early_200n 18.6889 early_5u 39.3858 ioff_0v42 1.58309e-12 ioff_1v2 2.4269e-12 kp 5.2336e-05 n 1.80385 vgs_diode_200n 0.490142 vgs_diode_5u 0.705408 vth 0.573293}
+            125 {early_200n 23.265 early_5u 39.6453 ioff_0v42 8.07112e-10 ioff_1v2 8.42044e-10 kp 3.37789e-05 n 1.62885 vgs_diode_200n 0.301343 vgs_diode_5u 0.552889 vth 0.398961}
         }
         tt {
-            -40 {ioff_0v42 4.4062e-13 ioff_1v2 1.22134e-12 kp 7.44191e-05 n 2.15222 vgs_diode_200n 0.548323 vgs_diode_5u 0.734317 vth 0.620019}
-            27 {ioff_0v42 1.19115e-11 ioff_1v2 1.33275e-11 kp 4.79946e-05 n 1.82181 vgs_diode_200n 0.408711 vgs_diode_5u 0.629453 vth 0.493122}
-            125 {ioff_0v42 4.12719e-09 ioff_1v2 4.30103e-09 kp 3.10614e-05 n 1.63771 vgs_diode_200n 0.219905 vgs_diode_5u 0.477205 vth 0.319014}
+            -40 {early_200n 15.7983 early_5u 37.3494 ioff_0v42 4.4062e-13 ioff_1v2 1.22134e-12 kp 7.44191e-05 n 2.15222 vgs_diode_200n 0.548323 vgs_diode_5u 0.734317 vth 0.620019}
+            27 {early_200n 19.2519 early_5u 39.9484 ioff_0v42 1.19115e-11 ioff_1v2 1.33275e-11 kp 4.79946e-05 n 1.82181 sigma_vth 0.000378184 vgs_diode_200n 0.408711 vgs_diode_5u 0.629453 vth 0.493122}
+            125 {early_200n 23.8116 early_5u 39.2147 ioff_0v42 4.12719e-09 ioff_1v2 4.30103e-09 kp 3.10614e-05 n 1.63771 vgs_diode_200n 0.219905 vgs_diode_5u 0.477205 vth 0.319014}
         }
     }
     pmos_mirror_w8_l1 {
         ff {
-            -40 {ioff_0v42 1.0485e-12 ioff_1v2 2.12025e-12 kp 7.97051e-05 n 2.26369 vgs_diode_200n 0.440219 vgs_diode_5u 0.624966 vth 0.524738}
-            27 {ioff_0v42 2.27802e-10 ioff_1v2 3.17053e-10 kp 5.51388e-05 n 1.88093 vgs_diode_200n 0.304596 vgs_diode_5u 0.521264 vth 0.400771}
-            125 {ioff_0v42 2.88109e-08 ioff_1v2 3.73992e-08 kp 3.73324e-05 n 1.65506 vgs_diode_200n 0.127218 vgs_diode_5u 0.372741 vth 0.230986}
+            -40 {early_200n 2.15334 early_5u 4.83106 ioff_0v42 1.0485e-12 ioff_1v2 2.12025e-12 kp 7.97051e-05 n 2.26369 vgs_diode_200n 0.440219 vgs_diode_5u 0.624966 vth 0.524738}
+            27 {early_200n 2.56232 early_5u 5.33919 ioff_0v42 2.27802e-10 ioff_1v2 3.17053e-10 kp 5.51388e-05 n 1.88093 vgs_diode_200n 0.304596 vgs_diode_5u 0.521264 vth 0.400771}
+            125 {early_200n 3.15238 early_5u 5.72064 ioff_0v42 2.88109e-08 ioff_1v2 3.73992e-08 kp 3.73324e-05 n 1.65506 vgs_diode_200n 0.127218 vgs_diode_5u 0.372741 vth 0.230986}
         }
         fs {
-            -40 {ioff_0v42 6.09927e-12 ioff_1v2 9.53125e-12 kp 7.23297e-05 n 2.27954 vgs_diode_200n 0.38115 vgs_diode_5u 0.56927 vth 0.464928}
-            27 {ioff_0v42 1.15957e-09 ioff_1v2 1.60659e-09 kp 5.04802e-05 n 1.89652 vgs_diode_200n 0.245749 vgs_diode_5u 0.466029 vth 0.341446}
-            125 {ioff_0v42 8.22433e-08 ioff_1v2 1.04777e-07 kp 3.44731e-05 n 1.6638 vgs_diode_200n 0.0772896 vgs_diode_5u 0.318941 vth 0.171983}
+            -40 {early_200n 2.23395 early_5u 5.06248 ioff_0v42 6.09927e-12 ioff_1v2 9.53125e-12 kp 7.23297e-05 n 2.27954 vgs_diode_200n 0.38115 vgs_diode_5u 0.56927 vth 0.464928}
+            27 {early_200n 2.65081 early_5u 5.52851 ioff_0v42 1.15957e-09 ioff_1v2 1.60659e-09 kp 5.04802e-05 n 1.89652 vgs_diode_200n 0.245749 vgs_diode_5u 0.466029 vth 0.341446}
+            125 {early_200n 3.32899 early_5u 5.82855 ioff_0v42 8.22433e-08 ioff_1v2 1.04777e-07 kp 3.44731e-05 n 1.6638 vgs_diode_200n 0.0772896 vgs_diode_5u 0.318941 vth 0.171983}
         }
         sf {
-            -40 {ioff_0v42 4.30135e-13 ioff_1v2 1.2102e-12 kp 9.26983e-05 n 2.19727 vgs_diode_200n 0.664734 vgs_diode_5u 0.843363 vth 0.752974}
-            27 {ioff_0v42 7.88793e-13 ioff_1v2 1.70719e-12 kp 6.47929e-05 n 1.8287 vgs_diode_200n 0.529181 vgs_diode_5u 0.738122 vth 0.627497}
-            125 {ioff_0v42 3.12399e-10 ioff_1v2 4.09134e-10 kp 4.3943e-05 n 1.62896 vgs_diode_200n 0.347605 vgs_diode_5u 0.587347 vth 0.456588}
+            -40 {early_200n 2.02584 early_5u 4.36912 ioff_0v42 4.30135e-13 ioff_1v2 1.2102e-12 kp 9.26983e-05 n 2.19727 vgs_diode_200n 0.664734 vgs_diode_5u 0.843363 vth 0.752974}
+            27 {early_200n 2.43291 early_5u 4.98746 ioff_0v42 7.88793e-13 ioff_1v2 1.70719e-12 kp 6.47929e-05 n 1.8287 vgs_diode_200n 0.529181 vgs_diode_5u 0.738122 vth 0.627497}
+            125 {early_200n 2.99295 early_5u 5.5558 ioff_0v42 3.12399e-10 ioff_1v2 4.09134e-10 kp 4.3943e-05 n 1.62896 vgs_diode_200n 0.347605 vgs_diode_5u 0.587347 vth 0.456588}
         }
         ss {
-            -40 {ioff_0v42 4.31027e-13 ioff_1v2 1.2115e-12 kp 8.98318e-05 n 2.21207 vgs_diode_200n 0.610518 vgs_diode_5u 0.790534 vth 0.697542}
-            27 {ioff_0v42 2.15608e-12 ioff_1v2 3.59617e-12 kp 6.20732e-05 n 1.84093 vgs_diode_200n 0.474944 vgs_diode_5u 0.685886 vth 0.572577}
-            125 {ioff_0v42 9.80601e-10 ioff_1v2 1.27985e-09 kp 4.18316e-05 n 1.63579 vgs_diode_200n 0.293501 vgs_diode_5u 0.5357 vth 0.402093}
+            -40 {early_200n 2.08036 early_5u 4.55963 ioff_0v42 4.31027e-13 ioff_1v2 1.2115e-12 kp 8.98318e-05 n 2.21207 vgs_diode_200n 0.610518 vgs_diode_5u 0.790534 vth 0.697542}
+            27 {early_200n 2.49539 early_5u 5.16492 ioff_0v42 2.15608e-12 ioff_1v2 3.59617e-12 kp 6.20732e-05 n 1.84093 vgs_diode_200n 0.474944 vgs_diode_5u 0.685886 vth 0.572577}
+            125 {early_200n 3.06601 early_5u 5.69236 ioff_0v42 9.80601e-10 ioff_1v2 1.27985e-09 kp 4.18316e-05 n 1.63579 vgs_diode_200n 0.293501 vgs_diode_5u 0.5357 vth 0.402093}
         }
         tt {
-            -40 {ioff_0v42 4.55327e-13 ioff_1v2 1.24716e-12 kp 8.59891e-05 n 2.23798 vgs_diode_200n 0.525187 vgs_diode_5u 0.707209 vth 0.61088}
-            27 {ioff_0v42 2.06349e-11 ioff_1v2 2.92099e-11 kp 5.91226e-05 n 1.86036 vgs_diode_200n 0.389529 vgs_diode_5u 0.603068 vth 0.486422}
-            125 {ioff_0v42 5.62418e-09 ioff_1v2 7.34223e-09 kp 3.97763e-05 n 1.64511 vgs_diode_200n 0.20886 vgs_diode_5u 0.453568 vth 0.316322}
+            -40 {early_200n 2.1132 early_5u 4.69178 ioff_0v42 4.55327e-13 ioff_1v2 1.24716e-12 kp 8.59891e-05 n 2.23798 vgs_diode_200n 0.525187 vgs_diode_5u 0.707209 vth 0.61088}
+            27 {early_200n 2.52539 early_5u 5.25277 ioff_0v42 2.06349e-11 ioff_1v2 2.92099e-11 kp 5.91226e-05 n 1.86036 sigma_vth 0.00357335 vgs_diode_200n 0.389529 vgs_diode_5u 0.603068 vth 0.486422}
+            125 {early_200n 3.09619 early_5u 5.71212 ioff_0v42 5.62418e-09 ioff_1v2 7.34223e-09 kp 3.97763e-05 n 1.64511 vgs_diode_200n 0.20886 vgs_diode_5u 0.453568 vth 0.316322}
         }
     }
     pmos_mirror_w96_l8 {
         ff {
-            -40 {ioff_0v42 7.44516e-13 ioff_1v2 1.54665e-12 kp 6.61034e-05 n 2.17645 vgs_diode_200n 0.448167 vgs_diode_5u 0.626487 vth 0.539959}
-            27 {ioff_0v42 1.67379e-10 ioff_1v2 1.77405e-10 kp 4.31599e-05 n 1.84028 vgs_diode_200n 0.305723 vgs_diode_5u 0.515686 vth 0.413358}
-            125 {ioff_0v42 2.89204e-08 ioff_1v2 3.0081e-08 kp 2.82569e-05 n 1.6469 vgs_diode_200n 0.114852 vgs_diode_5u 0.356814 vth 0.239426}
+            -40 {early_200n 15.0405 early_5u 35.5886 ioff_0v42 7.44516e-13 ioff_1v2 1.54665e-12 kp 6.61034e-05 n 2.17645 vgs_diode_200n 0.448167 vgs_diode_5u 0.626487 vth 0.539959}
+            27 {early_200n 18.3062 early_5u 38.8441 ioff_0v42 1.67379e-10 ioff_1v2 1.77405e-10 kp 4.31599e-05 n 1.84028 vgs_diode_200n 0.305723 vgs_diode_5u 0.515686 vth 0.413358}
+            125 {early_200n 22.7666 early_5u 40.1078 ioff_0v42 2.89204e-08 ioff_1v2 3.0081e-08 kp 2.82569e-05 n 1.6469 vgs_diode_200n 0.114852 vgs_diode_5u 0.356814 vth 0.239426}
         }
         fs {
-            -40 {ioff_0v42 3.11717e-12 ioff_1v2 4.08628e-12 kp 5.97124e-05 n 2.1932 vgs_diode_200n 0.389693 vgs_diode_5u 0.571782 vth 0.482518}
-            27 {ioff_0v42 8.21594e-10 ioff_1v2 8.67764e-10 kp 3.95502e-05 n 1.8541 vgs_diode_200n 0.247129 vgs_diode_5u 0.461146 vth 0.356187}
-            125 {ioff_0v42 8.19517e-08 ioff_1v2 8.49479e-08 kp 2.62045e-05 n 1.65392 vgs_diode_200n 0.0631491 vgs_diode_5u 0.302559 vth 0.182435}
+            -40 {early_200n 15.4512 early_5u 36.5954 ioff_0v42 3.11717e-12 ioff_1v2 4.08628e-12 kp 5.97124e-05 n 2.1932 vgs_diode_200n 0.389693 vgs_diode_5u 0.571782 vth 0.482518}
+            27 {early_200n 18.7015 early_5u 39.4164 ioff_0v42 8.21594e-10 ioff_1v2 8.67764e-10 kp 3.95502e-05 n 1.8541 vgs_diode_200n 0.247129 vgs_diode_5u 0.461146 vth 0.356187}
+            125 {early_200n 23.6144 early_5u 40.0317 ioff_0v42 8.19517e-08 ioff_1v2 8.49479e-08 kp 2.62045e-05 n 1.65392 vgs_diode_200n 0.0631491 vgs_diode_5u 0.302559 vth 0.182435}
         }
         sf {
-            -40 {ioff_0v42 4.30211e-13 ioff_1v2 1.21012e-12 kp 8.38291e-05 n 2.10997 vgs_diode_200n 0.663862 vgs_diode_5u 0.832312 vth 0.753399}
-            27 {ioff_0v42 8.1285e-13 ioff_1v2 1.61413e-12 kp 5.4767e-05 n 1.79217 vgs_diode_200n 0.522227 vgs_diode_5u 0.720519 vth 0.62587}
-            125 {ioff_0v42 4.04653e-10 ioff_1v2 4.22571e-10 kp 3.55146e-05 n 1.62305 vgs_diode_200n 0.330134 vgs_diode_5u 0.561058 vth 0.451278}
+            -40 {early_200n 13.8045 early_5u 31.8495 ioff_0v42 4.30211e-13 ioff_1v2 1.21012e-12 kp 8.38291e-05 n 2.10997 vgs_diode_200n 0.663862 vgs_diode_5u 0.832312 vth 0.753399}
+            27 {early_200n 17.0976 early_5u 36.2928 ioff_0v42 8.1285e-13 ioff_1v2 1.61413e-12 kp 5.4767e-05 n 1.79217 vgs_diode_200n 0.522227 vgs_diode_5u 0.720519 vth 0.62587}
+            125 {early_200n 21.5124 early_5u 39.4753 ioff_0v42 4.04653e-10 ioff_1v2 4.22571e-10 kp 3.55146e-05 n 1.62305 vgs_diode_200n 0.330134 vgs_diode_5u 0.561058 vth 0.451278}
         }
         ss {
-            -40 {ioff_0v42 4.30878e-13 ioff_1v2 1.21086e-12 kp 8.10325e-05 n 2.12695 vgs_diode_200n 0.61052 vgs_diode_5u 0.780863 vth 0.700415}
-            27 {ioff_0v42 2.16416e-12 ioff_1v2 3.0401e-12 kp 5.23432e-05 n 1.80382 vgs_diode_200n 0.468725 vgs_diode_5u 0.669487 vth 0.573195}
-            125 {ioff_0v42 1.21282e-09 ioff_1v2 1.26493e-09 kp 3.37832e-05 n 1.62884 vgs_diode_200n 0.27668 vgs_diode_5u 0.510319 vth 0.398859}
+            -40 {early_200n 14.0734 early_5u 32.7539 ioff_0v42 4.30878e-13 ioff_1v2 1.21086e-12 kp 8.10325e-05 n 2.12695 vgs_diode_200n 0.61052 vgs_diode_5u 0.780863 vth 0.700415}
+            27 {early_200n 17.3686 early_5u 36.9715 ioff_0v42 2.16416e-12 ioff_1v2 3.0401e-12 kp 5.23432e-05 n 1.80382 vgs_diode_200n 0.468725 vgs_diode_5u 0.669487 vth 0.573195}
+            125 {early_200n 21.7827 early_5u 39.7423 ioff_0v42 1.21282e-09 ioff_1v2 1.26493e-09 kp 3.37832e-05 n 1.62884 vgs_diode_200n 0.27668 vgs_diode_5u 0.510319 vth 0.398859}
         }
         tt {
-            -40 {ioff_0v42 4.45921e-13 ioff_1v2 1.22704e-12 kp 7.44142e-05 n 2.15223 vgs_diode_200n 0.529279 vgs_diode_5u 0.703185 vth 0.619961}
-            27 {ioff_0v42 1.76801e-11 ioff_1v2 1.94158e-11 kp 4.79915e-05 n 1.82181 vgs_diode_200n 0.387145 vgs_diode_5u 0.592168 vth 0.493064}
-            125 {ioff_0v42 6.19767e-09 ioff_1v2 6.45834e-09 kp 3.10594e-05 n 1.6377 vgs_diode_200n 0.195172 vgs_diode_5u 0.433183 vth 0.318955}
+            -40 {early_200n 14.5282 early_5u 34.1686 ioff_0v42 4.45921e-13 ioff_1v2 1.22704e-12 kp 7.44142e-05 n 2.15223 vgs_diode_200n 0.529279 vgs_diode_5u 0.703185 vth 0.619961}
+            27 {early_200n 17.8135 early_5u 37.9512 ioff_0v42 1.76801e-11 ioff_1v2 1.94158e-11 kp 4.79915e-05 n 1.82181 sigma_vth 0.000402378 vgs_diode_200n 0.387145 vgs_diode_5u 0.592168 vth 0.493064}
+            125 {early_200n 22.2217 early_5u 40.0155 ioff_0v42 6.19767e-09 ioff_1v2 6.45834e-09 kp 3.10594e-05 n 1.6377 vgs_diode_200n 0.195172 vgs_diode_5u 0.433183 vth 0.318955}
         }
     }
     pmos_plan_w4_l2 {
         ff {
-            -40 {ioff_0v42 6.08555e-13 ioff_1v2 1.43123e-12 kp 6.30812e-05 n 2.19934 vgs_diode_200n 0.503083 vgs_diode_5u 0.784936 vth 0.514351}
-            27 {ioff_0v42 6.86225e-11 ioff_1v2 8.25105e-11 kp 4.28283e-05 n 1.85709 vgs_diode_200n 0.376272 vgs_diode_5u 0.706116 vth 0.389726}
-            125 {ioff_0v42 8.64434e-09 ioff_1v2 9.84415e-09 kp 2.90708e-05 n 1.65723 vgs_diode_200n 0.203303 vgs_diode_5u 0.585453 vth 0.218051}
+            -40 {early_200n 6.48871 early_5u 8.15498 ioff_0v42 6.08555e-13 ioff_1v2 1.43123e-12 kp 6.30812e-05 n 2.19934 vgs_diode_200n 0.503083 vgs_diode_5u 0.784936 vth 0.514351}
+            27 {early_200n 7.41895 early_5u 6.55721 ioff_0v42 6.86225e-11 ioff_1v2 8.25105e-11 kp 4.28283e-05 n 1.85709 vgs_diode_200n 0.376272 vgs_diode_5u 0.706116 vth 0.389726}
+            125 {early_200n 8.50121 early_5u 4.52928 ioff_0v42 8.64434e-09 ioff_1v2 9.84415e-09 kp 2.90708e-05 n 1.65723 vgs_diode_200n 0.203303 vgs_diode_5u 0.585453 vth 0.218051}
         }
         fs {
-            -40 {ioff_0v42 2.04962e-12 ioff_1v2 3.2144e-12 kp 5.60414e-05 n 2.21866 vgs_diode_200n 0.444527 vgs_diode_5u 0.73938 vth 0.455884}
-            27 {ioff_0v42 3.39912e-10 ioff_1v2 4.05291e-10 kp 3.86713e-05 n 1.87404 vgs_diode_200n 0.318128 vgs_diode_5u 0.660791 vth 0.331705}
-            125 {ioff_0v42 2.43149e-08 ioff_1v2 2.72786e-08 kp 2.65972e-05 n 1.6663 vgs_diode_200n 0.149006 vgs_diode_5u 0.541363 vth 0.160331}
+            -40 {early_200n 6.78567 early_5u 7.63213 ioff_0v42 2.04962e-12 ioff_1v2 3.2144e-12 kp 5.60414e-05 n 2.21866 vgs_diode_200n 0.444527 vgs_diode_5u 0.73938 vth 0.455884}
+            27 {early_200n 7.68886 early_5u 6.00588 ioff_0v42 3.39912e-10 ioff_1v2 4.05291e-10 kp 3.86713e-05 n 1.87404 vgs_diode_200n 0.318128 vgs_diode_5u 0.660791 vth 0.331705}
+            125 {early_200n 8.79374 early_5u 4.07959 ioff_0v42 2.43149e-08 ioff_1v2 2.72786e-08 kp 2.65972e-05 n 1.6663 vgs_diode_200n 0.149006 vgs_diode_5u 0.541363 vth 0.160331}
         }
         sf {
-            -40 {ioff_0v42 4.30047e-13 ioff_1v2 1.21006e-12 kp 8.02581e-05 n 2.13361 vgs_diode_200n 0.722843 vgs_diode_5u 0.974637 vth 0.734749}
-            27 {ioff_0v42 5.59093e-13 ioff_1v2 1.36378e-12 kp 5.38868e-05 n 1.80786 vgs_diode_200n 0.59575 vgs_diode_5u 0.895548 vth 0.60941}
-            125 {ioff_0v42 1.10747e-10 ioff_1v2 1.28009e-10 kp 3.60071e-05 n 1.63232 vgs_diode_200n 0.420964 vgs_diode_5u 0.773139 vth 0.43745}
+            -40 {early_200n 5.76719 early_5u 9.23758 ioff_0v42 4.30047e-13 ioff_1v2 1.21006e-12 kp 8.02581e-05 n 2.13361 vgs_diode_200n 0.722843 vgs_diode_5u 0.974637 vth 0.734749}
+            27 {early_200n 6.78277 early_5u 7.92402 ioff_0v42 5.59093e-13 ioff_1v2 1.36378e-12 kp 5.38868e-05 n 1.80786 vgs_diode_200n 0.59575 vgs_diode_5u 0.895548 vth 0.60941}
+            125 {early_200n 7.94585 early_5u 5.78236 ioff_0v42 1.10747e-10 ioff_1v2 1.28009e-10 kp 3.60071e-05 n 1.63232 vgs_diode_200n 0.420964 vgs_diode_5u 0.773139 vth 0.43745}
         }
         ss {
-            -40 {ioff_0v42 4.30368e-13 ioff_1v2 1.21045e-12 kp 7.59027e-05 n 2.15378 vgs_diode_200n 0.669115 vgs_diode_5u 0.928452 vth 0.680825}
-            27 {ioff_0v42 1.04021e-12 ioff_1v2 1.9362e-12 kp 5.06474e-05 n 1.82245 vgs_diode_200n 0.542252 vgs_diode_5u 0.850164 vth 0.555922}
-            125 {ioff_0v42 3.38461e-10 ioff_1v2 3.89336e-10 kp 3.3781e-05 n 1.63989 vgs_diode_200n 0.367685 vgs_diode_5u 0.728894 vth 0.38434}
+            -40 {early_200n 6.0035 early_5u 8.99463 ioff_0v42 4.30368e-13 ioff_1v2 1.21045e-12 kp 7.59027e-05 n 2.15378 vgs_diode_200n 0.669115 vgs_diode_5u 0.928452 vth 0.680825}
+            27 {early_200n 7.00636 early_5u 7.54494 ioff_0v42 1.04021e-12 ioff_1v2 1.9362e-12 kp 5.06474e-05 n 1.82245 vgs_diode_200n 0.542252 vgs_diode_5u 0.850164 vth 0.555922}
+            125 {early_200n 8.1444 early_5u 5.39015 ioff_0v42 3.38461e-10 ioff_1v2 3.89336e-10 kp 3.3781e-05 n 1.63989 vgs_diode_200n 0.367685 vgs_diode_5u 0.728894 vth 0.38434}
         }
         tt {
-            -40 {ioff_0v42 4.38132e-13 ioff_1v2 1.22007e-12 kp 7.0273e-05 n 2.17697 vgs_diode_200n 0.585932 vgs_diode_5u 0.855412 vth 0.597368}
-            27 {ioff_0v42 7.01686e-12 ioff_1v2 9.05636e-12 kp 4.70186e-05 n 1.8395 vgs_diode_200n 0.459065 vgs_diode_5u 0.777007 vth 0.472613}
-            125 {ioff_0v42 1.80566e-09 ioff_1v2 2.07183e-09 kp 3.15122e-05 n 1.64838 vgs_diode_200n 0.284739 vgs_diode_5u 0.656062 vth 0.301014}
+            -40 {early_200n 6.23797 early_5u 8.62724 ioff_0v42 4.38132e-13 ioff_1v2 1.22007e-12 kp 7.0273e-05 n 2.17697 vgs_diode_200n 0.585932 vgs_diode_5u 0.855412 vth 0.597368}
+            27 {early_200n 7.20668 early_5u 7.08349 ioff_0v42 7.01686e-12 ioff_1v2 9.05636e-12 kp 4.70186e-05 n 1.8395 sigma_vth 0.00306115 vgs_diode_200n 0.459065 vgs_diode_5u 0.777007 vth 0.472613}
+            125 {early_200n 8.30862 early_5u 4.97197 ioff_0v42 1.80566e-09 ioff_1v2 2.07183e-09 kp 3.15122e-05 n 1.64838 vgs_diode_200n 0.284739 vgs_diode_5u 0.656062 vth 0.301014}
         }
     }
     switch_n_w0p42_l0p5 {
@@ -1102,85 +1325,166 @@ set sky130_devices {
             125 {ioff_0v42 5.861e-12 ioff_1v2 7.50026e-12 kp 0.000142586 n 1.39482 vgs_diode_200n 0.504435 vgs_diode_5u 0.761236 vth 0.47345}
         }
     }
-    switch_p_lvt_w2_l1 {
+    switch_p_lvt_w16_l1 {
         ff {
-            -40 {ioff_0v42 1.37621e-12 ioff_1v2 2.56873e-12 kp 7.07439e-05 n 2.18633 vgs_diode_200n 0.475191 vgs_diode_5u 0.745145 vth 0.494268}
-            27 {ioff_0v42 2.03161e-10 ioff_1v2 2.76701e-10 kp 4.94588e-05 n 1.91611 vgs_diode_200n 0.346673 vgs_diode_5u 0.658603 vth 0.366814}
-            125 {ioff_0v42 1.61482e-08 ioff_1v2 2.03561e-08 kp 3.48916e-05 n 1.79101 vgs_diode_200n 0.178785 vgs_diode_5u 0.533895 vth 0.196287}
+            -40 {early_200n 1.96276 early_5u 3.99344 ioff_0v42 1.67309e-12 ioff_1v2 3.03947e-12 kp 7.95139e-05 n 2.26405 vgs_diode_200n 0.40671 vgs_diode_5u 0.575725 vth 0.524664}
+            27 {early_200n 2.34253 early_5u 4.56107 ioff_0v42 4.56617e-10 ioff_1v2 6.349e-10 kp 5.50057e-05 n 1.88129 vgs_diode_200n 0.26748 vgs_diode_5u 0.463099 vth 0.400724}
+            125 {early_200n 2.91026 early_5u 5.19614 ioff_0v42 5.77004e-08 ioff_1v2 7.48973e-08 kp 3.72412e-05 n 1.65528 vgs_diode_200n 0.0895319 vgs_diode_5u 0.305003 vth 0.230967}
         }
         fs {
-            -40 {ioff_0v42 7.44571e-12 ioff_1v2 1.12785e-11 kp 6.2903e-05 n 2.21114 vgs_diode_200n 0.414568 vgs_diode_5u 0.696421 vth 0.432927}
-            27 {ioff_0v42 8.79471e-10 ioff_1v2 1.19307e-09 kp 4.42491e-05 n 1.92644 vgs_diode_200n 0.286773 vgs_diode_5u 0.61161 vth 0.306008}
-            125 {ioff_0v42 4.29096e-08 ioff_1v2 5.26466e-08 kp 3.13571e-05 n 1.79127 vgs_diode_200n 0.126641 vgs_diode_5u 0.490324 vth 0.13591}
+            -40 {early_200n 2.01803 early_5u 4.20719 ioff_0v42 1.17154e-11 ioff_1v2 1.77745e-11 kp 7.23665e-05 n 2.27938 vgs_diode_200n 0.347935 vgs_diode_5u 0.518381 vth 0.465033}
+            27 {early_200n 2.40534 early_5u 4.76434 ioff_0v42 2.31139e-09 ioff_1v2 3.20184e-09 kp 5.05009e-05 n 1.89636 vgs_diode_200n 0.208828 vgs_diode_5u 0.406179 vth 0.341541}
+            125 {early_200n 3.09391 early_5u 5.385 ioff_0v42 1.642e-07 ioff_1v2 2.09201e-07 kp 3.44839e-05 n 1.66371 vgs_diode_200n 0.0477553 vgs_diode_5u 0.249684 vth 0.172067}
         }
         sf {
-            -40 {ioff_0v42 4.30414e-13 ioff_1v2 1.21059e-12 kp 8.10929e-05 n 2.12752 vgs_diode_200n 0.707793 vgs_diode_5u 0.959154 vth 0.729931}
-            27 {ioff_0v42 9.94997e-13 ioff_1v2 1.97769e-12 kp 5.76968e-05 n 1.87854 vgs_diode_200n 0.578366 vgs_diode_5u 0.869867 vth 0.601325}
-            125 {ioff_0v42 2.68265e-10 ioff_1v2 3.45776e-10 kp 4.10178e-05 n 1.766 vgs_diode_200n 0.404123 vgs_diode_5u 0.739871 vth 0.429236}
+            -40 {early_200n 1.88923 early_5u 3.56255 ioff_0v42 4.30267e-13 ioff_1v2 1.21041e-12 kp 9.27203e-05 n 2.19754 vgs_diode_200n 0.6298 vgs_diode_5u 0.796321 vth 0.751449}
+            27 {early_200n 2.26731 early_5u 4.17479 ioff_0v42 1.1789e-12 ioff_1v2 2.2478e-12 kp 6.4779e-05 n 1.82889 vgs_diode_200n 0.491179 vgs_diode_5u 0.682222 vth 0.625975}
+            125 {early_200n 2.79499 early_5u 4.88191 ioff_0v42 6.44351e-10 ioff_1v2 8.43186e-10 kp 4.39193e-05 n 1.62905 vgs_diode_200n 0.304925 vgs_diode_5u 0.522118 vth 0.455069}
         }
         ss {
-            -40 {ioff_0v42 4.32528e-13 ioff_1v2 1.21363e-12 kp 7.68047e-05 n 2.14808 vgs_diode_200n 0.651696 vgs_diode_5u 0.909619 vth 0.672905}
-            27 {ioff_0v42 2.71323e-12 ioff_1v2 4.3112e-12 kp 5.39382e-05 n 1.88579 vgs_diode_200n 0.522623 vgs_diode_5u 0.822361 vth 0.544954}
-            125 {ioff_0v42 7.36551e-10 ioff_1v2 9.47227e-10 kp 3.79624e-05 n 1.76495 vgs_diode_200n 0.349076 vgs_diode_5u 0.69459 vth 0.37353}
+            -40 {early_200n 1.92667 early_5u 3.72429 ioff_0v42 4.32133e-13 ioff_1v2 1.21315e-12 kp 9.00527e-05 n 2.21177 vgs_diode_200n 0.575746 vgs_diode_5u 0.742753 vth 0.696187}
+            27 {early_200n 2.31132 early_5u 4.33982 ioff_0v42 4.01078e-12 ioff_1v2 6.16015e-12 kp 6.22066e-05 n 1.84064 vgs_diode_200n 0.436936 vgs_diode_5u 0.629109 vth 0.571189}
+            125 {early_200n 2.84832 early_5u 5.04081 ioff_0v42 2.01532e-09 ioff_1v2 2.62962e-09 kp 4.19124e-05 n 1.6356 vgs_diode_200n 0.250939 vgs_diode_5u 0.469373 vth 0.400669}
         }
         tt {
-            -40 {ioff_0v42 4.8004e-13 ioff_1v2 1.28182e-12 kp 7.47855e-05 n 2.16675 vgs_diode_200n 0.563222 vgs_diode_5u 0.826296 vth 0.583339}
-            27 {ioff_0v42 2.26793e-11 ioff_1v2 3.14399e-11 kp 5.21505e-05 n 1.90066 vgs_diode_200n 0.434353 vgs_diode_5u 0.739455 vth 0.455674}
-            125 {ioff_0v42 3.62219e-09 ioff_1v2 4.63803e-09 kp 3.66153e-05 n 1.7778 vgs_diode_200n 0.262329 vgs_diode_5u 0.612952 vth 0.284748}
+            -40 {early_200n 1.94203 early_5u 3.85313 ioff_0v42 4.81948e-13 ioff_1v2 1.28625e-12 kp 8.59684e-05 n 2.23805 vgs_diode_200n 0.491019 vgs_diode_5u 0.658872 vth 0.610167}
+            27 {early_200n 2.32421 early_5u 4.44707 ioff_0v42 4.16466e-11 ioff_1v2 5.83277e-11 kp 5.91036e-05 n 1.86039 sigma_vth 0.00196539 vgs_diode_200n 0.351929 vgs_diode_5u 0.545743 vth 0.485706}
+            125 {early_200n 2.86273 early_5u 5.11591 ioff_0v42 1.14061e-08 ioff_1v2 1.48893e-08 kp 3.97612e-05 n 1.64512 vgs_diode_200n 0.167375 vgs_diode_5u 0.386613 vth 0.315599}
+        }
+    }
+    switch_p_lvt_w2_l1 {
+        ff {
+            -40 {early_200n 3.06228 early_5u 4.41663 ioff_0v42 1.37621e-12 ioff_1v2 2.56873e-12 kp 7.07439e-05 n 2.18633 vgs_diode_200n 0.475191 vgs_diode_5u 0.745145 vth 0.494268}
+            27 {early_200n 3.52972 early_5u 3.85329 ioff_0v42 2.03161e-10 ioff_1v2 2.76701e-10 kp 4.94588e-05 n 1.91611 vgs_diode_200n 0.346673 vgs_diode_5u 0.658603 vth 0.366814}
+            125 {early_200n 4.11967 early_5u 2.97729 ioff_0v42 1.61482e-08 ioff_1v2 2.03561e-08 kp 3.48916e-05 n 1.79101 vgs_diode_200n 0.178785 vgs_diode_5u 0.533895 vth 0.196287}
+        }
+        fs {
+            -40 {early_200n 3.21149 early_5u 4.28128 ioff_0v42 7.44571e-12 ioff_1v2 1.12785e-11 kp 6.2903e-05 n 2.21114 vgs_diode_200n 0.414568 vgs_diode_5u 0.696421 vth 0.432927}
+            27 {early_200n 3.68016 early_5u 3.65422 ioff_0v42 8.79471e-10 ioff_1v2 1.19307e-09 kp 4.42491e-05 n 1.92644 vgs_diode_200n 0.286773 vgs_diode_5u 0.61161 vth 0.306008}
+            125 {early_200n 4.3255 early_5u 2.75451 ioff_0v42 4.29096e-08 ioff_1v2 5.26466e-08 kp 3.13571e-05 n 1.79127 vgs_diode_200n 0.126641 vgs_diode_5u 0.490324 vth 0.13591}
+        }
+        sf {
+            -40 {early_200n 2.78958 early_5u 4.70952 ioff_0v42 4.30414e-13 ioff_1v2 1.21059e-12 kp 8.10929e-05 n 2.12752 vgs_diode_200n 0.707793 vgs_diode_5u 0.959154 vth 0.729931}
+            27 {early_200n 3.27097 early_5u 4.30558 ioff_0v42 9.94997e-13 ioff_1v2 1.97769e-12 kp 5.76968e-05 n 1.87854 vgs_diode_200n 0.578366 vgs_diode_5u 0.869867 vth 0.601325}
+            125 {early_200n 3.85128 early_5u 3.50051 ioff_0v42 2.68265e-10 ioff_1v2 3.45776e-10 kp 4.10178e-05 n 1.766 vgs_diode_200n 0.404123 vgs_diode_5u 0.739871 vth 0.429236}
+        }
+        ss {
+            -40 {early_200n 2.89766 early_5u 4.68124 ioff_0v42 4.32528e-13 ioff_1v2 1.21363e-12 kp 7.68047e-05 n 2.14808 vgs_diode_200n 0.651696 vgs_diode_5u 0.909619 vth 0.672905}
+            27 {early_200n 3.38357 early_5u 4.20001 ioff_0v42 2.71323e-12 ioff_1v2 4.3112e-12 kp 5.39382e-05 n 1.88579 vgs_diode_200n 0.522623 vgs_diode_5u 0.822361 vth 0.544954}
+            125 {early_200n 3.96557 early_5u 3.34077 ioff_0v42 7.36551e-10 ioff_1v2 9.47227e-10 kp 3.79624e-05 n 1.76495 vgs_diode_200n 0.349076 vgs_diode_5u 0.69459 vth 0.37353}
+        }
+        tt {
+            -40 {early_200n 2.97735 early_5u 4.56391 ioff_0v42 4.8004e-13 ioff_1v2 1.28182e-12 kp 7.47855e-05 n 2.16675 vgs_diode_200n 0.563222 vgs_diode_5u 0.826296 vth 0.583339}
+            27 {early_200n 3.45443 early_5u 4.03903 ioff_0v42 2.26793e-11 ioff_1v2 3.14399e-11 kp 5.21505e-05 n 1.90066 sigma_vth 0.00715093 vgs_diode_200n 0.434353 vgs_diode_5u 0.739455 vth 0.455674}
+            125 {early_200n 4.03008 early_5u 3.16887 ioff_0v42 3.62219e-09 ioff_1v2 4.63803e-09 kp 3.66153e-05 n 1.7778 vgs_diode_200n 0.262329 vgs_diode_5u 0.612952 vth 0.284748}
+        }
+    }
+    switch_p_lvt_w4_l1 {
+        ff {
+            -40 {early_200n 2.37359 early_5u 4.80614 ioff_0v42 1.05286e-12 ioff_1v2 2.13787e-12 kp 7.28884e-05 n 2.17659 vgs_diode_200n 0.457836 vgs_diode_5u 0.67838 vth 0.512575}
+            27 {early_200n 2.79263 early_5u 4.80935 ioff_0v42 2.00614e-10 ioff_1v2 2.82529e-10 kp 5.02732e-05 n 1.86615 vgs_diode_200n 0.324502 vgs_diode_5u 0.580237 vth 0.38501}
+            125 {early_200n 3.38042 early_5u 4.38429 ioff_0v42 2.2292e-08 ioff_1v2 2.90496e-08 kp 3.45506e-05 n 1.71029 vgs_diode_200n 0.149689 vgs_diode_5u 0.439907 vth 0.212572}
+        }
+        fs {
+            -40 {early_200n 2.50702 early_5u 4.90923 ioff_0v42 5.64658e-12 ioff_1v2 8.94006e-12 kp 6.54802e-05 n 2.20067 vgs_diode_200n 0.398398 vgs_diode_5u 0.626254 vth 0.452673}
+            27 {early_200n 2.93734 early_5u 4.81034 ioff_0v42 9.48038e-10 ioff_1v2 1.3251e-09 kp 4.55184e-05 n 1.88301 vgs_diode_200n 0.265519 vgs_diode_5u 0.529017 vth 0.32564}
+            125 {early_200n 3.6178 early_5u 4.25339 ioff_0v42 6.10241e-08 ioff_1v2 7.72997e-08 kp 3.15206e-05 n 1.72033 vgs_diode_200n 0.0992687 vgs_diode_5u 0.391169 vth 0.153712}
+        }
+        sf {
+            -40 {early_200n 2.19161 early_5u 4.66398 ioff_0v42 4.3022e-13 ioff_1v2 1.21033e-12 kp 8.50005e-05 n 2.10931 vgs_diode_200n 0.684049 vgs_diode_5u 0.891008 vth 0.741715}
+            27 {early_200n 2.61275 early_5u 4.88349 ioff_0v42 8.89568e-13 ioff_1v2 1.85282e-12 kp 5.98509e-05 n 1.82615 vgs_diode_200n 0.550424 vgs_diode_5u 0.790674 vth 0.612949}
+            125 {early_200n 3.1652 early_5u 4.72301 ioff_0v42 3.17649e-10 ioff_1v2 4.19718e-10 kp 4.15025e-05 n 1.69084 vgs_diode_200n 0.369893 vgs_diode_5u 0.646681 vth 0.439423}
+        }
+        ss {
+            -40 {early_200n 2.29113 early_5u 4.814 ioff_0v42 4.31559e-13 ioff_1v2 1.2123e-12 kp 8.17421e-05 n 2.13037 vgs_diode_200n 0.62944 vgs_diode_5u 0.840133 vth 0.686111}
+            27 {early_200n 2.72433 early_5u 4.96462 ioff_0v42 2.48957e-12 ioff_1v2 4.0769e-12 kp 5.67217e-05 n 1.83994 vgs_diode_200n 0.495972 vgs_diode_5u 0.74095 vth 0.557993}
+            125 {early_200n 3.29068 early_5u 4.6995 ioff_0v42 9.31013e-10 ioff_1v2 1.22312e-09 kp 3.8992e-05 n 1.6993 vgs_diode_200n 0.316033 vgs_diode_5u 0.598249 vth 0.385184}
+        }
+        tt {
+            -40 {early_200n 2.32803 early_5u 4.81565 ioff_0v42 4.61225e-13 ioff_1v2 1.25627e-12 kp 7.85461e-05 n 2.15297 vgs_diode_200n 0.543404 vgs_diode_5u 0.758335 vth 0.599043}
+            27 {early_200n 2.75427 early_5u 4.89649 ioff_0v42 2.10512e-11 ioff_1v2 3.00535e-11 kp 5.40042e-05 n 1.85256 sigma_vth 0.00540972 vgs_diode_200n 0.409944 vgs_diode_5u 0.659748 vth 0.471237}
+            125 {early_200n 3.31905 early_5u 4.55516 ioff_0v42 4.76844e-09 ioff_1v2 6.27008e-09 kp 3.69553e-05 n 1.70462 vgs_diode_200n 0.231227 vgs_diode_5u 0.518016 vth 0.298674}
+        }
+    }
+    switch_p_lvt_w8_l1 {
+        ff {
+            -40 {early_200n 2.15334 early_5u 4.83106 ioff_0v42 1.0485e-12 ioff_1v2 2.12025e-12 kp 7.97051e-05 n 2.26369 vgs_diode_200n 0.440219 vgs_diode_5u 0.624966 vth 0.524738}
+            27 {early_200n 2.56232 early_5u 5.33919 ioff_0v42 2.27802e-10 ioff_1v2 3.17053e-10 kp 5.51388e-05 n 1.88093 vgs_diode_200n 0.304596 vgs_diode_5u 0.521264 vth 0.400771}
+            125 {early_200n 3.15238 early_5u 5.72064 ioff_0v42 2.88109e-08 ioff_1v2 3.73992e-08 kp 3.73324e-05 n 1.65506 vgs_diode_200n 0.127218 vgs_diode_5u 0.372741 vth 0.230986}
+        }
+        fs {
+            -40 {early_200n 2.23395 early_5u 5.06248 ioff_0v42 6.09927e-12 ioff_1v2 9.53125e-12 kp 7.23297e-05 n 2.27954 vgs_diode_200n 0.38115 vgs_diode_5u 0.56927 vth 0.464928}
+            27 {early_200n 2.65081 early_5u 5.52851 ioff_0v42 1.15957e-09 ioff_1v2 1.60659e-09 kp 5.04802e-05 n 1.89652 vgs_diode_200n 0.245749 vgs_diode_5u 0.466029 vth 0.341446}
+            125 {early_200n 3.32899 early_5u 5.82855 ioff_0v42 8.22433e-08 ioff_1v2 1.04777e-07 kp 3.44731e-05 n 1.6638 vgs_diode_200n 0.0772896 vgs_diode_5u 0.318941 vth 0.171983}
+        }
+        sf {
+            -40 {early_200n 2.02584 early_5u 4.36912 ioff_0v42 4.30139e-13 ioff_1v2 1.2102e-12 kp 9.26983e-05 n 2.19727 vgs_diode_200n 0.664734 vgs_diode_5u 0.843363 vth 0.752974}
+            27 {early_200n 2.43291 early_5u 4.98746 ioff_0v42 7.88793e-13 ioff_1v2 1.70719e-12 kp 6.47929e-05 n 1.8287 vgs_diode_200n 0.529181 vgs_diode_5u 0.738122 vth 0.627497}
+            125 {early_200n 2.99295 early_5u 5.5558 ioff_0v42 3.12399e-10 ioff_1v2 4.09134e-10 kp 4.3943e-05 n 1.62896 vgs_diode_200n 0.347605 vgs_diode_5u 0.587347 vth 0.456588}
+        }
+        ss {
+            -40 {early_200n 2.08036 early_5u 4.55963 ioff_0v42 4.31027e-13 ioff_1v2 1.2115e-12 kp 8.98318e-05 n 2.21207 vgs_diode_200n 0.610518 vgs_diode_5u 0.790534 vth 0.697542}
+            27 {early_200n 2.49539 early_5u 5.16492 ioff_0v42 2.15608e-12 ioff_1v2 3.59617e-12 kp 6.20732e-05 n 1.84093 vgs_diode_200n 0.474944 vgs_diode_5u 0.685886 vth 0.572577}
+            125 {early_200n 3.06601 early_5u 5.69236 ioff_0v42 9.80601e-10 ioff_1v2 1.27985e-09 kp 4.18316e-05 n 1.63579 vgs_diode_200n 0.293501 vgs_diode_5u 0.5357 vth 0.402093}
+        }
+        tt {
+            -40 {early_200n 2.1132 early_5u 4.69178 ioff_0v42 4.55323e-13 ioff_1v2 1.24716e-12 kp 8.59891e-05 n 2.23798 vgs_diode_200n 0.525187 vgs_diode_5u 0.707209 vth 0.61088}
+            27 {early_200n 2.52539 early_5u 5.25277 ioff_0v42 2.06349e-11 ioff_1v2 2.92099e-11 kp 5.91226e-05 n 1.86036 sigma_vth 0.00368675 vgs_diode_200n 0.389529 vgs_diode_5u 0.603068 vth 0.486422}
+            125 {early_200n 3.09619 early_5u 5.71212 ioff_0v42 5.62418e-09 ioff_1v2 7.34223e-09 kp 3.97763e-05 n 1.64511 vgs_diode_200n 0.20886 vgs_diode_5u 0.453568 vth 0.316322}
         }
     }
     switch_p_w1_l0p15 {
         ff {
-            -40 {ioff_0v42 4.87601e-13 ioff_1v2 4.48559e-12 kp 3.76906e-05 n 2.83726 vgs_diode_200n 0.67568 vgs_diode_5u 0.851826 vth 0.84349}
-            27 {ioff_0v42 6.07139e-11 ioff_1v2 6.89922e-10 kp 3.32835e-05 n 2.80576 vgs_diode_200n 0.511083 vgs_diode_5u 0.727621 vth 0.669452}
-            125 {ioff_0v42 1.15174e-08 ioff_1v2 5.04601e-08 kp 2.58796e-05 n 2.46997 vgs_diode_200n 0.273303 vgs_diode_5u 0.547721 vth 0.419685}
+            -40 {early_200n 0.307147 early_5u 0.425564 ioff_0v42 4.87601e-13 ioff_1v2 4.48559e-12 kp 3.76906e-05 n 2.83726 vgs_diode_200n 0.67568 vgs_diode_5u 0.851826 vth 0.84349}
+            27 {early_200n 0.397421 early_5u 0.573494 ioff_0v42 6.07139e-11 ioff_1v2 6.89922e-10 kp 3.32835e-05 n 2.80576 vgs_diode_200n 0.511083 vgs_diode_5u 0.727621 vth 0.669452}
+            125 {early_200n 0.524869 early_5u 0.787594 ioff_0v42 1.15174e-08 ioff_1v2 5.04601e-08 kp 2.58796e-05 n 2.46997 vgs_diode_200n 0.273303 vgs_diode_5u 0.547721 vth 0.419685}
         }
         fs {
-            -40 {ioff_0v42 5.58923e-13 ioff_1v2 3.76163e-12 kp 4.2234e-05 n 2.75645 vgs_diode_200n 0.653268 vgs_diode_5u 0.837057 vth 0.791273}
-            27 {ioff_0v42 9.06372e-11 ioff_1v2 5.47272e-10 kp 3.49939e-05 n 2.73619 vgs_diode_200n 0.490435 vgs_diode_5u 0.715192 vth 0.626825}
-            125 {ioff_0v42 1.31585e-08 ioff_1v2 4.03068e-08 kp 2.58655e-05 n 2.44039 vgs_diode_200n 0.254466 vgs_diode_5u 0.538123 vth 0.389723}
+            -40 {early_200n 0.405642 early_5u 0.630539 ioff_0v42 5.58923e-13 ioff_1v2 3.76163e-12 kp 4.2234e-05 n 2.75645 vgs_diode_200n 0.653268 vgs_diode_5u 0.837057 vth 0.791273}
+            27 {early_200n 0.523946 early_5u 0.805131 ioff_0v42 9.06372e-11 ioff_1v2 5.47272e-10 kp 3.49939e-05 n 2.73619 vgs_diode_200n 0.490435 vgs_diode_5u 0.715192 vth 0.626825}
+            125 {early_200n 0.68914 early_5u 1.05084 ioff_0v42 1.31585e-08 ioff_1v2 4.03068e-08 kp 2.58655e-05 n 2.44039 vgs_diode_200n 0.254466 vgs_diode_5u 0.538123 vth 0.389723}
         }
         sf {
-            -40 {ioff_0v42 4.30078e-13 ioff_1v2 1.21679e-12 kp 4.14585e-05 n 2.77881 vgs_diode_200n 0.8414 vgs_diode_5u 1.0185 vth 1.005}
-            27 {ioff_0v42 9.2042e-13 ioff_1v2 7.36273e-12 kp 3.70969e-05 n 2.7478 vgs_diode_200n 0.674595 vgs_diode_5u 0.89223 vth 0.835318}
-            125 {ioff_0v42 6.55733e-10 ioff_1v2 3.07601e-09 kp 2.94889e-05 n 2.4 vgs_diode_200n 0.433128 vgs_diode_5u 0.708652 vth 0.590418}
+            -40 {early_200n 0.405278 early_5u 0.517 ioff_0v42 4.30078e-13 ioff_1v2 1.21679e-12 kp 4.14585e-05 n 2.77881 vgs_diode_200n 0.8414 vgs_diode_5u 1.0185 vth 1.005}
+            27 {early_200n 0.520681 early_5u 0.680679 ioff_0v42 9.2042e-13 ioff_1v2 7.36273e-12 kp 3.70969e-05 n 2.7478 vgs_diode_200n 0.674595 vgs_diode_5u 0.89223 vth 0.835318}
+            125 {early_200n 0.678478 early_5u 0.914206 ioff_0v42 6.55733e-10 ioff_1v2 3.07601e-09 kp 2.94889e-05 n 2.4 vgs_diode_200n 0.433128 vgs_diode_5u 0.708652 vth 0.590418}
         }
         ss {
-            -40 {ioff_0v42 4.30271e-13 ioff_1v2 1.21646e-12 kp 4.23723e-05 n 2.71249 vgs_diode_200n 0.810226 vgs_diode_5u 0.995178 vth 0.946285}
-            27 {ioff_0v42 1.5504e-12 ioff_1v2 8.69392e-12 kp 3.60346e-05 n 2.69188 vgs_diode_200n 0.646726 vgs_diode_5u 0.872566 vth 0.7859}
-            125 {ioff_0v42 9.8464e-10 ioff_1v2 3.11817e-09 kp 2.76182e-05 n 2.38806 vgs_diode_200n 0.409188 vgs_diode_5u 0.693434 vth 0.553321}
+            -40 {early_200n 0.523829 early_5u 0.765168 ioff_0v42 4.30271e-13 ioff_1v2 1.21646e-12 kp 4.23723e-05 n 2.71249 vgs_diode_200n 0.810226 vgs_diode_5u 0.995178 vth 0.946285}
+            27 {early_200n 0.670451 early_5u 0.956867 ioff_0v42 1.5504e-12 ioff_1v2 8.69392e-12 kp 3.60346e-05 n 2.69188 vgs_diode_200n 0.646726 vgs_diode_5u 0.872566 vth 0.7859}
+            125 {early_200n 0.870051 early_5u 1.21942 ioff_0v42 9.8464e-10 ioff_1v2 3.11817e-09 kp 2.76182e-05 n 2.38806 vgs_diode_200n 0.409188 vgs_diode_5u 0.693434 vth 0.553321}
         }
         tt {
-            -40 {ioff_0v42 4.33343e-13 ioff_1v2 1.30617e-12 kp 4.2689e-05 n 2.76901 vgs_diode_200n 0.746915 vgs_diode_5u 0.926776 vth 0.897235}
-            27 {ioff_0v42 8.22143e-12 ioff_1v2 7.61659e-11 kp 3.66138e-05 n 2.74285 vgs_diode_200n 0.582159 vgs_diode_5u 0.802813 vth 0.730284}
-            125 {ioff_0v42 3.40348e-09 ioff_1v2 1.2233e-08 kp 2.78968e-05 n 2.42041 vgs_diode_200n 0.343534 vgs_diode_5u 0.622635 vth 0.489473}
+            -40 {early_200n 0.405823 early_5u 0.568675 ioff_0v42 4.33343e-13 ioff_1v2 1.30617e-12 kp 4.2689e-05 n 2.76901 vgs_diode_200n 0.746915 vgs_diode_5u 0.926776 vth 0.897235}
+            27 {early_200n 0.522518 early_5u 0.738657 ioff_0v42 8.22143e-12 ioff_1v2 7.61659e-11 kp 3.66138e-05 n 2.74285 sigma_vth 0.0141534 vgs_diode_200n 0.582159 vgs_diode_5u 0.802813 vth 0.730284}
+            125 {early_200n 0.683889 early_5u 0.979227 ioff_0v42 3.40348e-09 ioff_1v2 1.2233e-08 kp 2.78968e-05 n 2.42041 vgs_diode_200n 0.343534 vgs_diode_5u 0.622635 vth 0.489473}
         }
     }
     switch_p_w2_l1 {
         ff {
-            -40 {ioff_0v42 4.3e-13 ioff_1v2 1.21016e-12 kp 8.10223e-05 n 2.35758 vgs_diode_200n 1.07661 vgs_diode_5u 1.30473 vth 1.08042}
-            27 {ioff_0v42 4.30002e-13 ioff_1v2 1.21016e-12 kp 6.42837e-05 n 2.08466 vgs_diode_200n 0.956539 vgs_diode_5u 1.22393 vth 0.961521}
-            125 {ioff_0v42 4.5353e-13 ioff_1v2 1.23442e-12 kp 4.79192e-05 n 1.64056 vgs_diode_200n 0.78111 vgs_diode_5u 1.09943 vth 0.788227}
+            -40 {early_200n 19.0215 early_5u 15.1734 ioff_0v42 4.3e-13 ioff_1v2 1.21016e-12 kp 8.10223e-05 n 2.35758 vgs_diode_200n 1.07661 vgs_diode_5u 1.30473 vth 1.08042}
+            27 {early_200n 19.6279 early_5u 14.1541 ioff_0v42 4.30002e-13 ioff_1v2 1.21016e-12 kp 6.42837e-05 n 2.08466 vgs_diode_200n 0.956539 vgs_diode_5u 1.22393 vth 0.961521}
+            125 {early_200n 19.6621 early_5u 12.1274 ioff_0v42 4.5353e-13 ioff_1v2 1.23442e-12 kp 4.79192e-05 n 1.64056 vgs_diode_200n 0.78111 vgs_diode_5u 1.09943 vth 0.788227}
         }
         fs {
-            -40 {ioff_0v42 4.3e-13 ioff_1v2 1.21017e-12 kp 7.91202e-05 n 2.35933 vgs_diode_200n 1.04404 vgs_diode_5u 1.27438 vth 1.04779}
-            27 {ioff_0v42 4.30006e-13 ioff_1v2 1.21018e-12 kp 6.27206e-05 n 2.08804 vgs_diode_200n 0.92412 vgs_diode_5u 1.1939 vth 0.929062}
-            125 {ioff_0v42 4.8202e-13 ioff_1v2 1.26377e-12 kp 4.67267e-05 n 1.6451 vgs_diode_200n 0.748975 vgs_diode_5u 1.06994 vth 0.756091}
+            -40 {early_200n 19.3716 early_5u 15.1789 ioff_0v42 4.3e-13 ioff_1v2 1.21017e-12 kp 7.91202e-05 n 2.35933 vgs_diode_200n 1.04404 vgs_diode_5u 1.27438 vth 1.04779}
+            27 {early_200n 19.9628 early_5u 14.0822 ioff_0v42 4.30006e-13 ioff_1v2 1.21018e-12 kp 6.27206e-05 n 2.08804 vgs_diode_200n 0.92412 vgs_diode_5u 1.1939 vth 0.929062}
+            125 {early_200n 19.9771 early_5u 11.9614 ioff_0v42 4.8202e-13 ioff_1v2 1.26377e-12 kp 4.67267e-05 n 1.6451 vgs_diode_200n 0.748975 vgs_diode_5u 1.06994 vth 0.756091}
         }
         sf {
-            -40 {ioff_0v42 4.3e-13 ioff_1v2 1.21017e-12 kp 7.76796e-05 n 2.35954 vgs_diode_200n 1.13698 vgs_diode_5u 1.36794 vth 1.14087}
-            27 {ioff_0v42 4.30001e-13 ioff_1v2 1.21017e-12 kp 6.15017e-05 n 2.08799 vgs_diode_200n 1.0171 vgs_diode_5u 1.28785 vth 1.02221}
-            125 {ioff_0v42 4.3581e-13 ioff_1v2 1.21616e-12 kp 4.58289e-05 n 1.64494 vgs_diode_200n 0.841869 vgs_diode_5u 1.16413 vth 0.849221}
+            -40 {early_200n 19.3611 early_5u 15.1855 ioff_0v42 4.3e-13 ioff_1v2 1.21017e-12 kp 7.76796e-05 n 2.35954 vgs_diode_200n 1.13698 vgs_diode_5u 1.36794 vth 1.14087}
+            27 {early_200n 19.96 early_5u 14.0815 ioff_0v42 4.30001e-13 ioff_1v2 1.21017e-12 kp 6.15017e-05 n 2.08799 vgs_diode_200n 1.0171 vgs_diode_5u 1.28785 vth 1.02221}
+            125 {early_200n 19.9743 early_5u 11.9456 ioff_0v42 4.3581e-13 ioff_1v2 1.21616e-12 kp 4.58289e-05 n 1.64494 vgs_diode_200n 0.841869 vgs_diode_5u 1.16413 vth 0.849221}
         }
         ss {
-            -40 {ioff_0v42 4.3e-13 ioff_1v2 1.21019e-12 kp 7.59297e-05 n 2.36128 vgs_diode_200n 1.10432 vgs_diode_5u 1.33747 vth 1.10816}
-            27 {ioff_0v42 4.30002e-13 ioff_1v2 1.21019e-12 kp 6.00622e-05 n 2.09121 vgs_diode_200n 0.984576 vgs_diode_5u 1.2577 vth 0.989653}
-            125 {ioff_0v42 4.42892e-13 ioff_1v2 1.22347e-12 kp 4.47289e-05 n 1.64933 vgs_diode_200n 0.809606 vgs_diode_5u 1.1345 vth 0.816965}
+            -40 {early_200n 19.702 early_5u 15.1771 ioff_0v42 4.3e-13 ioff_1v2 1.21019e-12 kp 7.59297e-05 n 2.36128 vgs_diode_200n 1.10432 vgs_diode_5u 1.33747 vth 1.10816}
+            27 {early_200n 20.2858 early_5u 13.9939 ioff_0v42 4.30002e-13 ioff_1v2 1.21019e-12 kp 6.00622e-05 n 2.09121 vgs_diode_200n 0.984576 vgs_diode_5u 1.2577 vth 0.989653}
+            125 {early_200n 20.2812 early_5u 11.765 ioff_0v42 4.42892e-13 ioff_1v2 1.22347e-12 kp 4.47289e-05 n 1.64933 vgs_diode_200n 0.809606 vgs_diode_5u 1.1345 vth 0.816965}
         }
         tt {
-            -40 {ioff_0v42 4.3e-13 ioff_1v2 1.21017e-12 kp 7.84561e-05 n 2.35944 vgs_diode_200n 1.09047 vgs_diode_5u 1.32106 vth 1.09429}
-            27 {ioff_0v42 4.30001e-13 ioff_1v2 1.21017e-12 kp 6.21556e-05 n 2.08788 vgs_diode_200n 0.970557 vgs_diode_5u 1.24075 vth 0.975585}
-            125 {ioff_0v42 4.47407e-13 ioff_1v2 1.22811e-12 kp 4.6311e-05 n 1.64488 vgs_diode_200n 0.795353 vgs_diode_5u 1.11689 vth 0.802587}
+            -40 {early_200n 19.3627 early_5u 15.1827 ioff_0v42 4.3e-13 ioff_1v2 1.21017e-12 kp 7.84561e-05 n 2.35944 vgs_diode_200n 1.09047 vgs_diode_5u 1.32106 vth 1.09429}
+            27 {early_200n 19.9574 early_5u 14.0835 ioff_0v42 4.30001e-13 ioff_1v2 1.21017e-12 kp 6.21556e-05 n 2.08788 sigma_vth 0.004757 vgs_diode_200n 0.970557 vgs_diode_5u 1.24075 vth 0.975585}
+            125 {early_200n 19.9716 early_5u 11.9572 ioff_0v42 4.47407e-13 ioff_1v2 1.22811e-12 kp 4.6311e-05 n 1.64488 vgs_diode_200n 0.795353 vgs_diode_5u 1.11689 vth 0.802587}
         }
     }
 }

@@ -125,6 +125,161 @@ test table-3 {the table is written with sorted keys} -body {
         }
     }}
 
+test early-1 {a straight output line gives its Early voltage} -body {
+    set drains {0.4 0.45 0.5 0.55 0.6}
+    set currents [lmap drain $drains {expr {5e-6 * (1 + $drain / 20.0)}}]
+    format %.6f [char::early_voltage $drains $currents 0.4 0.5 0.6]
+} -result 20.500000
+
+test early-2 {a current that falls with the drain voltage fails} -body {
+    char::early_voltage {0.4 0.5 0.6} {5.2e-6 5.1e-6 5.0e-6} 0.4 0.5 0.6
+} -returnCodes error -match glob -result {output conductance -1e-06 S is not positive}
+
+test early-3 {a drain sweep short of the upper point fails} -body {
+    char::early_voltage {0.4 0.45 0.5 0.55} {5.0e-6 5.1e-6 5.2e-6 5.3e-6} 0.4 0.5 0.6
+} -returnCodes error -result {0.6 is outside the sweep}
+
+test early-4 {a current of the wrong sign fails} -body {
+    char::early_voltage {0.4 0.5 0.6} {-5.0e-6 -4.9e-6 -4.8e-6} 0.4 0.5 0.6
+} -returnCodes error -match glob -result {drain current -4.9e-06 A at 0.5 V is not positive}
+
+test early-5 {an early.txt table reads into one figure per probe} -body {
+    set text " v-sweep i(vout_5u_1) i(vout_200n_1)\n 0.4 5.0e-6 2.0e-7\n 0.5 5.1e-6 2.01e-7\n 0.6 5.2e-6 2.02e-7\n"
+    set figures [char::early_figures $text {a {early_5u i(vout_5u_1) early_200n i(vout_200n_1)}} {0.4 0.5 0.6} 0.1 test]
+    lmap figure {early_5u early_200n} {format %.2f [dict get $figures a $figure]}
+} -result {5.10 20.10}
+
+test early-6 {a garbled current in early.txt fails} -body {
+    set text " v-sweep i(vout_5u_1)\n 0.4 5.0e-6\n 0.5 5.1e-6\n 0.6 5.2e-b\n"
+    char::early_figures $text {a {early_5u i(vout_5u_1)}} {0.4 0.5 0.6} 0.1 test
+} -returnCodes error -match glob -result {test: row 3 cannot be parsed*}
+
+test early-7 {a probe missing from early.txt fails} -body {
+    set text " v-sweep i(vout_5u_1)\n 0.4 5.0e-6\n 0.5 5.1e-6\n 0.6 5.2e-6\n"
+    char::early_figures $text {a {early_5u i(vout_5u_1) early_200n i(vout_200n_1)}} {0.4 0.5 0.6} 0.1 test
+} -returnCodes error -result {test a early_200n: test: missing column i(vout_200n_1)}
+
+test early-8 {an early.txt run that stopped short fails} -body {
+    set text " v-sweep i(vout_5u_1)\n 0.4 5.0e-6\n 0.5 5.1e-6\n"
+    char::early_figures $text {a {early_5u i(vout_5u_1)}} {0.4 0.5 0.6} 0.1 test
+} -returnCodes error -match glob -result {test: the drain sweep stopped at 0.5 V after 2 of 3 points}
+
+test deviation-1 {the sample deviation divides by n - 1} -body {
+    format %.6f [char::deviation {1 2 3 4}]
+} -result 1.290994
+
+test deviation-2 {a garbled sample fails} -body {
+    char::deviation {0.41 0.42 nan}
+} -returnCodes error -result {sample "nan" is not a finite number}
+
+test deviation-3 {one sample fails} -body {
+    char::deviation 0.41
+} -returnCodes error -result {1 samples are too few for a deviation}
+
+test deviation-4 {a geometry short of one seed fails} -body {
+    set values {}
+    for {set seed 1} {$seed < $char::mismatch_seeds} {incr seed} {
+        lappend values [expr {0.4 + 0.001 * $seed}]
+    }
+    char::mismatch_deviations [list pmos_a $values]
+} -returnCodes error -result {pmos_a has 29 of 30 mismatch samples}
+
+test deviation-5 {every geometry gets its own deviation} -body {
+    set samples {}
+    for {set seed 1} {$seed <= $char::mismatch_seeds} {incr seed} {
+        dict lappend samples pmos_a [expr {$seed % 2 ? 0.401 : 0.399}]
+        dict lappend samples pmos_b [expr {$seed % 2 ? 0.402 : 0.398}]
+    }
+    dict map {name values} [char::mismatch_deviations $samples] {format %.5f [dict get $values sigma_vth]}
+} -result {pmos_a 0.00102 pmos_b 0.00203}
+
+test table-4 {a PMOS without sigma_vth at tt and 27 C fails} -body {
+    set devices {{name p model sky130_fd_pr__pfet_01v8_lvt w 2 l 1 nf 1 role pmos}}
+    set figures {vth 0.4 kp 6e-5 n 1.8 ioff_1v2 1e-12 ioff_0v42 1e-12 vgs_diode_200n 0.3 vgs_diode_5u 0.6 early_200n 4 early_5u 9}
+    char::check_table [list p [list tt [list 27 $figures]]] $devices tt 27
+} -returnCodes error -result {missing values: p tt 27 sigma_vth}
+
+test table-5 {sigma_vth is asked for at tt and 27 C only} -body {
+    set devices {{name p model sky130_fd_pr__pfet_01v8_lvt w 2 l 1 nf 1 role pmos}}
+    set figures {vth 0.4 kp 6e-5 n 1.8 ioff_1v2 1e-12 ioff_0v42 1e-12 vgs_diode_200n 0.3 vgs_diode_5u 0.6 early_200n 4 early_5u 9}
+    set table [list p [list tt [list -40 $figures 27 [concat $figures sigma_vth 0.007]] sf [list -40 $figures 27 $figures]]]
+    char::check_table $table $devices {tt sf} {-40 27}
+} -result {}
+
+test table-6 {a PMOS without early_5u fails} -body {
+    set devices {{name p model sky130_fd_pr__pfet_01v8_lvt w 2 l 1 nf 1 role pmos}}
+    set figures {vth 0.4 kp 6e-5 n 1.8 ioff_1v2 1e-12 ioff_0v42 1e-12 vgs_diode_200n 0.3 vgs_diode_5u 0.6 early_200n 4}
+    char::check_table [list p [list sf [list -40 $figures]]] $devices sf -40
+} -returnCodes error -result {missing values: p sf -40 early_5u}
+
+# Load the committed table
+set table [apply {{path} {source $path; return $sky130_devices}} [file join $root tech sky130_devices.tcl]]
+
+# Tell whether a figure is within a ratio of its estimate
+proc close_to {value estimate ratio} {
+    expr {$value > $estimate / $ratio && $value < $estimate * $ratio}
+}
+
+test crosscheck-1 {the ratio test catches a doubled or halved figure} -body {
+    list [close_to 2.0 1.0 1.4] [close_to 0.5 1.0 1.4] [close_to 1.3 1.0 1.4] [close_to 0.75 1.0 1.4]
+} -result {0 0 1 1}
+
+test crosscheck-2 {sigma_vth of the 128/8 mirror follows the 16/8 mirror scaled by sqrt(W L)} -body {
+    set sigma [dict get $table pmos_mirror_w128_l8 tt 27 sigma_vth]
+    set estimate [expr {[dict get $table pmos_mirror_w16_l8 tt 27 sigma_vth] * sqrt(16.0 * 8) / sqrt(128.0 * 8)}]
+    puts "sigma_vth [format %.4g $sigma] V, Pelgrom estimate [format %.4g $estimate] V"
+    close_to $sigma $estimate 1.4
+} -result 1
+
+test crosscheck-3 {sigma_vth of the 128/8 mirror follows the kit's mismatch coefficient} -body {
+    set channel [open [file join $env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt\s*=\s*(\S+)} $text -> coefficient]} {
+        error "no mismatch coefficient for sky130_fd_pr__pfet_01v8_lvt in models_global.spice"
+    }
+    set sigma [dict get $table pmos_mirror_w128_l8 tt 27 sigma_vth]
+    set estimate [expr {$coefficient / sqrt(128.0 * 8)}]
+    puts "sigma_vth [format %.4g $sigma] V, kit estimate [format %.4g $estimate] V"
+    close_to $sigma $estimate 1.4
+} -result 1
+
+test crosscheck-4 {early_5u of the 128/8 mirror at sf and -40 C matches a two-point run} -setup {
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] riot-char-test-[pid]]
+    file mkdir $folder
+} -body {
+    set vgs [dict get $table pmos_mirror_w128_l8 sf -40 vgs_diode_5u]
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set output [file join $folder early.txt]
+    set deck [join [list "* early_5u check" ".lib \"$library\" sf" ".temp -40" \
+        "Vrail rail 0 1.2" "Vgate rail gate $vgs" "Vdrain rail out 0.4" \
+        "Xout drain gate rail rail sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=1" "Vsense drain out 0" \
+        .control "dc Vdrain 0.4 0.6 0.2" "set wr_singlescale" "set wr_vecnames" "wrdata $output i(vsense)" .endc .end] \n]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set log [exec env SPICE_USERINIT_DIR=$folder ngspice -b [file join $folder deck.sp] 2>@1]
+    if {[regexp -line {^\s*(Error|Fatal)\M.*$} $log line]} {
+        error "ngspice: $line"
+    }
+    set channel [open $output]
+    set columns [char::read_columns [read $channel] early.txt]
+    close $channel
+    lassign [char::column $columns i(vsense) early.txt] low high
+    if {$high eq ""} {
+        error "early.txt holds fewer than two points"
+    }
+    set estimate [expr {($low + $high) / 2.0 / (($high - $low) / 0.2)}]
+    set early [dict get $table pmos_mirror_w128_l8 sf -40 early_5u]
+    puts "early_5u [format %.4g $early] V, two-point run [format %.4g $estimate] V"
+    close_to $early $estimate 1.05
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
 test options-1 {more than 4 parallel runs is refused} -body {
     exec [info nameofexecutable] [file join $root char characterise.tcl] -j 5
 } -returnCodes error -match glob -result {*-j takes 1 to 4 parallel ngspice runs*}
