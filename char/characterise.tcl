@@ -18,6 +18,8 @@ set overdrives {0.2 0.4}
 set early_drains {0.4 0.5 0.6}
 set early_step 0.05
 set early_currents {200n 200e-9 5u 5e-6}
+set trip_supplies {1v1 1.1 1v2 1.2 1v3 1.3}
+set trip_step 0.001
 set log_errors {^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|could not find a valid modelname|Unable to open|cannot open|singular matrix|^Undefined parameter}
 
 proc fail {message} {
@@ -78,6 +80,7 @@ set devices [load_devices [file join $here devices.tcl]]
 set names {}
 set batches {}
 set pmos_devices {}
+set schmitt_devices {}
 foreach device $devices {
     foreach key {name model w l nf role} {
         if {![dict exists $device $key]} {
@@ -88,6 +91,15 @@ foreach device $devices {
         fail "char/devices.tcl: $message"
     }
     lappend names [dict get $device name]
+    if {[dict get $device role] eq "schmitt"} {
+        foreach key {pmos_model feedback} {
+            if {![dict exists $device $key]} {
+                fail "the Schmitt stage [dict get $device name] in char/devices.tcl has no $key"
+            }
+        }
+        lappend schmitt_devices $device
+        continue
+    }
     set batch [expr {[dict exists $device batch] ? [dict get $device batch] : 1}]
     if {![string is integer -strict $batch] || $batch < 1} {
         fail "char/devices.tcl: [dict get $device name] has batch \"$batch\", not a positive integer"
@@ -101,7 +113,7 @@ if {[llength [lsort -unique $names]] != [llength $names]} {
     fail "char/devices.tcl repeats a device name"
 }
 set batches [lsort -integer -stride 2 -index 0 $batches]
-puts "characterise: [llength $devices] geometries in [expr {[llength $batches] / 2}] batches, [llength $corners] corners, [llength $temperatures] temperatures, $char::mismatch_seeds mismatch seeds, $jobs parallel runs"
+puts "characterise: [llength $devices] geometries in [expr {[llength $batches] / 2}] batches and [llength $schmitt_devices] Schmitt stages, [llength $corners] corners, [llength $temperatures] temperatures, $char::mismatch_seeds mismatch seeds, $jobs parallel runs"
 
 # Write the model cards of a corner
 proc model_cards {corner folder} {
@@ -229,6 +241,50 @@ proc write_early_deck {folder corner celsius devices} {
     return $probes
 }
 
+# Write the trip point deck of one corner and temperature
+#
+# Each supply has its own input and rail, and each sweep rises from 0 V.
+# The DC sweep starts every point from the previous solution, so the stage
+# stays on its upper branch until it trips.
+proc write_trip_deck {folder corner celsius devices} {
+    global trip_supplies trip_step
+    set lines [list "* riot-char Schmitt trip points at $corner and $celsius C" [model_cards $corner $folder] ".temp $celsius"]
+    set probes {}
+    dict for {label supply} $trip_supplies {
+        lappend lines "Vrail_$label rail_$label 0 $supply" "Vin_$label in_$label 0 0"
+        set index 0
+        foreach device $devices {
+            incr index
+            dict with device {
+                set suffix ${label}_$index
+                set size "l=$l nf=$nf"
+                lappend lines \
+                    "Xupper_$suffix out_$suffix in_$label stack_$suffix 0 $model w=$w $size" \
+                    "Xlower_$suffix stack_$suffix in_$label 0 0 $model w=$w $size" \
+                    "Xfeedback_$suffix rail_$label out_$suffix stack_$suffix 0 $model w=$feedback $size" \
+                    "Xpull_$suffix out_$suffix in_$label rail_$label rail_$label $pmos_model w=$w $size" \
+                    "Xload_n_$suffix load_$suffix out_$suffix 0 0 $model w=$w $size" \
+                    "Xload_p_$suffix load_$suffix out_$suffix rail_$label rail_$label $pmos_model w=$w $size"
+                dict set probes $label $name trip_$label v(out_$suffix)
+            }
+        }
+    }
+
+    # Add the control block
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    dict for {label supply} $trip_supplies {
+        set vectors {}
+        dict for {name figures} [dict get $probes $label] {
+            lappend vectors {*}[dict values $figures]
+        }
+        lappend lines "dc Vin_$label 0 $supply $trip_step" "wrdata [file join $folder trip_$label.txt] $vectors"
+    }
+    lappend lines .endc .end
+    write_file [file join $folder deck.sp] [join $lines \n]\n
+    write_settings $folder
+    return $probes
+}
+
 # Write the mismatch circuit with the threshold probe of every PMOS
 #
 # The cards of the kit's mismatch section are written out once, because
@@ -340,6 +396,22 @@ proc measure_early {folder corner celsius probes} {
     return [char::early_figures [read_file [file join $folder early.txt]] $probes $early_drains $early_step $what]
 }
 
+# Turn the input sweeps of one run into trip points
+proc measure_trip {folder corner celsius probes} {
+    global trip_supplies trip_step
+    set figures {}
+    dict for {label supply} $trip_supplies {
+        set what "$corner [format %g $celsius] C trip_$label.txt"
+        set text [read_file [file join $folder trip_$label.txt]]
+        dict for {name values} [char::trip_figures $text [dict get $probes $label] $supply $trip_step $what] {
+            dict for {figure value} $values {
+                dict set figures $name $figure $value
+            }
+        }
+    }
+    return $figures
+}
+
 # Turn the mismatch samples into the deviation of each threshold
 proc measure_mismatch {folders probes devices} {
     set samples {}
@@ -397,6 +469,14 @@ foreach corner $corners {
                 fail "cannot write the output conductance deck of $label: $early_probes($corner,$celsius)"
             }
             lappend queue [list "$label early" $folder]
+        }
+        if {$schmitt_devices ne ""} {
+            set folder [file join $scratch ${corner}_${celsius}_trip]
+            file mkdir $folder
+            if {[catch {write_trip_deck $folder $corner $celsius $schmitt_devices} trip_probes($corner,$celsius)]} {
+                fail "cannot write the trip point deck of $label: $trip_probes($corner,$celsius)"
+            }
+            lappend queue [list "$label trip" $folder]
         }
     }
 }
@@ -516,6 +596,14 @@ foreach corner $corners {
                 }
             }
         }
+        if {$schmitt_devices ne ""} {
+            if {[catch {measure_trip [file join $scratch ${corner}_${celsius}_trip] $corner $celsius $trip_probes($corner,$celsius)} figures]} {
+                fail "$figures; the table was not written, runs are kept in $scratch"
+            }
+            dict for {name values} $figures {
+                dict set table $name $corner $celsius $values
+            }
+        }
     }
 }
 
@@ -537,9 +625,10 @@ set header {
 # Generated by tclsh char/characterise.tcl; do not edit
 #
 # Keys are geometry (char/devices.tcl), corner, temperature in C, figure.
-# Values are in SI units. Every run is at VDD 1.2 V with source and body at
-# the rail. The ss corner takes resistors and capacitors high, ff takes them
-# low, and tt, sf and fs keep them nominal. Magnitudes are given for PMOS.
+# Values are in SI units. Every transistor run is at VDD 1.2 V with source
+# and body at the rail. The ss corner takes resistors and capacitors high, ff
+# takes them low, and tt, sf and fs keep them nominal. Magnitudes are given
+# for PMOS.
 #
 # vth             |Vgs| where |Id| = 100 nA * W/L, at |Vds| 0.1 V
 # kp              2 * L/W * (slope of sqrt|Id| against |Vgs|)^2 between
@@ -563,6 +652,12 @@ set header {
 # sigma_vth       PMOS sample standard deviation (n - 1) of vth over 30
 #                 samples of the kit's tt_mm section, one run for each
 #                 rndseed from 1 to 30, given at tt and 27 C only
+# trip_1v1        upper trip point of the Schmitt stage with its load
+#                 inverter at VDD 1.1 V, the input voltage at which the output
+#                 first falls through VDD/2 in a DC sweep of the input from
+#                 0 V to VDD in 1 mV steps (V)
+# trip_1v2        the same at VDD 1.2 V
+# trip_1v3        the same at VDD 1.3 V
 }
 set text [string trimleft $header \n]
 append text "\nset sky130_devices \{\n[char::format_table $table]\n\}\n"

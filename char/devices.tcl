@@ -71,3 +71,11 @@ lappend devices {name cut_p_w0p84_l1         model sky130_fd_pr__pfet_01v8_lvt w
 
 # Add the timing capacitor
 lappend devices {name mim_w22_l22            model sky130_fd_pr__cap_mim_m3_1  w 22   l 22   nf 1 role mim}
+
+# Add the Schmitt threshold stage
+#
+# The stage is an NMOS stack of two w by l devices with a feedback NMOS of
+# width feedback from the rail to the middle node, and a w by l PMOS pull-up.
+# It drives a w by l inverter as its load, and is run in a trip point deck
+# of its own at every corner and temperature.
+lappend devices {name schmitt_w0p84          model sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1 role schmitt feedback 0.42 pmos_model sky130_fd_pr__pfet_01v8_lvt}

@@ -140,6 +140,41 @@ proc char::early_voltage {drains currents low middle high} {
     return [expr {$current / $conductance}]
 }
 
+# Find the input at which a falling output first passes a level
+proc char::falling_crossing {xs ys level} {
+    set last [expr {[llength $ys] - 1}]
+    for {set index 1} {$index <= $last} {incr index} {
+        set y0 [lindex $ys [expr {$index - 1}]]
+        set y1 [lindex $ys $index]
+        if {$y0 >= $level && $y1 < $level} {
+            set x0 [lindex $xs [expr {$index - 1}]]
+            set x1 [lindex $xs $index]
+            return [expr {$x0 + ($x1 - $x0) * ($y0 - $level) / ($y0 - $y1)}]
+        }
+    }
+    error "output never falls through [format %g $level] V"
+}
+
+# Turn the input sweep of one supply into the trip point of every probe
+proc char::trip_figures {text probes supply step what} {
+    set columns [read_columns $text $what]
+    set sweep [column $columns v-sweep $what]
+    set points [expr {round($supply / $step) + 1}]
+    if {[llength $sweep] != $points || abs([lindex $sweep 0]) > $step / 2 || abs([lindex $sweep end] - $supply) > $step / 2} {
+        error "$what: the input sweep ran from [lindex $sweep 0] V to [lindex $sweep end] V in [llength $sweep] of $points points"
+    }
+    set figures {}
+    dict for {name vectors} $probes {
+        dict for {figure vector} $vectors {
+            if {[catch {falling_crossing $sweep [column $columns $vector $what] [expr {$supply / 2.0}]} value]} {
+                error "$what $name $figure: $value"
+            }
+            dict set figures $name $figure $value
+        }
+    }
+    return $figures
+}
+
 # Return the sample standard deviation of a list
 proc char::deviation {values} {
     set count [llength $values]
@@ -219,6 +254,9 @@ proc char::figures {role {corner ""} {celsius ""}} {
         }
         mim {
             return cap
+        }
+        schmitt {
+            return {trip_1v1 trip_1v2 trip_1v3}
         }
     }
     error "unknown device role \"$role\""

@@ -212,6 +212,75 @@ test table-6 {a PMOS without early_5u fails} -body {
     char::check_table [list p [list sf [list -40 $figures]]] $devices sf -40
 } -returnCodes error -result {missing values: p sf -40 early_5u}
 
+# Build an input sweep from 0 V to the supply in 1 mV steps
+proc input_sweep {supply} {
+    set inputs {}
+    for {set index 0} {$index <= round($supply / 0.001)} {incr index} {
+        lappend inputs [expr {0.001 * $index}]
+    }
+    return $inputs
+}
+
+# Drop the output to a low level once the input passes a trip point
+proc snapping_output {inputs supply trip} {
+    lmap input $inputs {
+        expr {$input < $trip ? $supply - 0.1 * $input : 0.01}
+    }
+}
+
+test trip-1 {a clean input sweep gives the first fall through VDD/2} -body {
+    set inputs [input_sweep 1.2]
+    set text [fake_output {v-sweep v(out_1v2_1)} $inputs [snapping_output $inputs 1.2 0.7695]]
+    set figures [char::trip_figures $text {s {trip_1v2 v(out_1v2_1)}} 1.2 0.001 test]
+    format %.5f [dict get $figures s trip_1v2]
+} -result 0.76947
+
+test trip-2 {an output that never falls through VDD/2 fails} -body {
+    set inputs [input_sweep 1.1]
+    set text [fake_output {v-sweep v(out_1v1_1)} $inputs [lmap input $inputs {expr {1.1 - 0.4 * $input}}]]
+    char::trip_figures $text {s {trip_1v1 v(out_1v1_1)}} 1.1 0.001 test
+} -returnCodes error -result {test s trip_1v1: output never falls through 0.55 V}
+
+test trip-3 {an output that starts below VDD/2 fails} -body {
+    set inputs [input_sweep 1.1]
+    set text [fake_output {v-sweep v(out_1v1_1)} $inputs [lmap input $inputs {expr {0.5 - 0.1 * $input}}]]
+    char::trip_figures $text {s {trip_1v1 v(out_1v1_1)}} 1.1 0.001 test
+} -returnCodes error -result {test s trip_1v1: output never falls through 0.55 V}
+
+test trip-4 {the earlier of two falls is taken} -body {
+    set xs {0.0 0.1 0.2 0.3 0.4 0.5}
+    list [char::falling_crossing $xs {1.2 0.0 1.2 1.2 0.0 0.0} 0.6] [char::falling_crossing $xs {1.2 1.2 1.2 0.0 1.2 0.0} 0.6]
+} -result {0.05 0.25}
+
+test trip-5 {a garbled line in a trip sweep fails} -body {
+    set inputs [input_sweep 1.3]
+    set text [fake_output {v-sweep v(out_1v3_1)} $inputs [snapping_output $inputs 1.3 0.85]]
+    set text [string map {"1.20000000e+00  " "1.2000000xe+00  "} $text]
+    char::trip_figures $text {s {trip_1v3 v(out_1v3_1)}} 1.3 0.001 test
+} -returnCodes error -match glob -result {test: row 1201 cannot be parsed*}
+
+test trip-6 {a probe missing from a trip sweep fails} -body {
+    set inputs [input_sweep 1.2]
+    set text [fake_output {v-sweep v(out_1v2_1)} $inputs [snapping_output $inputs 1.2 0.77]]
+    char::trip_figures $text {s {trip_1v2 v(out_1v2_2)}} 1.2 0.001 test
+} -returnCodes error -result {test s trip_1v2: test: missing column v(out_1v2_2)}
+
+test trip-7 {a trip sweep that stopped short of VDD fails} -body {
+    set inputs [input_sweep 1.1]
+    set text [fake_output {v-sweep v(out_1v2_1)} $inputs [snapping_output $inputs 1.2 0.77]]
+    char::trip_figures $text {s {trip_1v2 v(out_1v2_1)}} 1.2 0.001 test
+} -returnCodes error -match glob -result {test: the input sweep ran from 0.0 V to 1.1 V in 1101 of 1201 points}
+
+test table-7 {a Schmitt stage without trip_1v3 fails} -body {
+    set devices {{name s model sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1 role schmitt feedback 0.42 pmos_model sky130_fd_pr__pfet_01v8_lvt}}
+    char::check_table {s {tt {27 {trip_1v1 0.70 trip_1v2 0.77}}}} $devices tt 27
+} -returnCodes error -result {missing values: s tt 27 trip_1v3}
+
+test table-8 {a garbled trip point fails the table} -body {
+    set devices {{name s model sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1 role schmitt feedback 0.42 pmos_model sky130_fd_pr__pfet_01v8_lvt}}
+    char::check_table {s {tt {27 {trip_1v1 0.70 trip_1v2 0.7x7 trip_1v3 0.83}}}} $devices tt 27
+} -returnCodes error -result {missing values: s tt 27 trip_1v2}
+
 # Load the committed table
 set table [apply {{path} {source $path; return $sky130_devices}} [file join $root tech sky130_devices.tcl]]
 
@@ -276,6 +345,42 @@ test crosscheck-4 {early_5u of the 128/8 mirror at sf and -40 C matches a two-po
     set early [dict get $table pmos_mirror_w128_l8 sf -40 early_5u]
     puts "early_5u [format %.4g $early] V, two-point run [format %.4g $estimate] V"
     close_to $early $estimate 1.05
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
+test crosscheck-5 {trip_1v2 of the Schmitt stage at tt and 27 C matches a separate DC sweep within 5 mV} -setup {
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] riot-trip-test-[pid]]
+    file mkdir $folder
+} -body {
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set nfet sky130_fd_pr__nfet_01v8_lvt
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    set deck [join [list "* trip_1v2 check" ".lib \"$library\" tt" ".temp 27" \
+        "Vdd vdd 0 1.2" "Vx x 0 0" \
+        "XIN t x n 0 $nfet W=0.84 L=0.35" \
+        "XIM n x 0 0 $nfet W=0.84 L=0.35" \
+        "XIF vdd t n 0 $nfet W=0.42 L=0.35" \
+        "XIP t x vdd vdd $pfet W=0.84 L=0.35" \
+        "XLN y t 0 0 $nfet W=0.84 L=0.35" \
+        "XLP y t vdd vdd $pfet W=0.84 L=0.35" \
+        .control "dc Vx 0 1.2 0.001" "meas dc upper_trip when v(t)=0.6 fall=1" .endc .end] \n]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set log [exec env SPICE_USERINIT_DIR=$folder ngspice -b [file join $folder deck.sp] 2>@1]
+    if {[regexp -line {^\s*(Error|Fatal)\M.*$} $log line]} {
+        error "ngspice: $line"
+    }
+    if {![regexp -line {^\s*upper_trip\s*=\s*(\S+)} $log -> trip] || ![string is double -strict $trip]} {
+        error "ngspice gave no upper_trip measurement"
+    }
+    set figure [dict get $table schmitt_w0p84 tt 27 trip_1v2]
+    puts "trip_1v2 [format %.4f $figure] V, separate sweep [format %.4f $trip] V"
+    expr {abs($figure - $trip) < 0.005}
 } -cleanup {
     file delete -force $folder
 } -result 1
