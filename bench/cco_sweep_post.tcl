@@ -8,7 +8,7 @@ proc fail {message} {
 }
 
 # Read the run's output
-foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         fail "$name is not set; run this from signoff's post step"
     }
@@ -24,7 +24,7 @@ close $channel
 if {[catch {
     set points [riot::measure::sweep_points $text 9]
     set table [apply {{path} {source $path; return $cco_predict}} [file join $root views cco_predict.tcl]]
-    set predicted [riot::measure::predictions $table $env(SIGNOFF_PROCESS) $env(SIGNOFF_TEMP)]
+    set predicted [riot::measure::predictions $table $env(SIGNOFF_VDD) $env(SIGNOFF_PROCESS) $env(SIGNOFF_TEMP)]
     set linearity [riot::measure::linearity $points]
     set error [riot::measure::prediction_error $points $predicted]
 } message]} {

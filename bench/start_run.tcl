@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here ngspice.tcl]
 source [file join $root char parse.tcl]
+source [file join $root lib riot measure.tcl]
 
 set corners {tt ss ff sf fs}
 set temperatures {-40 27 125}
@@ -57,7 +58,8 @@ if {[catch {bench::jobs} jobs]} {
 # Look up the predicted frequency at the bottom of the range
 proc predicted {table corner temperature} {
     global current
-    foreach {point frequency} [dict get $table $corner $temperature] {
+    global supply
+    foreach {point frequency} [riot::measure::predictions $table $supply $corner $temperature] {
         if {abs($point - $current) < 1e-3 * $current} {
             return $frequency
         }

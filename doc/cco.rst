@@ -5,8 +5,9 @@ The CCO turns the input current into a frequency. It is a relaxation
 oscillator with two timing capacitors. A copy of the input current charges one
 capacitor while the other is held discharged, and a threshold inverter on each
 capacitor flips a latch when its ramp reaches the inverter's switching
-threshold V_M. The latch then swaps the roles of the two capacitors, so each
-half period lasts C V_M / I plus the loop delay. The cell is ``cco``, and the
+threshold. The latch then swaps the roles of the two capacitors, so each
+half period lasts C V+ / I plus the loop delay, where V+ is the upper trip
+point of the threshold stage. The cell is ``cco``, and the
 sizer writes its netlist.
 
 Operation
@@ -17,9 +18,10 @@ Input branch
 
 The sensing device draws the input current out of IIN. The current flows from
 VDD through a PMOS cut, a diode-connected lvt PMOS and a native
-``nfet_03v3_nvt`` cascode (W/L 2/0.9) into IIN. The diode PMOS is 8 um long and
-is split into fingers of 16 um. An equal PMOS copies the current 1:1 to the
-charge switches of the timing capacitors.
+``nfet_03v3_nvt`` cascode (W/L 2/0.9) into IIN. The diode PMOS is 4 um long
+and 64 um wide, split into fingers of 16 um. An equal PMOS copies the current
+1:1 to the charge switches of the timing capacitors. The sizer picks the
+mirror's length and width (see Mirror below).
 
 The cascode holds IIN near a target voltage V_T, so the sensing device sees a
 drain bias that moves little with current, and the mirror keeps its headroom
@@ -45,43 +47,46 @@ Timing loop
 ~~~~~~~~~~~
 
 Two ``cap_mim_m3_1`` capacitors (C1 and C2) are charged in turn through lvt
-PMOS charge switches. Each capacitor drives a threshold inverter of
-``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at L 0.35 um, and the
-inverter's switching threshold V_M is the reference voltage, so no separate
-reference is needed. Two more inverters of the same size follow each
-threshold inverter. The ramp on the capacitor is slow, so a single inverter
-crosses its threshold slowly and late by an amount that grows with the ramp
-rate. The two gain stages sharpen the crossing and keep that error small. The
-third stage drives the set or reset input of a NAND latch with outputs Q and
-QB.
+PMOS charge switches. Each capacitor drives a Schmitt threshold stage of
+``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at L 0.35 um: two stacked
+NMOS with their gates on the capacitor, a PMOS pull-up, and a feedback NMOS
+from VDD to the middle of the stack with its gate on the stage output. While
+the output is high, the feedback device holds the middle node up, so the
+stack conducts only once the ramp reaches the upper trip point V+. The
+output then falls, the feedback device lets go and the stage regenerates.
+A plain inverter on a ramp of a few mV/ns crosses its threshold slowly, and
+at 1.1 V and -40 C both of its devices sit near their thresholds, which made
+the first CCO's loop delay about 16 ns. The capacitor only ramps upward
+through the stage, so V+ is the oscillator's threshold and no separate
+reference is needed. Two inverters follow each stage and drive the set or
+reset input of a NAND latch with outputs Q and QB.
 
-The threshold inverter does not sense the capacitor directly. A native
+The threshold stage does not sense the capacitor directly. A native
 ``nfet_03v3_nvt`` with its gate at VDD sits between each charge switch and its
-capacitor, and the inverter senses the switch side. While the capacitor
-charges, that node rides I R above the capacitor, so the stage trips R C
-earlier at every current. This cancels most of the loop delay, which would
-otherwise bend the response down at the top of the range. The native
-conducts in its linear region with an overdrive of VDD - V_M - Vt when the
-stage trips, and the discharge switch acts on the capacitor itself.
+capacitor, and the stage senses the switch side. While the capacitor charges,
+that node rides I R above the capacitor, so the stage trips R C earlier at
+every current. This cancels most of the loop delay, which would otherwise
+bend the response down at the top of the range. The native conducts in its
+linear region with an overdrive of VDD - V+ - Vt when the stage trips, and
+the discharge switch acts on the capacitor itself.
 
-The latch drives only two small buffers, so it regenerates quickly. Each
-buffer is two inverters, and the first one switches high, near 0.7 V. Q low
-turns on the charge switch of C1 through its buffer, and QB low turns on the
-charge switch of C2. Because the first buffer inverters switch high, a charge
-switch turns off only after the latch has regenerated, and at the latch's
-midpoint both switches are on. No capacitor can then be left parked at its
-threshold with both switches off, which a start-up run at ff and 27 C showed
-with buffers that switched low.
+Each charge switch is driven by one inverter from the far latch output: the
+gate of the C1 switch (W1) is the inverse of QB, and the gate of the C2
+switch (W2) is the inverse of Q. The inverters have a strong standard NMOS
+(W/L 2/0.15) and an lvt PMOS of L 1 um. When C2 reaches V+, QB rises first,
+W1 falls and C1 starts to charge. Q falls after QB has risen, so the C2
+switch turns off only after the C1 switch is on, and the mirror current
+always has a path. At the latch's midpoint both switches are on, so no
+capacitor can be left parked at its threshold with both switches off.
 
-Each discharge switch is driven by a NAND of the buffered far latch output
-and EN. When C1 reaches V_M, the set input falls and Q rises. QB then falls,
-the buffers turn the charge current over to C2, and only after that does the
-NAND of the buffered QB and EN turn on the discharge switch of C1. The
-capacitor is therefore discharged only after the latch has regenerated, so
-the discharge switch cannot sink the input current while the latch is still
-undecided (the design review of the plan, finding 10). The second half period
-runs the same way with the roles swapped. OUT is the inverse of the buffered
-QB.
+Each discharge switch is driven by a NAND of the far latch output and EN.
+When C1 reaches V+, the set input falls and Q rises. QB falls only after
+that, and only then does the NAND of QB and EN turn on the discharge switch
+of C1. The capacitor is therefore discharged only after the latch has
+regenerated, so the discharge switch cannot sink the input current while the
+latch is still undecided (the design review of the plan, finding 10). The
+second half period runs the same way with the roles swapped. A two-inverter
+buffer of QB drives the output inverter, and OUT is the inverse of QB.
 
 Power-down
 ~~~~~~~~~~
@@ -96,7 +101,8 @@ low, the following hold:
 * Pull-downs hold the replica's drain and the cascode gate at VSS.
 * EN is the third input of the QB gate, so QB is held high, and Q is low
   because C1 is discharged.
-* Both discharge switches are on, so both capacitors are held at 0 V.
+* Both discharge switches are on, so both capacitors are held at 0 V. The C1
+  switch is on and the C2 switch is off, but the mirror is cut.
 * OUT is low.
 
 When EN rises, the bias starts and C1 charges first from 0 V.
@@ -141,8 +147,11 @@ Sizing
 
 The sizer works from design equations and a device table. The table holds the
 threshold, current factor, leakage and diode gate voltages at 200 nA and 5 uA
-of each characterised geometry at every corner and temperature, and it is
-written by the characterisation script under ``char/``.
+of each characterised geometry at every corner and temperature, the Early
+voltages and threshold mismatch of the PMOS, and the trip point of the
+threshold stage at 1.1, 1.2 and 1.3 V. It is written by the characterisation
+script under ``char/``. Every figure that depends on the supply is worked out
+at 1.1, 1.2 and 1.3 V, the range the block must serve.
 
 Frequency and timing capacitors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,14 +160,12 @@ With a loop delay Td at each threshold crossing, the frequency is
 
 .. math::
 
-   f = \frac{1}{2 C V_M / I + 2 T_d}
+   f = \frac{1}{2 C V_+ / I + 2 T_d}
 
-The threshold inverter follows the square law, so its switching threshold is
-
-.. math::
-
-   V_M = \frac{V_{tn} + r\,(V_{DD} - |V_{tp}|)}{1 + r},
-   \qquad r = \sqrt{\frac{k_p W_p}{k_n W_n}}
+V+ is the upper trip point of the Schmitt stage, taken from the device table
+and interpolated linearly between the three characterised supplies. A spec
+whose supply range leaves 1.1 to 1.3 V is refused, because the table holds
+V+ there only.
 
 The sizer sets the frequency at the top of the range from the frequency plan
 (the plan, section Frequency plan). The factor 1.4 is the margin of the CCO at
@@ -174,10 +181,10 @@ Each timing capacitor then takes
 
 .. math::
 
-   C = \frac{I_{max}}{2 V_M f_{max}}
+   C = \frac{I_{max}}{2 V_+ f_{max}}
 
-with V_M at tt and 27 C. The capacitor is square, and its side is rounded up
-to the next 0.5 um.
+with V+ at tt, 27 C and the nominal supply. The capacitor is square, and its
+side is rounded up to the next 0.5 um.
 
 Headroom
 ~~~~~~~~
@@ -196,71 +203,110 @@ its linear region. The cascode's V_DS is what remains. The rules are:
 * V(IIN) is at least 0.15 V and at most 0.6 V.
 * V_DS of the cascode is at least 0.15 V.
 * The smallest margin against these rules is at least 0.02 V. The operating
-  point bench (``bench/input_op.tcl``) reads V(IIN) up to 0.047 V below the
-  sizer's figure at sf and -40 C, so the margin is kept above the table's
-  resolution.
+  point bench reads V(IIN) up to 0.047 V below the sizer's figure at sf and
+  -40 C, so the margin is kept above the table's resolution.
 
-The sizer tries mirror widths of 32, 64, 96 and 128 um at L 8 um and takes the
-narrowest that closes. For each width it tries standard reference widths of
-1 to 4 um and lvt reference widths of 16, 24 and 32 um, all 1 um long, and
-keeps the pair with the largest margin. A spec whose headroom does not close
-with any of these is refused.
+For each mirror the sizer tries standard reference widths of 1 to 4 um and
+lvt reference widths of 16, 24 and 32 um, all 1 um long, and keeps the pair
+with the largest margin.
+
+Mirror
+~~~~~~
+
+The sizer tries mirrors of 16, 32, 64 and 128 um at lengths of 2, 4 and 8 um,
+the smallest gate area first, and takes the first that passes four checks.
+
+* Headroom, as above.
+* Saturation of the copy at 5 uA and the low end of the supply. The charge
+  switch's gate is at VSS while it conducts, so the mirror output node sits
+  at the switch's own gate voltage for the current, or at V+ where that is
+  higher. What is left of the supply above that node must exceed the
+  mirror's overdrive by 0.1 V at every corner and temperature. The sizer
+  picks the narrowest charge switch of 2, 4, 8 and 16 um (L 1 um) that
+  closes this, and a mirror for which none does is skipped.
+* Mismatch. The sigma of the 1:1 copy at 1 uA is
+
+  .. math::
+
+     \sigma = \sqrt{2}\, \sigma_{V_T} \frac{\ln 25}{V_{SG}(5\,\mu A) - V_{SG}(200\,nA)}
+
+  with sigma_VT and the diode voltages at tt and 27 C. It must not exceed
+  1.5%, so cco_sigma stays under 2% with the threshold stages' own mismatch.
+* Drift at the supply ends. The diode sees its own gate voltage across it
+  and the copy sees the supply less the cut and the output node, so the copy
+  gain is
+
+  .. math::
+
+     g = \frac{1 + V_{SD,copy} / V_A}{1 + V_{SD,diode} / V_A}
+
+  with the Early voltage V_A and both voltages interpolated in log(I)
+  between the two ends of the range. The linearity figure of I g alone, at
+  1.1, 1.2 and 1.3 V, every corner and temperature, must not exceed 0.75%,
+  half of what the plan leaves for mirror drift and leakage (the plan,
+  section Frequency plan).
+
+A spec for which no mirror passes is refused, and the message lists which
+check each mirror failed. The sizer writes the mirror's gate area, its
+sigma, its drift figure and the saturation margin to ``views/cco_sizes.txt``.
 
 Loop delay
 ~~~~~~~~~~
 
-The loop delay is the chain from the capacitor's crossing to the charge
-switch. The sizer adds the two gain stages, the latch pull-up and its stacked
-pull-down into the first buffer, and the two buffer inverters, the last one
-driving the switch gate. Each stage is its load charged through half the
-supply by the square-law current of the driving device at full gate drive.
-Every logic node carries 20 fF of wiring, a figure taken from the extracted
-layout. The sizer widens the threshold inverters and gain stages (0.42, 0.64,
-0.84 or 1.26 um for both devices) and the latch (the same NMOS width, twice
-that for the PMOS) until
+The loop delay is the chain from the threshold crossing to the other
+capacitor's charge switch. The sizer adds the threshold stage pulled down
+through its two stacked NMOS, the two gain stages, the latch pull-up into
+its neighbour, the switch driver, the discharge gate and the output buffer,
+and the driver pulling the switch gate by the full supply. Each other stage
+moves its load by half the supply with the square-law current of the driving
+device at full gate drive. Every logic node carries 20 fF of wiring, a figure
+taken from the extracted layout. The sizer widens the gain stages (0.42,
+0.64, 0.84 or 1.26 um for both devices) and the latch (the same NMOS width,
+twice that for the PMOS) until
 
 .. math::
 
    2\, T_d\, f_{max} \le 0.03
 
-at every corner and temperature. A spec that misses this budget at the widest
-choice is refused. The estimate leaves out the slow crossing of the first
-threshold inverter, which the extracted cco_sweep runs show as the main bend
-at ss and -40 C.
+at every corner and temperature at the nominal supply. A spec that misses
+this budget at the widest choice is refused.
 
 Delay compensation
 ~~~~~~~~~~~~~~~~~~
 
-The sizer predicts the linearity figure of the 9-point sweep at every corner
-and temperature from the frequency equation below, and picks the width of the
-series native (none, 1, 1.5, 2, 3 or 4 um, at L 0.9 um) that gives the
-smallest worst figure. The native's resistance at the crossing is
+The sizer predicts the linearity figure of the 9-point sweep at every corner,
+temperature and supply of the range from the frequency equation below, and
+picks the width of the series native (none, 1, 1.5, 2, 3 or 4 um, at L
+0.9 um) that gives the smallest worst figure. The native's resistance at the
+crossing is
 
 .. math::
 
-   R = \frac{1}{k_p\,(W/L)\,(V_{DD} - V_M - V_t)}
+   R = \frac{1}{k_p\,(W/L)\,(V_{DD} - V_+ - V_t)}
 
 with k_p and V_t of the native from the device table.
 
 Predictions
 ~~~~~~~~~~~
 
-The sizer predicts the frequency at each sweep current at every corner and
-temperature as
+The sizer predicts the frequency at each sweep current at every corner,
+temperature and supply as
 
 .. math::
 
-   f = \frac{1}{2 C V_M / I + 2 (T_d + t_r(I) - R C)},
+   f = \frac{1}{2 C V_+ / (g I) + 2 (T_d + t_r(I) - R C)},
    \qquad t_r = \sqrt{\frac{C_{stage} V_{DD}}{g_m I / C}}
 
 C is the MIM capacitance at that corner plus the gates of the threshold
-inverter and 70 fF on the timing node (wiring from the extracted layout and
-the switch junctions). t_r is how late the threshold inverter's output
-crosses on the ramp: its output current grows as g_m times the ramp rate
-times the time, and it must move the next stage's gate and 5 fF of wire by
-half the supply. g_m is the square-law transconductance of both devices at
-V_M. t_r falls as the inverse square root of the current, so it bends the
-response without being a constant delay.
+stage and 70 fF on the timing node (wiring from the extracted layout and the
+switch junctions), and g is the mirror's copy gain. t_r is how late the
+threshold stage's output falls on the ramp before its feedback takes over:
+its output current grows as g_m times the ramp rate times the time, and it
+must move the next stage's gate, the feedback gate and 20 fF of wire by half
+the supply. g_m is the square-law transconductance at V+ of the PMOS and of
+the NMOS stack, which counts at half its width. t_r falls as the inverse
+square root of the current, so it bends the response without being a
+constant delay.
 
 Sizes for the default spec
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -274,25 +320,35 @@ The sizer's run on ``specs/sky130_1v2.tcl`` chose these sizes.
    * - Part
      - Size
    * - Diode and mirror PMOS
-     - 128 um in 8 fingers, L 8 um
+     - 64 um in 4 fingers, L 4 um (768 um2 of mirror gate in all)
+   * - Charge switches
+     - 4 um, L 1 um
    * - Standard and lvt reference
-     - 4 um and 32 um at L 1 um, built at half width for half the current
-   * - Threshold inverter and gain stages, NMOS and PMOS
-     - 0.84 um and 0.84 um, L 0.35 um
+     - 3 um and 24 um at L 1 um, built at half width for half the current
+   * - Threshold stage, stacked NMOS, feedback NMOS and PMOS
+     - 0.84 um, 0.42 um and 0.84 um, L 0.35 um
+   * - Gain stages, NMOS and PMOS
+     - 0.64 um and 0.64 um, L 0.35 um
    * - Latch NMOS and PMOS
-     - 0.84 um and 1.68 um, L 0.35 um
+     - 0.64 um and 1.28 um, L 0.35 um
+   * - Switch drivers, NMOS and PMOS
+     - 2/0.15 um standard and 4/1 um lvt
    * - Series native
-     - 1.5 um, L 0.9 um
+     - 1 um, L 0.9 um
    * - Timing capacitor
-     - 21.5 um square (0.937 pF at tt)
+     - 19.5 um square (0.771 pF at tt)
    * - Target frequency at 5 uA, f_max
      - 4.338 MHz
    * - Loop delay share, 2 Td f_max
-     - 2.79%
-   * - Predicted worst linearity
-     - 1.96%
+     - 2.55%
+   * - Mirror sigma at 1 uA and drift figure
+     - 1.43% and 0.49%
+   * - Saturation margin of the copy at 1.1 V
+     - 0.042 V
+   * - Predicted worst linearity, 1.1 to 1.3 V
+     - 3.00%
    * - Smallest headroom margin
-     - 0.022 V
+     - 0.023 V
 
 Running the sizer
 -----------------
@@ -390,6 +446,488 @@ cco_point runs the CCO at 1 uA and prints its frequency.
      - 30 fixed-seed mismatch samples at tt
 
 Every row is judged on the netlist that Magic extracts from the layout.
+
+Crossings of supply, process and passives
+------------------------------------------
+
+``make crossings`` draws the layout, extracts it and runs cco_sweep on the
+extracted netlist at 1.1, 1.2 and 1.3 V, at tt, ss, ff, sf and fs, at -40,
+27 and 125 C, with ss and ff also run against the opposite passive corner
+(ss with resistors and capacitors low, ff with them high). It runs one
+ngspice thread a run, as many runs at once as there are cores (``-j`` sets
+fewer), prints each run as it starts and ends, and writes the table to
+``build/crossings.txt``. A run that fails or prints a garbled sweep fails the
+target. The table gives the linearity figure, the gain at the two ends of the
+range against the fitted line, and the frequency at 1 uA.
+
+The table below compares the first CCO (commit "Share the 9-point current
+grid ...", extracted) with the mended one (``tclsh bench/crossings.tcl`` on
+the extracted netlist of the sizes in this guide, run on 23 Dec 2026). The
+cco_linearity row holds at tt, ss and ff; sf and fs are given beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 8 8 14 14 14
+
+   * - Process
+     - Passives
+     - Supply
+     - Temp
+     - First CCO, %
+     - Mended, %
+     - f at 1 uA, kHz
+   * - tt
+     - nominal
+     - 1.1 V
+     - -40 C
+     - 2.21
+     - 0.33
+     - 740
+   * - tt
+     - nominal
+     - 1.1 V
+     - 27 C
+     - 1.24
+     - 0.21
+     - 772
+   * - tt
+     - nominal
+     - 1.1 V
+     - 125 C
+     - 0.50
+     - 0.25
+     - 802
+   * - tt
+     - nominal
+     - 1.2 V
+     - -40 C
+     - 1.36
+     - 0.32
+     - 704
+   * - tt
+     - nominal
+     - 1.2 V
+     - 27 C
+     - 0.82
+     - 0.38
+     - 730
+   * - tt
+     - nominal
+     - 1.2 V
+     - 125 C
+     - 0.27
+     - 0.31
+     - 757
+   * - tt
+     - nominal
+     - 1.3 V
+     - -40 C
+     - 0.96
+     - 0.53
+     - 672
+   * - tt
+     - nominal
+     - 1.3 V
+     - 27 C
+     - 0.65
+     - 0.50
+     - 694
+   * - tt
+     - nominal
+     - 1.3 V
+     - 125 C
+     - 0.26
+     - 0.39
+     - 718
+   * - ss
+     - high
+     - 1.1 V
+     - -40 C
+     - 4.08
+     - 1.27
+     - 648
+   * - ss
+     - high
+     - 1.1 V
+     - 27 C
+     - 1.99
+     - 0.26
+     - 689
+   * - ss
+     - high
+     - 1.1 V
+     - 125 C
+     - 0.37
+     - 0.73
+     - 719
+   * - ss
+     - high
+     - 1.2 V
+     - -40 C
+     - 2.17
+     - 0.87
+     - 619
+   * - ss
+     - high
+     - 1.2 V
+     - 27 C
+     - 1.11
+     - 0.31
+     - 654
+   * - ss
+     - high
+     - 1.2 V
+     - 125 C
+     - 0.33
+     - 0.54
+     - 679
+   * - ss
+     - high
+     - 1.3 V
+     - -40 C
+     - 1.36
+     - 0.38
+     - 595
+   * - ss
+     - high
+     - 1.3 V
+     - 27 C
+     - 0.74
+     - 0.24
+     - 621
+   * - ss
+     - high
+     - 1.3 V
+     - 125 C
+     - 0.32
+     - 0.36
+     - 644
+   * - ss
+     - low
+     - 1.1 V
+     - -40 C
+     - 4.71
+     - 0.75
+     - 800
+   * - ss
+     - low
+     - 1.1 V
+     - 27 C
+     - 2.72
+     - 0.41
+     - 852
+   * - ss
+     - low
+     - 1.1 V
+     - 125 C
+     - 0.93
+     - 0.33
+     - 890
+   * - ss
+     - low
+     - 1.2 V
+     - -40 C
+     - 2.72
+     - 0.42
+     - 765
+   * - ss
+     - low
+     - 1.2 V
+     - 27 C
+     - 1.70
+     - 0.41
+     - 808
+   * - ss
+     - low
+     - 1.2 V
+     - 125 C
+     - 0.76
+     - 0.34
+     - 840
+   * - ss
+     - low
+     - 1.3 V
+     - -40 C
+     - 1.82
+     - 0.39
+     - 736
+   * - ss
+     - low
+     - 1.3 V
+     - 27 C
+     - 1.22
+     - 0.43
+     - 769
+   * - ss
+     - low
+     - 1.3 V
+     - 125 C
+     - 0.62
+     - 0.40
+     - 798
+   * - ff
+     - low
+     - 1.1 V
+     - -40 C
+     - 1.50
+     - 0.33
+     - 839
+   * - ff
+     - low
+     - 1.1 V
+     - 27 C
+     - 0.99
+     - 0.38
+     - 867
+   * - ff
+     - low
+     - 1.1 V
+     - 125 C
+     - 0.48
+     - 0.20
+     - 908
+   * - ff
+     - low
+     - 1.2 V
+     - -40 C
+     - 1.07
+     - 0.45
+     - 794
+   * - ff
+     - low
+     - 1.2 V
+     - 27 C
+     - 0.76
+     - 0.47
+     - 820
+   * - ff
+     - low
+     - 1.2 V
+     - 125 C
+     - 0.29
+     - 0.23
+     - 858
+   * - ff
+     - low
+     - 1.3 V
+     - -40 C
+     - 0.84
+     - 0.43
+     - 756
+   * - ff
+     - low
+     - 1.3 V
+     - 27 C
+     - 0.67
+     - 0.59
+     - 780
+   * - ff
+     - low
+     - 1.3 V
+     - 125 C
+     - 0.36
+     - 0.32
+     - 814
+   * - ff
+     - high
+     - 1.1 V
+     - -40 C
+     - 1.02
+     - 0.34
+     - 677
+   * - ff
+     - high
+     - 1.1 V
+     - 27 C
+     - 0.52
+     - 0.29
+     - 700
+   * - ff
+     - high
+     - 1.1 V
+     - 125 C
+     - 0.12
+     - 0.46
+     - 733
+   * - ff
+     - high
+     - 1.2 V
+     - -40 C
+     - 0.68
+     - 0.25
+     - 641
+   * - ff
+     - high
+     - 1.2 V
+     - 27 C
+     - 0.40
+     - 0.36
+     - 662
+   * - ff
+     - high
+     - 1.2 V
+     - 125 C
+     - 0.23
+     - 0.33
+     - 692
+   * - ff
+     - high
+     - 1.3 V
+     - -40 C
+     - 0.56
+     - 0.29
+     - 610
+   * - ff
+     - high
+     - 1.3 V
+     - 27 C
+     - 0.31
+     - 0.41
+     - 628
+   * - ff
+     - high
+     - 1.3 V
+     - 125 C
+     - 0.08
+     - 0.15
+     - 656
+   * - sf
+     - nominal
+     - 1.1 V
+     - -40 C
+     - 6.77
+     - 1.96
+     - 730
+   * - sf
+     - nominal
+     - 1.1 V
+     - 27 C
+     - 3.43
+     - 1.88
+     - 790
+   * - sf
+     - nominal
+     - 1.1 V
+     - 125 C
+     - 1.51
+     - 0.99
+     - 829
+   * - sf
+     - nominal
+     - 1.2 V
+     - -40 C
+     - 3.15
+     - 1.14
+     - 704
+   * - sf
+     - nominal
+     - 1.2 V
+     - 27 C
+     - 1.96
+     - 1.24
+     - 751
+   * - sf
+     - nominal
+     - 1.2 V
+     - 125 C
+     - 0.96
+     - 0.69
+     - 780
+   * - sf
+     - nominal
+     - 1.3 V
+     - -40 C
+     - 1.91
+     - 0.97
+     - 678
+   * - sf
+     - nominal
+     - 1.3 V
+     - 27 C
+     - 1.32
+     - 0.94
+     - 713
+   * - sf
+     - nominal
+     - 1.3 V
+     - 125 C
+     - 0.64
+     - 0.63
+     - 738
+   * - fs
+     - nominal
+     - 1.1 V
+     - -40 C
+     - 0.09
+     - 2.30
+     - 751
+   * - fs
+     - nominal
+     - 1.1 V
+     - 27 C
+     - 0.27
+     - 1.80
+     - 764
+   * - fs
+     - nominal
+     - 1.1 V
+     - 125 C
+     - 2.37
+     - 2.90
+     - 822
+   * - fs
+     - nominal
+     - 1.2 V
+     - -40 C
+     - 0.24
+     - 1.80
+     - 701
+   * - fs
+     - nominal
+     - 1.2 V
+     - 27 C
+     - 0.23
+     - 1.31
+     - 719
+   * - fs
+     - nominal
+     - 1.2 V
+     - 125 C
+     - 2.27
+     - 2.46
+     - 775
+   * - fs
+     - nominal
+     - 1.3 V
+     - -40 C
+     - 0.30
+     - 1.21
+     - 663
+   * - fs
+     - nominal
+     - 1.3 V
+     - 27 C
+     - 0.22
+     - 0.86
+     - 682
+   * - fs
+     - nominal
+     - 1.3 V
+     - 125 C
+     - 2.20
+     - 2.20
+     - 735
+
+Every tt, ss and ff case now reads at most 1.27% (ss, -40 C, 1.1 V), against
+4.71% before. sf reads at most 1.96% (-40 C, 1.1 V). fs reads up to 2.90% at
+125 C and 1.1 V, where the response bends upward because the series native
+over-compensates a loop delay that is short at that corner. The frequency at
+1 uA rises by about 6% from 1.2 to 1.1 V at tt and 27 C, because V+ follows
+the supply, which feeds the count drift.
+
+The two cases that missed before the mend (ss and ss with passives low, both
+at 1.1 V and -40 C) are kept as the row cco_linearity_low_supply of the
+project's configuration, with the corner ss_crossed for the passive crossing.
 
 Running the tests and benches
 -----------------------------

@@ -9,6 +9,7 @@ namespace eval cco_sim_test {
     variable start_run ""
 }
 source [file join $cco_sim_test::root bench ngspice.tcl]
+source [file join $cco_sim_test::root lib riot measure.tcl]
 
 # Run a bench script, echoing its lines, and keep its exit status and output
 proc cco_sim_test::run {script args} {
@@ -113,7 +114,7 @@ test cco-sim-start-run-prediction {the tt 27 C frequency at 200 nA is within 10%
     set predict [file join [file dirname $cco_sim_test::netlist] cco_predict.tcl]
     set table [apply {{path} {source $path; return $cco_predict}} $predict]
     set predicted ""
-    foreach {current frequency} [dict get $table tt 27] {
+    foreach {current frequency} [riot::measure::predictions $table 1.2 tt 27] {
         if {abs($current - 200e-9) < 1e-12} {
             set predicted $frequency
         }

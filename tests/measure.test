@@ -139,7 +139,7 @@ test prediction-currents {predictions at other currents fail} -body {
 } -returnCodes error -match glob -result {*predicted at 3e-7 A*}
 
 # Run the post step on a made-up run folder
-proc post {text process temperature} {
+proc post {text process temperature {vdd 1.2}} {
     global root
     set folder [file join [::tcltest::temporaryDirectory] post-[pid]-[incr ::post_count]]
     file mkdir $folder
@@ -149,6 +149,7 @@ proc post {text process temperature} {
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_PROCESS) $process
     set ::env(SIGNOFF_TEMP) $temperature
+    set ::env(SIGNOFF_VDD) $vdd
     set status [catch {exec tclsh [file join $root bench cco_sweep_post.tcl] 2>@1} output]
     file delete -force $folder
     return [list $status $output]
@@ -158,7 +159,7 @@ test post-good {the post step prints both figures from a clean run} -body {
     set table [apply {{path} {source $path; return $cco_predict}} [file join $root views cco_predict.tcl]]
     set text ""
     set points {}
-    foreach {current frequency} [dict get $table tt 27] {
+    foreach {current frequency} [riot::measure::predictions $table 1.2 tt 27] {
         append text "sweep_point $current [expr {$frequency * 1.02}]\n"
         lappend points [list $current [expr {$frequency * 1.02}]]
     }
@@ -178,10 +179,28 @@ test post-garbled {the post step fails on a garbled point} -body {
 test post-unknown-temperature {the post step fails where no prediction exists} -body {
     set table [apply {{path} {source $path; return $cco_predict}} [file join $root views cco_predict.tcl]]
     set text ""
-    foreach {current frequency} [dict get $table tt 27] {
+    foreach {current frequency} [riot::measure::predictions $table 1.2 tt 27] {
         append text "sweep_point $current $frequency\n"
     }
     lindex [post $text tt 85] 0
 } -result 1
+
+test post-unknown-supply {the post step fails at a supply the sizer did not predict} -body {
+    set table [apply {{path} {source $path; return $cco_predict}} [file join $root views cco_predict.tcl]]
+    set text ""
+    foreach {current frequency} [riot::measure::predictions $table 1.2 tt 27] {
+        append text "sweep_point $current $frequency\n"
+    }
+    lindex [post $text tt 27 1.5] 0
+} -result 1
+
+test post-supply-chosen {the post step takes the predictions of the run's own supply} -body {
+    set table [apply {{path} {source $path; return $cco_predict}} [file join $root views cco_predict.tcl]]
+    set text ""
+    foreach {current frequency} [riot::measure::predictions $table 1.1 ss -40] {
+        append text "sweep_point $current $frequency\n"
+    }
+    list [regexp {prediction_error_pct = 0\.0000} [lindex [post $text ss -40 1.1] 1]] [regexp {prediction_error_pct = 0\.0000} [lindex [post $text ss -40 1.3] 1]]
+} -result {1 0}
 
 cleanupTests

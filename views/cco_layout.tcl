@@ -13,9 +13,9 @@ if {[catch {
     # Place row bias
     riot::layout::row bias {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XK1 XK2 XK0 XK3 tap:nwell:VDD} -x 0 -y 0 -side down 
     # Place row logic
-    riot::layout::row logic {XTR1 XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6} -above bias -side up -reserve 8 -spacing 2
+    riot::layout::row logic {XTR1 XS1 XX1 XI1N XI1M XI1F XI1P XJ1N XJ1P XH1N XH1P XW1N XW1P XG1N XG1M XG1P XG1Q XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6} -above bias -side up -reserve 8 -spacing 2
     # Place row output
-    riot::layout::row output {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2 XTR2} -above logic -side up -reserve 8
+    riot::layout::row output {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M XW2N XW2P XH2P XH2N XJ2P XJ2N XI2P XI2F XI2M XI2N XX2 XS2 XTR2} -above logic -side up -reserve 8
     # Place row input
     riot::layout::row input {XD1 XD0} -above output -side up -reserve 4
     # Place row copy
@@ -25,7 +25,7 @@ if {[catch {
     riot::layout::cap XCT1 0 0 -anchor lowerleft -over {bias logic} -channel logic
 
     # Lay XCT2 over the rows
-    riot::layout::cap XCT2 27.5 0 -anchor lowerleft -over {bias logic} -channel logic
+    riot::layout::cap XCT2 25.5 0 -anchor lowerleft -over {bias logic} -channel logic
 
     # Route, check and write
     riot::layout::route

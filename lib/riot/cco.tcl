@@ -1,27 +1,36 @@
 # Current-controlled oscillator sizing
 namespace eval riot::cco {
     variable settings {
-        ratio_margin   1.4
-        ratio_spread   2.4
-        delay_budget   0.03
-        iin_low        0.15
-        iin_high       0.6
-        cascode_min    0.15
-        margin         0.02
-        mirror_length  8
-        mirror_finger  16
-        mirror_widths  {32 64 96 128}
-        target_std     {1 2 3 4}
-        target_lvt     {16 24 32}
-        native         {2 0.9}
-        cut            {16 1}
-        gate_oxide     8.4e-15
-        wire_load      20e-15
-        timing_load    70e-15
-        stage_wire     5e-15
+        ratio_margin    1.4
+        ratio_spread    2.4
+        delay_budget    0.03
+        supply_tolerance 0.1
+        trip_supplies   {1.1 1.2 1.3}
+        iin_low         0.15
+        iin_high        0.6
+        cascode_min     0.15
+        margin          0.02
+        mirror_lengths  {2 4 8}
+        mirror_widths   {16 32 64 128}
+        mirror_finger   16
+        mirror_sigma    0.015
+        mirror_drift    0.75
+        saturation      0.1
+        switch_widths   {2 4 8 16}
+        switch_length   1
+        target_std      {1 2 3 4}
+        target_lvt      {16 24 32}
+        native          {2 0.9}
+        cut             {16 1}
+        gate_oxide      8.4e-15
+        wire_load       20e-15
+        timing_load     70e-15
+        threshold       schmitt_w0p84
+        threshold_sizes {0.84 0.42 0.84}
         inverter_widths {0.42 0.64 0.84 1.26}
-        series_length  0.9
-        series_widths  {0 1 1.5 2 3 4}
+        driver          {2 0.15 4 1}
+        series_length   0.9
+        series_widths   {0 1 1.5 2 3 4}
     }
 }
 
@@ -45,17 +54,26 @@ proc riot::cco::target_frequency {spec} {
     return [expr {$ratio * $centre}]
 }
 
-# Find the switching threshold of the lvt threshold inverter
+# Find the upper trip point of the Schmitt threshold stage at a supply
+#
+# The capacitor only ramps upward through the stage, so the upper trip point
+# is the oscillator's threshold. The device table holds it at three supplies,
+# and the sizer interpolates between them.
 proc riot::cco::threshold_voltage {sizes vdd corner temperature} {
-    set widths [dict get $sizes inverter]
-    lassign $widths wn wp
-    set length 0.35
-    set vtn [riot::devices::figure inverter_n_w0p42_l0p35 $corner $temperature vth]
-    set vtp [riot::devices::figure inverter_p_w0p42_l0p35 $corner $temperature vth]
-    set kn [riot::devices::figure inverter_n_w0p42_l0p35 $corner $temperature kp]
-    set kp [riot::devices::figure inverter_p_w0p42_l0p35 $corner $temperature kp]
-    set ratio [expr {sqrt(($kp * $wp) / ($kn * $wn))}]
-    return [expr {($vtn + $ratio * ($vdd - $vtp)) / (1.0 + $ratio)}]
+    set supplies [setting trip_supplies]
+    if {$vdd < [lindex $supplies 0] - 1e-9 || $vdd > [lindex $supplies end] + 1e-9} {
+        return -code error -errorcode {RIOT SPEC vdd} \
+            "vdd: the device table holds the threshold stage's trip point from [lindex $supplies 0] to [lindex $supplies end] V only, not at $vdd V"
+    }
+    set stage [dict get $sizes threshold]
+    foreach low [lrange $supplies 0 end-1] high [lrange $supplies 1 end] {
+        if {$vdd <= $high + 1e-9} break
+    }
+    set name_low trip_[string map {. v} [format %.1f $low]]
+    set name_high trip_[string map {. v} [format %.1f $high]]
+    set trip_low [riot::devices::figure $stage $corner $temperature $name_low]
+    set trip_high [riot::devices::figure $stage $corner $temperature $name_high]
+    return [expr {$trip_low + ($trip_high - $trip_low) * ($vdd - $low) / ($high - $low)}]
 }
 
 # Find the MIM capacitance per square micron at a corner
@@ -82,34 +100,44 @@ proc riot::cco::on_current {geometry width length vdd corner temperature} {
     return [expr {0.5 * $kp * $width / $length * $overdrive * $overdrive}]
 }
 
-# Estimate the constant loop delay: two gain stages, the latch and its buffers
+# Estimate the constant loop delay from the crossing to the other charge switch
+#
+# The chain is the regenerating threshold stage, two gain stages, the latch
+# pull-up and the switch driver, which pulls the switch gate by the full
+# supply. Each other stage moves its load by half the supply.
 proc riot::cco::loop_delay {sizes vdd corner temperature} {
     lassign [dict get $sizes inverter] wn wp
     lassign [dict get $sizes latch] wln wlp
+    lassign [setting threshold_sizes] stack feedback pull_up
+    lassign [setting driver] driver_n driver_n_length driver_p driver_p_length
     set oxide [setting gate_oxide]
     set wire [setting wire_load]
     set swing [expr {0.5 * $vdd}]
-    lassign [riot::devices::size switch_p_lvt_w2_l1] switch_width switch_length
+    set switch_width [dict get $sizes switch_width]
+    set length 0.35
 
-    # Load each gain stage with the next one, the last with two latch gates
-    set stage_load [expr {$oxide * 0.35 * ($wn + $wp) + $wire}]
-    set latch_input [expr {$oxide * 0.35 * ($wln + $wlp) + $wire}]
-    set pull_down [on_current inverter_n_w0p42_l0p35 $wn 0.35 $vdd $corner $temperature]
-    set delay [expr {$stage_load * $swing / $pull_down + $latch_input * $swing / $pull_down}]
+    # Pull the threshold output down through the two stacked NMOS
+    set stage_load [expr {$oxide * $length * ($wn + $wp) + $wire}]
+    set threshold_load [expr {$stage_load + $oxide * $length * $feedback}]
+    set stack_current [expr {0.5 * [on_current inverter_n_w0p42_l0p35 $stack $length $vdd $corner $temperature]}]
+    set delay [expr {$threshold_load * $swing / $stack_current}]
 
-    # Add the latch pull-up and its series pull-down into the first buffer
-    set buffer_input [expr {$oxide * (0.42 * 0.15 + 0.42 * 1.0) + $wire}]
-    set latch_pull_up [on_current latch_p_w0p84_l0p35 $wlp 0.35 $vdd $corner $temperature]
-    set latch_pull_down [expr {0.5 * [on_current inverter_n_w0p42_l0p35 $wln 0.35 $vdd $corner $temperature]}]
-    set delay [expr {$delay + $buffer_input * $swing / $latch_pull_up + $buffer_input * $swing / $latch_pull_down}]
+    # Add the two gain stages, the second driving two latch gates
+    set latch_input [expr {$oxide * $length * ($wln + $wlp) + $wire}]
+    set pull_up [on_current inverter_p_w0p42_l0p35 $wp $length $vdd $corner $temperature]
+    set pull_down [on_current inverter_n_w0p42_l0p35 $wn $length $vdd $corner $temperature]
+    set delay [expr {$delay + $stage_load * $swing / $pull_up + $latch_input * $swing / $pull_down}]
 
-    # Add the two buffers, the second driving the switch gate and the wire
-    set second_input [expr {$oxide * (1.0 * 0.15 + 2.0 * 1.0) + $wire}]
-    set switch_load [expr {$oxide * $switch_width * $switch_length + 2.0 * $wire}]
-    set buffer_n [on_current switch_n_w1_l0p15 0.42 0.15 $vdd $corner $temperature]
-    set buffer_p [on_current logic_p_lvt_w1_l1 2.0 1.0 $vdd $corner $temperature]
-    set delay [expr {$delay + $second_input * $swing / $buffer_n + $switch_load * $swing / $buffer_p}]
-    return $delay
+    # Add the latch pull-up into its neighbour, the driver, the discharge gate and the output buffer
+    set driver_gates [expr {$driver_n * $driver_n_length + $driver_p * $driver_p_length}]
+    set latch_load [expr {$oxide * ($length * ($wln + $wlp) + $driver_gates + 1.0 * 1.0 + 1.0 * 0.15 + 0.42 * 1.0 + 1.0 * 1.0) + $wire}]
+    set latch_pull_up [on_current latch_p_w0p84_l0p35 $wlp $length $vdd $corner $temperature]
+    set delay [expr {$delay + $latch_load * $swing / $latch_pull_up}]
+
+    # Add the driver pulling the switch gate down by the full supply
+    set switch_load [expr {$oxide * $switch_width * [setting switch_length] + 2.0 * $wire}]
+    set driver_current [on_current switch_n_w1_l0p15 $driver_n $driver_n_length $vdd $corner $temperature]
+    return [expr {$delay + $switch_load * $vdd / $driver_current}]
 }
 
 # Look up a diode figure at one end of the range
@@ -117,21 +145,107 @@ proc riot::cco::diode {geometry corner temperature end} {
     return [riot::devices::figure $geometry $corner $temperature vgs_diode_$end]
 }
 
+# Name the mirror and switch geometries of a set of sizes
+proc riot::cco::mirror_geometry {sizes} {
+    return [geometry pmos_mirror [dict get $sizes mirror_width] [dict get $sizes mirror_length]]
+}
+
+proc riot::cco::switch_geometry {sizes} {
+    return [geometry switch_p_lvt [dict get $sizes switch_width] [setting switch_length]]
+}
+
 # Work out the input branch voltages at one corner and one end of the range
 proc riot::cco::headroom {sizes vdd corner temperature end current} {
-    set mirror [geometry pmos_mirror [dict get $sizes mirror_width] [setting mirror_length]]
     set standard [geometry nref [dict get $sizes target_std] 1]
     set low_threshold [geometry nref_lvt [dict get $sizes target_lvt] 1]
-    lassign [setting cut] cut_width cut_length
-    set cut [geometry cut_p $cut_width $cut_length]
-
     set iin [expr {[diode $standard $corner $temperature $end] - [diode $low_threshold $corner $temperature $end]}]
-    set vsg [diode $mirror $corner $temperature $end]
-    set vth [riot::devices::figure $cut $corner $temperature vth]
-    set kp [riot::devices::figure $cut $corner $temperature kp]
-    set vcut [expr {$current / ($kp * $cut_width / $cut_length * ($vdd - $vth))}]
+    set vsg [diode [mirror_geometry $sizes] $corner $temperature $end]
+    set vcut [cut_drop $vdd $corner $temperature $current]
     set vds [expr {$vdd - $vcut - $vsg - $iin}]
     return [dict create iin $iin vsg $vsg vcut $vcut vds $vds]
+}
+
+# Return the drop across a PMOS supply cut in its linear region
+proc riot::cco::cut_drop {vdd corner temperature current} {
+    lassign [setting cut] cut_width cut_length
+    set cut [geometry cut_p $cut_width $cut_length]
+    set vth [riot::devices::figure $cut $corner $temperature vth]
+    set kp [riot::devices::figure $cut $corner $temperature kp]
+    return [expr {$current / ($kp * $cut_width / $cut_length * ($vdd - $vth))}]
+}
+
+# Interpolate a figure between the two ends of the range in log(I)
+proc riot::cco::between_ends {geometry corner temperature figure_low figure_high current} {
+    set low [riot::devices::figure $geometry $corner $temperature $figure_low]
+    set high [riot::devices::figure $geometry $corner $temperature $figure_high]
+    set share [expr {log($current / 200e-9) / log(5e-6 / 200e-9)}]
+    return [expr {$low + ($high - $low) * $share}]
+}
+
+# Find the voltage of the mirror output node while a switch conducts
+#
+# The switch gate is at VSS, so the node sits at the switch's own gate
+# voltage for the current, or above the top of the ramp where that is higher.
+proc riot::cco::output_node {sizes vdd corner temperature current} {
+    set switch [between_ends [switch_geometry $sizes] $corner $temperature vgs_diode_200n vgs_diode_5u $current]
+    return [expr {max($switch, [threshold_voltage $sizes $vdd $corner $temperature])}]
+}
+
+# Return the copy gain of the mirror from channel-length modulation
+#
+# The diode sees its own gate voltage across it and the output sees the
+# rest of the supply above the switch, so the copy drifts with current and
+# supply by the difference over the Early voltage.
+proc riot::cco::mirror_gain {sizes vdd corner temperature current} {
+    set mirror [mirror_geometry $sizes]
+    set diode_vsd [between_ends $mirror $corner $temperature vgs_diode_200n vgs_diode_5u $current]
+    set early [between_ends $mirror $corner $temperature early_200n early_5u $current]
+    set output_vsd [expr {$vdd - [cut_drop $vdd $corner $temperature $current] - [output_node $sizes $vdd $corner $temperature $current]}]
+    return [expr {(1.0 + $output_vsd / $early) / (1.0 + $diode_vsd / $early)}]
+}
+
+# Return the least margin of the mirror output against saturation at 5 uA
+proc riot::cco::output_margin {sizes vdd corner temperature} {
+    set mirror [mirror_geometry $sizes]
+    set overdrive [expr {max([diode $mirror $corner $temperature 5u] - [riot::devices::figure $mirror $corner $temperature vth], 0.0)}]
+    set output_vsd [expr {$vdd - [cut_drop $vdd $corner $temperature 5e-6] - [output_node $sizes $vdd $corner $temperature 5e-6]}]
+    return [expr {$output_vsd - $overdrive - [setting saturation]}]
+}
+
+# Return the sigma of the mirror's copy at 1 uA from threshold mismatch
+#
+# Both devices carry sigma_vth, and gm/I comes from the diode voltages at
+# the two ends of the range.
+proc riot::cco::mirror_sigma {sizes} {
+    set mirror [mirror_geometry $sizes]
+    set sigma [riot::devices::figure $mirror tt 27 sigma_vth]
+    set span [expr {[diode $mirror tt 27 5u] - [diode $mirror tt 27 200n]}]
+    return [expr {sqrt(2.0) * $sigma * log(5e-6 / 200e-9) / $span}]
+}
+
+# Return the supplies the CCO must serve
+proc riot::cco::supplies {spec} {
+    set vdd [dict get $spec vdd]
+    set tolerance [setting supply_tolerance]
+    return [list [expr {$vdd - $tolerance}] $vdd [expr {$vdd + $tolerance}]]
+}
+
+# Return the worst linearity of the mirror's drift alone over the supply range
+proc riot::cco::drift_linearity {sizes spec} {
+    lassign [dict get $spec input_current] low high
+    set worst 0.0
+    foreach vdd [supplies $spec] {
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                set points {}
+                foreach current [riot::measure::grid $low $high] {
+                    lappend points [list $current [expr {$current * [mirror_gain $sizes $vdd $corner $temperature $current]}]]
+                }
+                set worst [expr {max($worst, [riot::measure::linearity $points])}]
+            }
+        }
+    }
+    return $worst
 }
 
 # Check the headroom rules over every corner, temperature and range end
@@ -163,43 +277,92 @@ proc riot::cco::headroom_margin {rows} {
     return $worst
 }
 
-# Estimate how late the threshold inverter's output crosses on a ramp
+# Estimate how late the threshold stage's output falls on a ramp
 #
-# The input ramps at I/C through V_M, so the output current grows as
-# gm * slope * t and has to move the next stage's gate and wire by half the
-# supply: t = sqrt(C_stage * VDD / (gm * slope)). The lateness falls as
-# 1/sqrt(I), so it bends the response but is no constant delay.
+# Before the feedback takes over, the output current grows as gm times the
+# ramp rate times the time and has to move the stage's load by half the
+# supply: t = sqrt(C_load VDD / (gm dV/dt)). The NMOS stack counts at half
+# its width. The lateness falls as 1/sqrt(I), so it bends the response but is
+# no constant delay.
 proc riot::cco::ramp_delay {sizes vdd corner temperature current capacitance} {
     lassign [dict get $sizes inverter] wn wp
-    set vm [threshold_voltage $sizes $vdd $corner $temperature]
+    lassign [setting threshold_sizes] stack feedback pull_up
+    set trip [threshold_voltage $sizes $vdd $corner $temperature]
     set vtn [riot::devices::figure inverter_n_w0p42_l0p35 $corner $temperature vth]
     set vtp [riot::devices::figure inverter_p_w0p42_l0p35 $corner $temperature vth]
     set kn [riot::devices::figure inverter_n_w0p42_l0p35 $corner $temperature kp]
     set kp [riot::devices::figure inverter_p_w0p42_l0p35 $corner $temperature kp]
     set floor 0.05
-    set gm [expr {$kn * $wn / 0.35 * max($vm - $vtn, $floor) + $kp * $wp / 0.35 * max($vdd - $vm - $vtp, $floor)}]
-    set load [expr {[setting gate_oxide] * 0.35 * ($wn + $wp) + [setting stage_wire]}]
+    set gm [expr {$kn * 0.5 * $stack / 0.35 * max($trip - $vtn, $floor) + $kp * $pull_up / 0.35 * max($vdd - $trip - $vtp, $floor)}]
+    set load [expr {[setting gate_oxide] * 0.35 * ($wn + $wp + $feedback) + [setting wire_load]}]
     set slope [expr {$current / $capacitance}]
     return [expr {sqrt($load * $vdd / ($gm * $slope))}]
 }
 
-# Predict the CCO frequency at one current
-proc riot::cco::predict {sizes spec corner temperature current} {
-    set vdd [dict get $spec vdd]
+# Predict the CCO frequency at one current and supply
+proc riot::cco::predict {sizes spec corner temperature current {vdd ""}} {
+    if {$vdd eq ""} {
+        set vdd [dict get $spec vdd]
+    }
     set side [dict get $sizes timing_side]
     set capacitance [expr {[mim_density $corner $temperature] * $side * $side + [parasitic $sizes]}]
-    set vm [threshold_voltage $sizes $vdd $corner $temperature]
+    set trip [threshold_voltage $sizes $vdd $corner $temperature]
     set delay [loop_delay $sizes $vdd $corner $temperature]
     set late [ramp_delay $sizes $vdd $corner $temperature $current $capacitance]
     set early [expr {[series_resistance $sizes $vdd $corner $temperature] * $capacitance}]
-    return [expr {1.0 / (2.0 * $capacitance * $vm / $current + 2.0 * ($delay + $late - $early))}]
+    set charge [expr {$current * [mirror_gain $sizes $vdd $corner $temperature $current]}]
+    return [expr {1.0 / (2.0 * $capacitance * $trip / $charge + 2.0 * ($delay + $late - $early))}]
 }
 
 # Add the gates and switch drains that load each timing node
 proc riot::cco::parasitic {sizes} {
-    lassign [dict get $sizes inverter] wn wp
-    set gates [expr {[setting gate_oxide] * 0.35 * ($wn + $wp)}]
+    lassign [setting threshold_sizes] stack feedback pull_up
+    set gates [expr {[setting gate_oxide] * 0.35 * (2.0 * $stack + $pull_up)}]
     return [expr {$gates + [setting timing_load]}]
+}
+
+# List the mirror candidates, least gate area first and the longer of two equal areas first
+proc riot::cco::mirror_candidates {} {
+    set candidates {}
+    foreach length [setting mirror_lengths] {
+        foreach width [setting mirror_widths] {
+            lappend candidates [list [expr {$width * $length}] $length $width]
+        }
+    }
+    return [lsort -real -index 0 [lsort -real -decreasing -index 1 $candidates]]
+}
+
+# Pick the target pair with the largest headroom margin for a mirror
+proc riot::cco::target_pair {sizes spec} {
+    set best {}
+    foreach standard [setting target_std] {
+        foreach low_threshold [setting target_lvt] {
+            set trial [dict replace $sizes target_std $standard target_lvt $low_threshold]
+            set margin [headroom_margin [headroom_table $trial $spec]]
+            if {$best eq "" || $margin > [lindex $best 0]} {
+                set best [list $margin $trial]
+            }
+        }
+    }
+    return $best
+}
+
+# Pick the narrowest charge switch that keeps the mirror output saturated at the low supply end
+proc riot::cco::switch_width {sizes spec} {
+    set vdd [lindex [supplies $spec] 0]
+    foreach width [setting switch_widths] {
+        set trial [dict replace $sizes switch_width $width]
+        set worst Inf
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                set worst [expr {min($worst, [output_margin $trial $vdd $corner $temperature])}]
+            }
+        }
+        if {$worst >= 0.0} {
+            return [list $width $worst]
+        }
+    }
+    return {}
 }
 
 # Size the CCO from the spec
@@ -210,33 +373,48 @@ proc riot::cco::size {spec} {
         return -code error -errorcode {RIOT SPEC input_current} \
             "input_current: the device table holds the diode figures at 200 nA and 5 uA only; recharacterise for $low to $high A"
     }
-    set sizes [dict create inverter {0.42 0.42} latch {0.42 0.84}]
+    set sizes [dict create inverter {0.42 0.42} latch {0.42 0.84} threshold [setting threshold]]
+    foreach supply [supplies $spec] {
+        threshold_voltage $sizes $supply tt 27
+    }
 
-    # Pick the mirror and the target pair from the headroom equation
+    # Pick the least mirror that closes the headroom, the output's saturation, mismatch and drift
     set chosen {}
-    foreach width [setting mirror_widths] {
-        set best {}
-        foreach standard [setting target_std] {
-            foreach low_threshold [setting target_lvt] {
-                set trial [dict replace $sizes mirror_width $width target_std $standard target_lvt $low_threshold]
-                set margin [headroom_margin [headroom_table $trial $spec]]
-                if {$margin >= [setting margin] && ($best eq "" || $margin > [lindex $best 0])} {
-                    set best [list $margin $trial]
-                }
-            }
+    set reasons {}
+    foreach candidate [mirror_candidates] {
+        lassign $candidate area length width
+        set trial [dict replace $sizes mirror_width $width mirror_length $length]
+        lassign [target_pair $trial $spec] margin trial
+        if {$margin < [setting margin]} {
+            lappend reasons "$width/$length headroom"
+            continue
         }
-        if {$best ne ""} {
-            set chosen [lindex $best 1]
-            break
+        set switch [switch_width $trial $spec]
+        if {$switch eq ""} {
+            lappend reasons "$width/$length saturation"
+            continue
         }
+        set trial [dict replace $trial switch_width [lindex $switch 0] output_margin [lindex $switch 1] headroom $margin]
+        set sigma [mirror_sigma $trial]
+        if {$sigma > [setting mirror_sigma]} {
+            lappend reasons "$width/$length mismatch"
+            continue
+        }
+        set drift [drift_linearity $trial $spec]
+        if {$drift > [setting mirror_drift]} {
+            lappend reasons "$width/$length drift"
+            continue
+        }
+        set chosen [dict replace $trial sigma $sigma drift $drift]
+        break
     }
     if {$chosen eq ""} {
         return -code error -errorcode {RIOT SPEC vdd} \
-            "vdd: the input branch has no headroom at $vdd V with any mirror up to [lindex [setting mirror_widths] end] um wide"
+            "vdd: no mirror closes headroom, saturation, mismatch and drift at $vdd V ([join $reasons {, }])"
     }
     set sizes $chosen
 
-    # Widen the threshold inverters and latch until the loop delay fits
+    # Widen the gain stages and latch until the loop delay fits
     set frequency [target_frequency $spec]
     set fitted 0
     foreach width [setting inverter_widths] {
@@ -260,22 +438,24 @@ proc riot::cco::size {spec} {
     dict set sizes delay_share $worst
     dict set sizes timing_side [timing_side $sizes $spec]
 
-    # Pick the series native that best straightens the predicted sweep
+    # Pick the series native that best straightens the predicted sweep over the supply range
     dict set sizes compensation [compensation $sizes $spec]
     return $sizes
 }
 
-# Return the worst predicted linearity over the corners and temperatures
+# Return the worst predicted linearity over the corners, temperatures and supplies
 proc riot::cco::predicted_linearity {sizes spec} {
     lassign [dict get $spec input_current] low high
     set worst 0.0
-    foreach corner [dict get $spec corners] {
-        foreach temperature [dict get $spec temperatures] {
-            set points {}
-            foreach current [riot::measure::grid $low $high] {
-                lappend points [list $current [predict $sizes $spec $corner $temperature $current]]
+    foreach vdd [supplies $spec] {
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                set points {}
+                foreach current [riot::measure::grid $low $high] {
+                    lappend points [list $current [predict $sizes $spec $corner $temperature $current $vdd]]
+                }
+                set worst [expr {max($worst, [riot::measure::linearity $points])}]
             }
-            set worst [expr {max($worst, [riot::measure::linearity $points])}]
         }
     }
     return $worst
@@ -283,17 +463,18 @@ proc riot::cco::predicted_linearity {sizes spec} {
 
 # Return the on-resistance of the series native at the threshold crossing
 #
-# Its gate is at VDD and its source near V_M when the stage trips, so it
-# conducts in its linear region with an overdrive of VDD - V_M - Vt.
+# Its gate is at VDD and its source near the trip point when the stage
+# trips, so it conducts in its linear region with an overdrive of
+# VDD - V+ - Vt.
 proc riot::cco::series_resistance {sizes vdd corner temperature} {
     set width [dict get $sizes compensation]
     if {$width == 0} {
         return 0.0
     }
-    set vm [threshold_voltage $sizes $vdd $corner $temperature]
+    set trip [threshold_voltage $sizes $vdd $corner $temperature]
     set vth [riot::devices::figure native_w2_l0p9 $corner $temperature vth]
     set kp [riot::devices::figure native_w2_l0p9 $corner $temperature kp]
-    set overdrive [expr {max($vdd - $vm - $vth, 0.1)}]
+    set overdrive [expr {max($vdd - $trip - $vth, 0.1)}]
     return [expr {1.0 / ($kp * $width / [setting series_length] * $overdrive)}]
 }
 
@@ -316,7 +497,7 @@ proc riot::cco::compensation {sizes spec} {
 proc riot::cco::devices {sizes} {
     set devices {}
     set finger [setting mirror_finger]
-    set length [setting mirror_length]
+    set length [dict get $sizes mirror_length]
     set main [expr {int([dict get $sizes mirror_width] / $finger)}]
     set replica [expr {max(1, $main / 2)}]
     set share [expr {double($replica) / $main}]
@@ -326,6 +507,10 @@ proc riot::cco::devices {sizes} {
     set low_threshold [expr {[dict get $sizes target_lvt] * $share}]
     lassign [dict get $sizes inverter] wn wp
     lassign [dict get $sizes latch] wln wlp
+    lassign [setting threshold_sizes] stack feedback pull_up
+    lassign [setting driver] driver_n driver_n_length driver_p driver_p_length
+    set switch [dict get $sizes switch_width]
+    set switch_length [setting switch_length]
     set side [dict get $sizes timing_side]
 
     # Sense each capacitor through its series native, where there is one
@@ -362,8 +547,8 @@ proc riot::cco::devices {sizes} {
     # Mirror copy into the two timing capacitors
     riot::netlist::transistor devices K3 pfet_lvt S3 ENB VDD VDD $cut_width $cut_length mirror
     riot::netlist::fingers devices D3 pfet_lvt $main M PG S3 VDD $finger $length mirror
-    riot::netlist::transistor devices S1 pfet_lvt $sense1 Q2 M VDD 2 1 switches
-    riot::netlist::transistor devices S2 pfet_lvt $sense2 QB2 M VDD 2 1 switches
+    riot::netlist::transistor devices S1 pfet_lvt $sense1 W1 M VDD $switch $switch_length switches
+    riot::netlist::transistor devices S2 pfet_lvt $sense2 W2 M VDD $switch $switch_length switches
     riot::netlist::transistor devices X1 nfet C1 DIS1 VSS VSS 0.42 0.5 switches
     riot::netlist::transistor devices X2 nfet C2 DIS2 VSS VSS 0.42 0.5 switches
     if {$series > 0} {
@@ -373,19 +558,20 @@ proc riot::cco::devices {sizes} {
     riot::netlist::capacitor devices CT1 C1 VSS $side $side timing
     riot::netlist::capacitor devices CT2 C2 VSS $side $side timing
 
-    # Threshold inverters, each followed by two gain stages that sharpen the slow ramp
-    riot::netlist::transistor devices I1N nfet_lvt T1 $sense1 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices I1P pfet_lvt T1 $sense1 VDD VDD $wp 0.35 threshold
-    riot::netlist::transistor devices J1N nfet_lvt U1 T1 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices J1P pfet_lvt U1 T1 VDD VDD $wp 0.35 threshold
-    riot::netlist::transistor devices H1N nfet_lvt V1 U1 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices H1P pfet_lvt V1 U1 VDD VDD $wp 0.35 threshold
-    riot::netlist::transistor devices I2N nfet_lvt T2 $sense2 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices I2P pfet_lvt T2 $sense2 VDD VDD $wp 0.35 threshold
-    riot::netlist::transistor devices J2N nfet_lvt U2 T2 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices J2P pfet_lvt U2 T2 VDD VDD $wp 0.35 threshold
-    riot::netlist::transistor devices H2N nfet_lvt V2 U2 VSS VSS $wn 0.35 threshold
-    riot::netlist::transistor devices H2P pfet_lvt V2 U2 VDD VDD $wp 0.35 threshold
+    # Schmitt threshold stages, each followed by two gain stages. The feedback
+    # NMOS holds the stack's middle node up while the output is high, so the
+    # stage regenerates at its upper trip point instead of crossing slowly on
+    # the ramp.
+    foreach side {1 2} sense [list $sense1 $sense2] {
+        riot::netlist::transistor devices I${side}N nfet_lvt T$side $sense N$side VSS $stack 0.35 threshold
+        riot::netlist::transistor devices I${side}M nfet_lvt N$side $sense VSS VSS $stack 0.35 threshold
+        riot::netlist::transistor devices I${side}F nfet_lvt VDD T$side N$side VSS $feedback 0.35 threshold
+        riot::netlist::transistor devices I${side}P pfet_lvt T$side $sense VDD VDD $pull_up 0.35 threshold
+        riot::netlist::transistor devices J${side}N nfet_lvt U$side T$side VSS VSS $wn 0.35 threshold
+        riot::netlist::transistor devices J${side}P pfet_lvt U$side T$side VDD VDD $wp 0.35 threshold
+        riot::netlist::transistor devices H${side}N nfet_lvt V$side U$side VSS VSS $wn 0.35 threshold
+        riot::netlist::transistor devices H${side}P pfet_lvt V$side U$side VDD VDD $wp 0.35 threshold
+    }
 
     # Latch, held reset while EN is low
     riot::netlist::transistor devices LA1 pfet_lvt Q V1 VDD VDD $wlp 0.35 latch
@@ -399,28 +585,31 @@ proc riot::cco::devices {sizes} {
     riot::netlist::transistor devices LB5 nfet_lvt NB Q NC VSS $wln 0.35 latch
     riot::netlist::transistor devices LB6 nfet_lvt NC EN VSS VSS $wln 0.35 latch
 
-    # Buffer both latch outputs, so the latch drives only its neighbour gates.
-    # The first buffers switch high, near 0.7 V: a charge switch then turns
-    # off only after the latch has regenerated, and at the latch's midpoint
-    # both switches are on, so no capacitor is left parked at its threshold.
+    # Drive each charge switch from the far latch output. The strong pull-down
+    # turns a switch on as soon as the far output rises, and the other switch
+    # turns off only after the near output has fallen, so the charge current
+    # always has a path.
+    riot::netlist::transistor devices W1N nfet W1 QB VSS VSS $driver_n $driver_n_length drive
+    riot::netlist::transistor devices W1P pfet_lvt W1 QB VDD VDD $driver_p $driver_p_length drive
+    riot::netlist::transistor devices W2N nfet W2 Q VSS VSS $driver_n $driver_n_length drive
+    riot::netlist::transistor devices W2P pfet_lvt W2 Q VDD VDD $driver_p $driver_p_length drive
+
+    # Discharge each capacitor once the far output has fallen, that is after
+    # the latch has regenerated; both are on while EN is low
+    riot::netlist::transistor devices G1P pfet_lvt DIS1 QB VDD VDD 1 1 discharge
+    riot::netlist::transistor devices G1Q pfet_lvt DIS1 EN VDD VDD 1 1 discharge
+    riot::netlist::transistor devices G1N nfet DIS1 QB G1 VSS 1 0.15 discharge
+    riot::netlist::transistor devices G1M nfet G1 EN VSS VSS 1 0.15 discharge
+    riot::netlist::transistor devices G2P pfet_lvt DIS2 Q VDD VDD 1 1 discharge
+    riot::netlist::transistor devices G2Q pfet_lvt DIS2 EN VDD VDD 1 1 discharge
+    riot::netlist::transistor devices G2N nfet DIS2 Q G2 VSS 1 0.15 discharge
+    riot::netlist::transistor devices G2M nfet G2 EN VSS VSS 1 0.15 discharge
+
+    # Buffer QB for the output
     riot::netlist::transistor devices E1N nfet QB1 QB VSS VSS 0.42 1 buffer
     riot::netlist::transistor devices E1P pfet_lvt QB1 QB VDD VDD 1 1 buffer
     riot::netlist::transistor devices F1N nfet QB2 QB1 VSS VSS 1 0.15 buffer
     riot::netlist::transistor devices F1P pfet_lvt QB2 QB1 VDD VDD 2 1 buffer
-    riot::netlist::transistor devices E2N nfet Q1 Q VSS VSS 0.42 1 buffer
-    riot::netlist::transistor devices E2P pfet_lvt Q1 Q VDD VDD 1 1 buffer
-    riot::netlist::transistor devices F2N nfet Q2 Q1 VSS VSS 1 0.15 buffer
-    riot::netlist::transistor devices F2P pfet_lvt Q2 Q1 VDD VDD 2 1 buffer
-
-    # Discharge drive, both on while EN is low
-    riot::netlist::transistor devices G1P pfet_lvt DIS1 QB2 VDD VDD 1 1 discharge
-    riot::netlist::transistor devices G1Q pfet_lvt DIS1 EN VDD VDD 1 1 discharge
-    riot::netlist::transistor devices G1N nfet DIS1 QB2 G1 VSS 1 0.15 discharge
-    riot::netlist::transistor devices G1M nfet G1 EN VSS VSS 1 0.15 discharge
-    riot::netlist::transistor devices G2P pfet_lvt DIS2 Q2 VDD VDD 1 1 discharge
-    riot::netlist::transistor devices G2Q pfet_lvt DIS2 EN VDD VDD 1 1 discharge
-    riot::netlist::transistor devices G2N nfet DIS2 Q2 G2 VSS 1 0.15 discharge
-    riot::netlist::transistor devices G2M nfet G2 EN VSS VSS 1 0.15 discharge
 
     # Output inverter
     riot::netlist::transistor devices ON nfet OUT QB2 VSS VSS 1 0.15 output

@@ -87,12 +87,15 @@ proc riot::measure::prediction_error {points predicted} {
     return [expr {100.0 * $worst}]
 }
 
-# Find the predictions for one corner and temperature
-proc riot::measure::predictions {table corner temperature} {
-    foreach key [dict keys [dict get $table $corner]] {
-        if {abs($key - $temperature) < 1e-6} {
-            return [dict get $table $corner $key]
+# Find the predictions for one supply, corner and temperature
+proc riot::measure::predictions {table vdd corner temperature} {
+    foreach supply [dict keys $table] {
+        if {abs($supply - $vdd) > 1e-6 || ![dict exists $table $supply $corner]} continue
+        foreach key [dict keys [dict get $table $supply $corner]] {
+            if {abs($key - $temperature) < 1e-6} {
+                return [dict get $table $supply $corner $key]
+            }
         }
     }
-    return -code error "prediction: none at $corner and $temperature C"
+    return -code error "prediction: none at $vdd V, $corner and $temperature C"
 }

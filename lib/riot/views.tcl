@@ -25,13 +25,15 @@ proc riot::views::stamp {comment specName} {
 # Predict the sweep at every corner and temperature
 proc riot::views::predictions {sizes spec} {
     set table [dict create]
-    foreach corner [dict get $spec corners] {
-        foreach temperature [dict get $spec temperatures] {
-            set points {}
-            foreach current [sweep_currents $spec] {
-                lappend points [number $current] [number [riot::cco::predict $sizes $spec $corner $temperature $current]]
+    foreach vdd [riot::cco::supplies $spec] {
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                set points {}
+                foreach current [sweep_currents $spec] {
+                    lappend points [number $current] [number [riot::cco::predict $sizes $spec $corner $temperature $current $vdd]]
+                }
+                dict set table [number $vdd] $corner $temperature $points
             }
-            dict set table $corner $temperature $points
         }
     }
     return $table
@@ -40,13 +42,18 @@ proc riot::views::predictions {sizes spec} {
 # Write the sizing report beside the netlist
 proc riot::views::report {sizes spec specName devices} {
     set lines [list [stamp # $specName] "# CCO sizes, headroom check and loop delay" ""]
-    foreach key {mirror_width target_std target_lvt inverter latch timing_side compensation} {
+    foreach key {mirror_width mirror_length switch_width target_std target_lvt inverter latch timing_side compensation} {
         lappend lines [format "%-14s %s" $key [dict get $sizes $key]]
     }
+    set mirror [expr {[dict get $sizes mirror_width] * [dict get $sizes mirror_length]}]
+    lappend lines [format "%-14s %.0f um2 (diode and copy %.0f um2 each, replica and target half of that)" mirror_gate [expr {3.0 * $mirror}] $mirror]
+    lappend lines [format "%-14s %.2f %%" mirror_sigma [expr {100.0 * [dict get $sizes sigma]}]]
+    lappend lines [format "%-14s %.2f %%" mirror_drift [dict get $sizes drift]]
+    lappend lines [format "%-14s %.3f V" output_margin [dict get $sizes output_margin]]
     lappend lines [format "%-14s %.3g pF" timing_cap [expr {1e12 * [riot::cco::mim_density tt 27] * pow([dict get $sizes timing_side], 2)}]]
     lappend lines [format "%-14s %.4g Hz" target_5u [riot::cco::target_frequency $spec]]
     lappend lines [format "%-14s %.2f %%" delay_share [expr {100.0 * [dict get $sizes delay_share]}]]
-    lappend lines [format "%-14s %.2f %%" linearity [riot::cco::predicted_linearity $sizes $spec]]
+    lappend lines [format "%-14s %.2f %% (over %s V)" linearity [riot::cco::predicted_linearity $sizes $spec] [join [lmap vdd [riot::cco::supplies $spec] {number $vdd}] {, }]]
     lappend lines [format "%-14s %.0f um2" gate_area [riot::netlist::gate_area $devices]]
     lappend lines "" "# corner temp current V(IIN) Vsg Vcut Vds(cascode)"
     foreach row [riot::cco::headroom_table $sizes $spec] {
@@ -96,10 +103,10 @@ proc riot::views::layout_script {cell specName rows caps} {
 
 # Plan the CCO rows: bias and supply cuts, the timing logic in two rows, mirror
 proc riot::views::cco_layout {devices specName sizes} {
-    set left {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
-              XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6}
+    set left {XS1 XX1 XI1N XI1M XI1F XI1P XJ1N XJ1P XH1N XH1P XW1N XW1P XG1N XG1M XG1P XG1Q
+              XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6}
     set right {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M
-               XH2P XH2N XJ2P XJ2N XI2P XI2N XX2 XS2}
+               XW2N XW2P XH2P XH2N XJ2P XJ2N XI2P XI2F XI2M XI2N XX2 XS2}
 
     # Put each series resistor beside its charge switch
     set caps {}
@@ -158,9 +165,11 @@ proc riot::views::count_periods {sizes spec current result} {
     variable measure_periods
     set half [number [expr {0.5 * [dict get $spec vdd]}]]
     set slowest Inf
-    foreach corner [dict get $spec corners] {
-        foreach temperature [dict get $spec temperatures] {
-            set slowest [expr {min($slowest, [riot::cco::predict $sizes $spec $corner $temperature $current])}]
+    foreach vdd [riot::cco::supplies $spec] {
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                set slowest [expr {min($slowest, [riot::cco::predict $sizes $spec $corner $temperature $current $vdd])}]
+            }
         }
     }
     set period [expr {1.0 / $slowest}]
@@ -238,7 +247,7 @@ proc riot::views::build {spec specName} {
     dict set views cco.spice [riot::netlist::subcircuit cco $ports $devices \
         "[string range [stamp * $specName] 2 end]\n* Current-controlled oscillator, double MIM capacitor"]
     dict set views cco_sizes.txt [report $sizes $spec $specName $devices]
-    dict set views cco_predict.tcl "[stamp # $specName]\n# Predicted CCO frequency: corner, temperature, then current and frequency pairs\nset cco_predict [list [predictions $sizes $spec]]\n"
+    dict set views cco_predict.tcl "[stamp # $specName]\n# Predicted CCO frequency: supply, corner, temperature, then current and frequency pairs\nset cco_predict [list [predictions $sizes $spec]]\n"
     dict set views cco_layout.tcl [cco_layout $devices $specName $sizes]
     dict set views cco_sweep.sp [cco_sweep $sizes $spec $specName]
     dict set views cco_point.sp [cco_point $sizes $spec $specName]
