@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here ngspice.tcl]
+source [file join $here settle.tcl]
 
 proc fail {message} {
     puts stderr "iin_settle: $message"
@@ -9,8 +10,12 @@ proc fail {message} {
 }
 
 # Read the arguments: netlist, IIN capacitance, input current, corner, temperature
-if {[llength $argv] != 5} {
-    fail "usage: tclsh bench/iin_settle.tcl NETLIST CAPACITANCE CURRENT CORNER TEMPERATURE"
+set usage "usage: tclsh bench/iin_settle.tcl NETLIST CAPACITANCE CURRENT CORNER TEMPERATURE ?-predict cco_predict.tcl?"
+set predict ""
+if {[llength $argv] == 7 && [lindex $argv 5] eq "-predict"} {
+    set predict [lindex $argv 6]
+} elseif {[llength $argv] != 5} {
+    fail $usage
 }
 lassign $argv netlist capacitance current corner temperature
 foreach {name value} [list capacitance $capacitance current $current temperature $temperature] {
@@ -18,22 +23,29 @@ foreach {name value} [list capacitance $capacitance current $current temperature
         fail "$name '$value' is not a number"
     }
 }
+set netlist [file normalize $netlist]
 if {![file readable $netlist]} {
     fail "cannot read $netlist"
 }
+if {$predict eq ""} {
+    set predict [file join [file dirname $netlist] cco_predict.tcl]
+}
 
-# Write one deck: EN rises at 100 ns with the sink and capacitor on IIN
+# Write one deck for a fixed count of predicted periods
+if {[catch {settle::predicted $predict $corner $temperature $current} frequency]} {
+    fail "cannot read the prediction: $frequency"
+}
+lassign [settle::run_length $frequency] stop step
 set folder [file join [bench::scratch iin-settle] run]
 file mkdir $folder
 set copy [file join $folder cco.spice]
 file copy -force $netlist $copy
-set stop 80e-6
-set lines [list ".include \"$copy\"" "VDD vdd 0 1.2" "VEN en 0 pwl(0 0 100n 0 110n 1.2)"]
-lappend lines "BSINK iin 0 I=$current*tanh(max(V(iin),0)/0.02)" "CIN iin 0 $capacitance"
-lappend lines "XDUT vdd 0 en iin out cco" ".option method=gear trtol=1" .control
-lappend lines "tran 5n $stop" "set wr_singlescale" "wrdata [file join $folder out.txt] v(out)" .endc
-bench::write_deck $folder "riot iin_settle at $corner and $temperature C" $corner $temperature $lines
-puts "iin_settle: $capacitance F on IIN, $current A, $corner $temperature C"
+set output [file join $folder out.txt]
+if {[catch {bench::write_deck $folder "riot iin_settle at $corner and $temperature C" $corner $temperature \
+        [settle::deck_lines $copy $capacitance $current $stop $step $output]} message]} {
+    fail "cannot write the deck: $message"
+}
+puts "iin_settle: $capacitance F on IIN, $current A, $corner $temperature C, $settle::periods periods of the prediction"
 
 # Run ngspice in the run folder
 cd $folder
@@ -42,42 +54,17 @@ if {[catch {exec ngspice -b deck.sp > run.log 2>@1} message]} {
 }
 cd $root
 set log [bench::read_file [file join $folder run.log]]
-if {[catch {bench::check_log $log iin_settle} message]} {
-    fail $message
-}
 
-# Find the rising edges of OUT
-set edges {}
-set previous_time 0.0
-set previous 0.0
-foreach line [split [bench::read_file [file join $folder out.txt]] \n] {
-    if {[string trim $line] eq ""} continue
-    if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
-        fail "cannot read the waveform line '$line'"
+# Measure the settle time
+if {[catch {
+    set reached [dict get [bench::values $log stop_time iin_settle] stop_time]
+    if {$reached < $stop * (1.0 - 1e-6)} {
+        error "the transient stopped at [format %.4g $reached] s"
     }
-    lassign $line time value
-    if {$previous < 0.6 && $value >= 0.6} {
-        lappend edges [expr {$previous_time + ($time - $previous_time) * (0.6 - $previous) / ($value - $previous)}]
-    }
-    set previous_time $time
-    set previous $value
+    set measured [settle::measure [bench::read_file $output] $stop iin_settle]
+} message]} {
+    fail "$message (run kept in $folder)"
 }
-if {[llength $edges] < 8} {
-    fail "only [llength $edges] rising edges in $stop s"
-}
-
-# Take the settled period from the last four and find when every later period holds it
-set periods {}
-foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
-    lappend periods [expr {$second - $first}]
-}
-set final [expr {([lindex $periods end] + [lindex $periods end-1] + [lindex $periods end-2] + [lindex $periods end-3]) / 4.0}]
-set settle [lindex $edges 0]
-foreach period $periods edge [lrange $edges 1 end] {
-    if {abs($period - $final) > 0.02 * $final} {
-        set settle $edge
-    }
-}
-puts [format "settle_us = %.3f" [expr {1e6 * ($settle - 100e-9)}]]
-puts [format "final_period_us = %.4f" [expr {1e6 * $final}]]
+puts [format "settle_us = %.3f" [expr {1e6 * [dict get $measured settle]}]]
+puts [format "final_period_us = %.4f" [expr {1e6 * [dict get $measured final]}]]
 file delete -force [file dirname $folder]

@@ -174,6 +174,29 @@ test views-cascode {the device between IIN and the diode PMOS is the nfet_03v3_n
         [expr {[lindex [dict get [lindex $cascodes 0] nodes] 0] in $diodes}]
 } -result {1 sky130_fd_pr__nfet_03v3_nvt 1}
 
+test views-cascode-damping {the cascode gate hangs from the replica through a resistor, with a resistor and MIM capacitor to VSS} -body {
+    set gates {}
+    foreach device [views_test::transistors $views_test::instances] {
+        lassign [dict get $device nodes] drain gate source
+        if {$source eq "IIN" || ($source eq "VT" && [string match *nvt [dict get $device model]])} {
+            lappend gates $gate
+        }
+    }
+    lassign $gates cascode replica
+
+    # Follow the resistors, nfets held on by VDD, from the replica gate
+    set resistors [lmap device $views_test::instances {
+        expr {[dict get $device group] eq "replica" && [lindex [dict get $device nodes] 1] eq "VDD" ? [dict get $device nodes] : [continue]}
+    }]
+    set joined [lmap nodes $resistors {list [lindex $nodes 0] [lindex $nodes 2]}]
+    set far [lindex [lsearch -inline -index 0 $joined $cascode] 1]
+    set capacitor [lmap device $views_test::instances {
+        expr {[dict get $device group] eq "replica" && [string match *cap_mim* [dict get $device model]] ? [dict get $device nodes] : [continue]}
+    }]
+    list [expr {$cascode ne $replica}] [expr {[list $replica $cascode] in $joined}] [expr {$far ne ""}] \
+        [expr {[list $far VSS] in $capacitor}]
+} -result {1 1 1 1}
+
 # Find the node that senses a capacitor: its top plate, or the far side of
 # a series native whose gate is held at VDD
 proc views_test::sense_node {instances top} {
@@ -193,7 +216,7 @@ proc views_test::sense_node {instances top} {
 
 test views-timing-capacitors {both timing capacitors are cap_mim_m3_1 and each drives a threshold inverter, directly or through a series native} -body {
     set capacitors [lmap device $views_test::instances {
-        expr {[string match *fet* [dict get $device model]] ? [continue] : $device}
+        expr {[dict get $device group] eq "timing" && ![string match *fet* [dict get $device model]] ? $device : [continue]}
     }]
     set gates [lmap device [views_test::transistors $views_test::instances] {
         expr {[views_test::is_lvt $device] ? [lindex [dict get $device nodes] 1] : [continue]}
@@ -205,7 +228,7 @@ test views-timing-capacitors {both timing capacitors are cap_mim_m3_1 and each d
 
 test views-threshold-inputs {the threshold stages start at the timing capacitors and drive each other} -body {
     set tops [lmap device $views_test::instances {
-        expr {[string match *cap_mim* [dict get $device model]] ? [views_test::sense_node $views_test::instances [lindex [dict get $device nodes] 0]] : [continue]}
+        expr {[dict get $device group] eq "timing" && [string match *cap_mim* [dict get $device model]] ? [views_test::sense_node $views_test::instances [lindex [dict get $device nodes] 0]] : [continue]}
     }]
     set devices [lmap device $views_test::instances {
         expr {[dict get $device group] eq "threshold" ? $device : [continue]}

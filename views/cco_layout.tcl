@@ -11,7 +11,7 @@ if {[catch {
     riot::layout::begin cco [file join $build cco] $circuit
 
     # Place row bias
-    riot::layout::row bias {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XK1 XK2 XK0 XK3 tap:nwell:VDD} -x 0 -y 0 -side down 
+    riot::layout::row bias {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XRA XRB XK1 XK2 XK0 XK3 tap:nwell:VDD} -x 0 -y 0 -side down 
     # Place row logic
     riot::layout::row logic {XTR1 XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6} -above bias -side up -reserve 8 -spacing 2
     # Place row output
@@ -26,6 +26,9 @@ if {[catch {
 
     # Lay XCT2 over the rows
     riot::layout::cap XCT2 27.5 0 -anchor lowerleft -over {bias logic} -channel logic
+
+    # Lay XCK over the rows
+    riot::layout::cap XCK 55.0 0 -anchor lowerleft -over {bias logic} -channel logic
 
     # Route, check and write
     riot::layout::route

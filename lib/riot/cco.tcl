@@ -350,14 +350,23 @@ proc riot::cco::devices {sizes} {
     riot::netlist::transistor devices TS1 nfet VT A VSS VSS $standard 1 target
     riot::netlist::transistor devices TS2 nfet VT A VSS VSS $standard 1 target
 
-    # Replica native and level shift to the cascode gate
+    # Replica native and level shift to VF
     riot::netlist::transistor devices K2 pfet_lvt S2 ENB VDD VDD [expr {$cut_width * $share}] $cut_length replica
     riot::netlist::fingers devices D2 pfet_lvt $replica Y PG S2 VDD $finger $length replica
-    riot::netlist::transistor devices R0 native Y VCG VT VSS [expr {$native_width * $share}] $native_length replica
-    riot::netlist::transistor devices RF nfet_lvt VDD Y VCG VSS $low_threshold 1 replica
-    riot::netlist::transistor devices RS nfet VCG A VSS VSS $standard 1 replica
+    riot::netlist::transistor devices R0 native Y VF VT VSS [expr {$native_width * $share}] $native_length replica
+    riot::netlist::transistor devices RF nfet_lvt VDD Y VF VSS $low_threshold 1 replica
+    riot::netlist::transistor devices RS nfet VF A VSS VSS $standard 1 replica
     riot::netlist::transistor devices RY nfet Y ENB VSS VSS 0.42 1 replica
     riot::netlist::transistor devices RC nfet VCG ENB VSS VSS 0.42 1 replica
+
+    # Damp the cascode gate with a lag-lead from VF
+    #
+    # Through two equal resistors and a capacitor the cascode gate sees half
+    # of a fast change of VF and all of a slow one, which damps the loop of
+    # mirror gate, replica and IIN. No DC current flows, so V(IIN) is kept.
+    riot::netlist::transistor devices RA nfet VF VDD VCG VSS 0.42 14 replica
+    riot::netlist::transistor devices RB nfet VCG VDD VK VSS 0.42 14 replica
+    riot::netlist::capacitor devices CK VK VSS 45 21.5 replica
 
     # Mirror copy into the two timing capacitors
     riot::netlist::transistor devices K3 pfet_lvt S3 ENB VDD VDD $cut_width $cut_length mirror

@@ -95,7 +95,7 @@ proc riot::views::layout_script {cell specName rows caps} {
 }
 
 # Plan the CCO rows: bias and supply cuts, the timing logic in two rows, mirror
-proc riot::views::cco_layout {devices specName sizes} {
+proc riot::views::cco_layout {devices specName} {
     set left {XS1 XX1 XI1N XI1P XJ1N XJ1P XH1N XH1P XG1N XG1M XG1P XG1Q
               XF2N XF2P XE2N XE2P XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6}
     set right {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M
@@ -107,7 +107,7 @@ proc riot::views::cco_layout {devices specName sizes} {
     foreach device $devices {
         set name X[dict get $device name]
         switch [dict get $device kind] {
-            mim {lappend caps $name}
+            mim {dict set caps $name [dict get $device w]}
             default {lappend listed $name}
         }
     }
@@ -116,7 +116,7 @@ proc riot::views::cco_layout {devices specName sizes} {
         lappend right XTR2
     }
     set order [list \
-        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XK1 XK2 XK0 XK3 tap:nwell:VDD} \
+        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XRA XRB XK1 XK2 XK0 XK3 tap:nwell:VDD} \
         logic   up   {-reserve 8 -spacing 2} $left \
         output  up   {-reserve 8} $right \
         input   up   {-reserve 4} {XD1 XD0} \
@@ -137,13 +137,13 @@ proc riot::views::cco_layout {devices specName sizes} {
         return -code error "cco layout: the row plan and the device list differ"
     }
 
-    # Lay the capacitors side by side over the logic and bias rows
-    set side [dict get $sizes timing_side]
+    # Lay the capacitors side by side over the logic and bias rows, timing capacitors first
     set placed {}
     set x 0
-    foreach cap $caps {
+    set names [dict keys $caps]
+    foreach cap [concat [lsearch -all -inline $names XCT*] [lsearch -all -inline -not $names XCT*]] {
         lappend placed [list $cap $x 0 {bias logic} logic]
-        set x [expr {$x + $side + 6}]
+        set x [expr {$x + [dict get $caps $cap] + 6}]
     }
     return [layout_script cco $specName $rows $placed]
 }
@@ -217,7 +217,7 @@ proc riot::views::build {spec specName} {
         "[string range [stamp * $specName] 2 end]\n* Current-controlled oscillator, double MIM capacitor"]
     dict set views cco_sizes.txt [report $sizes $spec $specName $devices]
     dict set views cco_predict.tcl "[stamp # $specName]\n# Predicted CCO frequency: corner, temperature, then current and frequency pairs\nset cco_predict [list [predictions $sizes $spec]]\n"
-    dict set views cco_layout.tcl [cco_layout $devices $specName $sizes]
+    dict set views cco_layout.tcl [cco_layout $devices $specName]
     dict set views cco_sweep.sp [cco_sweep $sizes $spec $specName]
     dict set views cco_point.sp [cco_point $sizes $spec $specName]
     return $views
