@@ -19,7 +19,8 @@ set early_drains {0.4 0.5 0.6}
 set early_step 0.05
 set early_currents {200n 200e-9 5u 5e-6}
 set trip_supplies {1v1 1.1 1v2 1.2 1v3 1.3}
-set trip_step 0.001
+set trip_ramp 100e-6
+set trip_step 20e-9
 set log_errors {^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|could not find a valid modelname|Unable to open|cannot open|singular matrix|^Undefined parameter}
 
 proc fail {message} {
@@ -243,15 +244,16 @@ proc write_early_deck {folder corner celsius devices} {
 
 # Write the trip point deck of one corner and temperature
 #
-# Each supply has its own input and rail, and each sweep rises from 0 V.
-# The DC sweep starts every point from the previous solution, so the stage
-# stays on its upper branch until it trips.
+# Each supply has its own input and rail, and each input ramps from 0 V to
+# the supply in 100 us, far slower than the CCO's slowest ramp. A DC sweep is
+# no use here: its continuation jumps between the stage's two stable states
+# where the PMOS is slow, and read V+ up to 0.16 V low.
 proc write_trip_deck {folder corner celsius devices} {
-    global trip_supplies trip_step
+    global trip_supplies trip_ramp trip_step
     set lines [list "* riot-char Schmitt trip points at $corner and $celsius C" [model_cards $corner $folder] ".temp $celsius"]
     set probes {}
     dict for {label supply} $trip_supplies {
-        lappend lines "Vrail_$label rail_$label 0 $supply" "Vin_$label in_$label 0 0"
+        lappend lines "Vrail_$label rail_$label 0 $supply" "Vin_$label in_$label 0 pwl(0 0 $trip_ramp $supply)"
         set index 0
         foreach device $devices {
             incr index
@@ -271,13 +273,13 @@ proc write_trip_deck {folder corner celsius devices} {
     }
 
     # Add the control block
-    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" "tran $trip_step $trip_ramp 0 $trip_step"
     dict for {label supply} $trip_supplies {
-        set vectors {}
+        set vectors [list v(in_$label)]
         dict for {name figures} [dict get $probes $label] {
             lappend vectors {*}[dict values $figures]
         }
-        lappend lines "dc Vin_$label 0 $supply $trip_step" "wrdata [file join $folder trip_$label.txt] $vectors"
+        lappend lines "wrdata [file join $folder trip_$label.txt] $vectors"
     }
     lappend lines .endc .end
     write_file [file join $folder deck.sp] [join $lines \n]\n
@@ -398,12 +400,12 @@ proc measure_early {folder corner celsius probes} {
 
 # Turn the input sweeps of one run into trip points
 proc measure_trip {folder corner celsius probes} {
-    global trip_supplies trip_step
+    global trip_supplies
     set figures {}
     dict for {label supply} $trip_supplies {
         set what "$corner [format %g $celsius] C trip_$label.txt"
         set text [read_file [file join $folder trip_$label.txt]]
-        dict for {name values} [char::trip_figures $text [dict get $probes $label] $supply $trip_step $what] {
+        dict for {name values} [char::trip_figures $text v(in_$label) [dict get $probes $label] $supply $what] {
             dict for {figure value} $values {
                 dict set figures $name $figure $value
             }
@@ -654,8 +656,8 @@ set header {
 #                 rndseed from 1 to 30, given at tt and 27 C only
 # trip_1v1        upper trip point of the Schmitt stage with its load
 #                 inverter at VDD 1.1 V, the input voltage at which the output
-#                 first falls through VDD/2 in a DC sweep of the input from
-#                 0 V to VDD in 1 mV steps (V)
+#                 first falls through VDD/2 while the input ramps from 0 V
+#                 to VDD in 100 us (V)
 # trip_1v2        the same at VDD 1.2 V
 # trip_1v3        the same at VDD 1.3 V
 }

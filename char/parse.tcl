@@ -155,19 +155,36 @@ proc char::falling_crossing {xs ys level} {
     error "output never falls through [format %g $level] V"
 }
 
-# Turn the input sweep of one supply into the trip point of every probe
-proc char::trip_figures {text probes supply step what} {
+# Turn the input ramp of one supply into the trip point of every probe
+#
+# The input must rise steadily from 0 V to the supply, and an output that
+# comes back above VDD/2 after its fall fails: a stage that trips must stay
+# tripped on a rising input.
+proc char::trip_figures {text input probes supply what} {
     set columns [read_columns $text $what]
-    set sweep [column $columns v-sweep $what]
-    set points [expr {round($supply / $step) + 1}]
-    if {[llength $sweep] != $points || abs([lindex $sweep 0]) > $step / 2 || abs([lindex $sweep end] - $supply) > $step / 2} {
-        error "$what: the input sweep ran from [lindex $sweep 0] V to [lindex $sweep end] V in [llength $sweep] of $points points"
+    set ramp [column $columns $input $what]
+    set previous -Inf
+    foreach value $ramp {
+        if {$value < $previous - 1e-6} {
+            error "$what: the input falls from $previous V to $value V"
+        }
+        set previous $value
     }
+    if {abs([lindex $ramp 0]) > 0.001 || abs([lindex $ramp end] - $supply) > 0.001} {
+        error "$what: the input ran from [lindex $ramp 0] V to [lindex $ramp end] V, not 0 V to $supply V"
+    }
+    set level [expr {$supply / 2.0}]
     set figures {}
     dict for {name vectors} $probes {
         dict for {figure vector} $vectors {
-            if {[catch {falling_crossing $sweep [column $columns $vector $what] [expr {$supply / 2.0}]} value]} {
+            set output [column $columns $vector $what]
+            if {[catch {falling_crossing $ramp $output $level} value]} {
                 error "$what $name $figure: $value"
+            }
+            foreach x $ramp y $output {
+                if {$x > $value && $y > $level} {
+                    error "$what $name $figure: the output comes back above [format %g $level] V at [format %.4f $x] V after falling at [format %.4f $value] V"
+                }
             }
             dict set figures $name $figure $value
         }

@@ -30,8 +30,8 @@
 #                 rndseed from 1 to 30, given at tt and 27 C only
 # trip_1v1        upper trip point of the Schmitt stage with its load
 #                 inverter at VDD 1.1 V, the input voltage at which the output
-#                 first falls through VDD/2 in a DC sweep of the input from
-#                 0 V to VDD in 1 mV steps (V)
+#                 first falls through VDD/2 while the input ramps from 0 V
+#                 to VDD in 100 us (V)
 # trip_1v2        the same at VDD 1.2 V
 # trip_1v3        the same at VDD 1.3 V
 
@@ -1253,29 +1253,29 @@ set sky130_devices {
     }
     schmitt_w0p84 {
         ff {
-            -40 {trip_1v1 0.756487 trip_1v2 0.806496 trip_1v3 0.854497}
-            27 {trip_1v1 0.749504 trip_1v2 0.797504 trip_1v3 0.843508}
-            125 {trip_1v1 0.743538 trip_1v2 0.790532 trip_1v3 0.836532}
+            -40 {trip_1v1 0.756534 trip_1v2 0.806419 trip_1v3 0.854638}
+            27 {trip_1v1 0.749633 trip_1v2 0.797534 trip_1v3 0.84379}
+            125 {trip_1v1 0.743786 trip_1v2 0.790522 trip_1v3 0.836773}
         }
         fs {
-            -40 {trip_1v1 0.796499 trip_1v2 0.8455 trip_1v3 0.892499}
-            27 {trip_1v1 0.788509 trip_1v2 0.834515 trip_1v3 0.879517}
-            125 {trip_1v1 0.783655 trip_1v2 0.829587 trip_1v3 0.874571}
+            -40 {trip_1v1 0.796993 trip_1v2 0.84577 trip_1v3 0.892312}
+            27 {trip_1v1 0.788288 trip_1v2 0.834819 trip_1v3 0.880047}
+            125 {trip_1v1 0.784207 trip_1v2 0.829895 trip_1v3 0.875123}
         }
         sf {
-            -40 {trip_1v1 0.541543 trip_1v2 0.61251 trip_1v3 0.687506}
-            27 {trip_1v1 0.589525 trip_1v2 0.658517 trip_1v3 0.727515}
-            125 {trip_1v1 0.668525 trip_1v2 0.730453 trip_1v3 0.785503}
+            -40 {trip_1v1 0.691384 trip_1v2 0.742394 trip_1v3 0.792679}
+            27 {trip_1v1 0.688388 trip_1v2 0.74022 trip_1v3 0.790533}
+            125 {trip_1v1 0.689257 trip_1v2 0.738121 trip_1v3 0.785589}
         }
         ss {
-            -40 {trip_1v1 0.601992 trip_1v2 0.671515 trip_1v3 0.748305}
-            27 {trip_1v1 0.644549 trip_1v2 0.710524 trip_1v3 0.777519}
-            125 {trip_1v1 0.71753 trip_1v2 0.776508 trip_1v3 0.823503}
+            -40 {trip_1v1 0.73375 trip_1v2 0.784899 trip_1v3 0.833955}
+            27 {trip_1v1 0.730281 trip_1v2 0.781 trip_1v3 0.829831}
+            125 {trip_1v1 0.729239 trip_1v2 0.776995 trip_1v3 0.823038}
         }
         tt {
-            -40 {trip_1v1 0.670512 trip_1v2 0.748507 trip_1v3 0.845489}
-            27 {trip_1v1 0.704522 trip_1v2 0.769429 trip_1v3 0.83351}
-            125 {trip_1v1 0.737518 trip_1v2 0.78452 trip_1v3 0.830522}
+            -40 {trip_1v1 0.744092 trip_1v2 0.795516 trip_1v3 0.845461}
+            27 {trip_1v1 0.741817 trip_1v2 0.791089 trip_1v3 0.838443}
+            125 {trip_1v1 0.737829 trip_1v2 0.784853 trip_1v3 0.831133}
         }
     }
     switch_n_w0p42_l0p5 {

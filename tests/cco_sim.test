@@ -130,4 +130,42 @@ test cco-sim-start-run-prediction {the tt 27 C frequency at 200 nA is within 10%
 } -result {within 10%}
 
 file delete -force $cco_sim_test::scratch
+# Start the CCO with both capacitors held above V+ and return the frequency at 1 uA
+#
+# A start-up burst can leave both stages tripped, with both latch outputs
+# high. The run holds both capacitors at 0.95 V for the operating point and
+# then lets go, with EN already high.
+proc cco_sim_test::both_tripped {corner temperature} {
+    variable scratch
+    variable netlist
+    set folder [file join $scratch tripped_${corner}_$temperature]
+    set lines [list ".include \"$netlist\"" "VDD vdd 0 1.2" "VEN en 0 1.2"]
+    lappend lines "BSINK iin 0 I=1e-6*tanh(max(V(iin),0)/0.02)" "XDUT vdd 0 en iin out cco"
+    lappend lines ".ic v(xdut.c1)=0.95 v(xdut.c2)=0.95" ".option method=gear trtol=1" .control
+    lappend lines "tran 5n 30u" "meas tran edge_first when v(out)=0.6 rise=2" "meas tran edge_last when v(out)=0.6 rise=7"
+    lappend lines "let freq = 5/(edge_last-edge_first)" {echo "freq = $&freq"} .endc
+    bench::write_deck $folder "riot both stages tripped at $corner and $temperature C" $corner $temperature $lines
+    set home [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} log]
+    cd $home
+    puts "    both tripped at $corner $temperature C: [lindex [regexp -inline -line {^freq = .*$} $log] 0]"
+    if {$status} {
+        return "ngspice failed"
+    }
+    if {[catch {bench::values $log freq "both tripped"} values]} {
+        return $values
+    }
+    return [dict get $values freq]
+}
+
+test cco-sim-both-tripped {with both capacitors above V+ at the start the CCO breaks the tie and runs} -body {
+    set results {}
+    foreach {corner temperature} {tt 27 sf -40 fs 125} {
+        set frequency [cco_sim_test::both_tripped $corner $temperature]
+        lappend results [expr {[string is double -strict $frequency] && $frequency > 300e3}]
+    }
+    set results
+} -result {1 1 1}
+
 ::tcltest::cleanupTests

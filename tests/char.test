@@ -212,7 +212,7 @@ test table-6 {a PMOS without early_5u fails} -body {
     char::check_table [list p [list sf [list -40 $figures]]] $devices sf -40
 } -returnCodes error -result {missing values: p sf -40 early_5u}
 
-# Build an input sweep from 0 V to the supply in 1 mV steps
+# Build an input ramp from 0 V to the supply in 1 mV steps
 proc input_sweep {supply} {
     set inputs {}
     for {set index 0} {$index <= round($supply / 0.001)} {incr index} {
@@ -228,23 +228,29 @@ proc snapping_output {inputs supply trip} {
     }
 }
 
-test trip-1 {a clean input sweep gives the first fall through VDD/2} -body {
+# Write a ramp file as wrdata does, time first
+proc ramp_file {input output inputs outputs} {
+    set times [lmap value $inputs {expr {$value * 1e-4}}]
+    fake_output [list time $input $output] $times $inputs $outputs
+}
+
+test trip-1 {a clean input ramp gives the first fall through VDD/2} -body {
     set inputs [input_sweep 1.2]
-    set text [fake_output {v-sweep v(out_1v2_1)} $inputs [snapping_output $inputs 1.2 0.7695]]
-    set figures [char::trip_figures $text {s {trip_1v2 v(out_1v2_1)}} 1.2 0.001 test]
+    set text [ramp_file v(in_1v2) v(out_1v2_1) $inputs [snapping_output $inputs 1.2 0.7695]]
+    set figures [char::trip_figures $text v(in_1v2) {s {trip_1v2 v(out_1v2_1)}} 1.2 test]
     format %.5f [dict get $figures s trip_1v2]
 } -result 0.76947
 
 test trip-2 {an output that never falls through VDD/2 fails} -body {
     set inputs [input_sweep 1.1]
-    set text [fake_output {v-sweep v(out_1v1_1)} $inputs [lmap input $inputs {expr {1.1 - 0.4 * $input}}]]
-    char::trip_figures $text {s {trip_1v1 v(out_1v1_1)}} 1.1 0.001 test
+    set text [ramp_file v(in_1v1) v(out_1v1_1) $inputs [lmap input $inputs {expr {1.1 - 0.4 * $input}}]]
+    char::trip_figures $text v(in_1v1) {s {trip_1v1 v(out_1v1_1)}} 1.1 test
 } -returnCodes error -result {test s trip_1v1: output never falls through 0.55 V}
 
 test trip-3 {an output that starts below VDD/2 fails} -body {
     set inputs [input_sweep 1.1]
-    set text [fake_output {v-sweep v(out_1v1_1)} $inputs [lmap input $inputs {expr {0.5 - 0.1 * $input}}]]
-    char::trip_figures $text {s {trip_1v1 v(out_1v1_1)}} 1.1 0.001 test
+    set text [ramp_file v(in_1v1) v(out_1v1_1) $inputs [lmap input $inputs {expr {0.5 - 0.1 * $input}}]]
+    char::trip_figures $text v(in_1v1) {s {trip_1v1 v(out_1v1_1)}} 1.1 test
 } -returnCodes error -result {test s trip_1v1: output never falls through 0.55 V}
 
 test trip-4 {the earlier of two falls is taken} -body {
@@ -252,24 +258,38 @@ test trip-4 {the earlier of two falls is taken} -body {
     list [char::falling_crossing $xs {1.2 0.0 1.2 1.2 0.0 0.0} 0.6] [char::falling_crossing $xs {1.2 1.2 1.2 0.0 1.2 0.0} 0.6]
 } -result {0.05 0.25}
 
-test trip-5 {a garbled line in a trip sweep fails} -body {
-    set inputs [input_sweep 1.3]
-    set text [fake_output {v-sweep v(out_1v3_1)} $inputs [snapping_output $inputs 1.3 0.85]]
-    set text [string map {"1.20000000e+00  " "1.2000000xe+00  "} $text]
-    char::trip_figures $text {s {trip_1v3 v(out_1v3_1)}} 1.3 0.001 test
-} -returnCodes error -match glob -result {test: row 1201 cannot be parsed*}
-
-test trip-6 {a probe missing from a trip sweep fails} -body {
-    set inputs [input_sweep 1.2]
-    set text [fake_output {v-sweep v(out_1v2_1)} $inputs [snapping_output $inputs 1.2 0.77]]
-    char::trip_figures $text {s {trip_1v2 v(out_1v2_2)}} 1.2 0.001 test
-} -returnCodes error -result {test s trip_1v2: test: missing column v(out_1v2_2)}
-
-test trip-7 {a trip sweep that stopped short of VDD fails} -body {
+test trip-4b {an output that comes back above VDD/2 after its fall fails, as a jump between branches would} -body {
     set inputs [input_sweep 1.1]
-    set text [fake_output {v-sweep v(out_1v2_1)} $inputs [snapping_output $inputs 1.2 0.77]]
-    char::trip_figures $text {s {trip_1v2 v(out_1v2_1)}} 1.2 0.001 test
-} -returnCodes error -match glob -result {test: the input sweep ran from 0.0 V to 1.1 V in 1101 of 1201 points}
+    set outputs [lmap input $inputs {expr {$input < 0.55 ? 1.0 : ($input < 0.6 ? 0.04 : ($input < 0.69 ? 1.09 : 0.0))}}]
+    set text [ramp_file v(in_1v1) v(out_1v1_1) $inputs $outputs]
+    char::trip_figures $text v(in_1v1) {s {trip_1v1 v(out_1v1_1)}} 1.1 test
+} -returnCodes error -match glob -result {test s trip_1v1: the output comes back above 0.55 V at 0.6000 V after falling at 0.5495 V}
+
+test trip-5 {a garbled line in a trip ramp fails} -body {
+    set inputs [input_sweep 1.3]
+    set text [ramp_file v(in_1v3) v(out_1v3_1) $inputs [snapping_output $inputs 1.3 0.85]]
+    set text [string map {"1.20000000e+00  " "1.2000000xe+00  "} $text]
+    char::trip_figures $text v(in_1v3) {s {trip_1v3 v(out_1v3_1)}} 1.3 test
+} -returnCodes error -match glob -result {test: row * cannot be parsed*}
+
+test trip-6 {a probe missing from a trip ramp fails} -body {
+    set inputs [input_sweep 1.2]
+    set text [ramp_file v(in_1v2) v(out_1v2_1) $inputs [snapping_output $inputs 1.2 0.77]]
+    char::trip_figures $text v(in_1v2) {s {trip_1v2 v(out_1v2_2)}} 1.2 test
+} -returnCodes error -result {test: missing column v(out_1v2_2)}
+
+test trip-7 {a trip ramp that stopped short of VDD fails} -body {
+    set inputs [input_sweep 1.1]
+    set text [ramp_file v(in_1v2) v(out_1v2_1) $inputs [snapping_output $inputs 1.2 0.77]]
+    char::trip_figures $text v(in_1v2) {s {trip_1v2 v(out_1v2_1)}} 1.2 test
+} -returnCodes error -match glob -result {test: the input ran from 0.0 V to 1.1 V, not 0 V to 1.2 V}
+
+test trip-8 {an input that falls back fails} -body {
+    set inputs [input_sweep 1.2]
+    lset inputs 500 0.3
+    set text [ramp_file v(in_1v2) v(out_1v2_1) $inputs [snapping_output $inputs 1.2 0.77]]
+    char::trip_figures $text v(in_1v2) {s {trip_1v2 v(out_1v2_1)}} 1.2 test
+} -returnCodes error -match glob -result {test: the input falls from 0.499 V to 0.3 V}
 
 test table-7 {a Schmitt stage without trip_1v3 fails} -body {
     set devices {{name s model sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1 role schmitt feedback 0.42 pmos_model sky130_fd_pr__pfet_01v8_lvt}}
@@ -349,7 +369,7 @@ test crosscheck-4 {early_5u of the 128/8 mirror at sf and -40 C matches a two-po
     file delete -force $folder
 } -result 1
 
-test crosscheck-5 {trip_1v2 of the Schmitt stage at tt and 27 C matches a separate DC sweep within 5 mV} -setup {
+test crosscheck-5 {trip_1v2 of the Schmitt stage at tt and 27 C matches a separate slow ramp within 5 mV} -setup {
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] riot-trip-test-[pid]]
     file mkdir $folder
 } -body {
@@ -357,14 +377,14 @@ test crosscheck-5 {trip_1v2 of the Schmitt stage at tt and 27 C matches a separa
     set nfet sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8_lvt
     set deck [join [list "* trip_1v2 check" ".lib \"$library\" tt" ".temp 27" \
-        "Vdd vdd 0 1.2" "Vx x 0 0" \
+        "Vdd vdd 0 1.2" "Vx x 0 pwl(0 0 50u 1.2)" \
         "XIN t x n 0 $nfet W=0.84 L=0.35" \
         "XIM n x 0 0 $nfet W=0.84 L=0.35" \
         "XIF vdd t n 0 $nfet W=0.42 L=0.35" \
         "XIP t x vdd vdd $pfet W=0.84 L=0.35" \
         "XLN y t 0 0 $nfet W=0.84 L=0.35" \
         "XLP y t vdd vdd $pfet W=0.84 L=0.35" \
-        .control "dc Vx 0 1.2 0.001" "meas dc upper_trip when v(t)=0.6 fall=1" .endc .end] \n]
+        .control "tran 10n 50u 0 10n" "meas tran upper_time when v(t)=0.6 fall=1" "let upper_trip = 1.2 * upper_time / 50u" {echo "upper_trip = $&upper_trip"} .endc .end] \n]
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
     close $channel
@@ -379,7 +399,7 @@ test crosscheck-5 {trip_1v2 of the Schmitt stage at tt and 27 C matches a separa
         error "ngspice gave no upper_trip measurement"
     }
     set figure [dict get $table schmitt_w0p84 tt 27 trip_1v2]
-    puts "trip_1v2 [format %.4f $figure] V, separate sweep [format %.4f $trip] V"
+    puts "trip_1v2 [format %.4f $figure] V, separate ramp [format %.4f $trip] V"
     expr {abs($figure - $trip) < 0.005}
 } -cleanup {
     file delete -force $folder

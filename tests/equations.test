@@ -80,7 +80,7 @@ test equations-target-other {target frequency follows the current ratio and the 
 test equations-threshold-table {the trip point at 1.2 V is the table's trip_1v2} -body {
     set trip [riot::cco::threshold_voltage $equations_test::sizes 1.2 tt 27]
     list [equations_test::near $trip [equations_test::figure schmitt_w0p84 tt 27 trip_1v2] 1e-9] \
-        [equations_test::near $trip 0.7694 0.01]
+        [equations_test::near $trip 0.7911 0.01]
 } -result {ok ok}
 
 test equations-threshold-between {the trip point at 1.15 V lies halfway between the 1.1 V and 1.2 V figures} -body {
@@ -106,9 +106,9 @@ test equations-timing-side {timing side is sqrt(C / density) rounded up to 0.5 u
     set frequency [expr {25.0 * 1.4 * sqrt(2.4) * 80e3}]
     set capacitance [expr {5e-6 / (2.0 * $vm * $frequency)}]
     set exact [expr {sqrt($capacitance / ([equations_test::figure mim_w22_l22 tt 27 cap] / 484.0))}]
-    list [equations_test::near $capacitance 0.7491e-12 0.01] [format %.2f $exact] $side \
+    list [equations_test::near $capacitance 0.7285e-12 0.01] [format %.2f $exact] $side \
         [expr {$side >= $exact && $side < $exact + 0.5 && fmod($side, 0.5) == 0.0}]
-} -result {ok 19.22 19.5 1}
+} -result {ok 18.96 19.0 1}
 
 test equations-loop-delay-ss {loop delay at ss, -40 C and 1.1 V is the sum of the stage, latch and driver delays} -body {
     set delay [riot::cco::loop_delay $equations_test::sizes 1.1 ss -40]
@@ -244,7 +244,7 @@ test equations-ramp-tt {ramp lateness at tt and 27 C is sqrt(C_load VDD / (gm I 
     set late [riot::cco::ramp_delay $equations_test::sizes 1.2 tt 27 5e-6 1e-12]
     set slower [riot::cco::ramp_delay $equations_test::sizes 1.2 tt 27 [expr {5e-6 / 4.0}] 1e-12]
     list [equations_test::near $late [equations_test::hand_late 1.2 tt 27 5e-6 1e-12] 1e-9] \
-        [equations_test::near [expr {$slower / $late}] 2.0 1e-9] [equations_test::near $late 9.0166e-9 0.01]
+        [equations_test::near [expr {$slower / $late}] 2.0 1e-9] [equations_test::near $late 8.8612e-9 0.01]
 } -result {ok ok ok}
 
 test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V+ / (g I) + 2 (Td + lateness))} -body {
@@ -261,7 +261,7 @@ test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V+ / (
         set frequency [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 $current]
         lappend results [equations_test::near $frequency [expr {1.0 / (2.0 * $capacitance * $trip / $charge + 2.0 * ($delay + $late))}] 1e-9]
     }
-    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 620.74e3 0.01]
+    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 603.54e3 0.01]
 } -result {ok ok ok ok}
 
 test equations-predict-supply {a prediction at 1.1 V takes the 1.1 V trip point} -body {

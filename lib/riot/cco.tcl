@@ -535,14 +535,23 @@ proc riot::cco::devices {sizes} {
     riot::netlist::transistor devices TS1 nfet VT A VSS VSS $standard 1 target
     riot::netlist::transistor devices TS2 nfet VT A VSS VSS $standard 1 target
 
-    # Replica native and level shift to the cascode gate
+    # Replica native and level shift to VF
     riot::netlist::transistor devices K2 pfet_lvt S2 ENB VDD VDD [expr {$cut_width * $share}] $cut_length replica
     riot::netlist::fingers devices D2 pfet_lvt $replica Y PG S2 VDD $finger $length replica
-    riot::netlist::transistor devices R0 native Y VCG VT VSS [expr {$native_width * $share}] $native_length replica
-    riot::netlist::transistor devices RF nfet_lvt VDD Y VCG VSS $low_threshold 1 replica
-    riot::netlist::transistor devices RS nfet VCG A VSS VSS $standard 1 replica
+    riot::netlist::transistor devices R0 native Y VF VT VSS [expr {$native_width * $share}] $native_length replica
+    riot::netlist::transistor devices RF nfet_lvt VDD Y VF VSS $low_threshold 1 replica
+    riot::netlist::transistor devices RS nfet VF A VSS VSS $standard 1 replica
     riot::netlist::transistor devices RY nfet Y ENB VSS VSS 0.42 1 replica
     riot::netlist::transistor devices RC nfet VCG ENB VSS VSS 0.42 1 replica
+
+    # Damp the cascode gate with a lag-lead from VF
+    #
+    # Through two equal resistors and a capacitor the cascode gate sees half
+    # of a fast change of VF and all of a slow one, which damps the loop of
+    # mirror gate, replica and IIN. No DC current flows, so V(IIN) is kept.
+    riot::netlist::transistor devices RA nfet VF VDD VCG VSS 0.42 14 replica
+    riot::netlist::transistor devices RB nfet VCG VDD VK VSS 0.42 14 replica
+    riot::netlist::capacitor devices CK VK VSS 45 21.5 replica
 
     # Mirror copy into the two timing capacitors
     riot::netlist::transistor devices K3 pfet_lvt S3 ENB VDD VDD $cut_width $cut_length mirror
@@ -598,8 +607,19 @@ proc riot::cco::devices {sizes} {
     # the latch has regenerated; both are on while EN is low
     riot::netlist::transistor devices G1P pfet_lvt DIS1 QB VDD VDD 1 1 discharge
     riot::netlist::transistor devices G1Q pfet_lvt DIS1 EN VDD VDD 1 1 discharge
+    riot::netlist::transistor devices G1R pfet_lvt DIS1 Z VDD VDD 1 1 discharge
     riot::netlist::transistor devices G1N nfet DIS1 QB G1 VSS 1 0.15 discharge
-    riot::netlist::transistor devices G1M nfet G1 EN VSS VSS 1 0.15 discharge
+    riot::netlist::transistor devices G1M nfet G1 EN G3 VSS 1 0.15 discharge
+    riot::netlist::transistor devices G1S nfet G3 Z VSS VSS 1 0.15 discharge
+
+    # Break the tie when both stages have tripped. A start-up burst can lift
+    # both capacitors past V+ at once; both latch outputs are then high, both
+    # switches are on and neither discharge would ever start. Z falls only in
+    # that state and discharges C1, and the latch then resolves.
+    riot::netlist::transistor devices ZP1 pfet_lvt Z U1 VDD VDD 1 1 discharge
+    riot::netlist::transistor devices ZP2 pfet_lvt Z U2 VDD VDD 1 1 discharge
+    riot::netlist::transistor devices ZN1 nfet Z U1 ZM VSS 1 0.15 discharge
+    riot::netlist::transistor devices ZN2 nfet ZM U2 VSS VSS 1 0.15 discharge
     riot::netlist::transistor devices G2P pfet_lvt DIS2 Q VDD VDD 1 1 discharge
     riot::netlist::transistor devices G2Q pfet_lvt DIS2 EN VDD VDD 1 1 discharge
     riot::netlist::transistor devices G2N nfet DIS2 Q G2 VSS 1 0.15 discharge
