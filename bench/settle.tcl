@@ -1,6 +1,7 @@
 # CCO settling after EN rises
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] char parse.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib riot measure.tcl]
 
 namespace eval settle {
     variable supply 1.2
@@ -16,11 +17,12 @@ namespace eval settle {
 
 # Look up the predicted frequency at one corner, temperature and current
 proc settle::predicted {path corner temperature current} {
+    variable supply
     set table [apply {{path} {source $path; return $cco_predict}} $path]
-    if {![dict exists $table $corner $temperature]} {
-        error "$path has no prediction at $corner $temperature C"
+    if {[catch {riot::measure::predictions $table $supply $corner $temperature} points]} {
+        error "$path has no prediction at $supply V, $corner $temperature C"
     }
-    foreach {point frequency} [dict get $table $corner $temperature] {
+    foreach {point frequency} $points {
         if {abs($point - $current) < 1e-3 * $current} {
             return $frequency
         }
