@@ -139,8 +139,26 @@ Ports
      - output
      - full-swing square wave at the CCO frequency, low while EN is low
 
-The largest capacitance that IIN may carry is still open (the design review,
-section Second review of the plan, case 2).
+The sensing device may add up to 5 pF on IIN. With 5 pF on IIN and 200 nA
+drawn, the CCO periods settle to within 2% of their final value no later than
+12.5 us after EN rises, one period of the 80 kHz design-centre clock, which is
+the period the window controller blanks. ``bench/iin_capacity.tcl`` showed
+this at tt, ss and ff at -40 and 125 C on the extracted netlist (23 Dec 2026),
+and ``tests/iin_cap.test`` keeps the 5 pF case at ss and both temperatures.
+At 10 pF the periods are still off by more than 2% after 12.5 us at tt and
+ss at 125 C and at ff and -40 C, so the first counting window can read wrong.
+Where the clock runs near 160 kHz, the blanked period is only 6.25 us.
+
+The limit comes from the loop of the mirror gate, the replica and IIN. The
+replica makes the cascode copy the mirror current, so a step of IIN moves
+the mirror gate, and with the 4 um mirror that loop rings. The follower of
+the replica therefore drives a node VF, and the cascode gate hangs on VF
+through a lag-lead: two equal MOS resistors (``nfet_01v8`` W/L 0.42/14 with
+the gate at VDD, about 375 kOhm each at tt and 27 C) and a 45 x 21.5 um MIM
+capacitor from their middle to VSS. A fast change of VF reaches the cascode
+gate at half strength, a slow one in full, and no DC current flows, so
+V(IIN) keeps its value. Both resistors are the same device, so their ratio
+holds at every corner.
 
 Sizing
 ------

@@ -147,13 +147,162 @@ Findings
        outputs stopped at 200 nA at 125 C at every process corner and at fs
        and 27 C. The switch sank the whole input current before the latch
        output could flip the other half of the latch.
-     - Each discharge switch is driven by a NAND of the buffered far latch
-       output and EN, so a capacitor is discharged only after the latch has
-       regenerated. The charge switches are driven make-before-break, so a
-       capacitor cannot be left at its threshold with both switches off.
+     - Each discharge switch is driven by a NAND of the far latch output and
+       EN, so a capacitor is discharged only after the latch has regenerated.
+       Each charge switch is driven from the far latch output through one
+       inverter, so the next switch turns on before the last one turns off,
+       and a capacitor cannot be left at its threshold with both switches
+       off.
      - ``bench/start_run.tcl``, run from ``tests/cco_sim.test``, starts and
        runs the CCO at 200 nA at every corner and temperature.
      - Fix built, and the start-and-run case passes at all 15 points.
+
+Findings from the first laid-out CCO
+------------------------------------
+
+These came from runs of the first CCO on its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 24 24 24 12
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 11
+     - Linearity fails at the low supply end
+     - serious
+     - cco_sweep at 1.1 V and -40 C read 4.08% at ss, 4.71% at ss with the
+       passives low and 6.77% at sf (``tclsh bench/crossings.tcl`` on the
+       first CCO's extracted netlist, 23 Dec 2026). The 2/1 charge switch
+       needed about 0.96 V of gate drive at 5 uA at sf and -40 C, which left
+       the mirror copy in triode, and the loop delay was about 16 ns there.
+     - Schmitt threshold stages, charge switches driven from the far latch
+       output through one inverter, a charge switch sized to keep the copy
+       saturated at 1.1 V, a mirror length sized from headroom, mismatch and
+       drift, and a series native chosen over 1.1 to 1.3 V. The crossing
+       cases that missed are kept as the row cco_linearity_low_supply.
+     - ``make crossings`` (the table in the CCO guide, section Crossings of
+       supply, process and passives), and cco_linearity_low_supply in
+       ``signoff run``.
+     - Fixed. The crossing table reads at most @WORST_TSF@ at tt, ss and ff.
+   * - 12
+     - The CCO fills the area row
+     - serious
+     - The first CCO was 14558 um2 of the 15000 um2 for both oscillators.
+     - The mirror is 4 um long now (768 um2 of mirror gate instead of
+       3072 um2). The compact layout is the next repair.
+     - signoff's cco.area_um2.
+     - Open, on the pending list.
+   * - 13
+     - Bias faults that no row reads
+     - serious
+     - Doubling the width of XD2, XRF or XTB left every signoff figure as it
+       was, because they move only V(IIN).
+     - The input operating point is the bench input_op in signoff, with the
+       rows iin_voltage (0.15 to 0.6 V) and cascode_vds (at least 0.15 V) at
+       every corner and temperature. Each survivor was run on a patched
+       copy (extracted, 15 points). Doubled XD2 now fails cascode_vds (least
+       Vds 0.131 V at sf, -40 C, 5 uA against 0.216 V) and is a planted
+       fault. Doubled XRF moves V(IIN) by at most 11 mV and doubled XTB by at
+       most 27 mV, and both still pass.
+     - The fault replica_mirror_width in ``signoff run``; the patches of all
+       three under ``tests/faults/``.
+     - XD2 caught. XRF and XTB survive and are on the pending list.
+
+Review of the mended CCO
+------------------------
+
+The mended CCO was read by a helper that had no part in it, hunting faults
+by working cases through it with schematic runs at every corner, -40 to
+125 C and 1.1 to 1.3 V. The IIN capacitance study found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - R1
+     - The trip points of the Schmitt stage in the device table were up to
+       0.16 V low at the corners with a slow PMOS. The DC sweep jumped
+       between the stage's two stable states (sf, -40 C, 1.1 V: 0.542 V in
+       the table against 0.697 V on a slow ramp).
+     - The characterisation ramps the input from 0 V to VDD in 100 us and
+       fails an output that comes back above VDD/2 after its fall.
+     - ``tests/char.test`` (trip-4b, and crosscheck-5 against a separate slow
+       ramp at tt and 27 C). Fixed.
+   * - R2
+     - At fs, 125 C and 1.1 V the hysteresis is small, and when the next
+       charge switch turns on, the sense node drops by about half of I R.
+       The set input is then released while QB is still at 0.63 V, and the
+       discharge switch of the capacitor that tripped conducts before the
+       latch has fully flipped. The flip completes because Q is already
+       high, also with 40 fF added on Q and QB.
+     - minor. No fix yet. A symmetric Schmitt stage, or a wider feedback
+       device, would give more hysteresis.
+     - The crossing runs at fs and 125 C on the extracted netlist run
+       cleanly. Open, on the pending list.
+   * - R3
+     - The first period after EN rises is short (3.85 against 6.01 us at tt,
+       27 C, 200 nA), because the mirror gate starts at 0 V.
+     - none. The window controller blanks the first clock period.
+     - ``tests/iin_cap.test``. Not a fault.
+   * - R4
+     - The mirror output node is kicked to about -7 V for 2 ns at EN rise
+       (-31 V on the first CCO), which is probably overstated by the
+       simulator's model of a floating node.
+     - minor. A defined level on the mirror output while EN is low would
+       remove it.
+     - Open, on the pending list.
+   * - R5
+     - EN pulsed low for 1, 5 and 50 ns at six phases of the period, at
+       three corners.
+     - none. All 54 runs recover within 0.5% of the steady period.
+     - The reviewer's runs. Not a fault.
+   * - R6
+     - Both charge switches are on for 1 to 2 ns at each handover, so each
+       ramp starts at about 0.1 V.
+     - none. It acts as an offset of the threshold at every current.
+     - The crossing table. Not a fault.
+   * - R7
+     - The feedback device could hold the output low after a discharge.
+     - none. The lower trip point is at least 0.53 V, and with the sense
+       node at 0 V the stack is off.
+     - The reviewer's runs at every corner. Not a fault.
+   * - R8
+     - At 125 C and 200 nA at fs and ff the diode PMOS has only about 47 mV
+       across it, so the copy carries more than the input.
+     - minor. It bends the low end upward at fs (up to 2.90% at 1.1 V and
+       125 C, given beside the row). ff stays under 0.6%.
+     - The crossing table. Open, on the pending list.
+   * - R9
+     - The Schmitt stage draws crowbar peaks of 26 to 84 uA near each trip.
+       The CCO takes 6.35 uA at 1 uA input at tt and 27 C and 14.2 uA at fs,
+       125 C and 1.3 V, which leaves about 5.8 uA of the 20 uA pair limit
+       for the ring clock at that point.
+     - minor. The supply bench of the pair will judge it.
+     - The supply bench. Open with the pair.
+   * - R10
+     - Power-down current.
+     - none. 15.7 nA at tt, 27 C and 1.2 V (the row allows 100 nA).
+     - The supply bench of the pair, when it exists.
+   * - R11
+     - A start-up burst can lift both capacitors past V+ at once. Both latch
+       outputs are then high, both charge switches on and no discharge
+       starts, so the CCO never runs (seen at 20 pF on IIN and 125 C).
+     - A NAND of both gain-stage outputs discharges C1 in that state only,
+       and the latch then resolves.
+     - ``tests/cco_sim.test`` (cco-sim-both-tripped at tt 27 C, sf -40 C and
+       fs 125 C: the CCO runs; the netlist without the fix does not start at
+       tt 27 C). Fixed.
 
 Second review of the plan
 -------------------------
@@ -185,8 +334,11 @@ show each case was run where the part exists, and only the CCO exists so far.
        period is within 2% of the final one after 8.3 us. With 20 pF on IIN
        the periods swing between 3.9 and 14 us, and they settle only after
        40.6 us, longer than the one blanked clock period of 12.5 us.
-     - Holds. Open, on the pending list, and kept as the known miss
-       ``iin-cap-20pf`` in ``tests/iin_cap.test``.
+       The cascode gate is now damped, and ``bench/iin_capacity.tcl`` finds
+       that 5 pF settles within 12.5 us at tt, ss and ff at -40 and 125 C on
+       the extracted netlist, while 10 pF does not.
+     - The port table states 5 pF, kept by ``iin-cap-5pf``. 20 pF still
+       misses and stays the known miss ``iin-cap-20pf``.
    * - 3
      - The window controller is specified with one window, but the proof bench
        needs two.

@@ -28,7 +28,7 @@ test iin-cap-5pf {with 5 pF on IIN the CCO settles within one clock period at ss
 } -result 1
 
 # Check 5 pF where the 8 um mirror settles slowest; it passes with the 4 um mirror
-test iin-cap-5pf-ss-125 {with 5 pF on IIN the CCO settles within one clock period at ss 125 C} -constraints knownMiss -body {
+test iin-cap-5pf-ss-125 {with 5 pF on IIN the CCO settles within one clock period at ss 125 C} -body {
     expr {[iin_settle 5e-12 ss 125] <= $clock_period_us}
 } -result 1
 
