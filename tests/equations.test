@@ -58,7 +58,12 @@ proc equations_test::hand_delay {vdd corner temperature} {
 
     # Add the driver pulling the 4/1 switch gate by the full supply
     set switchLoad [expr {$oxide * 4.0 + 2.0 * $wire}]
-    return [expr {$delay + $switchLoad * $vdd / [on switch_n_w1_l0p15 2.0 0.15 $vdd $corner $temperature]}]
+    set delay [expr {$delay + $switchLoad * $vdd / [on switch_n_w1_l0p15 2.0 0.15 $vdd $corner $temperature]}]
+
+    # Add half the handover: the near output falls through two stacked 0.42 NMOS, the 4/1 PMOS lifts the old gate
+    set nearFall [expr {$latchLoad * $half / (0.5 * [on inverter_n_w0p42_l0p35 0.42 0.35 $vdd $corner $temperature])}]
+    set driverRise [expr {$switchLoad * $half / [on logic_p_lvt_w1_l1 4.0 1.0 $vdd $corner $temperature]}]
+    return [expr {$delay + 0.5 * ($nearFall + $driverRise)}]
 }
 
 test equations-target-default {target frequency is R = 25 * 1.4 * sqrt(2.4) times the 80 kHz centre} -body {
@@ -110,10 +115,10 @@ test equations-timing-side {timing side is sqrt(C / density) rounded up to 0.5 u
         [expr {$side >= $exact && $side < $exact + 0.5 && fmod($side, 0.5) == 0.0}]
 } -result {ok 18.96 19.0 1}
 
-test equations-loop-delay-ss {loop delay at ss, -40 C and 1.1 V is the sum of the stage, latch and driver delays} -body {
+test equations-loop-delay-ss {loop delay at ss, -40 C and 1.1 V is the sum of the stage, latch and driver delays and half the handover} -body {
     set delay [riot::cco::loop_delay $equations_test::sizes 1.1 ss -40]
     list [equations_test::near $delay [equations_test::hand_delay 1.1 ss -40] 1e-9] \
-        [equations_test::near $delay 5.1862e-9 0.01]
+        [equations_test::near $delay 7.4647e-9 0.01]
 } -result {ok ok}
 
 test equations-headroom-ss-5u {headroom at ss, -40 C and 5 uA: V(IIN) = Vgs(std) - Vgs(lvt), Vds = VDD - Vcut - Vsg - V(IIN)} -body {
@@ -261,7 +266,7 @@ test equations-predict-tt {predicted frequency at tt and 27 C is 1 / (2 C V+ / (
         set frequency [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 $current]
         lappend results [equations_test::near $frequency [expr {1.0 / (2.0 * $capacitance * $trip / $charge + 2.0 * ($delay + $late))}] 1e-9]
     }
-    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 603.54e3 0.01]
+    lappend results [equations_test::near [riot::cco::predict $equations_test::sizes $equations_test::spec tt 27 1e-6] 602.56e3 0.01]
 } -result {ok ok ok ok}
 
 test equations-predict-supply {a prediction at 1.1 V takes the 1.1 V trip point} -body {
@@ -288,6 +293,22 @@ test equations-predict-compensated {the series native makes the stage trip R C e
     set early [expr {[riot::cco::series_resistance $sizes 1.2 tt 27] * $capacitance}]
     set expected [expr {1.0 / (1.0 / $plain - 2.0 * $early)}]
     equations_test::near [riot::cco::predict $sizes $equations_test::spec tt 27 5e-6] $expected 1e-9
+} -result ok
+
+test equations-linearity-corners {the series native is chosen on the linearity row's corners only, in the spec's order} -body {
+    list [riot::cco::linearity_corners $equations_test::spec] \
+        [riot::cco::linearity_corners [dict replace $equations_test::spec corners {sf ff tt}]]
+} -result {{tt ss ff} {ff tt}}
+
+test equations-compensation-least {the chosen series native gives the least predicted figure on those corners} -body {
+    set sizes [dict replace $equations_test::sizes inverter {1.26 1.26} latch {1.26 2.52} timing_side 19.0]
+    set judged [dict replace $equations_test::spec corners {tt ss ff}]
+    set chosen [riot::cco::compensation $sizes $equations_test::spec]
+    set least Inf
+    foreach width {0 1 1.5 2 3 4} {
+        set least [expr {min($least, [riot::cco::predicted_linearity [dict replace $sizes compensation $width] $judged])}]
+    }
+    equations_test::near [riot::cco::predicted_linearity [dict replace $sizes compensation $chosen] $judged] $least 1e-9
 } -result ok
 
 ::tcltest::cleanupTests

@@ -31,6 +31,7 @@ namespace eval riot::cco {
         driver          {2 0.15 4 1}
         series_length   0.9
         series_widths   {0 1 1.5 2 3 4}
+        linearity_corners {tt ss ff}
     }
 }
 
@@ -137,7 +138,14 @@ proc riot::cco::loop_delay {sizes vdd corner temperature} {
     # Add the driver pulling the switch gate down by the full supply
     set switch_load [expr {$oxide * $switch_width * [setting switch_length] + 2.0 * $wire}]
     set driver_current [on_current switch_n_w1_l0p15 $driver_n $driver_n_length $vdd $corner $temperature]
-    return [expr {$delay + $switch_load * $vdd / $driver_current}]
+    set delay [expr {$delay + $switch_load * $vdd / $driver_current}]
+
+    # Add half the handover, while both switches share the current: the near
+    # output falls through the latch's stacked NMOS, then the other driver's
+    # PMOS lifts the old switch's gate by half the supply
+    set near_fall [expr {$latch_load * $swing / (0.5 * [on_current inverter_n_w0p42_l0p35 $wln $length $vdd $corner $temperature])}]
+    set driver_rise [expr {$switch_load * $swing / [on_current logic_p_lvt_w1_l1 $driver_p $driver_p_length $vdd $corner $temperature]}]
+    return [expr {$delay + 0.5 * ($near_fall + $driver_rise)}]
 }
 
 # Look up a diode figure at one end of the range
@@ -482,15 +490,29 @@ proc riot::cco::series_resistance {sizes vdd corner temperature} {
 #
 # The threshold stage sees the capacitor voltage plus I R, so it trips
 # R C earlier at every current, which cancels that much of the loop delay.
+# The width is chosen on the corners of the linearity row; sf and fs are
+# predicted and reported beside them.
 proc riot::cco::compensation {sizes spec} {
+    set judged [dict replace $spec corners [linearity_corners $spec]]
     set best {}
     foreach width [setting series_widths] {
-        set figure [predicted_linearity [dict replace $sizes compensation $width] $spec]
+        set figure [predicted_linearity [dict replace $sizes compensation $width] $judged]
         if {$best eq "" || $figure < [lindex $best 1] - 1e-9} {
             set best [list $width $figure]
         }
     }
     return [lindex $best 0]
+}
+
+# Return the spec's corners that the linearity row judges
+proc riot::cco::linearity_corners {spec} {
+    set corners {}
+    foreach corner [dict get $spec corners] {
+        if {$corner in [setting linearity_corners]} {
+            lappend corners $corner
+        }
+    }
+    return $corners
 }
 
 # Build the CCO device list from its sizes

@@ -53,7 +53,10 @@ proc riot::views::report {sizes spec specName devices} {
     lappend lines [format "%-14s %.3g pF" timing_cap [expr {1e12 * [riot::cco::mim_density tt 27] * pow([dict get $sizes timing_side], 2)}]]
     lappend lines [format "%-14s %.4g Hz" target_5u [riot::cco::target_frequency $spec]]
     lappend lines [format "%-14s %.2f %%" delay_share [expr {100.0 * [dict get $sizes delay_share]}]]
-    lappend lines [format "%-14s %.2f %% (over %s V)" linearity [riot::cco::predicted_linearity $sizes $spec] [join [lmap vdd [riot::cco::supplies $spec] {number $vdd}] {, }]]
+    set supplies [join [lmap vdd [riot::cco::supplies $spec] {number $vdd}] {, }]
+    set judged [dict replace $spec corners [riot::cco::linearity_corners $spec]]
+    lappend lines [format "%-14s %.2f %% (%s over %s V)" linearity [riot::cco::predicted_linearity $sizes $judged] [dict get $judged corners] $supplies]
+    lappend lines [format "%-14s %.2f %% (%s over %s V)" linearity_all [riot::cco::predicted_linearity $sizes $spec] [dict get $spec corners] $supplies]
     lappend lines [format "%-14s %.0f um2" gate_area [riot::netlist::gate_area $devices]]
     lappend lines "" "# corner temp current V(IIN) Vsg Vcut Vds(cascode)"
     foreach row [riot::cco::headroom_table $sizes $spec] {

@@ -8,8 +8,10 @@ counting window. The sizer reads a specification dict, sizes the circuits from
 design equations and a measured device table, and writes the SPICE netlists,
 the ngspice benches and the Magic layout scripts.
 
-The first release builds the CCO. The ring clock, the top cell `osc_pair` and
-the rest of the plan are listed in `signoff/pending` until they exist.
+The CCO is built: Schmitt threshold stages, a sized 1:1 mirror, a damped
+replica bias that holds IIN near a fixed voltage, and it keeps its linearity
+from 1.1 to 1.3 V. The ring clock, the top cell `osc_pair` and the rest of the
+plan are listed in `signoff/pending` until they exist.
 
 ## Setting up and running
 
@@ -19,6 +21,10 @@ with tcltest), the sky130A kit under `$PDK_ROOT`, and the sign-off command
 
     make all      # size the default spec specs/sky130_1v2.tcl, write views/ and draw every layout into build/
     make test     # run the project's own tests; the last line reads "N passed, N failed"
+
+`make crossings` runs the CCO's sweep on its extracted netlist at every
+crossing of supply (1.1, 1.2 and 1.3 V), process, passive corner and
+temperature, outside CI, and writes `build/crossings.txt`.
 
 `make signoff` runs `signoff run signoff/osc_pair.toml` on what was just
 built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
