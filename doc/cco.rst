@@ -277,8 +277,12 @@ through its two stacked NMOS, the two gain stages, the latch pull-up into
 its neighbour, the switch driver, the discharge gate and the output buffer,
 and the driver pulling the switch gate by the full supply. Each other stage
 moves its load by half the supply with the square-law current of the driving
-device at full gate drive. Every logic node carries 20 fF of wiring, a figure
-taken from the extracted layout. The sizer widens the gain stages (0.42,
+device at full gate drive. While the latch hands over, both charge switches
+conduct and share the current, so half of that handover counts too: the near
+latch output falling through its stacked NMOS, then the other driver's PMOS
+lifting the old switch's gate by half the supply. Every logic node carries
+20 fF of wiring, a figure taken from the extracted layout. The sizer widens
+the gain stages (0.42,
 0.64, 0.84 or 1.26 um for both devices) and the latch (the same NMOS width,
 twice that for the PMOS) until
 
@@ -292,9 +296,10 @@ this budget at the widest choice is refused.
 Delay compensation
 ~~~~~~~~~~~~~~~~~~
 
-The sizer predicts the linearity figure of the 9-point sweep at every corner,
-temperature and supply of the range from the frequency equation below, and
-picks the width of the series native (none, 1, 1.5, 2, 3 or 4 um, at L
+The sizer predicts the linearity figure of the 9-point sweep at tt, ss and ff
+(the corners of the linearity row), every temperature and every supply of
+the range from the frequency equation below, and picks the width of the
+series native (none, 1, 1.5, 2, 3 or 4 um, at L
 0.9 um) that gives the smallest worst figure. The native's resistance at the
 crossing is
 
@@ -346,25 +351,25 @@ The sizer's run on ``specs/sky130_1v2.tcl`` chose these sizes.
    * - Threshold stage, stacked NMOS, feedback NMOS and PMOS
      - 0.84 um, 0.42 um and 0.84 um, L 0.35 um
    * - Gain stages, NMOS and PMOS
-     - 0.64 um and 0.64 um, L 0.35 um
+     - 1.26 um and 1.26 um, L 0.35 um
    * - Latch NMOS and PMOS
-     - 0.64 um and 1.28 um, L 0.35 um
+     - 1.26 um and 2.52 um, L 0.35 um
    * - Switch drivers, NMOS and PMOS
      - 2/0.15 um standard and 4/1 um lvt
    * - Series native
      - 1 um, L 0.9 um
    * - Timing capacitor
-     - 19.5 um square (0.771 pF at tt)
+     - 19 um square (0.732 pF at tt)
    * - Target frequency at 5 uA, f_max
      - 4.338 MHz
    * - Loop delay share, 2 Td f_max
-     - 2.55%
+     - 2.68%
    * - Mirror sigma at 1 uA and drift figure
      - 1.43% and 0.49%
    * - Saturation margin of the copy at 1.1 V
      - 0.042 V
    * - Predicted worst linearity, 1.1 to 1.3 V
-     - 3.00%
+     - 0.68% at tt, ss and ff, 2.50% with sf and fs
    * - Smallest headroom margin
      - 0.023 V
 
