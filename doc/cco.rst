@@ -392,11 +392,51 @@ Layout
 ------
 
 The netlist and the layout script are written from one device list, so both
-take every size from the same value. The script reads ``views/cco.spice``,
-places its devices in rows, and lays the two capacitors on metal 3 and 4 over
-the lower rows. ``make layout`` runs Magic in batch with the kit's rc file
-and writes the GDS to ``build/gds/cco.gds``. Magic's DRC count is printed at
+take every size from the same value. The script reads ``views/cco.spice`` and
+places its devices in four rows, from the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Channel
+   * - mirror
+     - XTB, XK1, XD1, XK0, XD0, XD3, XK3, XD2, XK2, XRF
+     - lower channel, above the row
+   * - switch
+     - XTA, input clamp and cascode, each side's threshold stage with the
+       inverter after it, discharge, series native and charge switch, then
+       XR0, XRS and XRY
+     - lower channel, below the row
+   * - logic
+     - XTS1, enable inverter, each side's second inverter, switch drivers and
+       discharge gates, XRC, XTS2
+     - upper channel, above the row
+   * - latch
+     - XRA, latch, output buffer, XRB
+     - upper channel, below the row
+
+The matched devices are placed mirror-symmetrically about the middle of the
+block. XD0 and XD3 sit side by side in the centre of the mirror row with XD1
+and XD2 outside them, and the switch row puts XS1 and XS2 in the centre with
+the two halves of the timing path on either side. The mirror output M, the switch nodes X1 and X2 and the timing
+nodes C1 and C2 therefore stay in the lower channel.
+
+The channels are routed on metal 1 tracks with metal 2 stubs, so the MIM
+capacitors can lie over rows and channels alike. XCK lies over the mirror
+row, and XCT1 and XCT2 lie side by side over the logic row, the upper channel
+and the latch row. Every
+plate is reached by a metal 4 stub and a via stack in the lower channel,
+placed clear of the other capacitors. A net with pins in both channels is
+joined by a metal 2 spine beside the block, on the side nearer its pins.
+
+``make layout`` runs Magic in batch with the kit's rc file and writes the GDS
+to ``build/gds/cco.gds``. Magic's DRC count and the cell area are printed at
 the end of the run. Set ``RIOT_BUILD`` to write into another build folder.
+The layout library in ``layout/`` holds one file for each step (drawing,
+netlist, devices, placement, capacitors, routing and the final check), and
+``layout/lib.tcl`` loads them all.
 
 Benches
 -------

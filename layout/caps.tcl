@@ -3,15 +3,16 @@
 # Place a MIM capacitor from the circuit at a point
 #
 # The point is the cap's centre, or with -anchor lowerleft the lower left
-# corner of its metal3. The cap is drawn on metal3 and metal4 over the rows
-# named in -over, whose channels then keep clear of it. Both plates are
-# reached on metal4 from the plate edge that faces the channel of row
-# -channel.
+# corner of its metal3. The cap is drawn on metal3 and metal4, over rows and
+# channels alike, since these use metal1 and metal2 only. Both plates are
+# reached on metal4 from the plate edge given by -edge (top or bottom; by
+# default the one facing the channel of row -channel), and their via stacks
+# land in that channel clear of every capacitor.
 proc riot::layout::cap {member x y args} {
     variable circuit
     variable rows
     variable caps
-    set options [dict merge {-over {} -channel {} -anchor center} $args]
+    set options [dict merge {-channel {} -anchor center -edge {}} $args]
     set instance [dict get $circuit instances $member]
     set model [dict get $instance model]
     if {$model ne "sky130_fd_pr__cap_mim_m3_1"} {
@@ -33,12 +34,18 @@ proc riot::layout::cap {member x y args} {
     }
     place_cell [dict get $drawn cell] $member $x $y
     set placed [shift [extent $rects] $x $y]
+    say "cap $member: box [lmap value $placed {on_grid $value}]"
 
     # Reach the top plate and the bottom plate's metal4 strip
     set plate [shift [lindex [shapes [layer_rects $rects {mimcapcontact}]] 0] $x $y]
     set strip [shift [lindex [shapes [layer_rects $rects {via3}]] 0] $x $y]
     set channel [dict get $options -channel]
-    set edge [expr {[dict get $rows $channel side] eq "down" ? 1 : 3}]
+    switch [dict get $options -edge] {
+        top {set edge 3}
+        bottom {set edge 1}
+        {} {set edge [expr {[dict get $rows $channel side] eq "down" ? 1 : 3}]}
+        default {error "$member: -edge is [dict get $options -edge], not top or bottom"}
+    }
     set top_x [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
     set bottom_x [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}]
     add_pin $top_net metal4 $top_x [lindex $plate $edge] $channel $member.top
@@ -46,9 +53,6 @@ proc riot::layout::cap {member x y args} {
 
     # Keep unrelated metal3 1.34 um from the top plate (capm.11)
     set guarded [grow $placed 1.2]
-    foreach row [dict get $options -over] {
-        dict set rows $row keepout [union [dict get $rows $row keepout] $guarded]
-    }
     dict set caps $member [dict create box $placed guarded $guarded]
     return $placed
 }

@@ -10,20 +10,24 @@ namespace eval riot::layout {
     variable via_pads {
         mcon {locali {0.25 0.25} metal1 {0.23 0.29}}
         via1 {metal1 {0.26 0.32} metal2 {0.26 0.32}}
-        via2 {metal2 {0.28 0.37} metal3 {0.37 0.37}}
+        via2 {metal2 {0.37 0.28} metal3 {0.49 0.49}}
         via3 {metal3 {0.38 0.38} metal4 {0.38 0.38}}
     }
     variable min_width {locali 0.17 metal1 0.14 metal2 0.14 metal3 0.3 metal4 0.3}
 
-    # Channel rules
+    # Channel rules, on metal1 and metal2 only so that MIMs can lie over channels
     variable stub_width {metal2 0.2 metal4 0.4}
     variable stub_pitch {metal2 0.42 metal4 0.8}
-    variable track_width 0.4
-    variable track_pitch 0.7
-    variable track_gap 0.8
-    variable spine_width 0.4
-    variable spine_pitch 0.8
-    variable channel_margin 0.6
+    variable track_width 0.2
+    variable track_pitch 0.46
+    variable track_gap 0.6
+    variable spine_width 0.26
+    variable spine_pitch 0.5
+    variable label_pitch 0.9
+    variable channel_margin 0.25
+
+    # Space between a thick-oxide device and its row neighbours
+    variable thick_gap 1.4
 
     # Model bins in um (lmin lmax wmin)
     variable bins {

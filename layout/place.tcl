@@ -60,19 +60,34 @@ proc riot::layout::row_box {row} {
 #
 # Options: -x and -y give the row's lower left corner, or -above ROW puts it
 # -spacing over an earlier row and its channel; -side down|up tells where its
-# channel lies; -gap sets the space between neighbours; -reserve adds empty
+# channel lies; -gap sets the space between neighbours and -same the space
+# between two n-channel or two p-channel neighbours; -reserve adds empty
 # tracks to the room kept for the channel, for nets that a capacitor brings
-# later. An entry tap:psub:NET or tap:nwell:NET adds a substrate or n-well tap
-# tied to NET.
+# later, and -tracks sets that room outright. With -share 1 the row faces the
+# channel of the row given by -above, which must lie up, and has none of its
+# own. A thick-oxide device keeps thick_gap from every neighbour, for the
+# spacing of its diffusion to a thin-oxide n-well. An entry tap:psub:NET or
+# tap:nwell:NET adds a substrate or n-well tap tied to NET.
 proc riot::layout::row {name members args} {
     variable circuit
     variable devices
     variable rows
     variable row_order
-    set options [dict merge {-x 0 -y 0 -side down -gap 1.4 -above {} -spacing 1.0 -reserve 0} $args]
+    variable thick_gap
+    set options [dict merge {-x 0 -y 0 -side down -gap 1.4 -same {} -above {} -spacing 1.0 -reserve 0 -share 0 -tracks {}} $args]
     set side [dict get $options -side]
     set gap [dict get $options -gap]
-    say "row $name: [llength $members] members, channel $side"
+    set same [expr {[dict get $options -same] eq {} ? $gap : [dict get $options -same]}]
+    set channel $name
+    set below [dict get $options -above]
+    if {[dict get $options -share]} {
+        if {$below eq {} || [dict get $rows $below side] ne "up"} {
+            error "row $name: -share needs -above a row whose channel lies up"
+        }
+        set side down
+        set channel $below
+    }
+    say "row $name: [llength $members] members, channel [expr {$channel eq $name ? $side : "of $channel"}]"
 
     # Generate every member first to learn the row height
     set made {}
@@ -100,7 +115,19 @@ proc riot::layout::row {name members args} {
     }
     set low 1e9
     set high -1e9
+    set kinds {}
     dict for {member geometry} $made {
+        switch [dict get $geometry kind] {
+            mos {
+                switch -glob [dict get $geometry model] {
+                    *03v3* {lappend kinds thick}
+                    *nfet* {lappend kinds n}
+                    default {lappend kinds p}
+                }
+            }
+            tap {lappend kinds [expr {[dict get $geometry tap] eq "nwell" ? "p" : "tap"}]}
+            default {lappend kinds [dict get $geometry kind]}
+        }
         lassign [dict get $geometry box] x1 y1 x2 y2
         set low [expr {min($low, $y1)}]
         set high [expr {max($high, $y2)}]
@@ -109,9 +136,20 @@ proc riot::layout::row {name members args} {
     # Find each member's span and each net's span along the row
     set x [dict get $options -x]
     set y [dict get $options -y]
+    set gaps {}
+    foreach kind [lrange $kinds 0 end-1] next [lrange $kinds 1 end] {
+        if {$kind eq $next && $kind in {n p}} {
+            lappend gaps $same
+        } elseif {"thick" in [list $kind $next]} {
+            lappend gaps [expr {max($gap, $thick_gap)}]
+        } else {
+            lappend gaps $gap
+        }
+    }
+    lappend gaps 0
     set cursor $x
     set own_spans {}
-    foreach member $members {
+    foreach member $members space $gaps {
         set geometry [dict get $made $member]
         lassign [dict get $geometry box] x1 y1 x2 y2
         set right [expr {$cursor + $x2 - $x1}]
@@ -123,11 +161,10 @@ proc riot::layout::row {name members args} {
                 dict set own_spans $net [list $cursor $right]
             }
         }
-        set cursor [expr {$right + $gap}]
+        set cursor [expr {$right + $space}]
     }
 
     # Put the row above another one, leaving room for the channels between
-    set below [dict get $options -above]
     if {$below ne {}} {
         set left $x
         set elsewhere [dict keys $own_spans]
@@ -140,22 +177,42 @@ proc riot::layout::row {name members args} {
             foreach row $row_order {
                 if {$row ne $below} {lappend others {*}[channel_nets $row]}
             }
-            set count [estimate_tracks [pin_spans $below] $below $others $left]
-            set y [expr {$y + [channel_height [expr {$count + [dict get $rows $below reserve]}]]}]
+            set spans [pin_spans $below]
+            if {$channel eq $below} {
+                dict for {net span} $own_spans {
+                    if {[dict exists $spans $net]} {
+                        set span [list [expr {min([lindex $span 0], [lindex [dict get $spans $net] 0])}] \
+                            [expr {max([lindex $span 1], [lindex [dict get $spans $net] 1])}]]
+                    }
+                    dict set spans $net $span
+                }
+                dict set rows $below reserve [expr {[dict get $rows $below reserve] + [dict get $options -reserve]}]
+            }
+            set count [estimate_tracks $spans $below $others $left]
+            set count [expr {$count + [dict get $rows $below reserve]}]
+            if {$channel eq $below && [dict get $options -tracks] ne {}} {
+                set count [dict get $options -tracks]
+            } elseif {[dict get $rows $below tracks] ne {}} {
+                set count [dict get $rows $below tracks]
+            }
+            set y [expr {$y + [channel_height $count]}]
         }
-        if {$side eq "down"} {
+        if {$side eq "down" && $channel eq $name} {
             set others {}
             foreach row $row_order {
                 lappend others {*}[channel_nets $row]
             }
-            set count [estimate_tracks $own_spans $name $others $left]
-            set y [expr {$y + [channel_height [expr {$count + [dict get $options -reserve]}]]}]
+            set count [expr {[estimate_tracks $own_spans $name $others $left] + [dict get $options -reserve]}]
+            if {[dict get $options -tracks] ne {}} {
+                set count [dict get $options -tracks]
+            }
+            set y [expr {$y + [channel_height $count]}]
         }
     }
 
     # Place the members and list their pins
     set cursor $x
-    foreach member $members {
+    foreach member $members space $gaps {
         set geometry [dict get $made $member]
         lassign [dict get $geometry box] x1 y1 x2 y2
         set center_x [expr {$cursor - $x1}]
@@ -178,17 +235,18 @@ proc riot::layout::row {name members args} {
         }
         foreach {terminal net layer} $roles {
             foreach point [dict get $terminals $terminal] {
-                add_pin $net $layer {*}$point $name $member.$terminal
+                add_pin $net $layer {*}$point $channel $member.$terminal
             }
         }
         dict set geometry x $center_x
         dict set geometry y $center_y
         dict set geometry terminals $terminals
         dict set devices $member $geometry
-        set cursor [expr {$cursor + $x2 - $x1 + $gap}]
+        set cursor [expr {$cursor + $x2 - $x1 + $space}]
     }
-    set row_box [list $x $y [expr {$cursor - $gap}] [expr {$y + $high - $low}]]
-    dict set rows $name [dict create side $side box $row_box keepout $row_box reserve [dict get $options -reserve]]
+    set row_box [list $x $y $cursor [expr {$y + $high - $low}]]
+    dict set rows $name [dict create side $side box $row_box keepout $row_box \
+        reserve [dict get $options -reserve] tracks [dict get $options -tracks]]
     lappend row_order $name
     say "row $name: box [lmap value $row_box {on_grid $value}]"
     return $row_box

@@ -10,25 +10,23 @@ if {[catch {
     set circuit [riot::layout::read_spice [file join $views cco.spice] cco]
     riot::layout::begin cco [file join $build cco] $circuit
 
-    # Place row bias
-    riot::layout::row bias {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XRA XRB XK1 XK2 XK0 XK3 tap:nwell:VDD} -x 0 -y 0 -side down 
+    # Place row mirror
+    riot::layout::row mirror {XTB XK1 XD1 XK0 XD0 XD3 XK3 XD2 XK2 XRF} -x 0 -y 0 -side up -same 0 -gap 0.5
+    # Place row switch
+    riot::layout::row switch {XTA XCL XC0 XJ1N XJ1P XI1P XI1F XI1N XI1M XX1 XTR1 XS1 XS2 XTR2 XX2 XI2M XI2N XI2F XI2P XJ2P XJ2N XR0 XRS XRY} -above mirror -side down -share 1 -same 0 -gap 0.5 -tracks 22 -spacing 0.3
     # Place row logic
-    riot::layout::row logic {XTR1 XS1 XX1 XI1N XI1M XI1F XI1P XJ1N XJ1P XH1N XH1P XW1N XW1P XG1N XG1M XG1S XG1P XG1Q XG1R XZP1 XZP2 XZN1 XZN2 XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6} -above bias -side up -reserve 8 -spacing 2
-    # Place row output
-    riot::layout::row output {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M XW2N XW2P XH2P XH2N XJ2P XJ2N XI2P XI2F XI2M XI2N XX2 XS2 XTR2} -above logic -side up -reserve 8
-    # Place row input
-    riot::layout::row input {XD1 XD0} -above output -side up -reserve 4
-    # Place row copy
-    riot::layout::row copy {XD3 XD2} -above input -side up -reserve 4
-
-    # Lay XCT1 over the rows
-    riot::layout::cap XCT1 0 0 -anchor lowerleft -over {bias logic} -channel logic
-
-    # Lay XCT2 over the rows
-    riot::layout::cap XCT2 25 0 -anchor lowerleft -over {bias logic} -channel logic
+    riot::layout::row logic {XTS1 XENN XENP XH1N XH1P XW1N XW1P XG1N XG1M XG1S XG1P XG1Q XG1R XZP1 XZP2 XZN1 XZN2 XG2P XG2Q XG2N XG2M XW2P XW2N XH2P XH2N XRC XTS2} -above switch -side up -same 0 -gap 0.5 -spacing 0.5
+    # Place row latch
+    riot::layout::row latch {XRA XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6 XE1P XE1N XF1P XF1N XON XOP XRB} -above logic -side down -share 1 -same 0 -gap 0.5 -tracks 19 -spacing 0.3
 
     # Lay XCK over the rows
-    riot::layout::cap XCK 50 0 -anchor lowerleft -over {bias logic} -channel logic
+    riot::layout::cap XCK 17.5 0 -anchor lowerleft -channel mirror -edge top
+
+    # Lay XCT1 over the rows
+    riot::layout::cap XCT1 16.5 36.3 -anchor lowerleft -channel mirror -edge bottom
+
+    # Lay XCT2 over the rows
+    riot::layout::cap XCT2 38.5 36.3 -anchor lowerleft -channel mirror -edge bottom
 
     # Route, check and write
     riot::layout::route

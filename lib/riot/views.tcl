@@ -77,6 +77,7 @@ proc riot::views::layout_script {cell specName rows caps} {
     set previous ""
     foreach row $rows {
         lassign $row name side members options
+        set members [lrange $members 0 end]
         lappend lines "    # Place row $name"
         if {$previous eq ""} {
             lappend lines "    riot::layout::row $name [list $members] -x 0 -y 0 -side $side $options"
@@ -86,9 +87,9 @@ proc riot::views::layout_script {cell specName rows caps} {
         set previous $name
     }
     foreach cap $caps {
-        lassign $cap member x y over channel
+        lassign $cap member x y channel options
         lappend lines "" "    # Lay $member over the rows"
-        lappend lines "    riot::layout::cap $member $x $y -anchor lowerleft -over [list $over] -channel $channel"
+        lappend lines "    riot::layout::cap $member $x $y -anchor lowerleft -channel $channel $options"
     }
     lappend lines "" "    # Route, check and write"
     lappend lines "    riot::layout::route"
@@ -101,33 +102,35 @@ proc riot::views::layout_script {cell specName rows caps} {
     return [join $lines \n]\n
 }
 
-# Plan the CCO rows: bias and supply cuts, the timing logic in two rows, mirror
+# Plan the CCO rows: mirror, switches and threshold stages, logic, latch
+#
+# The mirror row and the switch row face one channel, so the mirror output M,
+# the switch nodes X1 and X2 and the timing nodes C1 and C2 stay in it. Each
+# half of the timing path mirrors the other about the middle of the block.
+# The capacitor corners are fixed numbers: the router stops with a message if
+# a plate's via stack would land under another capacitor.
 proc riot::views::cco_layout {devices specName} {
-    set left {XS1 XX1 XI1N XI1M XI1F XI1P XJ1N XJ1P XH1N XH1P XW1N XW1P XG1N XG1M XG1S XG1P XG1Q XG1R XZP1 XZP2 XZN1 XZN2
-              XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6}
-    set right {XE1P XE1N XF1P XF1N XON XOP XENN XENP XG2P XG2Q XG2N XG2M
-               XW2N XW2P XH2P XH2N XJ2P XJ2N XI2P XI2F XI2M XI2N XX2 XS2}
+    set mirror {XTB XK1 XD1 XK0 XD0 XD3 XK3 XD2 XK2 XRF}
+    set switch {XTA XCL XC0 XJ1N XJ1P XI1P XI1F XI1N XI1M XX1 XTR1 XS1 XS2 XTR2 XX2 XI2M XI2N XI2F XI2P XJ2P XJ2N XR0 XRS XRY}
+    set logic {XTS1 XENN XENP XH1N XH1P XW1N XW1P XG1N XG1M XG1S XG1P XG1Q XG1R XZP1 XZP2 XZN1 XZN2
+               XG2P XG2Q XG2N XG2M XW2P XW2N XH2P XH2N XRC XTS2}
+    set latch {XRA XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6 XE1P XE1N XF1P XF1N XON XOP XRB}
 
-    # Put each series resistor beside its charge switch
-    set caps {}
+    # Leave out the series natives when the sizer drew none
     set listed {}
     foreach device $devices {
-        set name X[dict get $device name]
-        switch [dict get $device kind] {
-            mim {dict set caps $name [dict get $device w]}
-            default {lappend listed $name}
+        if {[dict get $device kind] ne "mim"} {
+            lappend listed X[dict get $device name]
         }
     }
-    if {"XTR1" in $listed} {
-        set left [linsert $left 0 XTR1]
-        lappend right XTR2
+    if {"XTR1" ni $listed} {
+        set switch [lsearch -all -inline -not -regexp $switch {^XTR[12]$}]
     }
     set order [list \
-        bias    down {} {tap:psub:VSS XCL XC0 XTA XTS1 XTS2 XTB XRS XRF XR0 XRY XRC XRA XRB XK1 XK2 XK0 XK3 tap:nwell:VDD} \
-        logic   up   {-reserve 8 -spacing 2} $left \
-        output  up   {-reserve 8} $right \
-        input   up   {-reserve 4} {XD1 XD0} \
-        copy    up   {-reserve 4} {XD3 XD2}]
+        mirror  up   {-same 0 -gap 0.5} $mirror \
+        switch  down {-share 1 -same 0 -gap 0.5 -tracks 22 -spacing 0.3} $switch \
+        logic   up   {-same 0 -gap 0.5 -spacing 0.5} $logic \
+        latch   down {-share 1 -same 0 -gap 0.5 -tracks 19 -spacing 0.3} $latch]
 
     # Check that the plan places every device exactly once
     set planned {}
@@ -144,14 +147,11 @@ proc riot::views::cco_layout {devices specName} {
         return -code error "cco layout: the row plan and the device list differ"
     }
 
-    # Lay the capacitors side by side over the logic and bias rows, timing capacitors first
-    set placed {}
-    set x 0
-    set names [dict keys $caps]
-    foreach cap [concat [lsearch -all -inline $names XCT*] [lsearch -all -inline -not $names XCT*]] {
-        lappend placed [list $cap $x 0 {bias logic} logic]
-        set x [expr {$x + [dict get $caps $cap] + 6}]
-    }
+    # Lay the damping capacitor over the mirror and the timing capacitors side by side on top
+    set placed [list \
+        [list XCK 17.5 0 mirror {-edge top}] \
+        [list XCT1 16.5 36.3 mirror {-edge bottom}] \
+        [list XCT2 38.5 36.3 mirror {-edge bottom}]]
     return [layout_script cco $specName $rows $placed]
 }
 

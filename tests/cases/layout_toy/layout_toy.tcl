@@ -9,14 +9,14 @@ if {[catch {
     set circuit [riot::layout::read_spice [file join $here layout_toy.spice] layout_toy]
     riot::layout::begin layout_toy [file join $root build layout_toy] $circuit
 
-    # Place the n-channel row with its channel below
-    riot::layout::row nmos {tap:psub:VSS XM1 XM3 XM5} -x 0 -y 0 -side down
+    # Place the n-channel row with its channel on top
+    riot::layout::row nmos {tap:psub:VSS XM1 XM3 XM5} -x 0 -y 0 -side up -same 0 -gap 0.5
 
-    # Place the p-channel row above it, with its channel on top
-    riot::layout::row pmos {XM2 XM4 tap:nwell:VDD} -above nmos -side up
+    # Place the p-channel row above it, facing the same channel
+    riot::layout::row pmos {XM2 XM4 tap:nwell:VDD} -above nmos -share 1 -same 0 -gap 0.5 -tracks 10
 
-    # Lay the capacitor over both rows
-    riot::layout::cap XC1 0 0 -anchor lowerleft -over {nmos pmos} -channel nmos
+    # Lay the capacitor over both rows, reached from its top edge
+    riot::layout::cap XC1 0 -16 -anchor lowerleft -channel nmos -edge top
 
     # Route, check and write
     riot::layout::route
