@@ -3,7 +3,7 @@ SPEC ?= specs/sky130_1v2.tcl
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
-.PHONY: all views layout test signoff crossings table clean
+.PHONY: all views layout test signoff crossings floorplan table clean
 
 all: views layout
 
@@ -30,6 +30,10 @@ signoff: layout
 crossings: layout
 	signoff extract signoff/osc_pair.toml cco
 	tclsh bench/crossings.tcl -netlist build/extracted/cco.spice -o build/crossings.txt
+
+# Draw the CCO's floor plan for its guide from the GDS just built (outside CI)
+floorplan: layout
+	$(PYTHON_EXE) doc/figures/floorplan.py build/gds/cco.gds cco doc/figures/cco_floorplan.png
 
 # Measure the device table again (outside CI)
 table:

@@ -461,6 +461,29 @@ The layout library in ``layout/`` holds one file for each step (drawing,
 netlist, devices, placement, capacitors, routing and the final check), and
 ``layout/lib.tcl`` loads them all.
 
+The drawn cell is 89.17 x 56.04 um, 4997 um2 (``make layout`` on 23 Dec
+2026, 18041 um2 before the compaction and 14558 um2 for the first CCO). The
+picture below is drawn from that GDS by ``make floorplan``, which runs
+``doc/figures/floorplan.py`` with KLayout. From the bottom, the damping
+capacitor XCK covers the middle of the mirror row, the lower channel runs
+above it, then come the switch and logic rows, the upper channel and the
+latch row, with the timing capacitors XCT1 and XCT2 side by side over the
+top half. The metal 2 spines run down both sides.
+
+.. image:: figures/cco_floorplan.png
+   :width: 100%
+
+The sizer estimates the cell's area beside its gate area in
+``views/cco_sizes.txt``. The transistors fill four rows tallest first, each
+row as long as the total run of the footprints over four, every net takes one
+channel track, a third of the nets also run on a spine, and the track, spine
+and channel pitches are read from ``layout/lib.tcl``. The MIMs lie over the
+rows, so they only set a least area. The estimate reads 4225 um2 against the
+drawn 4997 um2, and ``tests/area.test`` holds the two within 30%.
+
+The CCO leaves 10003 um2 of the 15000 um2 area row for the ring clock, the
+enable and output buffers and the top cell's wiring.
+
 Benches
 -------
 

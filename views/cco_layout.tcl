@@ -17,7 +17,7 @@ if {[catch {
     # Place row logic
     riot::layout::row logic {XTS1 XENN XENP XH1N XH1P XW1N XW1P XG1N XG1M XG1S XG1P XG1Q XG1R XZP1 XZP2 XZN1 XZN2 XG2P XG2Q XG2N XG2M XW2P XW2N XH2P XH2N XRC XTS2} -above switch -side up -same 0 -gap 0.5 -spacing 0.5
     # Place row latch
-    riot::layout::row latch {XRA XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6 XE1P XE1N XF1P XF1N XON XOP XRB} -above logic -side down -share 1 -same 0 -gap 0.5 -tracks 19 -spacing 0.3
+    riot::layout::row latch {XRA XLA1 XLA2 XLA3 XLA4 XLB1 XLB2 XLB3 XLB4 XLB5 XLB6 XE1P XE1N XF1P XF1N XON XOP XRB} -above logic -side down -share 1 -same 0 -gap 0.5 -tracks 19 -spacing 0.1
 
     # Lay XCK over the rows
     riot::layout::cap XCK 17.5 0 -anchor lowerleft -channel mirror -edge top

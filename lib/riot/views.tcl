@@ -58,6 +58,7 @@ proc riot::views::report {sizes spec specName devices} {
     lappend lines [format "%-14s %.2f %% (%s over %s V)" linearity [riot::cco::predicted_linearity $sizes $judged] [dict get $judged corners] $supplies]
     lappend lines [format "%-14s %.2f %% (%s over %s V)" linearity_all [riot::cco::predicted_linearity $sizes $spec] [dict get $spec corners] $supplies]
     lappend lines [format "%-14s %.0f um2" gate_area [riot::netlist::gate_area $devices]]
+    lappend lines [format "%-14s %.0f um2 (rows, channels and spines from layout/lib.tcl)" area_estimate [riot::area::estimate $devices [riot::area::layout_rules $riot::root]]]
     lappend lines "" "# corner temp current V(IIN) Vsg Vcut Vds(cascode)"
     foreach row [riot::cco::headroom_table $sizes $spec] {
         lappend lines [format "%-3s %4s %.3g %.3f %.3f %.4f %.3f" [dict get $row corner] [dict get $row temperature] \
@@ -133,7 +134,7 @@ proc riot::views::cco_layout {devices specName} {
         mirror  up   {-same 0 -gap 0.5} $mirror \
         switch  down {-share 1 -same 0 -gap 0.5 -tracks 22 -spacing 0.3} $switch \
         logic   up   {-same 0 -gap 0.5 -spacing 0.5} $logic \
-        latch   down {-share 1 -same 0 -gap 0.5 -tracks 19 -spacing 0.3} $latch]
+        latch   down {-share 1 -same 0 -gap 0.5 -tracks 19 -spacing 0.1} $latch]
 
     # Check that the plan places every device exactly once
     set planned {}
