@@ -547,9 +547,10 @@ target. The table gives the linearity figure, the gain at the two ends of the
 range against the fitted line, and the frequency at 1 uA.
 
 The table below compares the first CCO (commit "Share the 9-point current
-grid ...", extracted) with the mended one (``tclsh bench/crossings.tcl`` on
-the extracted netlist of the sizes in this guide, run on 23 Dec 2026). The
-cco_linearity row holds at tt, ss and ff; sf and fs are given beside them.
+grid ...", extracted) with the mended one as drawn in 4997 um2
+(``tclsh bench/crossings.tcl`` on its extracted netlist, run on 23 Dec 2026).
+The cco_linearity row holds at tt, ss and ff; sf and fs are given beside
+them.
 
 .. list-table::
    :header-rows: 1
@@ -567,449 +568,452 @@ cco_linearity row holds at tt, ss and ff; sf and fs are given beside them.
      - 1.1 V
      - -40 C
      - 2.21
-     - 0.33
-     - 740
+     - 1.04
+     - 804
    * - tt
      - nominal
      - 1.1 V
      - 27 C
      - 1.24
-     - 0.21
-     - 772
+     - 0.77
+     - 837
    * - tt
      - nominal
      - 1.1 V
      - 125 C
      - 0.50
-     - 0.25
-     - 802
+     - 0.83
+     - 865
    * - tt
      - nominal
      - 1.2 V
      - -40 C
      - 1.36
-     - 0.32
-     - 704
+     - 0.69
+     - 764
    * - tt
      - nominal
      - 1.2 V
      - 27 C
      - 0.82
-     - 0.38
-     - 730
+     - 0.63
+     - 791
    * - tt
      - nominal
      - 1.2 V
      - 125 C
      - 0.27
-     - 0.31
-     - 757
+     - 0.64
+     - 816
    * - tt
      - nominal
      - 1.3 V
      - -40 C
      - 0.96
-     - 0.53
-     - 672
+     - 0.39
+     - 728
    * - tt
      - nominal
      - 1.3 V
      - 27 C
      - 0.65
-     - 0.50
-     - 694
+     - 0.40
+     - 751
    * - tt
      - nominal
      - 1.3 V
      - 125 C
      - 0.26
-     - 0.39
-     - 718
+     - 0.40
+     - 773
    * - ss
      - high
      - 1.1 V
      - -40 C
      - 4.08
-     - 1.27
-     - 648
+     - 1.12
+     - 706
    * - ss
      - high
      - 1.1 V
      - 27 C
      - 1.99
-     - 0.26
-     - 689
+     - 1.11
+     - 747
    * - ss
      - high
      - 1.1 V
      - 125 C
      - 0.37
-     - 0.73
-     - 719
+     - 1.53
+     - 776
    * - ss
      - high
      - 1.2 V
      - -40 C
      - 2.17
-     - 0.87
-     - 619
+     - 1.55
+     - 672
    * - ss
      - high
      - 1.2 V
      - 27 C
      - 1.11
-     - 0.31
-     - 654
+     - 0.99
+     - 707
    * - ss
      - high
      - 1.2 V
      - 125 C
      - 0.33
-     - 0.54
-     - 679
+     - 1.18
+     - 732
    * - ss
      - high
      - 1.3 V
      - -40 C
      - 1.36
-     - 0.38
-     - 595
+     - 0.94
+     - 644
    * - ss
      - high
      - 1.3 V
      - 27 C
      - 0.74
-     - 0.24
-     - 621
+     - 0.75
+     - 672
    * - ss
      - high
      - 1.3 V
      - 125 C
      - 0.32
-     - 0.36
-     - 644
+     - 0.90
+     - 693
    * - ss
      - low
      - 1.1 V
      - -40 C
      - 4.71
-     - 0.75
-     - 800
+     - 0.99
+     - 878
    * - ss
      - low
      - 1.1 V
      - 27 C
      - 2.72
-     - 0.41
-     - 852
+     - 0.59
+     - 929
    * - ss
      - low
      - 1.1 V
      - 125 C
      - 0.93
-     - 0.33
-     - 890
+     - 0.85
+     - 966
    * - ss
      - low
      - 1.2 V
      - -40 C
      - 2.72
-     - 0.42
-     - 765
+     - 1.23
+     - 837
    * - ss
      - low
      - 1.2 V
      - 27 C
      - 1.70
-     - 0.41
-     - 808
+     - 0.50
+     - 881
    * - ss
      - low
      - 1.2 V
      - 125 C
      - 0.76
-     - 0.34
-     - 840
+     - 0.61
+     - 912
    * - ss
      - low
      - 1.3 V
      - -40 C
      - 1.82
-     - 0.39
-     - 736
+     - 0.67
+     - 802
    * - ss
      - low
      - 1.3 V
      - 27 C
      - 1.22
-     - 0.43
-     - 769
+     - 0.47
+     - 838
    * - ss
      - low
      - 1.3 V
      - 125 C
      - 0.62
-     - 0.40
-     - 798
+     - 0.44
+     - 864
    * - ff
      - low
      - 1.1 V
      - -40 C
      - 1.50
-     - 0.33
-     - 839
+     - 0.47
+     - 913
    * - ff
      - low
      - 1.1 V
      - 27 C
      - 0.99
-     - 0.38
-     - 867
+     - 0.37
+     - 941
    * - ff
      - low
      - 1.1 V
      - 125 C
      - 0.48
-     - 0.20
-     - 908
+     - 0.41
+     - 981
    * - ff
      - low
      - 1.2 V
      - -40 C
      - 1.07
-     - 0.45
-     - 794
+     - 0.24
+     - 864
    * - ff
      - low
      - 1.2 V
      - 27 C
      - 0.76
-     - 0.47
-     - 820
+     - 0.34
+     - 889
    * - ff
      - low
      - 1.2 V
      - 125 C
      - 0.29
-     - 0.23
-     - 858
+     - 0.28
+     - 926
    * - ff
      - low
      - 1.3 V
      - -40 C
      - 0.84
-     - 0.43
-     - 756
+     - 0.24
+     - 822
    * - ff
      - low
      - 1.3 V
      - 27 C
      - 0.67
-     - 0.59
-     - 780
+     - 0.47
+     - 845
    * - ff
      - low
      - 1.3 V
      - 125 C
      - 0.36
-     - 0.32
-     - 814
+     - 0.22
+     - 878
    * - ff
      - high
      - 1.1 V
      - -40 C
      - 1.02
-     - 0.34
-     - 677
+     - 0.85
+     - 731
    * - ff
      - high
      - 1.1 V
      - 27 C
      - 0.52
-     - 0.29
-     - 700
+     - 0.75
+     - 755
    * - ff
      - high
      - 1.1 V
      - 125 C
      - 0.12
-     - 0.46
-     - 733
+     - 0.91
+     - 786
    * - ff
      - high
      - 1.2 V
      - -40 C
      - 0.68
-     - 0.25
-     - 641
+     - 0.58
+     - 692
    * - ff
      - high
      - 1.2 V
      - 27 C
      - 0.40
-     - 0.36
-     - 662
+     - 0.53
+     - 713
    * - ff
      - high
      - 1.2 V
      - 125 C
      - 0.23
-     - 0.33
-     - 692
+     - 0.67
+     - 742
    * - ff
      - high
      - 1.3 V
      - -40 C
      - 0.56
      - 0.29
-     - 610
+     - 658
    * - ff
      - high
      - 1.3 V
      - 27 C
      - 0.31
-     - 0.41
-     - 628
+     - 0.30
+     - 677
    * - ff
      - high
      - 1.3 V
      - 125 C
      - 0.08
-     - 0.15
-     - 656
+     - 0.44
+     - 704
    * - sf
      - nominal
      - 1.1 V
      - -40 C
      - 6.77
-     - 1.96
-     - 730
+     - 1.11
+     - 800
    * - sf
      - nominal
      - 1.1 V
      - 27 C
      - 3.43
-     - 1.88
-     - 790
+     - 0.98
+     - 860
    * - sf
      - nominal
      - 1.1 V
      - 125 C
      - 1.51
-     - 0.99
-     - 829
+     - 0.49
+     - 899
    * - sf
      - nominal
      - 1.2 V
      - -40 C
      - 3.15
-     - 1.14
-     - 704
+     - 0.56
+     - 768
    * - sf
      - nominal
      - 1.2 V
      - 27 C
      - 1.96
-     - 1.24
-     - 751
+     - 0.65
+     - 815
    * - sf
      - nominal
      - 1.2 V
      - 125 C
      - 0.96
-     - 0.69
-     - 780
+     - 0.41
+     - 846
    * - sf
      - nominal
      - 1.3 V
      - -40 C
      - 1.91
-     - 0.97
-     - 678
+     - 0.53
+     - 738
    * - sf
      - nominal
      - 1.3 V
      - 27 C
      - 1.32
-     - 0.94
-     - 713
+     - 0.64
+     - 774
    * - sf
      - nominal
      - 1.3 V
      - 125 C
      - 0.64
-     - 0.63
-     - 738
+     - 0.49
+     - 800
    * - fs
      - nominal
      - 1.1 V
      - -40 C
      - 0.09
-     - 2.30
-     - 751
+     - 2.08
+     - 813
    * - fs
      - nominal
      - 1.1 V
      - 27 C
      - 0.27
-     - 1.80
-     - 764
+     - 2.39
+     - 823
    * - fs
      - nominal
      - 1.1 V
      - 125 C
      - 2.37
-     - 2.90
-     - 822
+     - 3.50
+     - 879
    * - fs
      - nominal
      - 1.2 V
      - -40 C
      - 0.24
-     - 1.80
-     - 701
+     - 2.29
+     - 758
    * - fs
      - nominal
      - 1.2 V
      - 27 C
      - 0.23
-     - 1.31
-     - 719
+     - 1.87
+     - 774
    * - fs
      - nominal
      - 1.2 V
      - 125 C
      - 2.27
-     - 2.46
-     - 775
+     - 2.95
+     - 829
    * - fs
      - nominal
      - 1.3 V
      - -40 C
      - 0.30
-     - 1.21
-     - 663
+     - 1.61
+     - 716
    * - fs
      - nominal
      - 1.3 V
      - 27 C
      - 0.22
-     - 0.86
-     - 682
+     - 1.27
+     - 734
    * - fs
      - nominal
      - 1.3 V
      - 125 C
      - 2.20
-     - 2.20
-     - 735
+     - 2.46
+     - 787
 
-Every tt, ss and ff case now reads at most 1.27% (ss, -40 C, 1.1 V), against
-4.71% before. sf reads at most 1.96% (-40 C, 1.1 V). fs reads up to 2.90% at
-125 C and 1.1 V, where the response bends upward because the series native
-over-compensates a loop delay that is short at that corner. The frequency at
-1 uA rises by about 6% from 1.2 to 1.1 V at tt and 27 C, because V+ follows
-the supply, which feeds the count drift.
+Every tt, ss and ff case now reads at most 1.55% (ss, -40 C, 1.2 V), against
+4.71% before, and the worst at each supply is 1.53% at 1.1 V (ss, 125 C),
+1.55% at 1.2 V and 0.94% at 1.3 V (both ss, -40 C). sf reads at most 1.11%.
+fs reads up to 3.50% at 125 C and 1.1 V, beside the row: there the response
+bends upward, because the diode PMOS has only about 47 mV across it at
+200 nA, so the copy runs high at the bottom of the range, and the series
+native over-compensates a loop delay that is short at that corner. The
+frequency at 1 uA rises by about 5% from 1.2 to 1.1 V at tt and 27 C, because
+V+ follows the supply, which feeds the count drift.
 
 The two cases that missed before the mend (ss and ss with passives low, both
 at 1.1 V and -40 C) are kept as the row cco_linearity_low_supply of the
@@ -1048,57 +1052,51 @@ extracted one.
 Measured figures
 ----------------
 
-The figures below come from ``signoff sim signoff/osc_pair.toml cco_sweep``
-on the netlist that Magic extracted from the layout, run on 22 Dec 2026 with
-the sizes above.
+The figures below come from ``signoff run signoff/osc_pair.toml`` on the
+netlist that Magic extracted from the 4997 um2 layout, run on 23 Dec 2026
+with the sizes above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 16 16
+   :widths: 14 14 16
 
    * - Corner
      - Temperature
      - linearity_pct
-     - prediction_error_pct
    * - tt
      - -40 C
-     - 1.36
-     - 7.63
+     - 0.61
    * - tt
      - 27 C
-     - 0.83
-     - 6.91
+     - 0.58
    * - tt
      - 125 C
-     - 0.28
-     - 6.88
+     - 0.65
    * - ss
      - -40 C
-     - 2.17
-     - 8.41
+     - 1.52
    * - ss
      - 27 C
-     - 1.10
-     - 6.38
+     - 0.98
    * - ss
      - 125 C
-     - 0.34
-     - 5.53
+     - 1.23
    * - ff
      - -40 C
-     - 1.08
-     - 8.02
+     - 0.20
    * - ff
      - 27 C
-     - 0.79
-     - 7.81
+     - 0.32
    * - ff
      - 125 C
-     - 0.30
-     - 8.58
+     - 0.29
 
 The cco_linearity row (at most 3%) is met at every point, with the worst
-figure at ss and -40 C, and cco_prediction is judged at tt and 27 C only. The
-``signoff run`` inside ``.ci/run`` on the same commit gave the same figures,
-a layout area of 14558 um2 (figure cco.area_um2) and a cco_sigma of 0.0115
-over 30 mismatch samples at tt (stretch row, at most 0.03).
+figure at ss and -40 C. cco_prediction reads 4.02% at tt and 27 C (at most
+10%). The row cco_linearity_low_supply reads 1.06% at ss and 0.98% at
+ss_crossed, both at 1.1 V and -40 C. The input operating point keeps V(IIN)
+between 0.158 V (sf, -40 C, 200 nA) and 0.242 V, and the cascode at least
+0.222 V (sf, -40 C, 5 uA). cco_sigma reads 0.0183 over 30 mismatch samples at
+tt (stretch row, at most 0.03). The layout area is 4997 um2 (figure
+cco.area_um2).
+

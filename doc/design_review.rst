@@ -189,15 +189,19 @@ These came from runs of the first CCO on its extracted netlist.
      - ``make crossings`` (the table in the CCO guide, section Crossings of
        supply, process and passives), and cco_linearity_low_supply in
        ``signoff run``.
-     - Fixed. The crossing table reads at most @WORST_TSF@ at tt, ss and ff.
+     - Fixed. The crossing table reads at most 1.55% (ss, -40 C, 1.2 V); sf reads at most 1.11%, and fs up to 3.50% at 125 C and 1.1 V beside the row at tt, ss and ff.
    * - 12
      - The CCO fills the area row
      - serious
      - The first CCO was 14558 um2 of the 15000 um2 for both oscillators.
      - The mirror is 4 um long now (768 um2 of mirror gate instead of
-       3072 um2). The compact layout is the next repair.
-     - signoff's cco.area_um2.
-     - Open, on the pending list.
+       3072 um2). The cell is drawn in four rows with two shared channels on
+       metal 1, the MIMs over rows and channels alike, and spines beside the
+       block. The sizer estimates the area beside the gate area.
+     - signoff's cco.area_um2 (4997 um2), and ``tests/area.test`` for the
+       estimate (4225 um2) against the drawn cell.
+     - Fixed. The CCO leaves 10003 um2 of the area row for the rest of the
+       pair.
    * - 13
      - Bias faults that no row reads
      - serious
@@ -280,7 +284,7 @@ by working cases through it with schematic runs at every corner, -40 to
    * - R8
      - At 125 C and 200 nA at fs and ff the diode PMOS has only about 47 mV
        across it, so the copy carries more than the input.
-     - minor. It bends the low end upward at fs (up to 2.90% at 1.1 V and
+     - minor. It bends the low end upward at fs (up to 3.50% at 1.1 V and
        125 C, given beside the row). ff stays under 0.6%.
      - The crossing table. Open, on the pending list.
    * - R9
