@@ -285,7 +285,7 @@ by working cases through it with schematic runs at every corner, -40 to
      - At 125 C and 200 nA at fs and ff the diode PMOS has only about 47 mV
        across it, so the copy carries more than the input.
      - minor. It bends the low end upward at fs (up to 3.50% at 1.1 V and
-       125 C, given beside the row). ff stays under 0.6%.
+       125 C, given beside the row). ff stays under 1%.
      - The crossing table. Open, on the pending list.
    * - R9
      - The Schmitt stage draws crowbar peaks of 26 to 84 uA near each trip.
