@@ -146,10 +146,13 @@ proc write_deck {folder corner celsius devices title} {
             }
             append size " nf=$nf"
             set circuits [list linear saturation leakage [expr {$role eq "native" ? "native" : "diode"}]]
+            if {$role in {nstarve pstarve}} {
+                set circuits [lrange $circuits 0 2]
+            }
             foreach circuit $circuits {
                 set node ${circuit}_$index
                 set source V${circuit}_$index
-                if {$role eq "pmos"} {
+                if {[char::is_pmos $role]} {
                     set gate pgate
                     set rail rail
                 } else {
@@ -158,10 +161,10 @@ proc write_deck {folder corner celsius devices title} {
                 }
                 if {$circuit eq "diode"} {
                     lappend lines "$source $gate $node 0" "X${circuit}_$index $node $node $rail $rail $model $size"
-                    set sign [expr {$role eq "pmos" ? -1 : 1}]
+                    set sign [expr {[char::is_pmos $role] ? -1 : 1}]
                 } else {
                     set bias [dict get $drains $circuit]
-                    if {$role eq "pmos"} {
+                    if {[char::is_pmos $role]} {
                         lappend lines "$source $node rail -$bias"
                         set sign 1
                     } else {
@@ -375,7 +378,12 @@ proc measure {folder corner celsius probes devices} {
                 dict set figures $name kp [char::current_factor $gates [dict get $curves saturation] $w $l [expr {$vth + $low}] [expr {$vth + $high}]]
                 dict set figures $name ioff_1v2 [expr {abs([char::value_at $gates [dict get $curves saturation] 0.0])}]
                 dict set figures $name ioff_0v42 [expr {abs([char::value_at $gates [dict get $curves leakage] 0.0])}]
-                if {$role eq "native"} {
+                if {$role in {nstarve pstarve}} {
+                    set linear_drain [dict get $::drains linear]
+                    dict for {figure value} [char::on_figures $gates [dict get $curves saturation] [dict get $curves linear] $linear_drain] {
+                        dict set figures $name $figure $value
+                    }
+                } elseif {$role eq "native"} {
                     dict set figures $name vgs_200n [char::crossing $gates [dict get $curves native] 200e-9]
                     dict set figures $name vgs_5u [char::crossing $gates [dict get $curves native] 5e-6]
                     dict set figures $name id_vgs0 [char::value_at $gates [dict get $curves native] 0.0]
@@ -660,6 +668,12 @@ set header {
 #                 to VDD in 100 us (V)
 # trip_1v2        the same at VDD 1.2 V
 # trip_1v3        the same at VDD 1.3 V
+# id_on_1v2       starving device |Id| at |Vgs| 1.2 V and |Vds| 1.2 V
+# g_on_1v2        starving device |Id| / |Vds| at |Vgs| 1.2 V and |Vds| 0.1 V
+# id_on_1v1       the same pair at |Vgs| 1.1 V and 1.3 V, with the drain
+# g_on_1v1        kept at 1.2 V and 0.1 V
+# id_on_1v3
+# g_on_1v3
 }
 set text [string trimleft $header \n]
 append text "\nset sky130_devices \{\n[char::format_table $table]\n\}\n"

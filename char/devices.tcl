@@ -1,6 +1,6 @@
 # Geometries for the device table
 
-# Geometries marked batch 2 are simulated in a deck of their own. The
+# Geometries marked batch 2 or 3 are simulated in decks of their own. The
 # picoampere leakage figures sit below the solver's absolute tolerance and
 # move in the last digit whenever a deck gains devices, so later additions
 # go into a new batch to keep the earlier figures as they were.
@@ -79,3 +79,9 @@ lappend devices {name mim_w22_l22            model sky130_fd_pr__cap_mim_m3_1  w
 # It drives a w by l inverter as its load, and is run in a trip point deck
 # of its own at every corner and temperature.
 lappend devices {name schmitt_w0p84          model sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1 role schmitt feedback 0.42 pmos_model sky130_fd_pr__pfet_01v8_lvt}
+
+# Add the ring clock's starving devices, stage switches and enable pull-up
+lappend devices {name starve_n_w0p42_l20     model sky130_fd_pr__nfet_01v8_lvt w 0.42 l 20   nf 1 role nstarve batch 3}
+lappend devices {name starve_p_w0p42_l20     model sky130_fd_pr__pfet_01v8_lvt w 0.42 l 20   nf 1 role pstarve batch 3}
+lappend devices {name ring_n_w0p84_l1        model sky130_fd_pr__nfet_01v8_lvt w 0.84 l 1    nf 1 role nswitch batch 3}
+lappend devices {name enable_p_w1_l0p5       model sky130_fd_pr__pfet_01v8     w 1    l 0.5  nf 1 role pswitch batch 3}

@@ -6,6 +6,7 @@ namespace eval char {
     variable mismatch_corner tt
     variable mismatch_celsius 27
     variable mismatch_seeds 30
+    variable on_supplies {1v1 1.1 1v2 1.2 1v3 1.3}
 }
 
 # Read a wrdata table into a dict of column name to values
@@ -275,8 +276,49 @@ proc char::figures {role {corner ""} {celsius ""}} {
         schmitt {
             return {trip_1v1 trip_1v2 trip_1v3}
         }
+        nswitch - pswitch {
+            return [concat $transistor vgs_diode_200n vgs_diode_5u]
+        }
+        nstarve - pstarve {
+            return [concat $transistor [on_names]]
+        }
     }
     error "unknown device role \"$role\""
+}
+
+# Tell a PMOS role from an NMOS one
+proc char::is_pmos {role} {
+    return [expr {$role in {pmos pswitch pstarve}}]
+}
+
+# Name the full-drive figures of a starving device, one pair per supply
+proc char::on_names {} {
+    variable on_supplies
+    set names {}
+    dict for {label supply} $on_supplies {
+        lappend names id_on_$label g_on_$label
+    }
+    return $names
+}
+
+# Read the full-drive current and conductance of a starving device
+#
+# Its gate sits at a rail, so |Vgs| is the supply. The saturation curve
+# gives the current at |Vds| 1.2 V and the linear curve the conductance at
+# |Vds| 0.1 V, at each supply of the range.
+proc char::on_figures {gates saturation linear linear_drain} {
+    variable on_supplies
+    set figures {}
+    dict for {label supply} $on_supplies {
+        set current [value_at $gates $saturation $supply]
+        set conductance [expr {[value_at $gates $linear $supply] / $linear_drain}]
+        if {!($current > 0) || !($conductance > 0)} {
+            error "no current at full gate drive of [format %g $supply] V"
+        }
+        dict set figures id_on_$label $current
+        dict set figures g_on_$label $conductance
+    }
+    return $figures
 }
 
 # Check that every expected figure is a finite number

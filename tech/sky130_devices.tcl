@@ -34,6 +34,12 @@
 #                 to VDD in 100 us (V)
 # trip_1v2        the same at VDD 1.2 V
 # trip_1v3        the same at VDD 1.3 V
+# id_on_1v2       starving device |Id| at |Vgs| 1.2 V and |Vds| 1.2 V
+# g_on_1v2        starving device |Id| / |Vds| at |Vgs| 1.2 V and |Vds| 0.1 V
+# id_on_1v1       the same pair at |Vgs| 1.1 V and 1.3 V, with the drain
+# g_on_1v1        kept at 1.2 V and 0.1 V
+# id_on_1v3
+# g_on_1v3
 
 set sky130_devices {
     cut_p_w0p84_l0p35 {
@@ -142,6 +148,33 @@ set sky130_devices {
             -40 {early_200n 2.1132 early_5u 4.69178 ioff_0v42 4.55323e-13 ioff_1v2 1.24716e-12 kp 8.59891e-05 n 2.23798 vgs_diode_200n 0.525187 vgs_diode_5u 0.707209 vth 0.61088}
             27 {early_200n 2.52539 early_5u 5.25277 ioff_0v42 2.06349e-11 ioff_1v2 2.92099e-11 kp 5.91226e-05 n 1.86036 sigma_vth 0.00238059 vgs_diode_200n 0.389529 vgs_diode_5u 0.603068 vth 0.486422}
             125 {early_200n 3.09619 early_5u 5.71212 ioff_0v42 5.62418e-09 ioff_1v2 7.34223e-09 kp 3.97763e-05 n 1.64511 vgs_diode_200n 0.20886 vgs_diode_5u 0.453568 vth 0.316322}
+        }
+    }
+    enable_p_w1_l0p5 {
+        ff {
+            -40 {ioff_0v42 4.29999e-13 ioff_1v2 1.21185e-12 kp 7.63887e-05 n 2.43156 vgs_diode_200n 1.01056 vgs_diode_5u 1.24571 vth 1.01937}
+            27 {ioff_0v42 4.30041e-13 ioff_1v2 1.2119e-12 kp 6.07137e-05 n 2.06128 vgs_diode_200n 0.879747 vgs_diode_5u 1.15454 vth 0.889397}
+            125 {ioff_0v42 7.21052e-13 ioff_1v2 1.538e-12 kp 4.63469e-05 n 1.64209 vgs_diode_200n 0.690059 vgs_diode_5u 1.01242 vth 0.700895}
+        }
+        fs {
+            -40 {ioff_0v42 4.29999e-13 ioff_1v2 1.21183e-12 kp 7.21035e-05 n 2.43399 vgs_diode_200n 0.96922 vgs_diode_5u 1.20997 vth 0.976903}
+            27 {ioff_0v42 4.3015e-13 ioff_1v2 1.212e-12 kp 5.74871e-05 n 2.06728 vgs_diode_200n 0.838935 vgs_diode_5u 1.11929 vth 0.847591}
+            125 {ioff_0v42 1.18463e-12 ioff_1v2 2.04148e-12 kp 4.39997e-05 n 1.6493 vgs_diode_200n 0.65013 vgs_diode_5u 0.978147 vth 0.66021}
+        }
+        sf {
+            -40 {ioff_0v42 4.29999e-13 ioff_1v2 1.21183e-12 kp 7.13085e-05 n 2.43386 vgs_diode_200n 1.09046 vgs_diode_5u 1.3308 vth 1.09879}
+            27 {ioff_0v42 4.30003e-13 ioff_1v2 1.21184e-12 kp 5.63646e-05 n 2.06632 vgs_diode_200n 0.960585 vgs_diode_5u 1.24161 vth 0.96998}
+            125 {ioff_0v42 4.78973e-13 ioff_1v2 1.26569e-12 kp 4.28496e-05 n 1.6498 vgs_diode_200n 0.772236 vgs_diode_5u 1.10199 vth 0.783236}
+        }
+        ss {
+            -40 {ioff_0v42 4.29999e-13 ioff_1v2 1.21185e-12 kp 6.7381e-05 n 2.43652 vgs_diode_200n 1.04856 vgs_diode_5u 1.29458 vth 1.05593}
+            27 {ioff_0v42 4.30015e-13 ioff_1v2 1.21186e-12 kp 5.34126e-05 n 2.07166 vgs_diode_200n 0.919146 vgs_diode_5u 1.20588 vth 0.927712}
+            125 {ioff_0v42 5.59613e-13 ioff_1v2 1.35225e-12 kp 4.07041e-05 n 1.65686 vgs_diode_200n 0.731619 vgs_diode_5u 1.06722 vth 0.742002}
+        }
+        tt {
+            -40 {ioff_0v42 4.29999e-13 ioff_1v2 1.21183e-12 kp 7.1801e-05 n 2.4339 vgs_diode_200n 1.02977 vgs_diode_5u 1.27019 vth 1.03777}
+            27 {ioff_0v42 4.30025e-13 ioff_1v2 1.21186e-12 kp 5.6993e-05 n 2.06657 vgs_diode_200n 0.899669 vgs_diode_5u 1.18024 vth 0.908699}
+            125 {ioff_0v42 6.22664e-13 ioff_1v2 1.42369e-12 kp 4.34702e-05 n 1.64936 vgs_diode_200n 0.71107 vgs_diode_5u 1.03983 vth 0.721616}
         }
     }
     inverter_n_w0p42_l0p35 {
@@ -1251,6 +1284,33 @@ set sky130_devices {
             125 {early_200n 8.30862 early_5u 4.97197 ioff_0v42 1.80566e-09 ioff_1v2 2.07183e-09 kp 3.15122e-05 n 1.64838 vgs_diode_200n 0.284739 vgs_diode_5u 0.656062 vth 0.301014}
         }
     }
+    ring_n_w0p84_l1 {
+        ff {
+            -40 {ioff_0v42 4.33116e-13 ioff_1v2 1.21452e-12 kp 0.000319085 n 1.45264 vgs_diode_200n 0.505595 vgs_diode_5u 0.692494 vth 0.48071}
+            27 {ioff_0v42 1.06706e-12 ioff_1v2 2.08388e-12 kp 0.000226046 n 1.39958 vgs_diode_200n 0.456751 vgs_diode_5u 0.67305 vth 0.426096}
+            125 {ioff_0v42 6.1911e-11 ioff_1v2 8.09007e-11 kp 0.000157909 n 1.3773 vgs_diode_200n 0.391791 vgs_diode_5u 0.648032 vth 0.352049}
+        }
+        fs {
+            -40 {ioff_0v42 4.30276e-13 ioff_1v2 1.2104e-12 kp 0.000293602 n 1.45417 vgs_diode_200n 0.567205 vgs_diode_5u 0.758455 vth 0.54295}
+            27 {ioff_0v42 5.26147e-13 ioff_1v2 1.34149e-12 kp 0.000208246 n 1.39808 vgs_diode_200n 0.518657 vgs_diode_5u 0.740402 vth 0.48865}
+            125 {ioff_0v42 1.50781e-11 ioff_1v2 2.0147e-11 kp 0.000145411 n 1.37451 vgs_diode_200n 0.454463 vgs_diode_5u 0.717278 vth 0.415502}
+        }
+        sf {
+            -40 {ioff_0v42 4.34407e-13 ioff_1v2 1.21637e-12 kp 0.000299524 n 1.45526 vgs_diode_200n 0.49654 vgs_diode_5u 0.687428 vth 0.47111}
+            27 {ioff_0v42 1.25517e-12 ioff_1v2 2.3385e-12 kp 0.000211992 n 1.39849 vgs_diode_200n 0.447776 vgs_diode_5u 0.668905 vth 0.416651}
+            125 {ioff_0v42 7.42514e-11 ioff_1v2 9.66419e-11 kp 0.000147982 n 1.3745 vgs_diode_200n 0.38319 vgs_diode_5u 0.644813 vth 0.343115}
+        }
+        ss {
+            -40 {ioff_0v42 4.30388e-13 ioff_1v2 1.21056e-12 kp 0.00027499 n 1.4574 vgs_diode_200n 0.558256 vgs_diode_5u 0.75384 vth 0.533418}
+            27 {ioff_0v42 5.53601e-13 ioff_1v2 1.37849e-12 kp 0.000194827 n 1.39724 vgs_diode_200n 0.509804 vgs_diode_5u 0.736851 vth 0.479284}
+            125 {ioff_0v42 1.79167e-11 ioff_1v2 2.37526e-11 kp 0.000135891 n 1.37179 vgs_diode_200n 0.446013 vgs_diode_5u 0.71483 vth 0.406681}
+        }
+        tt {
+            -40 {ioff_0v42 4.31106e-13 ioff_1v2 1.2116e-12 kp 0.000296855 n 1.45463 vgs_diode_200n 0.531817 vgs_diode_5u 0.722818 vth 0.506983}
+            27 {ioff_0v42 7.12016e-13 ioff_1v2 1.59568e-12 kp 0.000210283 n 1.39824 vgs_diode_200n 0.483168 vgs_diode_5u 0.704538 vth 0.452609}
+            125 {ioff_0v42 3.33729e-11 ioff_1v2 4.37978e-11 kp 0.00014677 n 1.37448 vgs_diode_200n 0.418783 vgs_diode_5u 0.680949 vth 0.379273}
+        }
+    }
     schmitt_w0p84 {
         ff {
             -40 {trip_1v1 0.756534 trip_1v2 0.806419 trip_1v3 0.854638}
@@ -1276,6 +1336,60 @@ set sky130_devices {
             -40 {trip_1v1 0.744092 trip_1v2 0.795516 trip_1v3 0.845461}
             27 {trip_1v1 0.741817 trip_1v2 0.791089 trip_1v3 0.838443}
             125 {trip_1v1 0.737829 trip_1v2 0.784853 trip_1v3 0.831133}
+        }
+    }
+    starve_n_w0p42_l20 {
+        ff {
+            -40 {g_on_1v1 4.64992e-06 g_on_1v2 5.44385e-06 g_on_1v3 6.20205e-06 id_on_1v1 1.38405e-06 id_on_1v2 1.85371e-06 id_on_1v3 2.38826e-06 ioff_0v42 4.30268e-13 ioff_1v2 1.21034e-12 kp 0.000310211 n 1.42528 vth 0.43535}
+            27 {g_on_1v1 3.40054e-06 g_on_1v2 3.91911e-06 g_on_1v3 4.4157e-06 id_on_1v1 1.10951e-06 id_on_1v2 1.45097e-06 id_on_1v3 1.83641e-06 ioff_0v42 4.69133e-13 ioff_1v2 1.2572e-12 kp 0.000211816 n 1.37237 vth 0.383822}
+            125 {g_on_1v1 2.41543e-06 g_on_1v2 2.73069e-06 g_on_1v3 3.03303e-06 id_on_1v1 8.91984e-07 id_on_1v2 1.13281e-06 id_on_1v3 1.40152e-06 ioff_0v42 3.27007e-12 ioff_1v2 4.50441e-12 kp 0.000146898 n 1.3498 vth 0.313687}
+        }
+        fs {
+            -40 {g_on_1v1 3.65962e-06 g_on_1v2 4.3581e-06 g_on_1v3 5.02617e-06 id_on_1v1 1.00071e-06 id_on_1v2 1.37417e-06 id_on_1v3 1.80384e-06 ioff_0v42 4.30024e-13 ioff_1v2 1.21003e-12 kp 0.000273043 n 1.43281 vth 0.498133}
+            27 {g_on_1v1 2.70598e-06 g_on_1v2 3.16356e-06 g_on_1v3 3.60251e-06 id_on_1v1 8.15693e-07 id_on_1v2 1.08958e-06 id_on_1v3 1.40167e-06 ioff_0v42 4.35815e-13 ioff_1v2 1.21702e-12 kp 0.000186303 n 1.37746 vth 0.447465}
+            125 {g_on_1v1 1.94571e-06 g_on_1v2 2.22532e-06 g_on_1v3 2.49393e-06 id_on_1v1 6.68392e-07 id_on_1v2 8.63701e-07 id_on_1v3 1.08332e-06 ioff_0v42 1.08824e-12 ioff_1v2 1.97358e-12 kp 0.000128892 n 1.35393 vth 0.378954}
+        }
+        sf {
+            -40 {g_on_1v1 4.24055e-06 g_on_1v2 4.95746e-06 g_on_1v3 5.6433e-06 id_on_1v1 1.27915e-06 id_on_1v2 1.7087e-06 id_on_1v3 2.19743e-06 ioff_0v42 4.30339e-13 ioff_1v2 1.21043e-12 kp 0.000278991 n 1.43322 vth 0.430519}
+            27 {g_on_1v1 3.09768e-06 g_on_1v2 3.56609e-06 g_on_1v3 4.01538e-06 id_on_1v1 1.02347e-06 id_on_1v2 1.33556e-06 id_on_1v3 1.68776e-06 ioff_0v42 4.75875e-13 ioff_1v2 1.26534e-12 kp 0.000190455 n 1.37743 vth 0.379626}
+            125 {g_on_1v1 2.19795e-06 g_on_1v2 2.48287e-06 g_on_1v3 2.75654e-06 id_on_1v1 8.21132e-07 id_on_1v2 1.04108e-06 id_on_1v3 1.28649e-06 ioff_0v42 3.53885e-12 ioff_1v2 4.81615e-12 kp 0.0001321 n 1.35358 vth 0.310621}
+        }
+        ss {
+            -40 {g_on_1v1 3.2955e-06 g_on_1v2 3.91766e-06 g_on_1v3 4.51396e-06 id_on_1v1 9.13862e-07 id_on_1v2 1.25107e-06 id_on_1v3 1.63891e-06 ioff_0v42 4.3003e-13 ioff_1v2 1.21004e-12 kp 0.000242385 n 1.44208 vth 0.49408}
+            27 {g_on_1v1 2.43342e-06 g_on_1v2 2.84123e-06 g_on_1v3 3.23322e-06 id_on_1v1 7.43244e-07 id_on_1v2 9.90382e-07 id_on_1v3 1.27195e-06 ioff_0v42 4.36678e-13 ioff_1v2 1.21806e-12 kp 0.000165313 n 1.38337 vth 0.444139}
+            125 {g_on_1v1 1.74752e-06 g_on_1v2 1.99694e-06 g_on_1v3 2.23702e-06 id_on_1v1 6.07606e-07 id_on_1v2 7.83717e-07 id_on_1v3 9.8177e-07 ioff_0v42 1.13763e-12 ioff_1v2 2.03087e-12 kp 0.000114326 n 1.35835 vth 0.376921}
+        }
+        tt {
+            -40 {g_on_1v1 3.94833e-06 g_on_1v2 4.65586e-06 g_on_1v3 5.33262e-06 id_on_1v1 1.13494e-06 id_on_1v2 1.53595e-06 id_on_1v3 1.99462e-06 ioff_0v42 4.3009e-13 ioff_1v2 1.21011e-12 kp 0.000276226 n 1.43295 vth 0.464294}
+            27 {g_on_1v1 2.90052e-06 g_on_1v2 3.36342e-06 g_on_1v3 3.80744e-06 id_on_1v1 9.16049e-07 id_on_1v2 1.20871e-06 id_on_1v3 1.54052e-06 ioff_0v42 4.46351e-13 ioff_1v2 1.22972e-12 kp 0.000188485 n 1.37742 vth 0.413516}
+            125 {g_on_1v1 2.07087e-06 g_on_1v2 2.35309e-06 g_on_1v3 2.62419e-06 id_on_1v1 7.42329e-07 id_on_1v2 9.49753e-07 id_on_1v3 1.18206e-06 ioff_0v42 1.86336e-12 ioff_1v2 2.8727e-12 kp 0.000130539 n 1.35374 vth 0.344762}
+        }
+    }
+    starve_p_w0p42_l20 {
+        ff {
+            -40 {g_on_1v1 9.63737e-07 g_on_1v2 1.23622e-06 g_on_1v3 1.53707e-06 id_on_1v1 2.69933e-07 id_on_1v2 3.91906e-07 id_on_1v3 5.45154e-07 ioff_0v42 4.32532e-13 ioff_1v2 1.21256e-12 kp 6.0707e-05 n 2.19215 vth 0.498623}
+            27 {g_on_1v1 8.7482e-07 g_on_1v2 1.07246e-06 g_on_1v3 1.28615e-06 id_on_1v1 2.94262e-07 id_on_1v2 4.01381e-07 id_on_1v3 5.30898e-07 ioff_0v42 1.55434e-12 ioff_1v2 2.34454e-12 kp 3.96598e-05 n 1.85498 vth 0.364696}
+            125 {g_on_1v1 8.01632e-07 g_on_1v2 9.43686e-07 g_on_1v3 1.09474e-06 id_on_1v1 3.37203e-07 id_on_1v2 4.3368e-07 id_on_1v3 5.46169e-07 ioff_0v42 1.50021e-10 ioff_1v2 1.51768e-10 kp 2.59478e-05 n 1.65715 vth 0.180006}
+        }
+        fs {
+            -40 {g_on_1v1 9.06312e-07 g_on_1v2 1.14747e-06 g_on_1v3 1.4174e-06 id_on_1v1 2.79745e-07 id_on_1v2 3.96792e-07 id_on_1v3 5.43509e-07 ioff_0v42 4.54995e-13 ioff_1v2 1.23516e-12 kp 4.8638e-05 n 2.22202 vth 0.440378}
+            27 {g_on_1v1 8.23014e-07 g_on_1v2 1.00144e-06 g_on_1v3 1.19639e-06 id_on_1v1 2.98895e-07 id_on_1v2 4.01538e-07 id_on_1v3 5.25441e-07 ioff_0v42 5.47272e-12 ioff_1v2 6.28051e-12 kp 3.31408e-05 n 1.88032 vth 0.311914}
+            125 {g_on_1v1 7.55496e-07 g_on_1v2 8.86038e-07 g_on_1v3 1.02589e-06 id_on_1v1 3.35391e-07 id_on_1v2 4.27309e-07 id_on_1v3 5.34271e-07 ioff_0v42 3.45315e-10 ioff_1v2 3.4747e-10 kp 2.2549e-05 n 1.66953 vth 0.134526}
+        }
+        sf {
+            -40 {g_on_1v1 5.39378e-07 g_on_1v2 7.64505e-07 g_on_1v3 1.00113e-06 id_on_1v1 1.00878e-07 id_on_1v2 1.69313e-07 id_on_1v3 2.57287e-07 ioff_0v42 4.3e-13 ioff_1v2 1.21e-12 kp 7.53702e-05 n 2.13505 vth 0.74707}
+            27 {g_on_1v1 5.61312e-07 g_on_1v2 7.27125e-07 g_on_1v3 9.00344e-07 id_on_1v1 1.33578e-07 id_on_1v2 1.99102e-07 id_on_1v3 2.79423e-07 ioff_0v42 4.30921e-13 ioff_1v2 1.21093e-12 kp 4.93489e-05 n 1.81042 vth 0.617175}
+            125 {g_on_1v1 5.75654e-07 g_on_1v2 6.96937e-07 g_on_1v3 8.22299e-07 id_on_1v1 1.8154e-07 id_on_1v2 2.4557e-07 id_on_1v3 3.20529e-07 ioff_0v42 1.39682e-12 ioff_1v2 2.18138e-12 kp 3.22593e-05 n 1.63393 vth 0.438785}
+        }
+        ss {
+            -40 {g_on_1v1 5.49476e-07 g_on_1v2 7.516e-07 g_on_1v3 9.69984e-07 id_on_1v1 1.16576e-07 id_on_1v2 1.86036e-07 id_on_1v3 2.75055e-07 ioff_0v42 4.30002e-13 ioff_1v2 1.21e-12 kp 6.37438e-05 n 2.17059 vth 0.694893}
+            27 {g_on_1v1 5.48891e-07 g_on_1v2 6.99888e-07 g_on_1v3 8.59979e-07 id_on_1v1 1.43748e-07 id_on_1v2 2.08628e-07 id_on_1v3 2.87859e-07 ioff_0v42 4.33769e-13 ioff_1v2 1.21378e-12 kp 4.24875e-05 n 1.83501 vth 0.571597}
+            125 {g_on_1v1 5.50244e-07 g_on_1v2 6.62269e-07 g_on_1v3 7.79274e-07 id_on_1v1 1.84952e-07 id_on_1v2 2.46986e-07 id_on_1v3 3.19498e-07 ioff_0v42 2.65078e-12 ioff_1v2 3.43514e-12 kp 2.8508e-05 n 1.64513 vth 0.402183}
+        }
+        tt {
+            -40 {g_on_1v1 7.5471e-07 g_on_1v2 9.92361e-07 g_on_1v3 1.25153e-06 id_on_1v1 1.85198e-07 id_on_1v2 2.79302e-07 id_on_1v3 3.9821e-07 ioff_0v42 4.30075e-13 ioff_1v2 1.21008e-12 kp 6.36053e-05 n 2.18028 vth 0.596075}
+            27 {g_on_1v1 7.12084e-07 g_on_1v2 8.86594e-07 g_on_1v3 1.07325e-06 id_on_1v1 2.1253e-07 id_on_1v2 2.97348e-07 id_on_1v3 4.00136e-07 ioff_0v42 4.99049e-13 ioff_1v2 1.27943e-12 kp 4.16824e-05 n 1.84418 vth 0.466875}
+            125 {g_on_1v1 6.77768e-07 g_on_1v2 8.04947e-07 g_on_1v3 9.38905e-07 id_on_1v1 2.56019e-07 id_on_1v2 3.34427e-07 id_on_1v3 4.25844e-07 ioff_0v42 2.10188e-11 ioff_1v2 2.18943e-11 kp 2.74565e-05 n 1.65085 vth 0.289004}
         }
     }
     switch_n_w0p42_l0p5 {

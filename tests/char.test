@@ -111,6 +111,41 @@ test table-2 {a value that is not a number fails the table} -body {
     char::check_table {mim_w22_l22 {tt {27 {cap nan}}}} $devices tt 27
 } -returnCodes error -result {missing values: mim_w22_l22 tt 27 cap}
 
+test on-1 {a starving device reads its current at |Vgs| = 1.1, 1.2, 1.3 V and its conductance at |Vds| 0.1 V} -body {
+    set gates [sweep]
+    set saturation [square_law $gates 0.4 200e-6 0.42 20]
+    set linear [lmap current $saturation {expr {0.25 * $current}}]
+    set figures [char::on_figures $gates $saturation $linear 0.1]
+    set hand {}
+    foreach supply {1.1 1.2 1.3} {
+        set current [expr {1e-15 + 0.5 * 200e-6 * 0.42 / 20 * ($supply - 0.4) ** 2}]
+        lappend hand [expr {abs([dict get $figures id_on_[string map {. v} $supply]] / $current - 1.0) < 1e-6}] \
+            [expr {abs([dict get $figures g_on_[string map {. v} $supply]] / (2.5 * $current) - 1.0) < 1e-6}]
+    }
+    list [lsort [dict keys $figures]] $hand
+} -result {{g_on_1v1 g_on_1v2 g_on_1v3 id_on_1v1 id_on_1v2 id_on_1v3} {1 1 1 1 1 1}}
+
+test on-2 {a starving device without current at full drive fails} -body {
+    set gates [sweep]
+    set off [lmap gate $gates {expr {0.0}}]
+    char::on_figures $gates $off $off 0.1
+} -returnCodes error -result {no current at full gate drive of 1.1 V}
+
+test on-3 {a sweep that stops short of 1.3 V fails} -body {
+    char::on_figures {0.0 0.6 1.2} {0 1e-7 1e-6} {0 1e-8 1e-7} 0.1
+} -returnCodes error -result {1.3 is outside the sweep}
+
+test roles-1 {the ring's roles take the polarity and figures they need} -body {
+    list [char::is_pmos pstarve] [char::is_pmos pswitch] [char::is_pmos nstarve] [char::is_pmos nswitch] \
+        [lrange [char::figures nstarve] 5 end] [lrange [char::figures pswitch] 5 end]
+} -result {1 1 0 0 {id_on_1v1 g_on_1v1 id_on_1v2 g_on_1v2 id_on_1v3 g_on_1v3} {vgs_diode_200n vgs_diode_5u}}
+
+test table-9 {a starving device without g_on_1v3 fails the table} -body {
+    set devices {{name starve_n_w0p42_l20 model sky130_fd_pr__nfet_01v8_lvt w 0.42 l 20 nf 1 role nstarve}}
+    set figures {vth 0.4 kp 2e-4 n 1.4 ioff_1v2 1e-12 ioff_0v42 4e-13 id_on_1v1 1e-6 g_on_1v1 3e-6 id_on_1v2 1.2e-6 g_on_1v2 3.4e-6 id_on_1v3 1.4e-6}
+    char::check_table [list starve_n_w0p42_l20 [list tt [list 27 $figures]]] $devices tt 27
+} -returnCodes error -result {missing values: starve_n_w0p42_l20 tt 27 g_on_1v3}
+
 test table-3 {the table is written with sorted keys} -body {
     char::format_table {b {tt {125 {vth 0.3} 27 {vth 0.4 kp 1.234567891e-4}}} a {ss {-40 {cap 1e-12}}}}
 } -result {    a {

@@ -155,7 +155,7 @@ test views-deck-title {each SPICE deck starts with a title comment naming its be
         if {[file extension $name] ne ".sp"} continue
         string match "\\* [file rootname $name]: *" [lindex [split [views_test::view $name] \n] 0]
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test views-ports {the cco subcircuit has the ports VDD VSS EN IIN OUT in that order} -body {
     set views_test::ports
@@ -265,6 +265,45 @@ test views-lvt-length {every lvt device is at least 0.35 um long} -body {
     }
     list [llength [lmap device $views_test::instances {expr {[views_test::is_lvt $device] ? 1 : [continue]}}]] $short
 } -match glob -result {[1-9]* {}}
+
+lassign [views_test::parse_subcircuit [views_test::view ring_clock.spice]] views_test::ring_ports views_test::ring_instances
+
+test views-ring-ports {the ring_clock subcircuit has the ports VDD VSS EN CLK in that order} -body {
+    set views_test::ring_ports
+} -result {VDD VSS EN CLK}
+
+test views-ring-lvt-length {every lvt device of the ring is at least 1 um long} -body {
+    set short {}
+    foreach device [views_test::transistors $views_test::ring_instances] {
+        if {[views_test::is_lvt $device] && [dict get $device parameters l] < 1.0} {
+            lappend short "[dict get $device name] L=[dict get $device parameters l]"
+        }
+    }
+    set short
+} -result {}
+
+test views-ring-starving {every device gated from a rail is a starving device of one width, at both rails of each stage} -body {
+    set widths {}
+    set count 0
+    foreach device [views_test::transistors $views_test::ring_instances] {
+        if {[lindex [dict get $device nodes] 1] in {VDD VSS}} {
+            incr count
+            lappend widths [dict get $device parameters w]
+        }
+    }
+    list $count [lsort -unique $widths]
+} -result {10 0.42}
+
+test views-ring-loads {each of the odd count of stage outputs carries one cap_mim_m3_1 to VSS} -body {
+    set outputs {}
+    foreach device $views_test::ring_instances {
+        if {[string match *cap_mim_m3_1 [dict get $device model]]} {
+            lassign [dict get $device nodes] top bottom
+            lappend outputs $top:$bottom
+        }
+    }
+    list [llength $outputs] [expr {[llength $outputs] % 2}] [lsort $outputs]
+} -result {5 1 {CLK:VSS S1:VSS S2:VSS S3:VSS S4:VSS}}
 
 test views-no-multiplier {no SPICE view uses an m= multiplier} -body {
     set found {}

@@ -1,4 +1,4 @@
-# CCO sweep figures
+# Bench figures
 namespace eval riot::measure {}
 
 # Space sweep currents evenly in log(I), both ends included
@@ -98,4 +98,76 @@ proc riot::measure::predictions {table vdd corner temperature} {
         }
     }
     return -code error "prediction: none at $vdd V, $corner and $temperature C"
+}
+
+# Read the one line a clock bench prints under a tag, refusing anything garbled
+proc riot::measure::tagged_line {text tag count} {
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} continue
+        if {$found ne ""} {
+            return -code error "clock: '$tag' is printed twice"
+        }
+        set values [lrange $words 1 end]
+        if {[llength $values] != $count} {
+            return -code error "clock: cannot read '[string trim $line]'"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                return -code error "clock: '[string trim $line]' holds '$value', not a number"
+            }
+        }
+        set found $values
+    }
+    if {$found eq ""} {
+        return -code error "clock: no '$tag' line; the ring did not run through the measured periods"
+    }
+    return $found
+}
+
+# Work out the clock frequency from a bench's output
+#
+# The bench prints the first and last measured rising edges and the times at
+# which the last measured period passed 90% and 10% of the supply. Both swing
+# times must fall inside the window, so a ring that stalls or only wobbles
+# around mid-supply has no frequency.
+proc riot::measure::clock_frequency {text} {
+    lassign [tagged_line $text clock_edges 3] periods first last
+    lassign [tagged_line $text clock_swing 2] top bottom
+    if {$periods != round($periods) || $periods < 1} {
+        return -code error "clock: $periods measured periods is not a positive count"
+    }
+    if {!($first > 0) || !($last > $first)} {
+        return -code error "clock: the last edge at $last s does not follow the first at $first s"
+    }
+    foreach {name time} [list 90% $top 10% $bottom] {
+        if {!($time > $first) || !($time < $last)} {
+            return -code error "clock: the last period's $name crossing at $time s lies outside $first to $last s"
+        }
+    }
+    return [expr {$periods / ($last - $first)}]
+}
+
+# Find the clock prediction for one supply, corner, passive corner and temperature
+proc riot::measure::clock_prediction {table vdd corner passive temperature} {
+    foreach supply [dict keys $table] {
+        if {abs($supply - $vdd) > 1e-6 || ![dict exists $table $supply $corner $passive]} continue
+        foreach key [dict keys [dict get $table $supply $corner $passive]] {
+            if {abs($key - $temperature) < 1e-6} {
+                return [dict get $table $supply $corner $passive $key]
+            }
+        }
+    }
+    return -code error "clock: no prediction at $vdd V, $corner with $passive passives and $temperature C"
+}
+
+# Return the deviation of a prediction from the simulated frequency, in percent
+proc riot::measure::clock_error {predicted simulated} {
+    foreach value [list $predicted $simulated] {
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            return -code error "clock: '$value' is not a positive frequency"
+        }
+    }
+    return [expr {100.0 * abs($predicted - $simulated) / $simulated}]
 }

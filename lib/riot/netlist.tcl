@@ -2,6 +2,7 @@
 namespace eval riot::netlist {
     variable models {
         nfet     sky130_fd_pr__nfet_01v8
+        pfet     sky130_fd_pr__pfet_01v8
         nfet_lvt sky130_fd_pr__nfet_01v8_lvt
         pfet_lvt sky130_fd_pr__pfet_01v8_lvt
         native   sky130_fd_pr__nfet_03v3_nvt

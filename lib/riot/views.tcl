@@ -4,6 +4,9 @@ namespace eval riot::views {
     variable settle_time 1.5e-6
     variable settle_periods 2
     variable measure_periods 5
+    variable ring_ports {VDD VSS EN CLK}
+    variable passives {nominal tt high ss low ff}
+    variable enable_delay 1e-6
 }
 
 # Space the sweep points evenly in log(I), both ends included
@@ -238,6 +241,86 @@ proc riot::views::input_op {spec specName} {
     return [join $lines \n]\n
 }
 
+# Predict the clock at every supply, corner, passive corner and temperature
+proc riot::views::ring_predictions {sizes spec} {
+    variable passives
+    set table [dict create]
+    foreach vdd [riot::ring::supplies $spec] {
+        foreach corner [dict get $spec corners] {
+            dict for {passive table_corner} $passives {
+                foreach temperature [dict get $spec temperatures] {
+                    dict set table [number $vdd] $corner $passive $temperature \
+                        [number [riot::ring::predict $sizes $corner $temperature $vdd $table_corner]]
+                }
+            }
+        }
+    }
+    return $table
+}
+
+# Write the ring's sizing report beside its netlist
+proc riot::views::ring_report {sizes spec specName devices} {
+    set lines [list [stamp # $specName] "# Ring clock sizes and predicted frequency" ""]
+    foreach key {stages starve_width starve_length load_side} {
+        lappend lines [format "%-14s %s" $key [dict get $sizes $key]]
+    }
+    lappend lines [format "%-14s %.3g pF at tt" load [expr {1e12 * [riot::ring::load $sizes tt 27]}]]
+    lappend lines [format "%-14s %.1f %% of the starving current (%s)" leakage [expr {100.0 * [dict get $sizes leakage]}] [dict get $sizes leakage_at]]
+    lappend lines [format "%-14s %.1f to %.1f kHz at %s V" window [expr {[dict get $sizes slowest] / 1e3}] [expr {[dict get $sizes fastest] / 1e3}] [number [dict get $spec vdd]]]
+    lappend lines [format "%-14s %.0f um2" gate_area [riot::netlist::gate_area $devices]]
+    lappend lines "" "# supply corner temp tpHL tpLH f_clk (us, us, kHz), passives at the corner's own"
+    foreach vdd [riot::ring::supplies $spec] {
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                lassign [riot::ring::delays $sizes $corner $temperature $vdd] falling rising
+                lappend lines [format "%.1f %-3s %4s %.3f %.3f %.1f" $vdd $corner $temperature \
+                    [expr {1e6 * $falling}] [expr {1e6 * $rising}] [expr {[riot::ring::predict $sizes $corner $temperature $vdd] / 1e3}]]
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Write the clock bench: EN rises from a DC state, then a fixed count of periods
+#
+# The run lasts twice the settle and measure periods at the slowest
+# prediction. The swing times prove that the last measured period still
+# reaches both rails, so a ring that stalls mid-supply cannot pass.
+proc riot::views::clock_bench {sizes spec specName} {
+    variable settle_periods
+    variable measure_periods
+    variable enable_delay
+    variable passives
+    set vdd [dict get $spec vdd]
+    set slowest Inf
+    foreach supply [riot::ring::supplies $spec] {
+        foreach corner [dict get $spec corners] {
+            foreach table_corner [dict values $passives] {
+                foreach temperature [dict get $spec temperatures] {
+                    set slowest [expr {min($slowest, [riot::ring::predict $sizes $corner $temperature $supply $table_corner])}]
+                }
+            }
+        }
+    }
+    set period [expr {1.0 / $slowest}]
+    set stop [expr {$enable_delay + 2.0 * ($settle_periods + $measure_periods + 2) * $period}]
+    set first [expr {$settle_periods + 1}]
+    set last [expr {$first + $measure_periods}]
+    set delay [number $enable_delay]
+    set lines [list "* clock: ring clock frequency after EN rises" [stamp * $specName]]
+    lappend lines {VDD vdd 0 {vdd}} "VEN en 0 pwl(0 0 $delay 0 [number [expr {$enable_delay + 10e-9}]] {vdd})"
+    lappend lines {XDUT vdd 0 en clk ring_clock} {.option method=gear} {.control}
+    lappend lines "tran [number [expr {$period / 400.0}]] [number $stop]"
+    lappend lines "meas tran clock_first when v(clk)=[number [expr {0.5 * $vdd}]] rise=$first td=$delay"
+    lappend lines "meas tran clock_last when v(clk)=[number [expr {0.5 * $vdd}]] rise=$last td=$delay"
+    lappend lines "meas tran clock_top when v(clk)=[number [expr {0.9 * $vdd}]] rise=[expr {$last - 1}] td=$delay"
+    lappend lines "meas tran clock_bottom when v(clk)=[number [expr {0.1 * $vdd}]] fall=[expr {$last - 1}] td=$delay"
+    lappend lines "echo \"clock_edges $measure_periods \$&clock_first \$&clock_last\""
+    lappend lines {echo "clock_swing $&clock_top $&clock_bottom"}
+    lappend lines {.endc} {.end}
+    return [join $lines \n]\n
+}
+
 # Size the pair and return every view as a dict of file name and text
 proc riot::views::build {spec specName} {
     variable ports
@@ -252,6 +335,16 @@ proc riot::views::build {spec specName} {
     dict set views cco_sweep.sp [cco_sweep $sizes $spec $specName]
     dict set views cco_point.sp [cco_point $sizes $spec $specName]
     dict set views input_op.sp [input_op $spec $specName]
+
+    # Ring clock
+    variable ring_ports
+    set ring [riot::ring::size $spec]
+    set ring_devices [riot::ring::devices $ring]
+    dict set views ring_clock.spice [riot::netlist::subcircuit ring_clock $ring_ports $ring_devices \
+        "[string range [stamp * $specName] 2 end]\n* Ring clock, current starved at both rails"]
+    dict set views ring_sizes.txt [ring_report $ring $spec $specName $ring_devices]
+    dict set views ring_predict.tcl "[stamp # $specName]\n# Predicted clock frequency: supply, corner, passive corner, temperature\nset ring_predict [list [ring_predictions $ring $spec]]\n"
+    dict set views clock.sp [clock_bench $ring $spec $specName]
     return $views
 }
 
