@@ -17,6 +17,9 @@ layout: views
 	@echo "layout: cco"
 	@$(MAGIC) views/cco_layout.tcl > build/cco.magic.log 2>&1 || { tail -20 build/cco.magic.log; exit 1; }
 	@grep 'riot-layout: wrote\|magic drc' build/cco.magic.log
+	@echo "layout: ring_clock"
+	@$(MAGIC) views/ring_clock_layout.tcl > build/ring_clock.magic.log 2>&1 || { tail -20 build/ring_clock.magic.log; exit 1; }
+	@grep 'riot-layout: wrote\|magic drc' build/ring_clock.magic.log
 
 # Run the project's own tests
 test:

@@ -10,7 +10,7 @@ namespace eval riot::ring {
         side_step       0.5
         sides           {8 40}
         device_load     10e-15
-        wire_load       0
+        wire_load       100e-15
         leakage_share   0.1
         trip_supplies   {1v1 1.1 1v2 1.2 1v3 1.3}
     }

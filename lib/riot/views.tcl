@@ -158,6 +158,33 @@ proc riot::views::cco_layout {devices specName} {
     return [layout_script cco $specName $rows $placed]
 }
 
+# Plan the ring rows: NMOS below, PMOS above, each in stage order
+#
+# The loads lie side by side over both rows, so the two channels sit outside
+# them. Stage order keeps each stage's local nets short enough to share tracks.
+proc riot::views::ring_layout {devices specName} {
+    set lower {tap:psub:VSS}
+    set upper {}
+    set caps {}
+    foreach device $devices {
+        set name X[dict get $device name]
+        switch -glob -- [dict get $device name] {
+            C* {lappend caps $name [dict get $device w]}
+            SN* - TN* - KN {lappend lower $name}
+            default {lappend upper $name}
+        }
+    }
+    lappend upper tap:nwell:VDD
+    set rows [list [list lower down $lower {}] [list upper up $upper {}]]
+    set placed {}
+    set x 0
+    foreach {cap side} $caps {
+        lappend placed [list $cap $x 0 {lower upper} upper]
+        set x [expr {$x + $side + 6}]
+    }
+    return [layout_script ring_clock $specName $rows $placed]
+}
+
 # Write the bench lines that run one current: a fixed count of periods
 #
 # The run lasts twice the settle and measure periods at the slowest
@@ -345,6 +372,7 @@ proc riot::views::build {spec specName} {
     dict set views ring_sizes.txt [ring_report $ring $spec $specName $ring_devices]
     dict set views ring_predict.tcl "[stamp # $specName]\n# Predicted clock frequency: supply, corner, passive corner, temperature\nset ring_predict [list [ring_predictions $ring $spec]]\n"
     dict set views clock.sp [clock_bench $ring $spec $specName]
+    dict set views ring_clock_layout.tcl [ring_layout $ring_devices $specName]
     return $views
 }
 
