@@ -68,10 +68,16 @@ Findings
      - Doubling a single starving device moves the fast-corner clock by only a
        few percent, so it stays inside 160 kHz and the planted fault passes.
      - Every starving device on both rails of every stage takes its width from
-       one parameter of the ring's layout script, and the fault doubles that
-       parameter (about 230 kHz at the fast corner by hand).
-     - The ring clock and its planted fault, which must fail clock_window.
-     - Not built yet.
+       one value of the sizer, which the netlist and the layout script both
+       take, and the fault doubles that value (about 235 kHz at the fast
+       corner by hand). A width changed in the layout script alone makes the
+       layout differ from the schematic, so extraction stops with an error.
+     - The ring clock and its planted fault ``starving_width``, which must
+       fail clock_window, run by ``signoff run signoff/osc_pair.toml --only
+       faults -j 2``.
+     - Fix built. Under the patch the extracted ring ran at 216.4 kHz at ff
+       and -40 C (117.5 kHz without it), and clock_window failed at 6 of its
+       18 points.
    * - 4
      - EN shorted to VDD at the port cannot be caught
      - serious

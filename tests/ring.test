@@ -26,14 +26,15 @@ set ring_test::sizes [riot::ring::size $ring_test::spec]
 
 # Work out one period by hand at a supply of the table
 #
-# C = 2 fF/um2 scaled from the 22 um table capacitor plus 10 fF, Q = C VDD / 2.
+# C is the 22 um table capacitor scaled to the side, plus 10 fF of devices and
+# 100 fF of wiring, and Q = C VDD / 2.
 # Each edge is Q / I plus the ramp term I / (2 g s), where s is the other
 # side's current over C.
 proc ring_test::hand_frequency {corner temperature label vdd side {width 0.42} {passive ""}} {
     if {$passive eq ""} {
         set passive $corner
     }
-    set capacitance [expr {[figure mim_w22_l22 $passive $temperature cap] * $side * $side / 484.0 + 10e-15}]
+    set capacitance [expr {[figure mim_w22_l22 $passive $temperature cap] * $side * $side / 484.0 + 10e-15 + 100e-15}]
     set charge [expr {$capacitance * $vdd / 2.0}]
     set scale [expr {$width / 0.42}]
     set down [expr {$scale * [figure starve_n_w0p42_l20 $corner $temperature id_on_$label]}]

@@ -1,5 +1,8 @@
 # Ring clock sizing
 namespace eval riot::ring {
+    # The wiring load is what the first extracted ring carried on each stage
+    # output, about 50 fF to the rails and 20 to 30 fF to each neighbour,
+    # which moves the opposite way.
     variable settings {
         stages          5
         most_stages     7
@@ -12,7 +15,7 @@ namespace eval riot::ring {
         device_load     10e-15
         wire_load       100e-15
         leakage_share   0.1
-        trip_supplies   {1v1 1.1 1v2 1.2 1v3 1.3}
+        drive_supplies  {1v1 1.1 1v2 1.2 1v3 1.3}
     }
 }
 
@@ -38,7 +41,7 @@ proc riot::ring::enable_geometry {} {
 
 # Interpolate a full-drive figure of a starving device at a supply
 proc riot::ring::drive {geometry corner temperature figure vdd} {
-    set supplies [setting trip_supplies]
+    set supplies [setting drive_supplies]
     set labels [dict keys $supplies]
     set values [dict values $supplies]
     if {$vdd < [lindex $values 0] - 1e-9 || $vdd > [lindex $values end] + 1e-9} {

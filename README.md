@@ -8,8 +8,8 @@ counting window. The sizer reads a specification dict, sizes the circuits from
 design equations and a measured device table, and writes the SPICE netlists,
 the ngspice benches and the Magic layout scripts.
 
-The first release builds the CCO. The ring clock, the top cell `osc_pair` and
-the rest of the plan are listed in `signoff/pending` until they exist.
+The first release builds the CCO and the ring clock. The top cell `osc_pair`
+and the rest of the plan are listed in `signoff/pending` until they exist.
 
 ## Setting up and running
 
@@ -54,6 +54,7 @@ the series native to the CCO). Each ngspice run uses one thread.
 |---|---|
 | cco_sweep, one corner and temperature, 9 points on the extracted netlist | 88 to 127 s |
 | cco_point, one mismatch sample on the extracted netlist | 11 to 13 s |
+| clock, one corner and temperature on the extracted netlist (1 core, 23 Dec 2026, not from `.ci/run`) | about 3 s |
 | `make test` (97 tests passed, 1 known miss skipped) | 108 s |
 | the known-miss run of `tests/iin_cap.test` | 19 s |
 | whole `signoff run signoff/osc_pair.toml` | 724 s on 2 cores |
