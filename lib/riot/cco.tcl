@@ -238,8 +238,11 @@ proc riot::cco::supplies {spec} {
     return [list [expr {$vdd - $tolerance}] $vdd [expr {$vdd + $tolerance}]]
 }
 
-# Return the worst linearity of the mirror's drift alone over the supply range
-proc riot::cco::drift_linearity {sizes spec} {
+# Return the worst linearity of a response over the supplies, corners and temperatures
+#
+# The response is a command that takes the supply, corner, temperature and
+# current and returns the frequency, or a stand-in proportional to it.
+proc riot::cco::worst_linearity {spec response} {
     lassign [dict get $spec input_current] low high
     set worst 0.0
     foreach vdd [supplies $spec] {
@@ -247,13 +250,20 @@ proc riot::cco::drift_linearity {sizes spec} {
             foreach temperature [dict get $spec temperatures] {
                 set points {}
                 foreach current [riot::measure::grid $low $high] {
-                    lappend points [list $current [expr {$current * [mirror_gain $sizes $vdd $corner $temperature $current]}]]
+                    lappend points [list $current [{*}$response $vdd $corner $temperature $current]]
                 }
                 set worst [expr {max($worst, [riot::measure::linearity $points])}]
             }
         }
     }
     return $worst
+}
+
+# Return the worst linearity of the mirror's drift alone over the supply range
+proc riot::cco::drift_linearity {sizes spec} {
+    return [worst_linearity $spec [list apply {{sizes vdd corner temperature current} {
+        expr {$current * [riot::cco::mirror_gain $sizes $vdd $corner $temperature $current]}
+    }} $sizes]]
 }
 
 # Check the headroom rules over every corner, temperature and range end
@@ -453,20 +463,9 @@ proc riot::cco::size {spec} {
 
 # Return the worst predicted linearity over the corners, temperatures and supplies
 proc riot::cco::predicted_linearity {sizes spec} {
-    lassign [dict get $spec input_current] low high
-    set worst 0.0
-    foreach vdd [supplies $spec] {
-        foreach corner [dict get $spec corners] {
-            foreach temperature [dict get $spec temperatures] {
-                set points {}
-                foreach current [riot::measure::grid $low $high] {
-                    lappend points [list $current [predict $sizes $spec $corner $temperature $current $vdd]]
-                }
-                set worst [expr {max($worst, [riot::measure::linearity $points])}]
-            }
-        }
-    }
-    return $worst
+    return [worst_linearity $spec [list apply {{sizes spec vdd corner temperature current} {
+        riot::cco::predict $sizes $spec $corner $temperature $current $vdd
+    }} $sizes $spec]]
 }
 
 # Return the on-resistance of the series native at the threshold crossing
