@@ -8,17 +8,9 @@ proc fail {message} {
 }
 
 # Read the run's output
-foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        fail "$name is not set; run this from signoff's post step"
-    }
+if {[catch {riot::measure::run_log {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD}} text]} {
+    fail $text
 }
-set log [file join $env(SIGNOFF_DIR) run.log]
-if {[catch {open $log} channel]} {
-    fail "cannot read $log"
-}
-set text [read $channel]
-close $channel
 
 # Work out the figures
 if {[catch {

@@ -203,4 +203,17 @@ test post-supply-chosen {the post step takes the predictions of the run's own su
     list [regexp {prediction_error_pct = 0\.0000} [lindex [post $text ss -40 1.1] 1]] [regexp {prediction_error_pct = 0\.0000} [lindex [post $text ss -40 1.3] 1]]
 } -result {1 0}
 
+test post-no-log {a post step whose run left no log fails} -body {
+    set ::env(SIGNOFF_DIR) [file join [::tcltest::temporaryDirectory] no-run-[pid]]
+    riot::measure::run_log {}
+} -returnCodes error -match glob -result {cannot read */run.log}
+
+test post-no-supply {a post step run without SIGNOFF_VDD fails} -body {
+    set saved $::env(SIGNOFF_VDD)
+    unset ::env(SIGNOFF_VDD)
+    set status [catch {riot::measure::run_log SIGNOFF_VDD} message]
+    set ::env(SIGNOFF_VDD) $saved
+    list $status $message
+} -result {1 {SIGNOFF_VDD is not set; run this from signoff's post step}}
+
 cleanupTests

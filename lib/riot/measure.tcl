@@ -171,3 +171,23 @@ proc riot::measure::clock_error {predicted simulated} {
     }
     return [expr {100.0 * abs($predicted - $simulated) / $simulated}]
 }
+
+# Read the log of a signoff bench run, for a post step
+#
+# Every name must be set in the environment, as signoff sets them for a
+# post step; the log is run.log in SIGNOFF_DIR.
+proc riot::measure::run_log {names} {
+    global env
+    foreach name [concat SIGNOFF_DIR $names] {
+        if {![info exists env($name)]} {
+            return -code error "$name is not set; run this from signoff's post step"
+        }
+    }
+    set log [file join $env(SIGNOFF_DIR) run.log]
+    if {[catch {open $log} channel]} {
+        return -code error "cannot read $log"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
