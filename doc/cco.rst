@@ -493,7 +493,7 @@ as IIN reaches 0 V, so the sink cannot pull IIN below ground. EN rises at
 periods on the rising edges of OUT at half the supply. It lets 2 periods
 settle and measures the next 5, and the frequency is 5 divided by their
 length. Each run lasts 1.5 us plus 18 periods at the slowest frequency that
-the sizer predicts for that current over every corner and temperature. A CCO
+the sizer predicts for that current over every corner, temperature and supply. A CCO
 that stalls never reaches its seventh edge, so its measurement fails and the
 run fails with it.
 
@@ -526,10 +526,25 @@ cco_point runs the CCO at 1 uA and prints its frequency.
      - prediction_error_pct
      - cco_prediction, at most 10%
      - tt, 27 C
+   * - cco_sweep
+     - linearity_pct
+     - cco_linearity_low_supply (the project's own), at most 3%
+     - ss and ss_crossed at 1.1 V and -40 C
    * - cco_point
      - freq_mhz
      - cco_sigma (stretch), sigma/mean at most 0.03
      - 30 fixed-seed mismatch samples at tt
+   * - input_op
+     - iin_v
+     - iin_voltage (the project's own), 0.15 to 0.6 V
+     - every corner at -40, 27 and 125 C, 200 nA and 5 uA
+   * - input_op
+     - cascode_vds
+     - cascode_vds (the project's own), at least 0.15 V
+     - every corner at -40, 27 and 125 C, 200 nA and 5 uA
+
+input_op takes the operating point with EN held high from the start, at
+200 nA and then at 5 uA, and prints V(IIN) and V(PG) - V(IIN) after each.
 
 Every row is judged on the netlist that Magic extracts from the layout.
 
