@@ -78,8 +78,9 @@ Findings
      - Fix built. On the first drawing of the ring the patched extracted
        ring ran at 216.4 kHz at ff and -40 C (117.5 kHz without it), and
        clock_window failed at 6 of its 18 points. The ring is now drawn in
-       3703 um2 and runs at 124.7 kHz there, and the fault runs in every
-       ``signoff run``.
+       3703 um2 and runs at 124.7 kHz there, and under the patch the
+       ``signoff run`` of ``.ci/run`` read 229.9 kHz, with 8 of 18 points
+       failing.
    * - 4
      - EN shorted to VDD at the port cannot be caught
      - serious

@@ -379,8 +379,9 @@ read 216.4 kHz at ff and -40 C on the extracted netlist of the patched copy,
 against 235 kHz by hand, and clock_window failed at 6 of its 18 points (99.7
 to 216.4 kHz), so the fault was caught. The fast corner rose by a factor of
 1.84 rather than 2, and the cause of the shortfall was not studied. On the
-present drawing the hand figure is about 249 kHz, and the fault runs in every
-``signoff run``.
+present drawing the hand figure is about 249 kHz, and the ``signoff run`` of
+``.ci/run`` on 23 Dec 2026 read 229.9 kHz there under the patch, with 8 of
+the 18 points over 160 kHz (again 1.84 times the clean figure).
 
 Clock below the CCO
 ~~~~~~~~~~~~~~~~~~~

@@ -54,18 +54,22 @@ a message that names the key, and nothing is written.
 ## Run times
 
 Every figure below comes from one run of `.ci/run` on a clean clone of main,
-held to 2 cores with `taskset -c 0,1`, on 22 Dec 2026 (the commit that added
-the series native to the CCO). Each ngspice run uses one thread.
+held to 2 cores with `taskset -c 0,1`, on 23 Dec 2026 (the commit that
+renewed the hand figure of the starving-width fault). Each ngspice run uses
+one thread, and two ran at once.
 
 | Item | Time |
 |---|---|
-| cco_sweep, one corner and temperature, 9 points on the extracted netlist | 88 to 127 s |
-| cco_point, one mismatch sample on the extracted netlist | 11 to 13 s |
-| clock, one corner and temperature on the extracted netlist (1 core, 23 Dec 2026, not from `.ci/run`) | about 3 s |
-| `make test` (97 tests passed, 1 known miss skipped) | 108 s |
-| the known-miss run of `tests/iin_cap.test` | 19 s |
-| whole `signoff run signoff/osc_pair.toml` | 724 s on 2 cores |
-| whole `.ci/run` | 853 s on 2 cores |
+| cco_sweep, one corner, temperature and supply, 9 points on the extracted netlist | 120 to 174 s |
+| cco_point, one mismatch sample on the extracted netlist | 15 to 21 s |
+| clock, one corner and temperature on the extracted netlist | 1 to 3 s |
+| input_op, one corner and temperature on the extracted netlist | 1 to 16 s |
+| `make test` (251 tests passed, 2 known misses skipped) | 252 s |
+| the known-miss run (iin-cap-20pf, cco-sim-start-run-prediction) | 117 s |
+| whole `signoff run signoff/osc_pair.toml` (spec 1263 s, faults 228 s) | 1492 s on 2 cores |
+| whole `.ci/run` | 1865 s on 2 cores |
 
 The sign-off runs 9 cco_sweep runs for cco_linearity, one more at tt and
-27 C for cco_prediction, and 30 cco_point samples for cco_sigma.
+27 C for cco_prediction, two at 1.1 V for cco_linearity_low_supply, 30
+cco_point samples for cco_sigma, 18 input_op runs, 18 clock runs, and each
+planted fault's row again on its patched copy.
