@@ -219,10 +219,13 @@ These came from runs of the first CCO on its extracted netlist.
      - The input operating point is the bench input_op in signoff, with the
        rows iin_voltage (0.15 to 0.6 V) and cascode_vds (at least 0.15 V) at
        every corner and temperature. Each survivor was run on a patched
-       copy (extracted, 15 points). Doubled XD2 now fails cascode_vds (least
-       Vds 0.131 V at sf, -40 C, 5 uA against 0.216 V) and is a planted
-       fault. Doubled XRF moves V(IIN) by at most 11 mV and doubled XTB by at
-       most 27 mV, and both still pass.
+       copy of the final CCO at all 18 corner and temperature points.
+       Doubled XD2 fails cascode_vds on the extracted netlist (least Vds
+       0.143 V at sf, -40 C, 5 uA against 0.222 V) and is a planted fault.
+       Doubled XRF moves V(IIN) by at most 10 mV and doubled XTB by at most
+       28 mV (least Vds 0.204 V), and both still pass. These two were run on
+       the schematic, because the compact layout plan cannot draw their
+       wider mirror row.
      - The fault replica_mirror_width in ``signoff run``; the patches of all
        three under ``tests/faults/``.
      - XD2 caught. XRF and XTB survive and are on the pending list.
