@@ -320,6 +320,45 @@ by working cases through it with schematic runs at every corner, -40 to
        fs 125 C: the CCO runs; the netlist without the fix does not start at
        tt 27 C). Fixed.
 
+A second helper with no part in them read the damped cascode gate and the
+tie-break of the latch afterwards, with schematic runs at ss and fs at
+-40 C and 1.1 V, tt at 125 C, ff at 125 C and 1.3 V, and power-down at tt
+and 27 C. It found no fault in the tie-break: the two gain-stage outputs were
+never high together in normal running (0 ns over about 270 edges), and the
+CCO left the both-tripped state within about 50 ns in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - R12
+     - After EN rises, VK starts at 0 V and the cascode gate first reaches
+       only half of VF, then creeps as the two MOS resistors slide towards
+       subthreshold. At ss and fs, -40 C, 1.1 V and 5 uA, V(IIN) stays under
+       0.15 V for 25 to 30 us. The frequency settles within 5 us, but only
+       because the bench's sink does not depend on V(IIN) above about 60 mV.
+     - minor. lvt resistors (still at least 1 um long), or a precharge of
+       VK towards VF while EN is low, would speed it up.
+     - The reviewer's runs. Open, on the pending list.
+   * - R13
+     - The damping resistance spreads about tenfold over the corners (about
+       0.4 MOhm at ff, 1.3 V, 125 C, 4.4 MOhm or more at ss, 1.1 V, -40 C),
+       so the lag-lead's pole and zero move by a decade.
+     - minor. The same fix as R12; the 5 pF case was measured at tt, ss and
+       ff at -40 and 125 C at 1.2 V only.
+     - ``bench/iin_capacity.tcl`` at 1.2 V. Open, on the pending list.
+   * - R14
+     - The DC level of the cascode gate against VF, and power-down.
+     - none. VF - VCG is 6 uV at ff, 1.3 V, 125 C, and the CCO draws
+       27.1 nA in power-down at tt and 27 C with a 1 uA sink, the same with
+       the lag-lead removed.
+     - The reviewer's runs. Not a fault.
+
 Second review of the plan
 -------------------------
 
