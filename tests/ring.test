@@ -361,7 +361,7 @@ test clock-post-crossed {a run with the passives low at ss reads the ss, low pre
 test clock-post-stalled {a ring that stalls prints no frequency and fails} -body {
     lassign [ring_test::run_post [ring_test::folder stalled "Error: measure clock_first failed\n"] $ring_test::corner] status output
     list $status [string match *freq_khz* $output] $output
-} -result {1 0 {clock_post: clock: no 'clock_edges' line; the ring did not run through the measured periods}}
+} -result {1 0 {clock_post: clock: no 'clock_edges' line; the run did not reach its measured edges}}
 
 test clock-post-missing {a run without its log fails} -body {
     lassign [ring_test::run_post [ring_test::folder missing ""] $ring_test::corner] status output

@@ -101,27 +101,27 @@ proc riot::measure::predictions {table vdd corner temperature} {
 }
 
 # Read the one line a clock bench prints under a tag, refusing anything garbled
-proc riot::measure::tagged_line {text tag count} {
+proc riot::measure::tagged_line {text tag count {who clock}} {
     set found {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] ne $tag} continue
         if {$found ne ""} {
-            return -code error "clock: '$tag' is printed twice"
+            return -code error "$who: '$tag' is printed twice"
         }
         set values [lrange $words 1 end]
         if {[llength $values] != $count} {
-            return -code error "clock: cannot read '[string trim $line]'"
+            return -code error "$who: cannot read '[string trim $line]'"
         }
         foreach value $values {
             if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                return -code error "clock: '[string trim $line]' holds '$value', not a number"
+                return -code error "$who: '[string trim $line]' holds '$value', not a number"
             }
         }
         set found $values
     }
     if {$found eq ""} {
-        return -code error "clock: no '$tag' line; the ring did not run through the measured periods"
+        return -code error "$who: no '$tag' line; the run did not reach its measured edges"
     }
     return $found
 }
@@ -190,4 +190,61 @@ proc riot::measure::run_log {names} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Work out the frequency of one output from the edges and swing a pair bench printed
+#
+# Both swing crossings of the last measured period must fall inside the
+# window, so an output that stalls or only wobbles has no frequency.
+proc riot::measure::output_frequency {text tag} {
+    lassign [tagged_line $text ${tag}_edges 3 $tag] periods first last
+    lassign [tagged_line $text ${tag}_swing 2 $tag] top bottom
+    if {$periods != round($periods) || $periods < 1} {
+        return -code error "$tag: $periods measured periods is not a positive count"
+    }
+    if {!($first > 0) || !($last > $first)} {
+        return -code error "$tag: the last edge at $last s does not follow the first at $first s"
+    }
+    foreach {name time} [list 90% $top 10% $bottom] {
+        if {!($time > $first) || !($time < $last)} {
+            return -code error "$tag: the last period's $name crossing at $time s lies outside $first to $last s"
+        }
+    }
+    return [expr {$periods / ($last - $first)}]
+}
+
+# Return the CCO frequency over the clock frequency from a pair bench's output
+proc riot::measure::cco_over_clock {text} {
+    set clock [output_frequency $text clock]
+    set cco [output_frequency $text cco]
+    return [expr {$cco / $clock}]
+}
+
+# Return the average supply current over the measured clock periods, in A
+#
+# The bench integrates the VDD source's current, which SPICE counts into
+# the source, so a block that draws current gives a negative charge. The CCO
+# must have toggled inside the window, or the figure would be that of a
+# stalled block.
+proc riot::measure::active_current {text} {
+    riot::measure::output_frequency $text clock
+    lassign [tagged_line $text clock_edges 3 supply] periods first last
+    lassign [tagged_line $text supply_charge 2 supply] charge toggle
+    if {!($toggle > $first) || !($toggle < $last)} {
+        return -code error "supply: the CCO output did not rise between $first and $last s"
+    }
+    set current [expr {-$charge / ($last - $first)}]
+    if {!($current > 0)} {
+        return -code error "supply: the block returns [format %.4g [expr {-$current}]] A to VDD while enabled"
+    }
+    return $current
+}
+
+# Return the supply current with EN low, in A
+proc riot::measure::power_down_current {text} {
+    lassign [tagged_line $text supply_off 1 supply] current
+    if {!($current > 0)} {
+        return -code error "supply: the block returns [format %.4g [expr {-$current}]] A to VDD with EN low"
+    }
+    return $current
 }

@@ -37,11 +37,20 @@ proc riot::netlist::capacitor {listName name top bottom width length {group ""}}
         w [microns $width] l [microns $length] group $group]
 }
 
+# Add one instance of another cell, its nets in that cell's port order
+proc riot::netlist::block {listName name cell nets {group ""}} {
+    upvar 1 $listName devices
+    lappend devices [dict create name $name kind block cell $cell nets $nets group $group]
+}
+
 # Write one device as a SPICE instance line
 proc riot::netlist::instance {device} {
     variable models
-    set model [dict get $models [dict get $device kind]]
     set name X[dict get $device name]
+    if {[dict get $device kind] eq "block"} {
+        return "$name [join [dict get $device nets]] [dict get $device cell]"
+    }
+    set model [dict get $models [dict get $device kind]]
     if {[dict get $device kind] eq "mim"} {
         return "$name [dict get $device top] [dict get $device bottom] $model W=[dict get $device w] L=[dict get $device l]"
     }
@@ -71,7 +80,7 @@ proc riot::netlist::subcircuit {cell ports devices header} {
 proc riot::netlist::gate_area {devices} {
     set area 0.0
     foreach device $devices {
-        if {[dict get $device kind] ne "mim"} {
+        if {[dict get $device kind] ni {mim block}} {
             set area [expr {$area + [dict get $device w] * [dict get $device l]}]
         }
     }

@@ -377,6 +377,13 @@ proc riot::views::build {spec specName} {
     dict set views ring_predict.tcl "[stamp # $specName]\n# Predicted clock frequency: supply, corner, passive corner, temperature\nset ring_predict [list [ring_predictions $ring $spec]]\n"
     dict set views clock.sp [clock_bench $ring $spec $specName]
     dict set views ring_clock_layout.tcl [ring_layout $ring_devices $specName]
+
+    # Top cell
+    set pair_devices [riot::pair::devices]
+    dict set views osc_pair.spice [riot::netlist::subcircuit osc_pair $riot::pair::ports $pair_devices \
+        "[string range [stamp * $specName] 2 end]\n* Oscillator pair: CCO, ring clock, enable and output buffers"]
+    dict set views supply.sp [riot::pair::supply_bench $sizes $ring $spec $specName]
+    dict set views pair.sp [riot::pair::pair_bench $sizes $ring $spec $specName]
     return $views
 }
 

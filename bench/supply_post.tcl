@@ -1,0 +1,23 @@
+# Supply figures from a bench run
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib riot measure.tcl]
+
+proc fail {message} {
+    puts stderr "supply_post: $message"
+    exit 1
+}
+
+# Read the run's output
+if {[catch {riot::measure::run_log {}} text]} {
+    fail $text
+}
+
+# Work out the figures
+if {[catch {
+    set active [riot::measure::active_current $text]
+    set off [riot::measure::power_down_current $text]
+} message]} {
+    fail $message
+}
+puts [format "active_ua = %.4f" [expr {1e6 * $active}]]
+puts [format "power_down_na = %.4f" [expr {1e9 * $off}]]
