@@ -16,6 +16,7 @@ namespace eval riot::pair {
         pair_current   200e-9
         enable_delay   1e-6
         clock_settle   1
+        supply_periods 1
         clock_measure  2
         cco_settle     2
         cco_measure    4
@@ -120,7 +121,7 @@ proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
     set current [setting sink]
     lassign [slowest_periods $cco_sizes $ring_sizes $spec $current] clock cco
     set first [expr {[setting clock_settle] + 1}]
-    set count [setting clock_measure]
+    set count [setting supply_periods]
     set delay [setting enable_delay]
     set stop [expr {$delay + [setting stop_margin] * ($first + $count + 0.5) * $clock}]
     set half [riot::views::number [expr {0.5 * $vdd}]]
@@ -128,11 +129,11 @@ proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
     set bottom [riot::views::number [expr {0.1 * $vdd}]]
     set lines [bench_head "supply: supply current with EN low, and over whole clock periods at [riot::views::number $current] A" $specName $current]
     lappend lines op {let supply_off = -i(vdd)} {echo "supply_off $&supply_off"}
-    lappend lines "tran [riot::views::number [expr {$cco / 200.0}]] [riot::views::number $stop]"
+    lappend lines "tran [riot::views::number [expr {$cco / 100.0}]] [riot::views::number $stop]"
     lappend lines {*}[edges clock clk_out $first $count $half $top $bottom [riot::views::number $delay]]
-    lappend lines {meas tran supply_charge integ i(vdd) from=$&clock_first to=$&clock_last}
+    lappend lines {meas tran supply_integral integ i(vdd) from=$&clock_first to=$&clock_last}
     lappend lines "meas tran cco_inside when v(cco_out)=$half rise=1 td=\$&clock_first"
-    lappend lines {echo "supply_charge $&supply_charge $&cco_inside"}
+    lappend lines {echo "supply_charge $&supply_integral $&cco_inside"}
     lappend lines {.endc} {.end}
     return [join $lines \n]\n
 }
