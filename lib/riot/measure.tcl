@@ -133,20 +133,7 @@ proc riot::measure::tagged_line {text tag count {who clock}} {
 # times must fall inside the window, so a ring that stalls or only wobbles
 # around mid-supply has no frequency.
 proc riot::measure::clock_frequency {text} {
-    lassign [tagged_line $text clock_edges 3] periods first last
-    lassign [tagged_line $text clock_swing 2] top bottom
-    if {$periods != round($periods) || $periods < 1} {
-        return -code error "clock: $periods measured periods is not a positive count"
-    }
-    if {!($first > 0) || !($last > $first)} {
-        return -code error "clock: the last edge at $last s does not follow the first at $first s"
-    }
-    foreach {name time} [list 90% $top 10% $bottom] {
-        if {!($time > $first) || !($time < $last)} {
-            return -code error "clock: the last period's $name crossing at $time s lies outside $first to $last s"
-        }
-    }
-    return [expr {$periods / ($last - $first)}]
+    return [output_frequency $text clock]
 }
 
 # Find the clock prediction for one supply, corner, passive corner and temperature
@@ -192,7 +179,7 @@ proc riot::measure::run_log {names} {
     return $text
 }
 
-# Work out the frequency of one output from the edges and swing a pair bench printed
+# Work out the frequency of one output from the edges and swing a bench printed
 #
 # Both swing crossings of the last measured period must fall inside the
 # window, so an output that stalls or only wobbles has no frequency.

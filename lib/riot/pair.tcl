@@ -98,13 +98,17 @@ proc riot::pair::bench_head {title specName current} {
 }
 
 # Write the edge and swing measures of one output over a count of periods
+#
+# The swing crossings are the first ones after the window opens, so an
+# output that starts either high or low must still cross 90% and then 10% of
+# the supply before the window closes.
 proc riot::pair::edges {tag node first count half top bottom delay} {
     set last [expr {$first + $count}]
     set lines {}
     lappend lines "meas tran ${tag}_first when v($node)=$half rise=$first td=$delay"
     lappend lines "meas tran ${tag}_last when v($node)=$half rise=$last td=$delay"
-    lappend lines "meas tran ${tag}_top when v($node)=$top rise=[expr {$last - 1}] td=$delay"
-    lappend lines "meas tran ${tag}_bottom when v($node)=$bottom fall=[expr {$last - 1}] td=$delay"
+    lappend lines "meas tran ${tag}_top when v($node)=$top rise=1 td=\$&${tag}_first"
+    lappend lines "meas tran ${tag}_bottom when v($node)=$bottom fall=1 td=\$&${tag}_first"
     lappend lines "echo \"${tag}_edges $count \$&${tag}_first \$&${tag}_last\""
     lappend lines "echo \"${tag}_swing \$&${tag}_top \$&${tag}_bottom\""
     return $lines
