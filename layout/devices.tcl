@@ -33,11 +33,17 @@ proc riot::layout::generate {model parameters} {
     if {[dict exists $generated $key]} {
         return [dict get $generated $key]
     }
-    set name [magic::gencell_makecell sky130::$model {*}$parameters]
-    set folder [file join $build mag]
-    cellname filepath $name $folder
-    writeall force $name
-    set drawn [read_mag [file join $folder $name.mag]]
+
+    # Reuse a cell that a block brought along, since the name is a hash of the parameters
+    set name ${model}_[magic::get_gencell_hash [magic::gencell_defaults $model sky130 $parameters]]
+    set path [block_mag $name]
+    if {$path eq {}} {
+        set name [magic::gencell_makecell sky130::$model {*}$parameters]
+        set path [file join $build mag $name.mag]
+        cellname filepath $name [file dirname $path]
+        writeall force $name
+    }
+    set drawn [read_mag $path]
     dict set drawn cell $name
     dict set generated $key $drawn
     return $drawn
@@ -179,7 +185,14 @@ proc riot::layout::make_tap {instance kind} {
     if {$kind ni {psub nwell}} {
         error "$instance: tap kind $kind is neither psub nor nwell"
     }
-    if {![cellname list exists $name]} {
+    set half [expr {$kind eq "psub" ? 0.205 : 0.625}]
+    set geometry [dict create kind tap cell $name tap $kind box [list -$half -$half $half $half]]
+
+    # Leave a block's own copy as it is: Magic has not read it yet, so writing it would empty it
+    if {[block_mag $name] ne {}} {
+        return $geometry
+    }
+    if {[cellname list exists $name] eq "0"} {
         cellname create $name
         pushstack $name
         if {$kind eq "psub"} {
@@ -195,8 +208,19 @@ proc riot::layout::make_tap {instance kind} {
     }
     cellname filepath $name [file join $build mag]
     writeall force $name
-    set half [expr {$kind eq "psub" ? 0.205 : 0.625}]
-    return [dict create kind tap cell $name tap $kind box [list -$half -$half $half $half]]
+    return $geometry
+}
+
+# Return the saved view of a cell that a registered block uses, or nothing
+proc riot::layout::block_mag {name} {
+    variable blocks
+    dict for {cell block} $blocks {
+        set path [file join [dict get $block folder] $name.mag]
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    return {}
 }
 
 # Describe a block drawn earlier by this library
@@ -206,17 +230,81 @@ proc riot::layout::make_block {instance cell} {
         error "$instance: no layout registered for $cell (see use_block)"
     }
     set block [dict get $blocks $cell]
-    return [dict create kind block cell $cell box [dict get $block box] ports [dict get $block ports]]
+    return [dict create kind block cell $cell box [dict get $block box] \
+        ports [dict get $block ports] keepouts [dict get $block keepouts]]
+}
+
+# Read a block's outline, port labels and capacitor keepouts from its .pins file
+proc riot::layout::read_pins {path} {
+    if {![file readable $path]} {
+        error "cannot read the block outline $path: draw the block first"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set where "block outline $path"
+    if {[catch {dict size $text}]} {
+        error "$where: not a list of keys and values"
+    }
+    foreach key {box ports keepouts} {
+        if {![dict exists $text $key]} {
+            error "$where: no $key"
+        }
+    }
+    set box [dict get $text box]
+    if {[llength $box] != 4 || ![numbers $box]} {
+        error "$where: box is not four numbers"
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "$where: box is empty"
+    }
+    set names {}
+    foreach port [dict get $text ports] {
+        if {[llength $port] != 3 || ![numbers [lrange $port 1 2]]} {
+            error "$where: port \"$port\" is not a name and a point"
+        }
+        lassign $port name x y
+        if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} {
+            error "$where: port $name lies outside the box"
+        }
+        if {$name in $names} {
+            error "$where: port $name is listed twice"
+        }
+        lappend names $name
+    }
+    if {$names eq {}} {
+        error "$where: no ports"
+    }
+    set keepouts [dict get $text keepouts]
+    foreach keepout $keepouts {
+        if {[llength $keepout] != 4 || ![numbers $keepout]} {
+            error "$where: keepout \"$keepout\" is not four numbers"
+        }
+    }
+    return [dict create box $box ports [dict get $text ports] keepouts $keepouts]
+}
+
+# Tell whether every item of a list is a number
+proc riot::layout::numbers {items} {
+    foreach item $items {
+        if {![string is double -strict $item]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Register a block laid out earlier, so rows can hold its instances
 proc riot::layout::use_block {cell build_folder} {
     variable blocks
-    set path [file join [file normalize $build_folder] $cell.pins]
-    set handle [open $path]
-    set block [read $handle]
-    close $handle
-    addpath [file join [file normalize $build_folder] mag]
+    set folder [file normalize $build_folder]
+    set block [read_pins [file join $folder $cell.pins]]
+    dict set block folder [file join $folder mag]
+    if {![file exists [file join $folder mag $cell.mag]]} {
+        error "block $cell: [file join $folder mag $cell.mag] is missing"
+    }
+    addpath [file join $folder mag]
     dict set blocks $cell $block
-    say "block $cell: [llength [dict get $block ports]] ports"
+    say "block $cell: [llength [dict get $block ports]] ports, [llength [dict get $block keepouts]] capacitor keepouts"
 }

@@ -71,6 +71,7 @@ proc riot::layout::row_box {row} {
 proc riot::layout::row {name members args} {
     variable circuit
     variable devices
+    variable caps
     variable rows
     variable row_order
     variable thick_gap
@@ -115,8 +116,16 @@ proc riot::layout::row {name members args} {
     }
     set low 1e9
     set high -1e9
+    set tallest 0
     set kinds {}
     dict for {member geometry} $made {
+        lassign [dict get $geometry box] x1 y1 x2 y2
+        if {[dict get $geometry kind] eq "block"} {
+            set tallest [expr {max($tallest, $y2 - $y1)}]
+        } else {
+            set low [expr {min($low, $y1)}]
+            set high [expr {max($high, $y2)}]
+        }
         switch [dict get $geometry kind] {
             mos {
                 switch -glob [dict get $geometry model] {
@@ -128,10 +137,12 @@ proc riot::layout::row {name members args} {
             tap {lappend kinds [expr {[dict get $geometry tap] eq "nwell" ? "p" : "tap"}]}
             default {lappend kinds [dict get $geometry kind]}
         }
-        lassign [dict get $geometry box] x1 y1 x2 y2
-        set low [expr {min($low, $y1)}]
-        set high [expr {max($high, $y2)}]
     }
+    if {$high < $low} {
+        set low 0
+        set high 0
+    }
+    set height [expr {max($high - $low, $tallest)}]
 
     # Find each member's span and each net's span along the row
     set x [dict get $options -x]
@@ -211,12 +222,20 @@ proc riot::layout::row {name members args} {
     }
 
     # Place the members and list their pins
+    #
+    # Devices and taps share one centre line, and a block keeps its edge on
+    # the row's channel side, so the devices beside a tall block sit next to
+    # the channel too.
     set cursor $x
     foreach member $members space $gaps {
         set geometry [dict get $made $member]
         lassign [dict get $geometry box] x1 y1 x2 y2
         set center_x [expr {$cursor - $x1}]
-        set center_y [expr {$y - $low}]
+        if {[dict get $geometry kind] eq "block"} {
+            set center_y [expr {$side eq "down" ? $y - $y1 : $y + $height - $y2}]
+        } else {
+            set center_y [expr {$side eq "down" ? $y - $low : $y + $height - $high}]
+        }
         set terminals [place_member $member $geometry $center_x $center_y]
         switch [dict get $geometry kind] {
             mos {
@@ -227,9 +246,21 @@ proc riot::layout::row {name members args} {
                 set roles [list body [lindex [dict get $geometry nets] 0] metal2]
             }
             block {
+                set ports [dict get $geometry ports]
+                set nets [dict get $geometry nets]
+                if {[llength $ports] != [llength $nets]} {
+                    error "$member: [dict get $geometry cell] has [llength $ports] port labels but the netlist gives [llength $nets] nets"
+                }
                 set roles {}
-                foreach port [dict get $geometry ports] net [dict get $geometry nets] {
+                foreach port $ports net $nets {
                     lappend roles [lindex $port 0] $net metal3
+                }
+
+                # Keep via stacks clear of the block's capacitors
+                set index 0
+                foreach keepout [dict get $geometry keepouts] {
+                    set moved [shift $keepout $center_x $center_y]
+                    dict set caps $member/[incr index] [dict create box $moved guarded $moved]
                 }
             }
         }
@@ -244,7 +275,7 @@ proc riot::layout::row {name members args} {
         dict set devices $member $geometry
         set cursor [expr {$cursor + $x2 - $x1 + $space}]
     }
-    set row_box [list $x $y $cursor [expr {$y + $high - $low}]]
+    set row_box [list $x $y $cursor [expr {$y + $height}]]
     dict set rows $name [dict create side $side box $row_box keepout $row_box \
         reserve [dict get $options -reserve] tracks [dict get $options -tracks]]
     lappend row_order $name

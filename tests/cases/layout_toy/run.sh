@@ -16,6 +16,16 @@ magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magic
 }
 grep '^riot-layout:' build/layout_toy.magic.log
 
-# Judge DRC, LVS and extraction
+# Draw a cell that holds the toy as a block, with its LEF
+echo "block_toy: drawing with Magic"
+magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+    tests/cases/layout_toy/block_toy.tcl > build/block_toy.magic.log 2>&1 || {
+    cat build/block_toy.magic.log
+    echo "block_toy: Magic failed"
+    exit 1
+}
+grep '^riot-layout:' build/block_toy.magic.log
+
+# Judge DRC, LVS, extraction and the LEF
 echo "layout_toy: running signoff"
-signoff run tests/cases/layout_toy/layout_toy.toml --only drc,lvs,pex
+signoff run tests/cases/layout_toy/layout_toy.toml --only drc,lvs,pex,lef
