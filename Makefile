@@ -11,7 +11,8 @@ all: views layout
 views:
 	tclsh bin/riot-sizer $(SPEC) -o views
 
-# Draw each cell with Magic and write its GDS into build/gds
+# Draw each cell with Magic, the blocks before the top, and write its GDS into build/gds
+# and the top's LEF into build/lef
 layout: views
 	@mkdir -p build
 	@echo "layout: cco"
@@ -20,6 +21,9 @@ layout: views
 	@echo "layout: ring_clock"
 	@$(MAGIC) views/ring_clock_layout.tcl > build/ring_clock.magic.log 2>&1 || { tail -20 build/ring_clock.magic.log; exit 1; }
 	@grep 'riot-layout: wrote\|magic drc' build/ring_clock.magic.log
+	@echo "layout: osc_pair"
+	@$(MAGIC) views/osc_pair_layout.tcl > build/osc_pair.magic.log 2>&1 || { tail -20 build/osc_pair.magic.log; exit 1; }
+	@grep 'riot-layout: wrote\|magic drc' build/osc_pair.magic.log
 
 # Run the project's own tests
 test:

@@ -41,11 +41,11 @@ proc riot::layout::finish {gds_path} {
     return $errors
 }
 
-# Write the cell's LEF abstract
+# Write the cell's LEF abstract, with a first comment line when one is given
 #
 # Pins are the port labels, and each metal layer is one obstruction over
 # everything else drawn on it, so that a router keeps to the labels.
-proc riot::layout::write_lef {path} {
+proc riot::layout::write_lef {path {comment {}}} {
     variable top
     set path [file normalize $path]
     file mkdir [file dirname $path]
@@ -53,6 +53,15 @@ proc riot::layout::write_lef {path} {
     lef write [file rootname $path] -hide
     if {![file exists $path]} {
         error "Magic wrote no LEF for $top at $path"
+    }
+    if {$comment ne {}} {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set handle [open $path w]
+        fconfigure $handle -translation lf
+        puts -nonewline $handle "# $comment\n$text"
+        close $handle
     }
     say "wrote $path"
 }

@@ -441,5 +441,39 @@ test views-input-op-garbled {a garbled control line fails} -body {
     views_test::operating_points [string map {{echo "iin_v = $&iin_v"} {echo "iin_v $&iin_v"}} [views_test::view input_op.sp]]
 } -returnCodes error -result {unexpected control line 'echo "iin_v $&iin_v"'}
 
+test views-pair-layout {the top's layout script registers cco and ring_clock before its rows and writes the LEF after the GDS} -body {
+    set lines [split [views_test::view osc_pair_layout.tcl] \n]
+    set order [lmap pattern {{use_block cco } {use_block ring_clock } {layout::row ring } {layout::row oscillator } {layout::finish } {layout::write_lef .*osc_pair.lef}} {
+        lsearch -regexp $lines $pattern
+    }]
+    list [expr {-1 ni $order}] [expr {$order eq [lsort -integer $order]}]
+} -result {1 1}
+
+test views-pair-enable {the enable buffer drives ENI, the enable of both oscillators} -body {
+    lassign [views_test::parse_subcircuit [views_test::view osc_pair.spice]] ports instances
+    set found {}
+    foreach instance $instances {
+        set nodes [dict get $instance nodes]
+        switch [dict get $instance name] {
+            XNEB - XPEB {lappend found [lindex $nodes 0]}
+            XCCO - XRING {lappend found [lindex $nodes 2]}
+        }
+    }
+    set found
+} -result {ENI ENI ENI ENI}
+
+source [file join $views_test::root lib riot sizer.tcl]
+
+test views-pair-plan-missing {a top plan that leaves out a device of the netlist fails} -body {
+    set devices [lrange [riot::pair::devices] 0 end-1]
+    riot::views::pair_layout $devices $views_test::specName
+} -returnCodes error -result {osc_pair layout: the row plan and the device list differ}
+
+test views-pair-plan-extra {a top plan that misses a device added to the netlist fails} -body {
+    set devices [riot::pair::devices]
+    riot::netlist::transistor devices SPARE nfet VSS VSS VSS VSS 0.42 0.15
+    riot::views::pair_layout $devices $views_test::specName
+} -returnCodes error -result {osc_pair layout: the row plan and the device list differ}
+
 file delete -force $views_test::scratch
 ::tcltest::cleanupTests

@@ -72,7 +72,10 @@ proc riot::views::report {sizes spec specName devices} {
 }
 
 # Write the Magic layout script of a cell from its row plan
-proc riot::views::layout_script {cell specName rows caps} {
+#
+# Blocks are cells drawn earlier, read from their own build folders. With
+# lef set, Magic also writes the cell's LEF abstract into build/lef.
+proc riot::views::layout_script {cell specName rows caps {blocks {}} {lef 0}} {
     set lines [list [stamp # $specName] "# Layout of $cell, run by Magic from the project root" ""]
     lappend lines {source [file join layout lib.tcl]}
     lappend lines {set build [file normalize [expr {[info exists env(RIOT_BUILD)] ? $env(RIOT_BUILD) : "build"}]]}
@@ -81,6 +84,13 @@ proc riot::views::layout_script {cell specName rows caps} {
     lappend lines "    # Read the schematic"
     lappend lines "    set circuit \[riot::layout::read_spice \[file join \$views $cell.spice\] $cell\]"
     lappend lines "    riot::layout::begin $cell \[file join \$build $cell\] \$circuit" ""
+    if {$blocks ne {}} {
+        lappend lines "    # Register the cells drawn before"
+        foreach block $blocks {
+            lappend lines "    riot::layout::use_block $block \[file join \$build $block\]"
+        }
+        lappend lines ""
+    }
     set previous ""
     foreach row $rows {
         lassign $row name side members options
@@ -101,6 +111,9 @@ proc riot::views::layout_script {cell specName rows caps} {
     lappend lines "" "    # Route, check and write"
     lappend lines "    riot::layout::route"
     lappend lines "    set errors \[riot::layout::finish \[file join \$build gds $cell.gds\]\]"
+    if {$lef} {
+        lappend lines "    riot::layout::write_lef \[file join \$build lef $cell.lef\] \"Written by Magic from views/${cell}_layout.tcl in make layout; do not edit\""
+    }
     lappend lines "\} message\]\} \{"
     lappend lines "    puts stderr \"$cell layout: \$::errorInfo\""
     lappend lines "    exit 1"
@@ -187,6 +200,30 @@ proc riot::views::ring_layout {devices specName} {
         set x [expr {$x + $side + 6}]
     }
     return [layout_script ring_clock $specName $rows $placed]
+}
+
+# Plan the top cell's rows: the ring below, the CCO above it with the buffers beside it
+#
+# Both rows face one channel between them. The enable buffer sits left of
+# the CCO, where the enable inputs of both oscillators are, and the output
+# buffers sit right of it, where the CCO output and the ring's clock are.
+# The CCO row starts right of the ring's labels so that no two metal4 stubs
+# meet in the channel.
+proc riot::views::pair_layout {devices specName} {
+    set lower {XRING}
+    set upper {tap:psub:VSS XNEA XNEB XPEB XPEA XCCO XNOA XNOB XPOB XPOA
+               XSN1 XSN2 XSNF XNOC XPOC XSPF XSP2 XSP1 tap:nwell:VDD}
+
+    # Check that the plan places every device exactly once
+    set listed [lmap device $devices {string cat X [dict get $device name]}]
+    set planned [lsearch -all -inline -not -glob [concat $lower $upper] tap:*]
+    if {[lsort $planned] ne [lsort $listed]} {
+        return -code error "osc_pair layout: the row plan and the device list differ"
+    }
+    set rows [list \
+        [list ring up $lower {}] \
+        [list oscillator down $upper {-share 1 -x 2 -same 0 -gap 0.5 -tracks 10 -spacing 0.3}]]
+    return [layout_script osc_pair $specName $rows {} {cco ring_clock} 1]
 }
 
 # Write the bench lines that run one current: a fixed count of periods
@@ -384,6 +421,7 @@ proc riot::views::build {spec specName} {
         "[string range [stamp * $specName] 2 end]\n* Oscillator pair: CCO, ring clock, enable and output buffers"]
     dict set views supply.sp [riot::pair::supply_bench $sizes $ring $spec $specName]
     dict set views pair.sp [riot::pair::pair_bench $sizes $ring $spec $specName]
+    dict set views osc_pair_layout.tcl [pair_layout $pair_devices $specName]
     return $views
 }
 

@@ -23,6 +23,11 @@ with tcltest), the sky130A kit under `$PDK_ROOT`, and the sign-off command
     make all      # size the default spec specs/sky130_1v2.tcl, write views/ and draw every layout into build/
     make test     # run the project's own tests; the last line reads "N passed, N failed"
 
+`make layout` draws `cco` and `ring_clock` first, because `osc_pair` places
+them from their build folders, and then writes `build/lef/osc_pair.lef`. After
+a change to the top cell's layout, copy that file to `lef/osc_pair.lef`, since
+sign-off fails when the committed LEF differs from the rebuilt one.
+
 `make crossings` runs the CCO's sweep on its extracted netlist at every
 crossing of supply (1.1, 1.2 and 1.3 V), process, passive corner and
 temperature, outside CI, and writes `build/crossings.txt`.
@@ -45,6 +50,7 @@ a message that names the key, and nothing is written.
 | char/, tech/ | the device characterisation script and the table it writes |
 | views/ | netlists, benches, predictions and layout scripts written by the sizer (committed, regenerated in CI) |
 | layout/ | the Magic layout library that the layout scripts use |
+| lef/ | the LEF abstract of `osc_pair` as Magic writes it (committed, compared with the rebuilt one) |
 | bench/ | post-processing of bench output and the project's own ngspice runs |
 | cells/ | port lists of cells that are not built yet |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
