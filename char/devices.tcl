@@ -85,3 +85,11 @@ lappend devices {name starve_n_w0p42_l20     model sky130_fd_pr__nfet_01v8_lvt w
 lappend devices {name starve_p_w0p42_l20     model sky130_fd_pr__pfet_01v8_lvt w 0.42 l 20   nf 1 role pstarve batch 3}
 lappend devices {name ring_n_w0p84_l1        model sky130_fd_pr__nfet_01v8_lvt w 0.84 l 1    nf 1 role nswitch batch 3}
 lappend devices {name enable_p_w1_l0p5       model sky130_fd_pr__pfet_01v8     w 1    l 0.5  nf 1 role pswitch batch 3}
+
+# Add the latch and gain stage PMOS at their drawn widths
+#
+# The lvt PMOS leakage at L 0.35 um is far from proportional to width (0.42,
+# 0.84 and 1 um leak about the same), and these devices carry most of the
+# power-down current, so the leakage sum reads them at their own widths.
+lappend devices {name latch_p_w2p52_l0p35    model sky130_fd_pr__pfet_01v8_lvt w 2.52 l 0.35 nf 1 role pswitch batch 4}
+lappend devices {name gain_p_w1p26_l0p35     model sky130_fd_pr__pfet_01v8_lvt w 1.26 l 0.35 nf 1 role pswitch batch 4}

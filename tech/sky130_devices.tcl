@@ -177,6 +177,33 @@ set sky130_devices {
             125 {ioff_0v42 6.22664e-13 ioff_1v2 1.42369e-12 kp 4.34702e-05 n 1.64936 vgs_diode_200n 0.71107 vgs_diode_5u 1.03983 vth 0.721616}
         }
     }
+    gain_p_w1p26_l0p35 {
+        ff {
+            -40 {ioff_0v42 3.25043e-10 ioff_1v2 7.6634e-10 kp 5.53425e-05 n 2.22733 vgs_diode_200n 0.280218 vgs_diode_5u 0.518786 vth 0.347339}
+            27 {ioff_0v42 2.0865e-08 ioff_1v2 4.64189e-08 kp 3.98529e-05 n 1.90611 vgs_diode_200n 0.158321 vgs_diode_5u 0.428491 vth 0.216702}
+            125 {ioff_0v42 4.47233e-07 ioff_1v2 8.07406e-07 kp 2.81123e-05 n 1.74021 vgs_diode_200n 0.0429574 vgs_diode_5u 0.308078 vth 0.0390823}
+        }
+        fs {
+            -40 {ioff_0v42 2.17137e-09 ioff_1v2 5.05357e-09 kp 4.7497e-05 n 2.26702 vgs_diode_200n 0.227199 vgs_diode_5u 0.477024 vth 0.288529}
+            27 {ioff_0v42 6.60699e-08 ioff_1v2 1.40443e-07 kp 3.43507e-05 n 1.92974 vgs_diode_200n 0.110761 vgs_diode_5u 0.389795 vth 0.158911}
+            125 {ioff_0v42 8.34325e-07 ioff_1v2 1.36735e-06 kp 2.43478e-05 n 1.74814 vgs_diode_200n 0.0284383 vgs_diode_5u 0.279408 vth -0.0181353}
+        }
+        sf {
+            -40 {ioff_0v42 4.49302e-13 ioff_1v2 1.25499e-12 kp 6.7172e-05 n 2.13404 vgs_diode_200n 0.539257 vgs_diode_5u 0.759631 vth 0.625565}
+            27 {ioff_0v42 1.85294e-11 ioff_1v2 4.14725e-11 kp 4.97764e-05 n 1.84436 vgs_diode_200n 0.409503 vgs_diode_5u 0.663577 vth 0.493287}
+            125 {ioff_0v42 5.52085e-09 ioff_1v2 1.15432e-08 kp 3.5308e-05 n 1.70216 vgs_diode_200n 0.238083 vgs_diode_5u 0.527691 vth 0.314539}
+        }
+        ss {
+            -40 {ioff_0v42 5.60529e-13 ioff_1v2 1.51084e-12 kp 6.17056e-05 n 2.17142 vgs_diode_200n 0.48934 vgs_diode_5u 0.717235 vth 0.570847}
+            27 {ioff_0v42 7.81256e-11 ioff_1v2 1.71857e-10 kp 4.4795e-05 n 1.86377 vgs_diode_200n 0.360248 vgs_diode_5u 0.623555 vth 0.439704}
+            125 {ioff_0v42 1.46965e-08 ioff_1v2 3.01029e-08 kp 3.13434e-05 n 1.70751 vgs_diode_200n 0.190721 vgs_diode_5u 0.490025 vth 0.261738}
+        }
+        tt {
+            -40 {ioff_0v42 7.33302e-12 ioff_1v2 1.73008e-11 kp 5.96279e-05 n 2.19837 vgs_diode_200n 0.384124 vgs_diode_5u 0.61696 vth 0.459339}
+            27 {ioff_0v42 1.48612e-09 ioff_1v2 3.30334e-09 kp 4.28034e-05 n 1.88446 vgs_diode_200n 0.257394 vgs_diode_5u 0.524663 vth 0.328501}
+            125 {ioff_0v42 9.4924e-08 ioff_1v2 1.88779e-07 kp 2.99244e-05 n 1.72381 vgs_diode_200n 0.101331 vgs_diode_5u 0.395102 vth 0.150768}
+        }
+    }
     inverter_n_w0p42_l0p35 {
         ff {
             -40 {ioff_0v42 4.33561e-13 ioff_1v2 1.21514e-12 kp 0.000268858 n 1.48376 vgs_diode_200n 0.507173 vgs_diode_5u 0.678166 vth 0.497209}
@@ -364,6 +391,33 @@ set sky130_devices {
             -40 {early_200n 0.760199 early_5u 1.46417 ioff_0v42 4.09943e-12 ioff_1v2 9.91673e-12 kp 5.82056e-05 n 2.18982 vgs_diode_200n 0.403416 vgs_diode_5u 0.663351 vth 0.455596}
             27 {early_200n 0.853405 early_5u 1.57961 ioff_0v42 9.72629e-10 ioff_1v2 2.20834e-09 kp 4.22812e-05 n 1.84972 sigma_vth 0.0159797 vgs_diode_200n 0.277775 vgs_diode_5u 0.578622 vth 0.32329}
             125 {early_200n 1.01614 early_5u 1.60644 ioff_0v42 6.9343e-08 ioff_1v2 1.41414e-07 kp 2.96502e-05 n 1.66507 vgs_diode_200n 0.11851 vgs_diode_5u 0.456241 vth 0.142021}
+        }
+    }
+    latch_p_w2p52_l0p35 {
+        ff {
+            -40 {ioff_0v42 6.72347e-10 ioff_1v2 1.60923e-09 kp 5.80598e-05 n 2.24531 vgs_diode_200n 0.250297 vgs_diode_5u 0.453077 vth 0.358107}
+            27 {ioff_0v42 3.77035e-08 ioff_1v2 8.53832e-08 kp 4.08319e-05 n 1.98016 vgs_diode_200n 0.131905 vgs_diode_5u 0.354526 vth 0.23052}
+            125 {ioff_0v42 7.61469e-07 ioff_1v2 1.42031e-06 kp 2.85446e-05 n 1.8534 vgs_diode_200n 0.0295558 vgs_diode_5u 0.230279 vth 0.0589589}
+        }
+        fs {
+            -40 {ioff_0v42 3.45437e-09 ioff_1v2 8.15905e-09 kp 5.13584e-05 n 2.2767 vgs_diode_200n 0.202649 vgs_diode_5u 0.409941 vth 0.304325}
+            27 {ioff_0v42 1.0646e-07 ioff_1v2 2.32119e-07 kp 3.62154e-05 n 1.99718 vgs_diode_200n 0.0904974 vgs_diode_5u 0.313805 vth 0.177251}
+            125 {ioff_0v42 1.37228e-06 ioff_1v2 2.34178e-06 kp 2.54398e-05 n 1.86127 vgs_diode_200n 0.018654 vgs_diode_5u 0.199404 vth 0.00610324}
+        }
+        sf {
+            -40 {ioff_0v42 5.71517e-13 ioff_1v2 1.54464e-12 kp 7.00945e-05 n 2.15624 vgs_diode_200n 0.495407 vgs_diode_5u 0.688573 vth 0.621518}
+            27 {ioff_0v42 7.71069e-11 ioff_1v2 1.74381e-10 kp 5.10568e-05 n 1.92858 vgs_diode_200n 0.366039 vgs_diode_5u 0.583945 vth 0.492595}
+            125 {ioff_0v42 1.457e-08 ioff_1v2 3.0927e-08 kp 3.60016e-05 n 1.82395 vgs_diode_200n 0.195386 vgs_diode_5u 0.442604 vth 0.320072}
+        }
+        ss {
+            -40 {ioff_0v42 1.13434e-12 ioff_1v2 2.85509e-12 kp 6.60106e-05 n 2.18308 vgs_diode_200n 0.449573 vgs_diode_5u 0.646931 vth 0.571682}
+            27 {ioff_0v42 2.57863e-10 ioff_1v2 5.74575e-10 kp 4.71131e-05 n 1.9425 vgs_diode_200n 0.321158 vgs_diode_5u 0.54355 vth 0.443441}
+            125 {ioff_0v42 3.28198e-08 ioff_1v2 6.81745e-08 kp 3.28373e-05 n 1.83037 vgs_diode_200n 0.154098 vgs_diode_5u 0.403374 vth 0.271582}
+        }
+        tt {
+            -40 {ioff_0v42 2.27081e-11 ioff_1v2 5.38891e-11 kp 6.31394e-05 n 2.21295 vgs_diode_200n 0.348872 vgs_diode_5u 0.549105 vth 0.465031}
+            27 {ioff_0v42 3.42564e-09 ioff_1v2 7.72945e-09 kp 4.4399e-05 n 1.96064 vgs_diode_200n 0.223758 vgs_diode_5u 0.447707 vth 0.337203}
+            125 {ioff_0v42 1.76718e-07 ioff_1v2 3.58495e-07 kp 3.08321e-05 n 1.84158 vgs_diode_200n 0.0760764 vgs_diode_5u 0.312424 vth 0.165581}
         }
     }
     logic_p_lvt_w1_l1 {

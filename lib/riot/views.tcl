@@ -382,6 +382,8 @@ proc riot::views::build {spec specName} {
     set pair_devices [riot::pair::devices]
     dict set views osc_pair.spice [riot::netlist::subcircuit osc_pair $riot::pair::ports $pair_devices \
         "[string range [stamp * $specName] 2 end]\n* Oscillator pair: CCO, ring clock, enable and output buffers"]
+    dict set views pair_sizes.txt [riot::leakage::report $spec $specName $pair_devices \
+        [dict create cco [list $ports $devices] ring_clock [list $ring_ports $ring_devices]]]
     dict set views supply.sp [riot::pair::supply_bench $sizes $ring $spec $specName]
     dict set views pair.sp [riot::pair::pair_bench $sizes $ring $spec $specName]
     return $views
