@@ -86,12 +86,15 @@ Findings
      - serious
      - A patch that joins the EN and VDD port nets stops extraction with an
        error, and an error is not a caught fault.
-     - EN enters ``osc_pair`` through a buffer, and the fault ties the
-       buffered internal enable to VDD. The ring then runs with EN low and the
-       power-down current rises to several microamps.
-     - The ``osc_pair`` top cell and its planted fault, which must fail
-       power_down_current.
-     - Not built yet.
+     - EN enters ``osc_pair`` through two inverters, and the fault ties the
+       buffered enable ENI to VDD with a metal4 bar in the layout only. With
+       EN low the buffer's pull-down then shorts VDD to VSS and both
+       oscillators run.
+     - The fault enable_tied_high in ``signoff run``
+       (``tests/faults/enable_tied_high.patch``). On a patched copy
+       ``signoff run --only faults`` read power_down_current at 160307 nA
+       against 100 nA (about 140 uA by hand for the pull-down alone).
+     - Built and caught.
    * - 5
      - IIN floats in power-down
      - serious
@@ -101,9 +104,13 @@ Findings
        against the 100 nA row).
      - Each supply path of the CCO has its own PMOS cut, and an NMOS clamp
        pulls IIN to VSS while EN is low, so the sink is fed from VSS.
-     - The clamp and the PMOS cuts are built in the CCO. The supply bench with
-       the sink on belongs to the pair.
-     - Partly built. The supply bench is pending.
+     - The supply bench takes an operating point with EN low and an ideal
+       1 uA sink that can pull IIN below VSS, for power_down_current at tt
+       and 27 C, and the project's row iin_power_down holds V(IIN) within
+       50 mV of VSS there at every corner and temperature.
+     - Built. A schematic run at tt and 27 C reads 27.4 nA and V(IIN)
+       at -7.3 mV; the top cell's reviewer read -4.4 to -12.4 mV over 5
+       corners, 3 temperatures and 1.1 to 1.3 V.
    * - 6
      - The top bench can overrun the CI time
      - serious
@@ -123,12 +130,15 @@ Findings
        1 nA at tt and 27 C, so a 10 nA target cannot close, and the 100 nA row
        holds only while each device stays under about 5 nA.
      - lvt devices are used only in the threshold inverters and the latch, or
-       at a length of at least 1 um. The sizer is to sum the off-state leakage
-       against the target.
-     - ``tests/views.test`` checks the netlist for the lvt rule. The leakage
-       sum and the supply bench are pending.
-     - Partly built. Every lvt device of the CCO netlist outside the threshold
-       inverters and latch is at least 1 um long.
+       at a length of at least 1 um. The sizer finds each node's level with
+       EN low and sums the off-state leakage into ``views/pair_sizes.txt``.
+     - ``tests/views.test`` checks the netlist for the lvt rule.
+       ``tests/leakage.test`` compares the sizer's sum at tt and 27 C (22.7
+       nA) with an operating point of the schematic (27.4 nA) within 35%.
+       power_down_current in ``signoff run`` judges the extracted block.
+     - Built. The row holds, and the 10 nA target is not met (pending row
+       riot:target:power_down): the lvt PMOS of the latch and gain stages,
+       which the specification requires, leak 22 nA.
    * - 8
      - The count follows the supply
      - minor
@@ -401,3 +411,84 @@ show each case was run where the part exists, and only the CCO exists so far.
        periods, raises DONE and holds the word while EN is low. The top bench
        counts the next M periods from the waveforms as its reference.
      - Not built yet, on the pending list.
+
+Review of the top cell
+----------------------
+
+The top cell, its supply and pair benches and their post steps were read by
+a helper that had no part in them, working cases through them with
+schematic runs at every corner, -40 to 125 C and 1.1 to 1.3 V. The review
+read the first version of the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - T1
+     - The supply post refused every run. CLK_OUT is high while EN is low,
+       so each fall came before the rise of the same number, and with one
+       measured period the 10% crossing fell outside the window.
+     - serious. The swing crossings are now the first ones after the
+       window opens, whatever level an output starts at.
+     - ``tests/pair.test`` (supply-post, on a real run at tt and 27 C).
+       Fixed.
+   * - T2
+     - The figure procedures and benches had no tests.
+     - serious. Cases just past each limit, the ratio's sense, a stalled and
+       a wobbling output, garbled and missing lines, and both posts on real
+       runs.
+     - ``tests/pair.test``. Fixed.
+   * - T3
+     - power_down_na and active_ua come from one run, so a failed transient
+       voids both figures. With ENI tied to VDD the operating point needs
+       ngspice's transient fallback.
+     - minor. The plan's bench table gives both figures to one bench. Under
+       the planted fault the transient still runs and the row fails as it
+       should.
+     - The fault enable_tied_high. Open, on the pending list.
+   * - T4
+     - After EN falls the ring's forced state ripples round at ring speed,
+       and CLK_OUT can rise once more up to a clock period later. A short
+       EN-low pulse leaves the first period after the restart short.
+     - none in the circuit. The user guide of ``osc_pair`` asks for EN low
+       for at least one slowest clock period before it rises again.
+     - The reviewer's runs at tt and 27 C. Documented.
+   * - T5
+     - The first CCO edge comes 40 ns after EN rises and the first period is
+       short, because the mirror starts at full gate drive.
+     - none. The window controller blanks the first clock period, and the
+       pair bench skips two CCO periods.
+     - Not a fault.
+   * - T6
+     - The Schmitt stage's lower trip point was 70 mV at sf, -40 C and
+       1.1 V with standard PMOS, which leaves little margin against
+       mismatch.
+     - minor. The two stacked PMOS are lvt devices of W/L 0.42/1. Single
+       stage runs on a 20 us ramp then put the trip points between 0.41 and
+       0.92 V at tt, ss, sf, fs and ff over 1.1 to 1.3 V and -40 to 125 C.
+     - The crossing runs of the pair bench. Fixed.
+   * - T7
+     - Nothing checked V(IIN) in power-down.
+     - minor. The supply bench prints power_down_iin_v, and the project's
+       row iin_power_down holds it within 50 mV of VSS.
+     - iin_power_down in ``signoff run``. Fixed.
+   * - T8
+     - The power-down current passes only at the row's own corner (ff, 27 C
+       314 nA; fs, 125 C 8.7 uA), and XTB leaks 4.8 nA at tt because its
+       gate has no pull-down with EN low.
+     - minor. The row is judged at tt and 27 C only. A pull-down on XTB's
+       gate would remove 4.8 nA, which alone would not reach the 10 nA
+       target.
+     - Pending row riot:target:power_down.
+   * - T9
+     - The pending reasons of the top cell were stale, and the views' first
+       line named the spec by its file name only.
+     - minor. The pending list was renewed, and the first line now names
+       ``tclsh bin/riot-sizer specs/sky130_1v2.tcl (make views)``.
+     - ``tests/views.test`` (views-stamp). Fixed.
+

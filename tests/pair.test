@@ -42,7 +42,7 @@ proc pair_test::pair_output {clock_first clock_last cco_first cco_last} {
 # Write a supply bench output: one clock period and the charge drawn in it
 proc pair_test::supply_output {first last charge toggle off} {
     set period [expr {$last - $first}]
-    set lines [list "supply_off $off" "clock_edges 1 $first $last"]
+    set lines [list "supply_off $off -0.004" "clock_edges 1 $first $last"]
     lappend lines "clock_swing [expr {$last - 0.6 * $period}] [expr {$last - 0.1 * $period}]"
     lappend lines "supply_integral = $charge from= $first to= $last" "supply_charge $charge $toggle"
     return [join $lines \n]\n
@@ -99,7 +99,7 @@ test pair-ratio-garbled {a garbled clock line gives no ratio} -body {
 
 test pair-post {the pair post prints the ratio of a real run at tt and 27 C} -body {
     pair_test::run_post pair_post.tcl [pair_test::case_text pair_tt.log]
-} -result {0 {cco_over_clock = 1.9011}}
+} -result {0 {cco_over_clock = 1.9019}}
 
 test pair-post-missing {the pair post fails without a log} -body {
     lindex [pair_test::run_post pair_post.tcl ""] 0
@@ -130,23 +130,28 @@ test supply-active-missing {a run without the charge line fails} -body {
     riot::measure::active_current "clock_edges 1 20e-6 30e-6\nclock_swing 24e-6 29e-6\n"
 } -returnCodes error -result {supply: no 'supply_charge' line; the run did not reach its measured edges}
 
-test supply-off-just-over {101 nA with EN low reads over 100 nA, 99 nA under} -body {
-    list [expr {[riot::measure::power_down_current "supply_off 1.0001e-7\n"] > 100e-9}] \
-        [expr {[riot::measure::power_down_current "supply_off 0.9999e-7\n"] < 100e-9}]
+test supply-off-just-over {100.01 nA with EN low reads over 100 nA, 99.99 nA under} -body {
+    list [expr {[lindex [riot::measure::power_down_current "supply_off 1.0001e-7 -0.004\n"] 0] > 100e-9}] \
+        [expr {[lindex [riot::measure::power_down_current "supply_off 0.9999e-7 -0.004\n"] 0] < 100e-9}]
 } -result {1 1}
 
+test supply-off-iin {the IIN voltage with EN low comes back as printed, sign kept} -body {
+    riot::measure::power_down_current "supply_off 2.7e-08 -0.0073\n"
+} -result {2.7e-08 -0.0073}
+
 test supply-off-returned {a negative current with EN low fails} -body {
-    riot::measure::power_down_current "supply_off -2e-9\n"
+    riot::measure::power_down_current "supply_off -2e-9 -0.004\n"
 } -returnCodes error -match glob -result {supply: the block returns * A to VDD with EN low}
 
-test supply-off-garbled {a garbled power-down line fails} -body {
-    riot::measure::power_down_current "supply_off 2.7e-08 1\n"
-} -returnCodes error -result {supply: cannot read 'supply_off 2.7e-08 1'}
+test supply-off-garbled {a power-down line without the IIN voltage fails} -body {
+    riot::measure::power_down_current "supply_off 2.7e-08\n"
+} -returnCodes error -result {supply: cannot read 'supply_off 2.7e-08'}
 
 test supply-post {the supply post prints both figures of a real run at tt and 27 C} -body {
     pair_test::run_post supply_post.tcl [pair_test::case_text supply_tt.log]
-} -result {0 {active_ua = 7.0002
-power_down_na = 27.3668}}
+} -result {0 {active_ua = 7.0560
+power_down_na = 27.3703
+power_down_iin_v = -0.00732}}
 
 test supply-post-missing {the supply post fails without a log} -body {
     lassign [pair_test::run_post supply_post.tcl ""] status output

@@ -143,7 +143,7 @@ test views-stamp {each view names the command that made it, on line 2 of a SPICE
     foreach name [views_test::names [file join $views_test::scratch first]] {
         set lines [split [views_test::view $name] \n]
         set line [lindex $lines [expr {[file extension $name] eq ".sp" ? 1 : 0}]]
-        if {![string match "*tclsh bin/riot-sizer $views_test::specName*" $line]} {
+        if {![string match "*tclsh bin/riot-sizer specs/$views_test::specName (make views)*" $line]} {
             lappend missing "$name: '$line'"
         }
     }

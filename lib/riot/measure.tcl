@@ -227,11 +227,11 @@ proc riot::measure::active_current {text} {
     return $current
 }
 
-# Return the supply current with EN low, in A
+# Return the supply current with EN low, in A, and the voltage of IIN then
 proc riot::measure::power_down_current {text} {
-    lassign [tagged_line $text supply_off 1 supply] current
+    lassign [tagged_line $text supply_off 2 supply] current iin
     if {!($current > 0)} {
         return -code error "supply: the block returns [format %.4g [expr {-$current}]] A to VDD with EN low"
     }
-    return $current
+    return [list $current $iin]
 }

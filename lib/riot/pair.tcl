@@ -4,7 +4,8 @@ namespace eval riot::pair {
 
     # The output loads stand for a counter's clock pins and a short route.
     # The clock Schmitt stage is long so its crowbar current stays small
-    # while the ring's slow edges cross it.
+    # while the ring's slow edges cross it. Its stacked PMOS are lvt: with
+    # standard ones the lower trip point fell to 70 mV at sf, -40 C, 1.1 V.
     variable settings {
         enable_first   {0.42 0.84 0.15}
         enable_second  {1 2 0.15}
@@ -16,11 +17,10 @@ namespace eval riot::pair {
         pair_current   200e-9
         enable_delay   1e-6
         clock_settle   1
-        supply_periods 1
-        clock_measure  2
+        clock_measure  1
         cco_settle     2
         cco_measure    4
-        stop_margin    1.3
+        stop_margin    1.15
     }
 }
 
@@ -56,8 +56,8 @@ proc riot::pair::devices {} {
 
     lassign [setting schmitt] width length
     set group "clock output"
-    riot::netlist::transistor devices SP1 pfet SPM CK VDD VDD $width $length $group
-    riot::netlist::transistor devices SP2 pfet CKB CK SPM VDD $width $length $group
+    riot::netlist::transistor devices SP1 pfet_lvt SPM CK VDD VDD $width $length $group
+    riot::netlist::transistor devices SP2 pfet_lvt CKB CK SPM VDD $width $length $group
     riot::netlist::transistor devices SN2 nfet CKB CK SNM VSS $width $length $group
     riot::netlist::transistor devices SN1 nfet SNM CK VSS VSS $width $length $group
     riot::netlist::transistor devices SPF pfet SPM CKB VSS VDD $width $length $group
@@ -66,17 +66,18 @@ proc riot::pair::devices {} {
     return $devices
 }
 
-# Return the slowest clock and CCO periods the sizer predicts at the spec's supply
-proc riot::pair::slowest_periods {cco_sizes ring_sizes spec current} {
+# Return the slowest clock and CCO periods the sizer predicts at some supplies
+proc riot::pair::slowest_periods {cco_sizes ring_sizes spec current supplies} {
     set clock Inf
     set cco Inf
-    set vdd [dict get $spec vdd]
-    foreach corner [dict get $spec corners] {
-        foreach temperature [dict get $spec temperatures] {
-            foreach passive {tt ss ff} {
-                set clock [expr {min($clock, [riot::ring::predict $ring_sizes $corner $temperature $vdd $passive])}]
+    foreach vdd $supplies {
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                foreach passive {tt ss ff} {
+                    set clock [expr {min($clock, [riot::ring::predict $ring_sizes $corner $temperature $vdd $passive])}]
+                }
+                set cco [expr {min($cco, [riot::cco::predict $cco_sizes $spec $corner $temperature $current $vdd])}]
             }
-            set cco [expr {min($cco, [riot::cco::predict $cco_sizes $spec $corner $temperature $current $vdd])}]
         }
     }
     return [list [expr {1.0 / $clock}] [expr {1.0 / $cco}]]
@@ -114,26 +115,26 @@ proc riot::pair::edges {tag node first count half top bottom delay} {
     return $lines
 }
 
-# Write the supply bench: EN low at the operating point, then whole clock periods at 1 uA
+# Write the supply bench: EN low at the operating point, then a whole clock period at 1 uA
 #
 # The operating point is taken with EN at its starting level, low, and the
 # sink on, so the clamp has to supply the sink from VSS. The active current
 # is the charge drawn from VDD between two rising clock edges, over their
-# distance in time.
+# distance in time. The run is long enough for the slowest clock at the
+# spec's supply only; at 1.1 V the slow corners need a longer stop.
 proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
     set vdd [dict get $spec vdd]
     set current [setting sink]
-    lassign [slowest_periods $cco_sizes $ring_sizes $spec $current] clock cco
+    lassign [slowest_periods $cco_sizes $ring_sizes $spec $current [list $vdd]] clock cco
     set first [expr {[setting clock_settle] + 1}]
-    set count [setting supply_periods]
+    set count [setting clock_measure]
     set delay [setting enable_delay]
-    set stop [expr {$delay + [setting stop_margin] * ($first + $count + 0.5) * $clock}]
-    set half [riot::views::number [expr {0.5 * $vdd}]]
-    set top [riot::views::number [expr {0.9 * $vdd}]]
-    set bottom [riot::views::number [expr {0.1 * $vdd}]]
+    set stop [expr {$delay + [setting stop_margin] * ($first + $count) * $clock}]
+    lassign {$&level_half $&level_top $&level_bottom} half top bottom
     set lines [bench_head "supply: supply current with EN low, and over whole clock periods at [riot::views::number $current] A" $specName $current]
-    lappend lines op {let supply_off = -i(vdd)} {echo "supply_off $&supply_off"}
+    lappend lines op {let supply_off = -i(vdd)} {let supply_off_iin = v(iin)} {echo "supply_off $&supply_off $&supply_off_iin"}
     lappend lines "tran [riot::views::number [expr {$cco / 100.0}]] [riot::views::number $stop]"
+    lappend lines {*}[riot::views::supply_levels]
     lappend lines {*}[edges clock clk_out $first $count $half $top $bottom [riot::views::number $delay]]
     lappend lines {meas tran supply_integral integ i(vdd) from=$&clock_first to=$&clock_last}
     lappend lines "meas tran cco_inside when v(cco_out)=$half rise=1 td=\$&clock_first"
@@ -143,21 +144,23 @@ proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
 }
 
 # Write the pair bench: CCO over clock frequency at 200 nA, both from one run
+#
+# The run is long enough for the slowest clock and CCO over the whole supply
+# range, so the same deck serves the crossing runs at 1.1 and 1.3 V.
 proc riot::pair::pair_bench {cco_sizes ring_sizes spec specName} {
     set vdd [dict get $spec vdd]
     set current [setting pair_current]
-    lassign [slowest_periods $cco_sizes $ring_sizes $spec $current] clock cco
+    lassign [slowest_periods $cco_sizes $ring_sizes $spec $current [riot::cco::supplies $spec]] clock cco
     set clock_first [expr {[setting clock_settle] + 1}]
     set clock_count [setting clock_measure]
     set cco_first [expr {[setting cco_settle] + 1}]
     set cco_count [setting cco_measure]
     set delay [setting enable_delay]
-    set stop [expr {$delay + [setting stop_margin] * max(($clock_first + $clock_count + 0.5) * $clock, ($cco_first + $cco_count + 0.5) * $cco)}]
-    set half [riot::views::number [expr {0.5 * $vdd}]]
-    set top [riot::views::number [expr {0.9 * $vdd}]]
-    set bottom [riot::views::number [expr {0.1 * $vdd}]]
+    set stop [expr {$delay + [setting stop_margin] * max(($clock_first + $clock_count) * $clock, ($cco_first + $cco_count) * $cco)}]
+    lassign {$&level_half $&level_top $&level_bottom} half top bottom
     set lines [bench_head "pair: CCO frequency at [riot::views::number $current] A over the clock frequency" $specName $current]
     lappend lines "tran [riot::views::number [expr {$cco / 400.0}]] [riot::views::number $stop]"
+    lappend lines {*}[riot::views::supply_levels]
     lappend lines {*}[edges clock clk_out $clock_first $clock_count $half $top $bottom [riot::views::number $delay]]
     lappend lines {*}[edges cco cco_out $cco_first $cco_count $half $top $bottom [riot::views::number $delay]]
     lappend lines {.endc} {.end}

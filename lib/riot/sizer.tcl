@@ -12,6 +12,19 @@ proc riot::usage {} {
     puts stderr "usage: tclsh bin/riot-sizer SPEC -o DIR"
 }
 
+# Name a spec as the views' first line names it: from the project root
+# when it lies inside, otherwise by its file name, so no view carries a
+# path of the machine
+proc riot::display_path {path} {
+    variable root
+    set parts [file split [file normalize $path]]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return [file tail $path]
+}
+
 # Run the sizer: read, size, then write every view at once
 proc riot::main {arguments} {
     variable root
@@ -49,7 +62,7 @@ proc riot::main {arguments} {
     if {[catch {
         devices::load $root
         set spec [spec::load $specPath]
-        set views [views::build $spec [file tail $specPath]]
+        set views [views::build $spec [display_path $specPath]]
     } message options]} {
         if {[lindex [dict get $options -errorcode] 0] eq "RIOT"} {
             puts stderr "riot-sizer: refused: $message"

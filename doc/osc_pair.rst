@@ -1,0 +1,152 @@
+Oscillator pair
+===============
+
+``osc_pair`` is the block that you place beside your logic. It holds the CCO
+(``cco``), the ring clock (``ring_clock``), a buffer on EN that drives both
+oscillators, and full-swing buffers on the two outputs. Your counter counts
+CCO_OUT edges for a fixed number of CLK_OUT periods. The block is meant to be
+powered for a short read only, and with EN low it draws only leakage.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.2 V (the rows hold from 1.1 to 1.3 V where this guide says so)
+   * - VSS
+     - supply
+     - ground and substrate
+   * - EN
+     - input
+     - high runs both oscillators, low powers the block down
+   * - IIN
+     - analog
+     - input current drawn out of the block by the sensing device, 200 nA
+       to 5 uA, at most 5 pF of capacitance (see the CCO guide)
+   * - CCO_OUT
+     - output
+     - CCO square wave, full swing
+   * - CLK_OUT
+     - output
+     - ring clock, full swing, high while EN is low
+
+The output buffers are sized for a load of 50 fF each, which is what the
+benches place on them.
+
+Circuit
+-------
+
+EN enters through two standard inverters (ENB, then ENI), so the CCO and the
+ring see one enable with a sharp edge, and a fault on the internal enable
+cannot short the EN port. CCO_OUT is the CCO's own buffered output through two
+more inverters.
+
+The ring node CK has edges of about 1 us, because each stage is starved to
+about a microampere and loaded by a MIM. CLK_OUT is therefore driven through a
+Schmitt stage of six devices of W/L 0.42/1 and an inverter. The long devices
+keep the stage's crowbar current small while the slow edges cross it, and the
+hysteresis keeps one edge of CK from giving two edges on CLK_OUT. The two
+stacked PMOS are lvt devices. With standard ones, the lower trip point fell
+to 70 mV at sf, -40 C and 1.1 V, because the stack then needed almost the
+full supply across it; with lvt devices the trip points lie between 0.41 and
+0.92 V over the corners at 1.1 to 1.3 V (single-stage runs on a 20 us ramp).
+
+Power-down
+~~~~~~~~~~
+
+With EN low the CCO's PMOS cuts open its input branch, the clamp holds IIN a
+few millivolts below VSS while the sensing device still draws its current,
+the latch is forced with Q low and QB high, and both timing capacitors are
+held discharged. The ring's NAND holds its output high, every ring node
+settles at a rail, and CLK_OUT is high.
+
+The sizer finds the level of every node with EN low by a switch-level pass
+over the whole netlist and sums the off-state leakage of each device that is
+off between two levels, from the device table at a drain voltage of 1.2 V. It
+writes the sum and the largest contributors into ``views/pair_sizes.txt``.
+For the default spec it gives 22.7 nA at tt and 27 C, against 27.4 nA from an
+operating point of the schematic (``tests/leakage.test``). The sum leaves out
+XTB, whose gate is lifted to 0.22 V by leakage into the diode of the target
+branch and which then draws 4.8 nA. Most of the rest flows through the lvt
+PMOS of the latch (7.7 nA each for XLA1 and XLA2) and of the gain stages
+(3.3 nA each for XJ1P and XJ2P), which the specification requires to be lvt.
+The 10 nA design target of the plan is therefore not met, and the 100 nA row
+is.
+
+Leakage grows quickly with temperature and at the fast corners, so quote the
+power-down current at tt and 27 C only. The sizer's sum reaches 1.2 uA at tt
+and 125 C and 8.5 uA at fs and 125 C.
+
+Enable timing
+~~~~~~~~~~~~~
+
+When EN rises the ring starts from its DC state and the CCO's first period is
+short, so the window controller must blank the first clock period. When EN
+falls, the ring's forced state ripples round the ring at ring speed, and
+CLK_OUT can give one more rising edge up to a clock period later. Hold EN low
+for at least one clock period of the slowest corner (27 us at ss, -40 C and
+1.1 V) before you raise it again, or the first period after the restart is
+shortened.
+
+Benches
+-------
+
+Both benches drive EN from a source that rises 1 us into the run, sink the
+input with an ideal current source that can pull IIN below VSS, and load
+each output with 50 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 40
+
+   * - Bench
+     - Runs
+     - Prints
+   * - supply
+     - an operating point with EN low and the 1 uA sink on, then a transient
+       at 1 uA to the third rising edge of CLK_OUT after EN rises
+     - ``power_down_na`` and ``power_down_iin_v`` from the operating point,
+       and ``active_ua``, the charge drawn from VDD between the second and
+       third rising edge of CLK_OUT over their distance in time
+   * - pair
+     - a transient at 200 nA
+     - ``cco_over_clock``, four CCO periods after two settling ones over the
+       second clock period, both from the same run
+
+Each figure is worked out by a post step (``bench/supply_post.tcl`` and
+``bench/pair_post.tcl``) that refuses a run whose output did not swing
+through 10% and 90% of the supply inside the measured window, a supply
+window in which CCO_OUT did not rise, and a block that returns current to
+VDD. The supply bench's stop time covers the slowest clock at 1.2 V only, so
+a run at 1.1 V at the slow corners needs a longer stop. The pair bench's stop
+time covers the whole supply range.
+
+``tests/pair.test`` checks the figures on synthetic output just past each
+limit and on a real run, and compares the active current at tt and 27 C on
+the schematic with a hand sum of its branches: the input branch, the replica
+and target halves, the two followers and the mirror copy carry 4 uA at 1 uA
+input, the ring charges its five loads once a period (0.37 uA by hand against
+0.40 uA), and the CCO's logic and threshold stages add about 2.4 uA.
+
+Layout
+------
+
+The ring is the bottom row. Above it, one row holds a substrate tap, the EN
+buffer, the CCO, the CCO output buffer, the Schmitt stage and its inverter,
+and an n-well tap. Both rows face one shared channel of ten tracks, and the
+top cell's VDD and VSS spines and its port labels lie at the sides. The EN
+buffer sits left of the CCO, because the enable inputs of both oscillators
+are on their left sides. The cell is 158.21 x 85.87 um (13585.5 um2). EN and
+IIN are on the left edge, and VDD, VSS, CCO_OUT and CLK_OUT on the right, all
+as metal 3 pins.
+
+Magic writes the LEF with ``lef write -hide``, so each layer inside the cell
+is one obstruction. ``make layout`` writes it into ``build/lef/``, and the
+committed copy in ``lef/`` must equal it.

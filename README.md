@@ -8,11 +8,16 @@ counting window. The sizer reads a specification dict, sizes the circuits from
 design equations and a measured device table, and writes the SPICE netlists,
 the ngspice benches and the Magic layout scripts.
 
-The CCO and the ring clock are built. The CCO has Schmitt threshold stages, a
-sized 1:1 mirror and a damped replica bias that holds IIN near a fixed
-voltage, and it keeps its linearity from 1.1 to 1.3 V. The ring clock is a
-five-stage current-starved ring with MIM loads. The top cell `osc_pair` and
-the rest of the plan are listed in `signoff/pending` until they exist.
+The top cell `osc_pair` holds the CCO, the ring clock, a buffer on EN that
+drives both oscillators, and full-swing buffers on CCO_OUT and CLK_OUT. It is
+laid out whole, and Magic writes its LEF into `lef/`. The CCO has Schmitt
+threshold stages, a sized 1:1 mirror and a damped replica bias that holds IIN
+near a fixed voltage, and it keeps its linearity from 1.1 to 1.3 V. The ring
+clock is a five-stage current-starved ring with MIM loads. With EN low the
+input branch is cut, IIN is clamped to VSS and both oscillators stop, and the
+sizer prints the leakage of the off devices in `views/pair_sizes.txt`. The
+counter, the drift bench and the other parts of the plan that are not built
+yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -52,7 +57,6 @@ a message that names the key, and nothing is written.
 | layout/ | the Magic layout library that the layout scripts use |
 | lef/ | the LEF abstract of `osc_pair` as Magic writes it (committed, compared with the rebuilt one) |
 | bench/ | post-processing of bench output and the project's own ngspice runs |
-| cells/ | port lists of cells that are not built yet |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, cases and fixtures |
 | doc/ | user guides |
