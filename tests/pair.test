@@ -98,7 +98,7 @@ test pair-ratio-garbled {a garbled clock line gives no ratio} -body {
 } -returnCodes error -match glob -result {clock: * not a number}
 
 test pair-post {the pair post prints the ratio of a real run at tt and 27 C} -body {
-    pair_test::run_post pair_post.tcl [pair_test::case_text pair_tt.log]
+    pair_test::run_post pair_post.tcl [pair_test::case_text pair_tt.txt]
 } -result {0 {cco_over_clock = 1.9019}}
 
 test pair-post-missing {the pair post fails without a log} -body {
@@ -148,7 +148,7 @@ test supply-off-garbled {a power-down line without the IIN voltage fails} -body 
 } -returnCodes error -result {supply: cannot read 'supply_off 2.7e-08'}
 
 test supply-post {the supply post prints both figures of a real run at tt and 27 C} -body {
-    pair_test::run_post supply_post.tcl [pair_test::case_text supply_tt.log]
+    pair_test::run_post supply_post.tcl [pair_test::case_text supply_tt.txt]
 } -result {0 {active_ua = 7.0560
 power_down_na = 27.3703
 power_down_iin_v = -0.00732}}
