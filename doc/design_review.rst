@@ -106,11 +106,11 @@ Findings
        pulls IIN to VSS while EN is low, so the sink is fed from VSS.
      - The supply bench takes an operating point with EN low and an ideal
        1 uA sink that can pull IIN below VSS, for power_down_current at tt
-       and 27 C, and the project's row iin_power_down holds V(IIN) within
-       50 mV of VSS there at every corner and temperature.
-     - Built. A schematic run at tt and 27 C reads 27.4 nA and V(IIN)
-       at -7.3 mV; the top cell's reviewer read -4.4 to -12.4 mV over 5
-       corners, 3 temperatures and 1.1 to 1.3 V.
+       and 27 C, and a second one at 5 uA. The project's row iin_power_down
+       holds V(IIN) within 50 mV of VSS at both currents at every corner and
+       temperature.
+     - Built. A schematic run at tt and 27 C reads 27.4 nA, and V(IIN) at
+       -3.4 mV (1 uA) and -16.9 mV (5 uA) with the clamp at W/L 2/1.
    * - 6
      - The top bench can overrun the CI time
      - serious
@@ -469,8 +469,9 @@ read the first version of the benches.
        1.1 V with standard PMOS, which leaves little margin against
        mismatch.
      - minor. The two stacked PMOS are lvt devices of W/L 0.42/1. Single
-       stage runs on a 20 us ramp then put the trip points between 0.41 and
-       0.92 V at tt, ss, sf, fs and ff over 1.1 to 1.3 V and -40 to 125 C.
+       stage runs at the five process corners, three temperatures and 1.1
+       to 1.3 V on 20 us and 1 us ramps then put the trip points between
+       0.41 and 0.94 V.
      - The crossing runs of the pair bench. Fixed.
    * - T7
      - Nothing checked V(IIN) in power-down.
@@ -491,4 +492,57 @@ read the first version of the benches.
      - minor. The pending list was renewed, and the first line now names
        ``tclsh bin/riot-sizer specs/sky130_1v2.tcl (make views)``.
      - ``tests/views.test`` (views-stamp). Fixed.
+
+A second helper with no part in the design then read the final top cell,
+its layout and LEF, the leakage sum and the user guide, with schematic and
+extracted runs, and routed the LEF in OpenROAD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - T10
+     - The leakage sum takes a gate on a node that only leakage holds at
+       0 V. XTB draws 4.8 nA at tt and 27 C where the sum counts 7.6 pA,
+       and a small case with a PMOS follower under an off cut turns an lvt
+       NMOS on at 3.97 uA against 7 pA summed. The sum lies under the
+       operating point at every corner and temperature.
+     - minor. The report and the guide call the sum a lower bound and quote
+       operating points beside it. Marking such nodes as weak is not built.
+     - ``tests/leakage.test`` (leakage-weak-node, a listed known miss).
+       Open, on the pending list.
+   * - T11
+     - The clamp was checked at 1 uA only. With a 5 uA sink and W/L 1/1,
+       V(IIN) fell to -51.7 mV at ss, 125 C, 1.2 V and -59.2 mV at 1.1 V.
+     - minor. The clamp is W/L 2/1, and the supply bench takes a second
+       operating point at 5 uA that iin_power_down also judges.
+     - iin_power_down in ``signoff run``. Fixed.
+   * - T12
+     - Figures of the user guide did not match runs: the EN-low time (27
+       against 29.7 us extracted), the upper trip point (0.94 V), the CK
+       edge times (1 to 3 us), the pin positions and the wording on XTB.
+     - minor. The guide was corrected with the runs named.
+     - Fixed.
+   * - T13
+     - A fault could be counted as caught for the wrong reason, because a
+       failed transient voids the power-down figure too (as T3).
+     - minor. Under the planted fault the transient runs, the metal4 bar
+       merges only ENI into VDD, and the pull-down's fight gives about 95%
+       of the 160 uA.
+     - The fault enable_tied_high and its comment. Open with T3.
+   * - T14
+     - Every LEF pin was INOUT.
+     - minor. EN is INPUT, CCO_OUT and CLK_OUT are OUTPUT.
+     - ``tests/draw.test`` (layout-classes cases) and the lef check.
+       Fixed.
+   * - T15
+     - The real bench outputs of ``tests/pair.test`` were not committed,
+       because logs are ignored.
+     - minor. They are kept as text cases.
+     - ``tests/pair.test``. Fixed.
 

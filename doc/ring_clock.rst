@@ -154,7 +154,8 @@ The clock bench (``views/clock.sp``) holds EN low from a DC operating point
 and raises it at 1 us. It skips the first two periods of CLK after EN rises
 and measures the next five on the rising edges at half the supply. It also
 takes the times at which the last measured period passes 90% and 10% of the
-supply. The run lasts 1 us plus 18 periods at the slowest prediction over
+supply. The levels are taken from the run's own supply, so the same deck
+serves the runs at 1.1 and 1.3 V. The run lasts 1 us plus 18 periods at the slowest prediction over
 every supply, corner and passive corner, with a step of a 400th of that
 period.
 

@@ -72,6 +72,7 @@ proc riot::layout::stack {from to x y} {
 
 # Label a port on metal with its index in the subcircuit
 proc riot::layout::port_label {name index layer x1 y1 x2 y2} {
+    variable classes
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name c $layer
     port make $index
@@ -82,7 +83,22 @@ proc riot::layout::port_label {name index layer x1 y1 x2 y2} {
     } else {
         port use signal
     }
-    port class inout
+    port class [expr {[dict exists $classes $name] ? [dict get $classes $name] : "inout"}]
+}
+
+# Set the direction of signal ports that are not inout, for the LEF
+proc riot::layout::port_classes {pairs} {
+    variable classes
+    variable circuit
+    dict for {name class} $pairs {
+        if {$class ni {input output inout}} {
+            error "port $name: class '$class' is not input, output or inout"
+        }
+        if {$name ni [dict get $circuit ports]} {
+            error "port $name: the cell has no such port"
+        }
+    }
+    set classes $pairs
 }
 
 # Merge touching rectangles into connected shapes, returning their boxes

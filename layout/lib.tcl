@@ -53,6 +53,7 @@ namespace eval riot::layout {
     variable caps {}
     variable tracks {}
     variable labels {}
+    variable classes {}
 }
 
 # Report progress
@@ -72,6 +73,7 @@ proc riot::layout::begin {cell build_folder {circuit {}}} {
     variable caps
     variable tracks
     variable labels
+    variable classes
     set top $cell
     set build [file normalize $build_folder]
     set riot::layout::circuit $circuit
@@ -82,6 +84,7 @@ proc riot::layout::begin {cell build_folder {circuit {}}} {
     set caps {}
     set tracks {}
     set labels {}
+    set classes {}
 
     # Clear stale views so nothing is read back from disk
     set folder [file join $build mag]

@@ -56,6 +56,22 @@ proc outline {name} {
     return $result
 }
 
+test layout-classes-good {port directions for the LEF are taken for ports of the cell} -body {
+    set riot::layout::circuit {ports {A Y VDD}}
+    riot::layout::port_classes {A input Y output}
+    set riot::layout::classes
+} -result {A input Y output}
+
+test layout-classes-bad-class {a direction other than input, output or inout fails} -body {
+    set riot::layout::circuit {ports {A Y VDD}}
+    riot::layout::port_classes {A in}
+} -returnCodes error -result {port A: class 'in' is not input, output or inout}
+
+test layout-classes-unknown-port {a direction for a port the cell lacks fails} -body {
+    set riot::layout::circuit {ports {A Y VDD}}
+    riot::layout::port_classes {B input}
+} -returnCodes error -result {port B: the cell has no such port}
+
 test layout-pins-good {a block outline gives its box, ports and keepouts} -body {
     set block [outline good.pins]
     list [dict get $block box] [lmap port [dict get $block ports] {lindex $port 0}] [llength [dict get $block keepouts]]

@@ -310,5 +310,38 @@ test leakage-against-ngspice {the tt 27 C sum lies within 35% of the simulated s
     expr {abs($error) <= 35.0 ? "within 35%" : [format "%.1f nA against %.1f nA simulated" $summed [expr {1e9 * $simulated}]]}
 } -result {within 35%}
 
+# Cost a gate on a node that only leakage holds
+#
+# The off PMOS cut K leaks into M, and the PMOS F from M to VSS holds M near
+# its threshold, about 0.5 V, not at 0 V. The lvt NMOS N with its gate on M
+# then conducts microamps. The switch-level pass gives M level 0 and costs
+# N at Vgs 0, so the sum misses N. This is a listed miss.
+test leakage-weak-node {a gate on a node held only by leakage is costed within a factor of 2 of an operating point} -constraints knownMiss -body {
+    set rows {
+        {K pfet M VDD VDD 1 1}
+        {F pfet VSS VSS M 0.42 1}
+        {N nfet_lvt VDD M OUT 10 1}
+        {R nfet OUT VDD VSS 1 1}
+    }
+    set summed [riot::leakage::total [leakage_test::analyse $rows] tt 27]
+    set folder [file join $leakage_test::scratch weak]
+    set lines {"VDD vdd 0 1.2"}
+    foreach row $rows {
+        lassign $row name kind drain gate source width length
+        set body [expr {[string match p* $kind] ? "vdd" : "0"}]
+        set nets [lmap net [list $drain $gate $source] {string map {vss 0} [string tolower $net]}]
+        lappend lines "X$name [join $nets] $body [dict get $riot::netlist::models $kind] W=$width L=$length"
+    }
+    lappend lines .control op {let supply = -i(vdd)} {echo "supply = $&supply"} .endc
+    bench::write_deck $folder "riot node held by leakage" tt 27 $lines
+    lassign [dict get [bench::run_all [list [list "weak node" $folder]] 1 leakage] "weak node"] status log
+    if {$status ne "ok"} {
+        error "ngspice failed: [string range $log end-400 end]"
+    }
+    set simulated [dict get [bench::values $log supply "weak node"] supply]
+    puts [format "    summed %.3g A, simulated %.3g A" $summed $simulated]
+    expr {$summed > 0.5 * $simulated && $summed < 2.0 * $simulated}
+} -result 1
+
 file delete -force $leakage_test::scratch
 ::tcltest::cleanupTests

@@ -42,7 +42,7 @@ proc pair_test::pair_output {clock_first clock_last cco_first cco_last} {
 # Write a supply bench output: one clock period and the charge drawn in it
 proc pair_test::supply_output {first last charge toggle off} {
     set period [expr {$last - $first}]
-    set lines [list "supply_off $off -0.004" "clock_edges 1 $first $last"]
+    set lines [list "supply_off $off -0.004" "supply_off_high 5e-06 -0.02" "clock_edges 1 $first $last"]
     lappend lines "clock_swing [expr {$last - 0.6 * $period}] [expr {$last - 0.1 * $period}]"
     lappend lines "supply_integral = $charge from= $first to= $last" "supply_charge $charge $toggle"
     return [join $lines \n]\n
@@ -139,6 +139,18 @@ test supply-off-iin {the IIN voltage with EN low comes back as printed, sign kep
     riot::measure::power_down_current "supply_off 2.7e-08 -0.0073\n"
 } -result {2.7e-08 -0.0073}
 
+test supply-clamp-high {the second power-down point gives its sink and the IIN voltage, sign kept} -body {
+    riot::measure::clamp_voltage "supply_off 2.7e-08 -0.0073\nsupply_off_high 5e-06 -0.0251\n"
+} -result {5e-06 -0.0251}
+
+test supply-clamp-missing {a run without the second power-down point fails} -body {
+    riot::measure::clamp_voltage "supply_off 2.7e-08 -0.0073\n"
+} -returnCodes error -result {supply: no 'supply_off_high' line; the run did not reach its measured edges}
+
+test supply-clamp-no-sink {a second power-down point without a sink current fails} -body {
+    riot::measure::clamp_voltage "supply_off_high 0 -0.0251\n"
+} -returnCodes error -result {supply: the second power-down point sinks 0 A}
+
 test supply-off-returned {a negative current with EN low fails} -body {
     riot::measure::power_down_current "supply_off -2e-9 -0.004\n"
 } -returnCodes error -match glob -result {supply: the block returns * A to VDD with EN low}
@@ -147,11 +159,12 @@ test supply-off-garbled {a power-down line without the IIN voltage fails} -body 
     riot::measure::power_down_current "supply_off 2.7e-08\n"
 } -returnCodes error -result {supply: cannot read 'supply_off 2.7e-08'}
 
-test supply-post {the supply post prints both figures of a real run at tt and 27 C} -body {
+test supply-post {the supply post prints every figure of a real run at tt and 27 C} -body {
     pair_test::run_post supply_post.tcl [pair_test::case_text supply_tt.txt]
-} -result {0 {active_ua = 7.0560
-power_down_na = 27.3703
-power_down_iin_v = -0.00732}}
+} -result {0 {active_ua = 7.0145
+power_down_na = 27.3653
+power_down_iin_v = -0.00342
+power_down_iin_v = -0.01692}}
 
 test supply-post-missing {the supply post fails without a log} -body {
     lassign [pair_test::run_post supply_post.tcl ""] status output

@@ -19,6 +19,9 @@ if {[catch {
     # Place row oscillator
     riot::layout::row oscillator {tap:psub:VSS XNEA XNEB XPEB XPEA XCCO XNOA XNOB XPOB XPOA XSN1 XSN2 XSNF XNOC XPOC XSPF XSP2 XSP1 tap:nwell:VDD} -above ring -side down -share 1 -x 2 -same 0 -gap 0.5 -tracks 10 -spacing 0.3
 
+    # Give the signal ports their directions
+    riot::layout::port_classes {EN input IIN inout CCO_OUT output CLK_OUT output}
+
     # Route, check and write
     riot::layout::route
     set errors [riot::layout::finish [file join $build gds osc_pair.gds]]

@@ -543,10 +543,13 @@ proc riot::cco::devices {sizes} {
     riot::netlist::transistor devices ENP pfet_lvt ENB EN VDD VDD 2 1 enable
 
     # Input branch with native cascode and power-down clamp
+    #
+    # The clamp feeds the whole 5 uA sink from VSS with EN low. At W/L 1/1
+    # IIN fell to -59 mV at ss, 125 C and 1.1 V, so it is twice as wide.
     riot::netlist::transistor devices K0 pfet_lvt S0 ENB VDD VDD $cut_width $cut_length input
     riot::netlist::fingers devices D0 pfet_lvt $main PG PG S0 VDD $finger $length input
     riot::netlist::transistor devices C0 native PG VCG IIN VSS $native_width $native_length input
-    riot::netlist::transistor devices CL nfet IIN ENB VSS VSS 1 1 input
+    riot::netlist::transistor devices CL nfet IIN ENB VSS VSS 2 1 input
 
     # Target voltage from a standard and an lvt device at the same current
     riot::netlist::transistor devices K1 pfet_lvt S1 ENB VDD VDD [expr {$cut_width * $share}] $cut_length target

@@ -303,7 +303,7 @@ proc riot::leakage::report {spec specName devices cells} {
     variable target
     set analysis [analyse $devices $cells]
     set sum [total $analysis tt 27]
-    set lines [list [riot::views::stamp # $specName] "# Oscillator pair leakage with EN low, from the device table's ioff_1v2 (|Vds| 1.2 V, Vgs 0)" ""]
+    set lines [list [riot::views::stamp # $specName] "# Oscillator pair leakage with EN low, from the device table's ioff_1v2 (|Vds| 1.2 V, Vgs 0)" "# A lower bound: a gate on a node that only leakage holds is taken at Vgs 0" ""]
     lappend lines [format "%-14s %.1f nA at tt and 27 C, row %.0f nA, target %.0f nA (%s)" power_down [expr {1e9 * $sum}] [expr {1e9 * $row}] [expr {1e9 * $target}] [verdict $sum]]
     lappend lines [format "%-14s %d off between two levels" leaking [llength [dict get $analysis leaking]]]
     lappend lines [format "%-14s %d not summed (a terminal at no level)" unresolved [llength [dict get $analysis unresolved]]]

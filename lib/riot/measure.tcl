@@ -235,3 +235,13 @@ proc riot::measure::power_down_current {text} {
     }
     return [list $current $iin]
 }
+
+# Return the sink current and the voltage of IIN at the second operating point with EN low
+proc riot::measure::clamp_voltage {text} {
+    lassign [tagged_line $text supply_off_high 2 supply] sink iin
+    if {!($sink > 0)} {
+        return -code error "supply: the second power-down point sinks [format %.4g $sink] A"
+    }
+    return [list $sink $iin]
+}
+

@@ -1,6 +1,7 @@
 # Oscillator pair top cell
 namespace eval riot::pair {
     variable ports {VDD VSS EN IIN CCO_OUT CLK_OUT}
+    variable classes {EN input IIN inout CCO_OUT output CLK_OUT output}
 
     # The output loads stand for a counter's clock pins and a short route.
     # The clock Schmitt stage is long so its crowbar current stays small
@@ -118,7 +119,8 @@ proc riot::pair::edges {tag node first count half top bottom delay} {
 # Write the supply bench: EN low at the operating point, then a whole clock period at 1 uA
 #
 # The operating point is taken with EN at its starting level, low, and the
-# sink on, so the clamp has to supply the sink from VSS. The active current
+# sink on, so the clamp has to supply the sink from VSS. A second one at the
+# top of the input range gives the clamp's worst voltage. The active current
 # is the charge drawn from VDD between two rising clock edges, over their
 # distance in time. The run is long enough for the slowest clock at the
 # spec's supply only; at 1.1 V the slow corners need a longer stop.
@@ -133,6 +135,9 @@ proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
     lassign {$&level_half $&level_top $&level_bottom} half top bottom
     set lines [bench_head "supply: supply current with EN low, and over whole clock periods at [riot::views::number $current] A" $specName $current]
     lappend lines op {let supply_off = -i(vdd)} {let supply_off_iin = v(iin)} {echo "supply_off $&supply_off $&supply_off_iin"}
+    set high [riot::views::number [lindex [dict get $spec input_current] 1]]
+    lappend lines "alter isink dc=$high" op {let supply_off_iin = v(iin)} "echo \"supply_off_high $high \$&supply_off_iin\""
+    lappend lines "alter isink dc=[riot::views::number $current]"
     lappend lines "tran [riot::views::number [expr {$cco / 100.0}]] [riot::views::number $stop]"
     lappend lines {*}[riot::views::supply_levels]
     lappend lines {*}[edges clock clk_out $first $count $half $top $bottom [riot::views::number $delay]]

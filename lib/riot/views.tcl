@@ -74,8 +74,9 @@ proc riot::views::report {sizes spec specName devices} {
 # Write the Magic layout script of a cell from its row plan
 #
 # Blocks are cells drawn earlier, read from their own build folders. With
-# lef set, Magic also writes the cell's LEF abstract into build/lef.
-proc riot::views::layout_script {cell specName rows caps {blocks {}} {lef 0}} {
+# lef set, Magic also writes the cell's LEF abstract into build/lef. Classes
+# gives the direction of each signal port for that abstract.
+proc riot::views::layout_script {cell specName rows caps {blocks {}} {lef 0} {classes {}}} {
     set lines [list [stamp # $specName] "# Layout of $cell, run by Magic from the project root" ""]
     lappend lines {source [file join layout lib.tcl]}
     lappend lines {set build [file normalize [expr {[info exists env(RIOT_BUILD)] ? $env(RIOT_BUILD) : "build"}]]}
@@ -107,6 +108,10 @@ proc riot::views::layout_script {cell specName rows caps {blocks {}} {lef 0}} {
         lassign $cap member x y channel options
         lappend lines "" "    # Lay $member over the rows"
         lappend lines "    riot::layout::cap $member $x $y -anchor lowerleft -channel $channel $options"
+    }
+    if {$classes ne {}} {
+        lappend lines "" "    # Give the signal ports their directions"
+        lappend lines "    riot::layout::port_classes [list $classes]"
     }
     lappend lines "" "    # Route, check and write"
     lappend lines "    riot::layout::route"
@@ -223,7 +228,7 @@ proc riot::views::pair_layout {devices specName} {
     set rows [list \
         [list ring up $lower {}] \
         [list oscillator down $upper {-share 1 -x 2 -same 0 -gap 0.5 -tracks 10 -spacing 0.3}]]
-    return [layout_script osc_pair $specName $rows {} {cco ring_clock} 1]
+    return [layout_script osc_pair $specName $rows {} {cco ring_clock} 1 $riot::pair::classes]
 }
 
 # Write the bench lines that run one current: a fixed count of periods
