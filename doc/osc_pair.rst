@@ -159,6 +159,43 @@ is one obstruction. EN is an input, CCO_OUT and CLK_OUT are outputs, and IIN,
 VDD and VSS are inout. ``make layout`` writes it into ``build/lef/``, and the
 committed copy in ``lef/`` must equal it.
 
+Figures
+-------
+
+The figures below are from ``signoff run`` in the ``.ci/run`` of 23 Dec 2026
+on 2 cores (commit "Keep the real bench outputs of the pair tests as text
+cases"), on the extracted netlists at 1.2 V. That commit had the clamp at
+W/L 1/1 and judged V(IIN) at 1 uA only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 30 16
+
+   * - Row
+     - Worst figure
+     - Corner and temperature
+     - Limit
+   * - active_current
+     - 17.67 uA
+     - fs, 125 C (5.85 uA least)
+     - 20 uA
+   * - power_down_current
+     - 27.70 nA
+     - tt, 27 C
+     - 100 nA
+   * - clock_below_cco
+     - 1.426
+     - ff, -40 C (2.80 greatest)
+     - at least 1
+   * - iin_power_down
+     - -10.7 mV
+     - ss, 125 C
+     - within 50 mV
+   * - area
+     - 13585.5 um2
+     -
+     - 15000 um2
+
 Crossings
 ---------
 

@@ -64,22 +64,30 @@ a message that names the key, and nothing is written.
 ## Run times
 
 Every figure below comes from one run of `.ci/run` on a clean clone of main,
-held to 2 cores with `taskset -c 0,1`, on 23 Dec 2026 (the commit that
-renewed the hand figure of the starving-width fault). Each ngspice run uses
-one thread, and two ran at once.
+held to 2 cores with `taskset -c 0,1`, on 23 Dec 2026 (commit "Keep the real
+bench outputs of the pair tests as text cases"). Each ngspice run uses one
+thread, and two ran at once. The times of single runs are from the file
+times of their run folders.
 
 | Item | Time |
 |---|---|
-| cco_sweep, one corner, temperature and supply, 9 points on the extracted netlist | 120 to 174 s |
-| cco_point, one mismatch sample on the extracted netlist | 15 to 21 s |
+| cco_sweep, one corner, temperature and supply, 9 points on the extracted netlist | 120 to 157 s |
+| cco_point, one mismatch sample on the extracted netlist | 14 to 17 s |
 | clock, one corner and temperature on the extracted netlist | 1 to 3 s |
-| input_op, one corner and temperature on the extracted netlist | 1 to 16 s |
-| `make test` (251 tests passed, 2 known misses skipped) | 252 s |
-| the known-miss run (iin-cap-20pf, cco-sim-start-run-prediction) | 117 s |
-| whole `signoff run signoff/osc_pair.toml` (spec 1263 s, faults 228 s) | 1492 s on 2 cores |
-| whole `.ci/run` | 1865 s on 2 cores |
+| input_op, one corner and temperature on the extracted netlist | 1 to 15 s |
+| supply, one corner and temperature on the extracted osc_pair | 48 to 65 s |
+| pair, one corner and temperature on the extracted osc_pair | 20 to 28 s |
+| `make test` (317 tests passed, 2 known misses skipped) | 278 s |
+| the known-miss run (iin-cap-20pf, cco-sim-start-run-prediction) | 110 s |
+| extraction and LVS of cco, ring_clock and osc_pair | 137 s |
+| whole `signoff run signoff/osc_pair.toml` (spec 1954 s, faults 225 s) | 2180 s on 2 cores |
+| whole `.ci/run` | 2572 s on 2 cores |
 
 The sign-off runs 9 cco_sweep runs for cco_linearity, one more at tt and
 27 C for cco_prediction, two at 1.1 V for cco_linearity_low_supply, 30
-cco_point samples for cco_sigma, 18 input_op runs, 18 clock runs, and each
-planted fault's row again on its patched copy.
+cco_point samples for cco_sigma, 18 input_op runs, 18 clock runs, 18 pair
+runs, 19 supply runs (18 for active_current and iin_power_down and one at tt
+for power_down_current), and each planted fault's row again on its patched
+copy. The later commits added a second operating point at 5 uA to each
+supply run and the leakage-weak-node case to the known-miss run, which were
+not timed on 2 cores.
