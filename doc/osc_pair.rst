@@ -48,7 +48,8 @@ ring see one enable with a sharp edge, and a fault on the internal enable
 cannot short the EN port. CCO_OUT is the CCO's own buffered output through two
 more inverters.
 
-The ring node CK has slow edges, 1 to 3 us from 10 to 90% in schematic runs,
+The ring node CK has slow edges, 1 to 3 us from 10 to 90% in the second
+reviewer's schematic pair runs,
 because each stage is starved to about a microampere and loaded by a MIM. CLK_OUT is therefore driven through a
 Schmitt stage of six devices of W/L 0.42/1 and an inverter. The long devices
 keep the stage's crowbar current small while the slow edges cross it, and the
@@ -64,7 +65,8 @@ Power-down
 
 With EN low the CCO's PMOS cuts open its input branch, the clamp (W/L 2/1)
 holds IIN a few millivolts below VSS while the sensing device still draws its
-current (3.4 mV at 1 uA and 17 mV at 5 uA at tt and 27 C on the schematic),
+current (3.4 mV at 1 uA and 17 mV at 5 uA at tt and 27 C, in the schematic
+run that ``tests/pair.test`` keeps as its supply case),
 the latch is forced with Q low and QB high, and both timing capacitors are
 held discharged. The ring's NAND holds its output high, every ring node
 settles at a rail, and CLK_OUT is high.
@@ -84,9 +86,9 @@ The 10 nA design target of the plan is therefore not met, and the 100 nA row
 is.
 
 Leakage grows quickly with temperature and at the fast corners, so quote the
-power-down current at tt and 27 C only. Schematic operating points read
-1.46 uA at tt and 125 C and 8.71 uA at fs and 125 C, where the sizer's sum
-gives 1.21 and 8.47 uA.
+power-down current at tt and 27 C only. Operating points of the schematic,
+run by the second reviewer of the top cell, read 1.46 uA at tt and 125 C and
+8.71 uA at fs and 125 C, where the sizer's sum gives 1.21 and 8.47 uA.
 
 Enable timing
 ~~~~~~~~~~~~~
