@@ -317,6 +317,19 @@ proc riot::cco::ramp_delay {sizes vdd corner temperature current capacitance} {
     return [expr {sqrt($load * $vdd / ($gm * $slope))}]
 }
 
+# Return the slowest prediction at one current over some supplies, every corner and temperature
+proc riot::cco::slowest {sizes spec current supplies} {
+    set slowest Inf
+    foreach vdd $supplies {
+        foreach corner [dict get $spec corners] {
+            foreach temperature [dict get $spec temperatures] {
+                set slowest [expr {min($slowest, [predict $sizes $spec $corner $temperature $current $vdd])}]
+            }
+        }
+    }
+    return $slowest
+}
+
 # Predict the CCO frequency at one current and supply
 proc riot::cco::predict {sizes spec corner temperature current {vdd ""}} {
     if {$vdd eq ""} {

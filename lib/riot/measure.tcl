@@ -100,7 +100,7 @@ proc riot::measure::predictions {table vdd corner temperature} {
     return -code error "prediction: none at $vdd V, $corner and $temperature C"
 }
 
-# Read the one line a clock bench prints under a tag, refusing anything garbled
+# Read the one line a bench prints under a tag, refusing anything garbled
 proc riot::measure::tagged_line {text tag count {who clock}} {
     set found {}
     foreach line [split $text \n] {

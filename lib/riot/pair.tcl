@@ -69,19 +69,8 @@ proc riot::pair::devices {} {
 
 # Return the slowest clock and CCO periods the sizer predicts at some supplies
 proc riot::pair::slowest_periods {cco_sizes ring_sizes spec current supplies} {
-    set clock Inf
-    set cco Inf
-    foreach vdd $supplies {
-        foreach corner [dict get $spec corners] {
-            foreach temperature [dict get $spec temperatures] {
-                foreach passive {tt ss ff} {
-                    set clock [expr {min($clock, [riot::ring::predict $ring_sizes $corner $temperature $vdd $passive])}]
-                }
-                set cco [expr {min($cco, [riot::cco::predict $cco_sizes $spec $corner $temperature $current $vdd])}]
-            }
-        }
-    }
-    return [list [expr {1.0 / $clock}] [expr {1.0 / $cco}]]
+    return [list [expr {1.0 / [riot::ring::slowest $ring_sizes $spec $supplies]}] \
+        [expr {1.0 / [riot::cco::slowest $cco_sizes $spec $current $supplies]}]]
 }
 
 # Write the common head of a pair bench
@@ -101,16 +90,17 @@ proc riot::pair::bench_head {title specName current} {
 
 # Write the edge and swing measures of one output over a count of periods
 #
-# The swing crossings are the first ones after the window opens, so an
-# output that starts either high or low must still cross 90% and then 10% of
-# the supply before the window closes.
-proc riot::pair::edges {tag node first count half top bottom delay} {
+# The levels are those of riot::views::supply_levels. The swing crossings
+# are the first ones after the window opens, so an output that starts
+# either high or low must still cross 90% and then 10% of the supply before
+# the window closes.
+proc riot::pair::edges {tag node first count delay} {
     set last [expr {$first + $count}]
     set lines {}
-    lappend lines "meas tran ${tag}_first when v($node)=$half rise=$first td=$delay"
-    lappend lines "meas tran ${tag}_last when v($node)=$half rise=$last td=$delay"
-    lappend lines "meas tran ${tag}_top when v($node)=$top rise=1 td=\$&${tag}_first"
-    lappend lines "meas tran ${tag}_bottom when v($node)=$bottom fall=1 td=\$&${tag}_first"
+    lappend lines "meas tran ${tag}_first when v($node)=\$&level_half rise=$first td=$delay"
+    lappend lines "meas tran ${tag}_last when v($node)=\$&level_half rise=$last td=$delay"
+    lappend lines "meas tran ${tag}_top when v($node)=\$&level_top rise=1 td=\$&${tag}_first"
+    lappend lines "meas tran ${tag}_bottom when v($node)=\$&level_bottom fall=1 td=\$&${tag}_first"
     lappend lines "echo \"${tag}_edges $count \$&${tag}_first \$&${tag}_last\""
     lappend lines "echo \"${tag}_swing \$&${tag}_top \$&${tag}_bottom\""
     return $lines
@@ -132,7 +122,6 @@ proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
     set count [setting clock_measure]
     set delay [setting enable_delay]
     set stop [expr {$delay + [setting stop_margin] * ($first + $count) * $clock}]
-    lassign {$&level_half $&level_top $&level_bottom} half top bottom
     set lines [bench_head "supply: supply current with EN low, and over whole clock periods at [riot::views::number $current] A" $specName $current]
     lappend lines op {let supply_off = -i(vdd)} {let supply_off_iin = v(iin)} {echo "supply_off $&supply_off $&supply_off_iin"}
     set high [riot::views::number [lindex [dict get $spec input_current] 1]]
@@ -140,9 +129,9 @@ proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
     lappend lines "alter isink dc=[riot::views::number $current]"
     lappend lines "tran [riot::views::number [expr {$cco / 100.0}]] [riot::views::number $stop]"
     lappend lines {*}[riot::views::supply_levels]
-    lappend lines {*}[edges clock clk_out $first $count $half $top $bottom [riot::views::number $delay]]
+    lappend lines {*}[edges clock clk_out $first $count [riot::views::number $delay]]
     lappend lines {meas tran supply_integral integ i(vdd) from=$&clock_first to=$&clock_last}
-    lappend lines "meas tran cco_inside when v(cco_out)=$half rise=1 td=\$&clock_first"
+    lappend lines {meas tran cco_inside when v(cco_out)=$&level_half rise=1 td=$&clock_first}
     lappend lines {echo "supply_charge $&supply_integral $&cco_inside"}
     lappend lines {.endc} {.end}
     return [join $lines \n]\n
@@ -153,7 +142,6 @@ proc riot::pair::supply_bench {cco_sizes ring_sizes spec specName} {
 # The run is long enough for the slowest clock and CCO over the whole supply
 # range, so the same deck serves the crossing runs at 1.1 and 1.3 V.
 proc riot::pair::pair_bench {cco_sizes ring_sizes spec specName} {
-    set vdd [dict get $spec vdd]
     set current [setting pair_current]
     lassign [slowest_periods $cco_sizes $ring_sizes $spec $current [riot::cco::supplies $spec]] clock cco
     set clock_first [expr {[setting clock_settle] + 1}]
@@ -162,12 +150,11 @@ proc riot::pair::pair_bench {cco_sizes ring_sizes spec specName} {
     set cco_count [setting cco_measure]
     set delay [setting enable_delay]
     set stop [expr {$delay + [setting stop_margin] * max(($clock_first + $clock_count) * $clock, ($cco_first + $cco_count) * $cco)}]
-    lassign {$&level_half $&level_top $&level_bottom} half top bottom
     set lines [bench_head "pair: CCO frequency at [riot::views::number $current] A over the clock frequency" $specName $current]
     lappend lines "tran [riot::views::number [expr {$cco / 400.0}]] [riot::views::number $stop]"
     lappend lines {*}[riot::views::supply_levels]
-    lappend lines {*}[edges clock clk_out $clock_first $clock_count $half $top $bottom [riot::views::number $delay]]
-    lappend lines {*}[edges cco cco_out $cco_first $cco_count $half $top $bottom [riot::views::number $delay]]
+    lappend lines {*}[edges clock clk_out $clock_first $clock_count [riot::views::number $delay]]
+    lappend lines {*}[edges cco cco_out $cco_first $cco_count [riot::views::number $delay]]
     lappend lines {.endc} {.end}
     return [join $lines \n]\n
 }

@@ -110,6 +110,21 @@ proc riot::ring::supplies {spec} {
     return [riot::cco::supplies $spec]
 }
 
+# Return the slowest prediction over some supplies, every corner, passive corner and temperature
+proc riot::ring::slowest {sizes spec supplies} {
+    set slowest Inf
+    foreach vdd $supplies {
+        foreach corner [dict get $spec corners] {
+            foreach passive {tt ss ff} {
+                foreach temperature [dict get $spec temperatures] {
+                    set slowest [expr {min($slowest, [predict $sizes $corner $temperature $vdd $passive])}]
+                }
+            }
+        }
+    }
+    return $slowest
+}
+
 # Return the slowest and fastest prediction at the spec's supply
 proc riot::ring::extremes {sizes spec} {
     set slowest Inf

@@ -240,15 +240,7 @@ proc riot::views::count_periods {sizes spec current result} {
     variable settle_periods
     variable measure_periods
     set half [number [expr {0.5 * [dict get $spec vdd]}]]
-    set slowest Inf
-    foreach vdd [riot::cco::supplies $spec] {
-        foreach corner [dict get $spec corners] {
-            foreach temperature [dict get $spec temperatures] {
-                set slowest [expr {min($slowest, [riot::cco::predict $sizes $spec $corner $temperature $current $vdd])}]
-            }
-        }
-    }
-    set period [expr {1.0 / $slowest}]
+    set period [expr {1.0 / [riot::cco::slowest $sizes $spec $current [riot::cco::supplies $spec]]}]
     set stop [expr {$settle_time + 2.0 * ($settle_periods + $measure_periods + 2) * $period}]
     set last [expr {$settle_periods + $measure_periods}]
     set lines [list "tran [number [expr {$period / 400.0}]] [number $stop]"]
@@ -375,19 +367,7 @@ proc riot::views::clock_bench {sizes spec specName} {
     variable settle_periods
     variable measure_periods
     variable enable_delay
-    variable passives
-    set vdd [dict get $spec vdd]
-    set slowest Inf
-    foreach supply [riot::ring::supplies $spec] {
-        foreach corner [dict get $spec corners] {
-            foreach table_corner [dict values $passives] {
-                foreach temperature [dict get $spec temperatures] {
-                    set slowest [expr {min($slowest, [riot::ring::predict $sizes $corner $temperature $supply $table_corner])}]
-                }
-            }
-        }
-    }
-    set period [expr {1.0 / $slowest}]
+    set period [expr {1.0 / [riot::ring::slowest $sizes $spec [riot::ring::supplies $spec]]}]
     set stop [expr {$enable_delay + 2.0 * ($settle_periods + $measure_periods + 2) * $period}]
     set first [expr {$settle_periods + 1}]
     set last [expr {$first + $measure_periods}]
