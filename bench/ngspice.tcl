@@ -5,7 +5,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 namespace eval bench {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable passives {ss high ff low}
-    variable log_errors {^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|no such vector|is not available or has zero length|could not find a valid modelname|Unable to open|cannot open|singular matrix|^Undefined parameter}
+    variable log_errors {^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|no such vector|is not available or has zero length|could not find a valid modelname|Unable to open|cannot open|singular matrix|^Undefined parameter}
     variable settings "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
 }
 

@@ -21,7 +21,7 @@ set early_currents {200n 200e-9 5u 5e-6}
 set trip_supplies {1v1 1.1 1v2 1.2 1v3 1.3}
 set trip_ramp 100e-6
 set trip_step 20e-9
-set log_errors {^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|could not find a valid modelname|Unable to open|cannot open|singular matrix|^Undefined parameter}
+set log_errors {^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|could not find a valid modelname|Unable to open|cannot open|singular matrix|^Undefined parameter}
 
 proc fail {message} {
     puts stderr "characterise: $message"
