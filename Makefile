@@ -25,8 +25,19 @@ layout: views
 	@$(MAGIC) views/osc_pair_layout.tcl > build/osc_pair.magic.log 2>&1 || { tail -20 build/osc_pair.magic.log; exit 1; }
 	@grep 'riot-layout: wrote\|magic drc' build/osc_pair.magic.log
 
+# Synthesise the readout onto the kit's cells at the sizer's W and M, and write its SPICE view
+.PHONY: readout
+readout:
+	@mkdir -p build/readout
+	@tclsh bin/readout-gates setup views/readout_sizes.txt build/readout
+	@echo "readout: yosys"
+	@TMPDIR=/tmp yosys -q -l build/readout/synth.log -s rtl/synth.ys > /dev/null || { tail -20 build/readout/synth.log; exit 1; }
+	@grep -m1 -E '^ +[0-9]+ +[0-9.]+ +cells$$' build/readout/synth.log | awk '{print "readout: " $$1 " cells, " $$2 " um2"}'
+	@tclsh bin/readout-gates spice views/readout_sizes.txt build/readout/readout_gates.v build/readout/readout.spice
+	@cp build/readout/readout.spice views/readout.spice
+
 # Run the project's own tests
-test:
+test: readout
 	tclsh tests/all.tcl
 
 # Run the whole sign-off on what was just built
@@ -37,6 +48,16 @@ signoff: layout
 crossings: layout
 	signoff extract signoff/osc_pair.toml cco
 	tclsh bench/crossings.tcl -netlist build/extracted/cco.spice -o build/crossings.txt
+
+# Measure the CCO at 5 uA and the clock at every crossing on the extracted netlists and write
+# tech/count_table.tcl, which the sizer reads for M (outside CI). Unlike crossings this does not
+# depend on layout: that target rewrites views/ and redraws build/gds, which others may be using,
+# so run make layout first yourself when the design has changed.
+.PHONY: count-table
+count-table:
+	signoff extract signoff/osc_pair.toml cco
+	signoff extract signoff/osc_pair.toml ring_clock
+	tclsh bench/count_table.tcl -cco build/extracted/cco.spice -ring build/extracted/ring_clock.spice -o tech/count_table.tcl
 
 # Draw the CCO's floor plan for its guide from the GDS just built (outside CI)
 floorplan: layout

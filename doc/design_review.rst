@@ -389,7 +389,11 @@ show each case was run where the part exists, and only the CCO exists so far.
        and reads a 5 uA input as about 1.3 uA.
      - The counter saturates at 2^W - 1. M is chosen from the largest count at
        5 uA over every corner and 1.1 to 1.3 V, with margin.
-     - Not built yet, on the pending list.
+     - The counter in ``rtl/readout.v`` saturates (``tests/readout.test``,
+       cases wrap, over, full and below), and the sizer chooses M from the
+       count table measured on the extracted netlists (finding 16 below).
+       The transistor-level words at 1.1 and 1.3 V are not run yet, on the
+       pending list.
    * - 2
      - With the sensing device's capacitance on IIN, the replica bias loop can
        ring after EN releases IIN from 0 V and spoil the first count.
@@ -410,7 +414,9 @@ show each case was run where the part exists, and only the CCO exists so far.
      - The controller clears on the rise of EN, blanks one period, counts M
        periods, raises DONE and holds the word while EN is low. The top bench
        counts the next M periods from the waveforms as its reference.
-     - Not built yet, on the pending list.
+     - The controller is built and its sequence is tested on the RTL and the
+       gate netlist (``tests/readout.test``). The top bench is not built yet,
+       on the pending list.
 
 Review of the top cell
 ----------------------
@@ -546,3 +552,158 @@ extracted runs, and routed the LEF in OpenROAD.
      - minor. They are kept as text cases.
      - ``tests/pair.test``. Fixed.
 
+Third round of the plan
+-----------------------
+
+A reviewer with no part in the plan read the requirements, the locked
+table, the plan and the work items of the readout, the count drift, the
+models and the datasheet, and checked them by hand calculation only. The
+plan and the work items were changed before they were handed out. The table
+keeps each finding with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - 14
+     - The readout, the rows at hot, the drift bench and the model would
+       take CI to about 71 minutes on 2 cores.
+     - serious
+     - Each work item gets a share of the remaining time, and benches are
+       shortened by count before any corner is dropped.
+     - The README's run-time table from a 2-core run. Open with the top
+       bench.
+   * - 15
+     - A beta-multiplier bias for the clock spreads 4.3:1 over temperature,
+       passives and supply before any MOS spread.
+     - serious
+     - A reference whose temperature terms cancel, and a check of the
+       product of the spreads in the sizer.
+     - The clock rows at the supply ends and the drift bench. Open, on the
+       pending list.
+   * - 16
+     - M chosen with room for mismatch only lets a 10-bit count of 889
+       predicted at M = 7 reach 1037 at a corner where the CCO prediction
+       is 16.6% low, and the word sticks at 1023.
+     - serious
+     - The sizer takes the measured error of its count prediction at each of
+       the 135 crossings from ``tech/count_table.tcl`` (``make
+       count-table``, extracted) and 3 sigma at the cco_sigma limit, and
+       keeps M times the bound at or below 2^W - 2. At 10 bits it chooses
+       M = 7, a bound of 918.8 and a largest measured count of 739.4.
+     - ``tests/periods.test`` (periods-width-10 checks every measured
+       count at 10 bits against 1023, and periods-table-current that the
+       table matches the sizing). Fixed in the sizer. The transistor-level
+       words at the supply ends are open with the top bench.
+   * - 17
+     - Judged against a whole count of later periods, a perfect block
+       already sits at the 1 LSB limit, and a start-up error of 1.5 LSB
+       passes at four CCO phases in ten.
+     - serious
+     - The steady reference is the real-valued count of the later periods,
+       and the start-up error is measured from edge times against 0.25 LSB.
+     - The top bench. Open, on the pending list.
+   * - 18
+     - A model held to 10% cannot match a count of 50 to 100 within 1 LSB.
+     - minor
+     - The system bench judges the model's word against its own frequencies.
+     - The models bench. Open, on the pending list.
+
+Review of the readout
+---------------------
+
+A helper with no part in the readout read ``rtl/readout.v`` and worked cases
+through it with Icarus Verilog testbenches of its own, on the RTL and on a
+gate netlist synthesised with ``rtl/synth.ys`` whose flip-flops checked
+their timing at the figures of dfrtp_1 at ss, -40 C and 1.28 V and resolved
+at random where a check failed. Those testbenches were not committed. The
+first version it read raised DONE two clock periods after the gate closed;
+it was replaced by the handshake while the review ran, and the review went
+on with the second version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - D1
+     - In the first version, with a CCO slower than the clock the last count
+       came after DONE: 12 and 23 of 150 random trials at a ratio of 0.95,
+       42 and 75 at 0.8 (M = 1 and 3). The slowest CCO against the fastest
+       clock changed the word from 0 to 1, 767 ns after DONE.
+     - serious
+     - DONE is raised by a handshake. The CCO domain raises ``closed`` on its
+       last count, and two clock flip-flops bring it back as DONE. A timeout
+       4 periods after the gate closes raises DONE for a stopped CCO. The
+       word is final at DONE for ratios down to 0.52 in the reviewer's
+       sweeps.
+     - ``tests/readout.test`` (done-final-slow-cco, on the RTL and the gate
+       netlist, and stalled). Fixed.
+   * - D2
+     - With VDD rising while EN is high, no flip-flop sees an EN edge. Of 12
+       random power-up states only one read the right word, and four had
+       DONE high at once with words such as 249 or 254.
+     - serious
+     - none in the circuit. The readout guide asks for EN low while VDD ramps
+       and says that the word and DONE mean nothing before the first EN rise.
+       A power-on reset input was not added.
+     - The reviewer's run. Documented.
+   * - D3
+     - An EN low pulse of 1.4 to 2.4 ns releases the reset of ``start``
+       inside its recovery time, so the window runs again without a clear
+       (word 40 with DONE high where 20 is right, in half the seeds). The
+       ring's late edge landing on EN's rise gives ``start`` a pulse shorter
+       than the reset needs, and a 1 ns high glitch on a low EN clears the
+       held word.
+     - serious
+     - none in the circuit, since no asynchronous start survives arbitrary
+       glitches. The readout guide asks for EN from a flip-flop and at least
+       36 us of EN low before every rise.
+     - The reviewer's gate-level runs. Documented.
+   * - D4
+     - The blank is one clock period. At 160 kHz the gate opens 9.4 to
+       12.5 us after EN, while the CCO's input takes up to 12.5 us to settle
+       with 5 pF on IIN, and 2% of a 5 uA count of 25.6 is half an LSB.
+     - minor
+     - Not fixed. A blank of two periods would cover it at the cost of one
+       clock period a read. The top bench's first_count rows and the
+       sensing-transistor repair will show whether it is needed.
+     - Open, on the pending list.
+   * - D5
+     - A CCO that stops inside the window leaves two counts in the
+       synchronizer, and if it starts again while EN is high the word moves
+       after DONE. Nothing tells you that the timeout raised DONE.
+     - minor
+     - Not fixed. This lies outside the input range. A stall flag at a port
+       would let your logic reject the word.
+     - ``tests/readout.test`` (stalled, two counts low). Open, on the pending
+       list.
+   * - D6
+     - The RTL clears the sequencer on EN's falling edge, the cells on EN low,
+       so a simulation that holds EN low from time zero never clears.
+     - minor
+     - The readout guide asks for a falling EN edge in simulation.
+       ``tests/cases/readout/readout_tb.v`` drives EN from X to 0.
+     - Documented.
+   * - D7
+     - With a CCO edge inside the sampling aperture at both ends of the
+       window the word can be off by 1 LSB plus at most twice the aperture
+       times f_cco (1.00048 LSB in the reviewer's run).
+     - none
+     - Every asynchronous gate has this. The readout guide states it.
+     - The reviewer's run. Not a fault.
+   * - D8
+     - The sizes file still named a flush of 2 periods after the handshake
+       came in.
+     - minor
+     - It names the timeout of 4 periods now.
+     - ``views/readout_sizes.txt``. Fixed.

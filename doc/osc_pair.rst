@@ -3,8 +3,9 @@ Oscillator pair
 
 ``osc_pair`` is the block that you place beside your logic. It holds the CCO
 (``cco``), the ring clock (``ring_clock``), a buffer on EN that drives both
-oscillators, and full-swing buffers on the two outputs. Your counter counts
-CCO_OUT edges for a fixed number of CLK_OUT periods. The block is meant to be
+oscillators, and full-swing buffers on the two outputs. A counter counts
+CCO_OUT edges for a fixed number of CLK_OUT periods, and the readout guide
+describes the one written for it in ``rtl/readout.v``. The block is meant to be
 powered for a short read only, and with EN low it draws only leakage.
 
 Ports

@@ -25,6 +25,7 @@ namespace eval spec_test {
         garbled               spec          {not a Tcl dict}
         unknown_corner        corners       {unknown corner.*slow}
         temperature_off_table temperatures  {100}
+        count_width_small     count_width   {6 bits.*at least 8 bits}
     }
 }
 

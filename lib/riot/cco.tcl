@@ -331,12 +331,18 @@ proc riot::cco::slowest {sizes spec current supplies} {
 }
 
 # Predict the CCO frequency at one current and supply
-proc riot::cco::predict {sizes spec corner temperature current {vdd ""}} {
+#
+# Passive names the table corner whose MIM density to take (tt, ss or ff
+# for nominal, high or low); it is the process corner's own by default.
+proc riot::cco::predict {sizes spec corner temperature current {vdd ""} {passive ""}} {
     if {$vdd eq ""} {
         set vdd [dict get $spec vdd]
     }
+    if {$passive eq ""} {
+        set passive $corner
+    }
     set side [dict get $sizes timing_side]
-    set capacitance [expr {[mim_density $corner $temperature] * $side * $side + [parasitic $sizes]}]
+    set capacitance [expr {[mim_density $passive $temperature] * $side * $side + [parasitic $sizes]}]
     set trip [threshold_voltage $sizes $vdd $corner $temperature]
     set delay [loop_delay $sizes $vdd $corner $temperature]
     set late [ramp_delay $sizes $vdd $corner $temperature $current $capacitance]

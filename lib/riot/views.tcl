@@ -422,6 +422,10 @@ proc riot::views::build {spec specName} {
     dict set views supply.sp [riot::pair::supply_bench $sizes $ring $spec $specName]
     dict set views pair.sp [riot::pair::pair_bench $sizes $ring $spec $specName]
     dict set views osc_pair_layout.tcl [pair_layout $pair_devices $specName]
+
+    # Readout
+    set readout [riot::readout::size $sizes $ring $spec]
+    dict set views readout_sizes.txt [riot::readout::report $readout $spec $specName]
     return $views
 }
 

@@ -1,0 +1,2 @@
+# A table without a crossing
+set count_table {}

@@ -1,0 +1,2 @@
+# A file that sets another variable
+set counts {1.2 {tt {nominal {27 {cco_hz 4e+06 clock_hz 80000 cco_predicted_hz 4e+06 clock_predicted_hz 80000}}}}}

@@ -15,18 +15,27 @@ threshold stages, a sized 1:1 mirror and a damped replica bias that holds IIN
 near a fixed voltage, and it keeps its linearity from 1.1 to 1.3 V. The ring
 clock is a five-stage current-starved ring with MIM loads. With EN low the
 input branch is cut, IIN is clamped to VSS and both oscillators stop, and the
-sizer prints the leakage of the off devices in `views/pair_sizes.txt`. The
-counter, the drift bench and the other parts of the plan that are not built
-yet are listed in `signoff/pending`.
+sizer prints the leakage of the off devices in `views/pair_sizes.txt`.
+
+The readout in `rtl/readout.v` is behavioural Verilog for your own logic flow:
+a window controller that blanks the first clock period and opens a gate for
+exactly M periods, and a W-bit counter of CCO edges that saturates at
+2^W - 1. The sizer chooses M for the spec's count width and writes it, with
+the counts and the resolution at each corner and supply, into
+`views/readout_sizes.txt`. `make readout` synthesises the readout onto the
+kit's `sky130_fd_sc_hd` cells and writes its SPICE netlist to
+`views/readout.spice`. The top bench that counts the extracted pair with
+that netlist, the drift bench and the other parts of the plan that are not
+built yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
-You need the machine's EDA tools on the PATH (ngspice, Magic, Netgen, tclsh
-with tcltest), the sky130A kit under `$PDK_ROOT`, and the sign-off command
-`signoff`. Two commands cover the daily work:
+You need the machine's EDA tools on the PATH (ngspice, Magic, Netgen, Yosys,
+Icarus Verilog, tclsh with tcltest), the sky130A kit under `$PDK_ROOT`, and the
+sign-off command `signoff`. Two commands cover the daily work:
 
     make all      # size the default spec specs/sky130_1v2.tcl, write views/ and draw every layout into build/
-    make test     # run the project's own tests; the last line reads "N passed, N failed"
+    make test     # synthesise the readout, then run the project's own tests; the last line reads "N passed, N failed"
 
 `make layout` draws `cco` and `ring_clock` first, because `osc_pair` places
 them from their build folders, and then writes `build/lef/osc_pair.lef`. After
@@ -36,6 +45,18 @@ sign-off fails when the committed LEF differs from the rebuilt one.
 `make crossings` runs the CCO's sweep on its extracted netlist at every
 crossing of supply (1.1, 1.2 and 1.3 V), process, passive corner and
 temperature, outside CI, and writes `build/crossings.txt`.
+
+`make readout` runs Yosys on `rtl/readout.v` with the W and M of
+`views/readout_sizes.txt` and writes the gate netlist into `build/readout/`
+and its SPICE view into `views/readout.spice`. CI rebuilds that view and
+fails when it differs from the committed one.
+
+`make count-table` measures the CCO at 5 uA and the clock on their extracted
+netlists at every crossing of process, passive corner, supply and
+temperature, outside CI, and writes `tech/count_table.tcl`. The sizer takes
+the measured error of its count prediction at each crossing from that table
+when it chooses M. After a change to either oscillator, run it again: a test
+fails while the table was measured against other predictions.
 
 `make signoff` runs `signoff run signoff/osc_pair.toml` on what was just
 built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -52,7 +73,8 @@ a message that names the key, and nothing is written.
 |---|---|
 | bin/, lib/riot/ | the sizer |
 | specs/ | specification dicts |
-| char/, tech/ | the device characterisation script and the table it writes |
+| char/, tech/ | the device characterisation script and the table it writes, and the measured count table |
+| rtl/ | the readout's behavioural Verilog and its Yosys script |
 | views/ | netlists, benches, predictions and layout scripts written by the sizer (committed, regenerated in CI) |
 | layout/ | the Magic layout library that the layout scripts use |
 | lef/ | the LEF abstract of `osc_pair` as Magic writes it (committed, compared with the rebuilt one) |
