@@ -1,12 +1,4 @@
 // Readout counter and window controller
-//
-// The gate is opened and closed by CLK_OUT and counted on CCO_OUT. It
-// reaches the CCO domain through two flip-flops, and the counter is a plain
-// enabled register on the free-running CCO_OUT, so no clock is ever gated
-// and no runt edge can reach a flip-flop. Both ends of the window are
-// delayed by the same two CCO edges, so the word is the count of CCO rising
-// edges inside one window of exactly M clock periods: the real-valued count
-// rounded down or up.
 module readout #(
     parameter W = 8,
     parameter M = 1,
@@ -26,15 +18,15 @@ module readout #(
     reg [P-1:0] periods;
     reg         gate;
     reg         timeout;
+    reg         finished;
     reg         sync1;
     reg         sync2;
     reg         closed;
-    reg         ack1;
-    reg         ack2;
+    reg         ready;
     reg [W-1:0] count;
 
     assign word = count;
-    assign done = ack2 | timeout;
+    assign done = ready | timeout;
 
     // Raise start on EN rising, drop it once the clock has run
     //
@@ -63,6 +55,17 @@ module readout #(
             gate <= (periods >= 1) && (periods < 1 + M);
         end
 
+    // Mark a window that ran its M periods, held until the next EN rise
+    //
+    // Finished rises on the edge that closes the gate and only then, so a
+    // window cut short by EN never marks it. The CCO domain reads it a whole
+    // CCO period after it has seen the gate fall, never near its edge.
+    always @(posedge clk or posedge start)
+        if (start)
+            finished <= 1'b0;
+        else if (en && periods == 1 + M)
+            finished <= 1'b1;
+
     // Give up waiting for the CCO domain CAP periods after the gate closed
     //
     // This only decides DONE when the CCO has stopped or runs at under
@@ -73,35 +76,26 @@ module readout #(
         else if (en && periods == LAST - 1)
             timeout <= 1'b1;
 
-    // Bring the gate into the CCO domain and count, saturating at all ones
+    // Bring the gate into the CCO domain, count saturating at all ones, and raise DONE
     //
     // Closed rises on the last counted edge, when the synchronised gate
-    // falls.
+    // falls after a finished window, and ready follows it one CCO edge
+    // later. A gate dropped by EN leaves closed low, so DONE stays low
+    // however many edges the CCO gives after EN falls.
     always @(posedge cco or posedge start)
         if (start) begin
             sync1 <= 1'b0;
             sync2 <= 1'b0;
             closed <= 1'b0;
+            ready <= 1'b0;
             count <= {W{1'b0}};
         end else begin
             sync1 <= gate;
             sync2 <= sync1;
-            if (sync2 && !sync1)
+            if (sync2 && !sync1 && finished)
                 closed <= 1'b1;
+            ready <= closed;
             if (sync2 && count != {W{1'b1}})
                 count <= count + 1'b1;
-        end
-
-    // Bring closed back into the clock domain as DONE, held through EN low
-    //
-    // The pair holds still while EN is low, so a window cut short by EN
-    // never raises DONE, even if the clock gives one more edge.
-    always @(posedge clk or posedge start)
-        if (start) begin
-            ack1 <= 1'b0;
-            ack2 <= 1'b0;
-        end else if (en) begin
-            ack1 <= closed;
-            ack2 <= ack1;
         end
 endmodule

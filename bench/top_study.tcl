@@ -1,0 +1,122 @@
+# Top bench settings study runs
+
+namespace eval top_study {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable current 5e-06
+    variable enable_delay 1e-06
+    variable load 5e-14
+
+    # Nodes whose edges the study compares: the oscillator outputs, EN, DONE and every flip-flop output
+    variable flops {start seen periods_0 periods_1 periods_2 gate finished timeout sync1 sync2 closed ready}
+    variable ports {done word0 word1 word2 word3 word4 word5 word6 word7}
+
+    # Simulator settings: method, largest step, reltol, trtol and any further options
+    variable settings {
+        reference {method gear step 1e-9 reltol 1e-4 trtol 1 extra {}}
+        gear2 {method gear step 2e-9 reltol 1e-4 trtol 1 extra {}}
+        trap1_klu {method trap step 1e-9 reltol 1e-4 trtol 1 extra {klu}}
+        trap2_klu {method trap step 2e-9 reltol 1e-4 trtol 1 extra {klu}}
+        trap5_klu {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu}}
+        trap5_klu_trtol7 {method trap step 5e-9 reltol 1e-4 trtol 7 extra {klu}}
+        gear5_klu {method gear step 5e-9 reltol 1e-4 trtol 1 extra {klu}}
+        gear10_klu_trtol7 {method gear step 10e-9 reltol 1e-4 trtol 7 extra {klu}}
+        trap10_klu_trtol7 {method trap step 10e-9 reltol 1e-4 trtol 7 extra {klu}}
+        trap20_klu_trtol7 {method trap step 20e-9 reltol 1e-4 trtol 7 extra {klu}}
+        trap5_klu_reltol3 {method trap step 5e-9 reltol 1e-3 trtol 1 extra {klu}}
+        trap5_klu_chgtol {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu chgtol=1e-15}}
+        trap5_klu_abstol {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu abstol=1e-10 vntol=1e-5}}
+    }
+}
+source [file join $top_study::here ngspice.tcl]
+
+proc top_study::usage {} {
+    puts stderr "usage: tclsh bench/top_study.tcl -netlist FILE -corner NAME -temp C -setting NAME -stop S -o DIR \[-vdd V\]"
+    exit 2
+}
+
+# Name the saved vectors in the order the data file holds them
+proc top_study::vectors {} {
+    variable flops
+    variable ports
+    set names {v(en) v(clk_out) v(cco_out)}
+    foreach port $ports {
+        lappend names v($port)
+    }
+    foreach flop $flops {
+        lappend names v(xro.$flop)
+    }
+    return $names
+}
+
+# Write the deck of one run
+proc top_study::deck {netlist corner temperature vdd setting stop folder} {
+    variable root
+    variable settings
+    variable current
+    variable enable_delay
+    variable load
+    if {![dict exists $settings $setting]} {
+        error "unknown setting \"$setting\"; the settings are [dict keys $settings]"
+    }
+    set chosen [dict get $settings $setting]
+    set kit $::env(PDK_ROOT)/sky130A
+    set rise [expr {$enable_delay + 10e-9}]
+    set words [join [lmap bit {0 1 2 3 4 5 6 7} {string cat word $bit}]]
+    set lines [list \
+        ".include $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+        ".include [file join $root views readout.spice]" \
+        ".include [file normalize $netlist]" \
+        "VDD vdd 0 $vdd" \
+        "VEN en 0 pwl(0 0 $enable_delay 0 $rise $vdd)" \
+        "ISINK iin 0 $current" \
+        "XDUT vdd 0 en iin cco_out clk_out osc_pair" \
+        "XRO vdd 0 en clk_out cco_out done $words readout" \
+        "CCCO cco_out 0 $load" \
+        "CCLK clk_out 0 $load"]
+    set options "method=[dict get $chosen method] reltol=[dict get $chosen reltol] trtol=[dict get $chosen trtol]"
+    foreach extra [dict get $chosen extra] {
+        append options " $extra"
+    }
+    lappend lines ".option $options" .control "save [join [vectors]]"
+    set step [dict get $chosen step]
+    lappend lines "tran $step $stop 0 $step" "rusage all" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata edges.txt [join [vectors]]" .endc
+    bench::write_deck $folder "top: osc_pair and the readout at 5 uA, setting $setting" $corner $temperature $lines
+}
+
+proc top_study::main {arguments} {
+    set options [dict create -vdd 1.2]
+    foreach {key value} $arguments {
+        if {$key ni {-netlist -corner -temp -setting -stop -o -vdd}} {
+            usage
+        }
+        dict set options $key $value
+    }
+    foreach key {-netlist -corner -temp -setting -stop -o} {
+        if {![dict exists $options $key]} {
+            usage
+        }
+    }
+    set folder [dict get $options -o]
+    file delete -force $folder
+    deck [dict get $options -netlist] [dict get $options -corner] [dict get $options -temp] \
+        [dict get $options -vdd] [dict get $options -setting] [dict get $options -stop] $folder
+
+    # Run ngspice on one thread and keep its wall time
+    puts "top_study: [dict get $options -setting] at [dict get $options -corner], [dict get $options -temp] C started"
+    set begun [clock milliseconds]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} message]
+    set seconds [expr {([clock milliseconds] - $begun) / 1000.0}]
+    bench::write_file wall.txt "$seconds\n"
+    if {$status} {
+        puts "top_study: ngspice failed after $seconds s: [string range $message 0 200]"
+        exit 1
+    }
+    bench::check_log [bench::read_file ngspice.log] top_study
+    puts "top_study: finished in $seconds s"
+}
+
+top_study::main $argv
