@@ -10,25 +10,9 @@ namespace eval top_study {
     # Nodes whose edges the study compares: the oscillator outputs, EN, DONE and every flip-flop output
     variable flops {start seen periods_0 periods_1 periods_2 gate finished timeout sync1 sync2 closed ready}
     variable ports {done word0 word1 word2 word3 word4 word5 word6 word7}
-
-    # Simulator settings: method, largest step, reltol, trtol and any further options
-    variable settings {
-        reference {method gear step 1e-9 reltol 1e-4 trtol 1 extra {}}
-        gear2 {method gear step 2e-9 reltol 1e-4 trtol 1 extra {}}
-        trap1_klu {method trap step 1e-9 reltol 1e-4 trtol 1 extra {klu}}
-        trap2_klu {method trap step 2e-9 reltol 1e-4 trtol 1 extra {klu}}
-        trap5_klu {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu}}
-        trap5_klu_trtol7 {method trap step 5e-9 reltol 1e-4 trtol 7 extra {klu}}
-        gear5_klu {method gear step 5e-9 reltol 1e-4 trtol 1 extra {klu}}
-        gear10_klu_trtol7 {method gear step 10e-9 reltol 1e-4 trtol 7 extra {klu}}
-        trap10_klu_trtol7 {method trap step 10e-9 reltol 1e-4 trtol 7 extra {klu}}
-        trap20_klu_trtol7 {method trap step 20e-9 reltol 1e-4 trtol 7 extra {klu}}
-        trap5_klu_reltol3 {method trap step 5e-9 reltol 1e-3 trtol 1 extra {klu}}
-        trap5_klu_chgtol {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu chgtol=1e-15}}
-        trap5_klu_abstol {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu abstol=1e-10 vntol=1e-5}}
-    }
 }
 source [file join $top_study::here ngspice.tcl]
+source [file join $top_study::root lib riot top.tcl]
 
 proc top_study::usage {} {
     puts stderr "usage: tclsh bench/top_study.tcl -netlist FILE -corner NAME -temp C -setting NAME -stop S -o DIR \[-vdd V\]"
@@ -52,14 +36,9 @@ proc top_study::vectors {} {
 # Write the deck of one run
 proc top_study::deck {netlist corner temperature vdd setting stop folder} {
     variable root
-    variable settings
     variable current
     variable enable_delay
     variable load
-    if {![dict exists $settings $setting]} {
-        error "unknown setting \"$setting\"; the settings are [dict keys $settings]"
-    }
-    set chosen [dict get $settings $setting]
     set kit $::env(PDK_ROOT)/sky130A
     set rise [expr {$enable_delay + 10e-9}]
     set words [join [lmap bit {0 1 2 3 4 5 6 7} {string cat word $bit}]]
@@ -74,13 +53,8 @@ proc top_study::deck {netlist corner temperature vdd setting stop folder} {
         "XRO vdd 0 en clk_out cco_out done $words readout" \
         "CCCO cco_out 0 $load" \
         "CCLK clk_out 0 $load"]
-    set options "method=[dict get $chosen method] reltol=[dict get $chosen reltol] trtol=[dict get $chosen trtol]"
-    foreach extra [dict get $chosen extra] {
-        append options " $extra"
-    }
-    lappend lines ".option $options" .control "save [join [vectors]]"
-    set step [dict get $chosen step]
-    lappend lines "tran $step $stop 0 $step" "rusage all" \
+    lappend lines [riot::top::option_line $setting] .control "save [join [vectors]]"
+    lappend lines [riot::top::tran_line $setting $stop] "rusage all" \
         "set wr_singlescale" "set wr_vecnames" "wrdata edges.txt [join [vectors]]" .endc
     bench::write_deck $folder "top: osc_pair and the readout at 5 uA, setting $setting" $corner $temperature $lines
 }
