@@ -40,19 +40,21 @@ Ports
      - the count, saturating at 2^W - 1
    * - done
      - DONE
-     - high when the word is final
+     - high when the word is final, raised by a CCO_OUT edge (or by CLK_OUT
+       for a stopped CCO), so synchronise it to your own clock
    * -
      - VDD, VSS
      - the cells' supply (VPWR and VPB on VDD, VGND and VNB on VSS)
 
 The parameters are W (count width), M (clock periods a window) and CAP
 (clock periods after the gate closes at which DONE is raised even when the
-CCO domain has not answered, 4 by default).
+CCO has not given the edges that raise it, 4 by default).
 
 Sequence
 --------
 
-Rising edges of CLK_OUT after EN rises are numbered r1, r2 and so on. The
+Rising edges of CLK_OUT after EN rises are numbered r1, r2 and so on, and
+rising edges of CCO_OUT after r(2 + M) are numbered c1, c2 and so on. The
 ring starts with EN, so r1 comes about half a clock period after it.
 
 .. list-table::
@@ -72,19 +74,19 @@ ring starts with EN, so r1 comes about half a clock period after it.
    * - r2
      - The gate opens.
    * - r(2 + M)
-     - The gate closes. Exactly M clock periods were open.
-   * - two CCO edges later
+     - The gate closes and ``finished`` is set. Exactly M clock periods were
+       open.
+   * - c2
      - The synchronized gate falls. The last count is taken on this edge,
        and ``closed`` rises with it.
-   * - two clock edges later
-     - ``closed`` has crossed back into the clock domain and DONE rises. With
-       a CCO faster than the clock this is r(2 + M + 2).
+   * - c3
+     - ``ready`` follows ``closed`` and DONE rises. The read ends here.
    * - r(2 + M + CAP)
-     - DONE rises even if ``closed`` has not come back, for a CCO that has
-       stopped.
+     - DONE rises even if ``ready`` has not, for a CCO that has stopped.
    * - EN falls
      - The sequencer is reset. The word and DONE hold until the next EN
-       rise. A window cut short by EN keeps DONE low and the partial word.
+       rise. A window cut short by EN never sets ``finished``, so it keeps
+       DONE low and the partial word however many CCO edges follow.
 
 EN low is the only reset of the readout, so three rules apply to it:
 
@@ -98,6 +100,15 @@ EN low is the only reset of the readout, so three rules apply to it:
   CLK_OUT edge up to a period after EN falls, and an EN low pulse of a few
   nanoseconds can release the clear inside the recovery time of its
   flip-flop, so the next window runs on without a clear.
+
+EN may fall after r(2 + M) and before DONE. The window has then run its M
+periods, ``finished`` stays set, and the CCO domain finishes the read
+without the clock. If CCO_OUT still gives c2 and c3, DONE rises on c3 with
+EN low and the whole word. The pair stops the CCO when EN falls, so these
+edges may never come, and then the word lacks the counts still in the
+synchronizer and DONE stays low, because the timeout does not run while EN
+is low. An early EN fall therefore never raises DONE on a short word, but a
+read is lost if you drop EN before DONE.
 
 In a Verilog simulation, give EN a falling edge (from X to 0) before its
 first rise, because the RTL clears the sequencer on that edge.
@@ -120,16 +131,34 @@ edge inside the aperture at both ends, about 4 in 100000 windows. The
 count_matches_frequencies row allows 1 LSB, so in that rare case the
 crossing uses all of it.
 
-DONE is raised only after the CCO domain has taken its last count, so the
-word is final when DONE rises for any CCO that runs at more than half the
-clock frequency. Below that (far below the input range, where
-clock_below_cco already fails) the timeout can raise DONE before the last
-count. A CCO that stops inside the window leaves the last two edges it
-gave in the synchronizer, so the word reads two low, and if it starts again
-while EN is high the word moves after DONE. DONE does not tell you which of
-the two raised it. Every asynchronous clear is released while the flip-flops it clears
-already hold their cleared value at D, so a release near a clock edge
-cannot change their state.
+DONE is raised in the CCO domain and is not brought back through clock
+flip-flops, because your logic must synchronise it to its own clock in any
+case. The clock-domain flip-flop ``finished`` is set on r(2 + M), the edge
+that closes a full window, and holds until the next EN rise. ``closed``
+rises on the CCO edge where the synchronized gate falls, which also takes
+the last count, but only when ``finished`` is set. ``finished`` has then
+been stable for at least one CCO period. ``ready`` follows ``closed`` one
+CCO edge later, so DONE never rises on the same edge as the last
+increment, and DONE is ``ready`` or the timeout.
+
+The read therefore ends about three CCO periods after r(2 + M), where a
+handshake through two clock flip-flops ended it two clock periods after
+r(2 + M). A read at M = 1 takes about 40% less energy (the plan, section
+Readout and count). In the test readout-done-rtl (6 us clock, 80 ns CCO, EN
+rising at 1 us) DONE rises at 15.24 us, and the RTL with the handshake
+raised it at r5, 27 us, on the same stimulus.
+
+``ready`` raises DONE before the timeout as long as three CCO periods are
+shorter than CAP clock periods. The last count lands on c2, so the word is
+final when DONE rises for any CCO that runs at more than half the clock
+frequency, even where the timeout raises DONE first. Below that (far below
+the input range, where clock_below_cco already fails) the timeout can raise
+DONE before the last count. A CCO that stops inside the window leaves the
+last two edges it gave in the synchronizer, so the word reads two low, and
+if it starts again while EN is high the word moves after DONE. DONE does not
+tell you which of the two raised it. Every asynchronous clear is released
+while the flip-flops it clears already hold their cleared value at D, so a
+release near a clock edge cannot change their state.
 
 Choosing M
 ----------
@@ -267,17 +296,20 @@ on ``rtl/synth.ys`` with the kit's tt liberty at 1.8 V (the mapping does not
 depend on the supply), ties constants to ``conb_1`` and writes the gate
 netlist ``build/readout/readout_gates.v``. ``bin/readout-gates`` then writes
 ``views/readout.spice``, whose instances name the kit's cell subcircuits with
-their pins in the kit's order and which contains no kit cell. CI rebuilds the
-view and fails when it differs from the committed one. The run of
-``make readout`` for W = 8 and M = 1 mapped the readout onto 73 cells of
-789.5 um2 at tt.
+their pins in the kit's order and which contains no kit cell. It refuses a
+netlist whose cells close a combinational loop and names the loop's cells.
+The check takes the cells' pin directions and arcs from the kit's tt
+liberty, where a flip-flop breaks a path at its clock but not at its
+asynchronous clear or preset. CI rebuilds the view and fails when it
+differs from the committed one. The run of ``make readout`` for W = 8 and
+M = 1 mapped the readout onto 71 cells of 774.5 um2 at tt.
 
 The cells run at 1.2 V, below their characterisation. The kit's slowest
 liberty, ss at -40 C and 1.28 V, gave a worst counter path of 9.23 ns
 against a CCO period of 150 ns (OpenSTA, ideal clocks, no wiring), run on
-the first version of the RTL, which had 61 cells and no handshake. 1.28 V is
-not 1.1 V, and delay rises steeply below 1.4 V, so that figure does not
-prove timing at the supply ends. The transistor-level top bench is the
+the first version of the RTL, which had 61 cells. 1.28 V is not 1.1 V, and
+delay rises steeply below 1.4 V, so that figure does not prove timing at the
+supply ends. The transistor-level top bench is the
 proof there.
 
 Tests
@@ -285,14 +317,23 @@ Tests
 
 ``tests/readout.test`` runs the RTL and the gate netlist under Icarus
 Verilog on the same stimulus (``tests/cases/readout/``) and compares the word
-and DONE at every clock edge. It covers the clear on EN rise, the blanked
-period, exactly M periods at M = 1 and 3, DONE at r5 and r7, the hold
-through EN low, EN falling inside a window, saturation at 255 with 254, 255,
-256 and 300 edges, CCO edges on and beside both gate edges, a CCO slower than
-the clock, a CCO that stops inside the window, and a missing or garbled
-netlist. ``tests/gates.test`` checks the SPICE writer and its refusals and
-reads the view in ngspice. ``tests/periods.test`` checks the choice of M,
-the count table and the resolution against hand figures.
+and DONE at every clock edge. The testbench also prints the time of DONE's
+rise and of the word's last change before it, which the tests name by the
+stimulus's CCO and clock edges. The gate netlist runs with the kit's unit
+delay of 1 ns in each flip-flop and none in the logic, so its DONE must come
+exactly 1 ns after the edge that raises it in the RTL.
+
+The cases cover the clear on EN rise, the blanked period, exactly M periods
+at M = 1 and 3, DONE on c3 at M = 1 and 3, the hold through EN low, EN
+falling inside a window (also 30 ns before r(2 + M) at M = 1 and 3) with the
+CCO running on for hundreds of edges, EN falling after r(2 + M) but before
+DONE with the CCO running on or stopping, saturation at 255 with 254, 255,
+256 and 300 edges, CCO edges on and beside both gate edges, CCOs slower than
+the clock on either side of the timeout and below half its frequency, a CCO
+that stops inside the window at M = 1 and 3, and a missing, garbled or looped
+netlist. ``tests/gates.test`` checks the SPICE writer, its refusals and the
+loop check, and reads the view in ngspice. ``tests/periods.test`` checks the
+choice of M, the count table and the resolution against hand figures.
 
 The top bench that counts the extracted pair with this netlist at transistor
 level is not built yet, and the rows first_count and

@@ -9,6 +9,7 @@ namespace eval readout_test {
     variable models {primitives.v sky130_fd_sc_hd.v}
     variable keys {clock_first clock_period cco_first cco_period cco_last en_rise en_fall en_again stop}
     variable optional {cco_last en_fall en_again}
+    variable cell_delay 1000
     variable compiled
     variable traces
 }
@@ -66,7 +67,13 @@ proc readout_test::gates {netlist} {
         set folder [riot::gates::kit_file sky130A/libs.ref/sky130_fd_sc_hd/verilog]
         set sources [list $netlist {*}[lmap model $models {file join $folder $model}]]
         set name gates_[llength [array names compiled gates,*]]
-        set compiled(gates,$netlist) [compile $name $sources {-DGATES -DFUNCTIONAL -DUNIT_DELAY=#1}]
+        set view [compile $name $sources {-DGATES -DFUNCTIONAL -DUNIT_DELAY=#1}]
+
+        # Refuse a combinational loop before any run, since vvp would spin on it without advancing time
+        if {[catch {riot::gates::check $netlist} message]} {
+            error "gate netlist [file tail $netlist] refused: $message"
+        }
+        set compiled(gates,$netlist) $view
     }
     return $compiled(gates,$netlist)
 }
@@ -145,6 +152,9 @@ proc readout_test::cco_edges {times} {
 }
 
 # Run one view on one stimulus; each trace line is kind, index, time, EN, word and DONE
+#
+# A done line is printed at DONE's rise and a changed line with it, whose
+# time is that of the word's last change before DONE.
 proc readout_test::run {view name} {
     variable traces
     if {[info exists traces($view,$name)]} {
@@ -157,7 +167,7 @@ proc readout_test::run {view name} {
     }
     set trace {}
     foreach line [split [string trim $output] \n] {
-        if {![regexp {^(clear|rise|fall|end) ([0-9]+) ([0-9]+) ([01x]) ([0-9]+|x) ([01x])$} $line -> kind index time en word done]} {
+        if {![regexp {^(clear|rise|fall|end|done|changed) ([0-9]+) ([0-9]+) ([01x]) ([0-9]+|x) ([01x])$} $line -> kind index time en word done]} {
             error "$name: cannot read the simulation line \"$line\""
         }
         lappend trace [list $kind $index $time $en $word $done]
@@ -170,11 +180,23 @@ proc readout_test::run {view name} {
 }
 
 # Compare the gate netlist's trace with the RTL's line by line
+#
+# The lines printed at the clock edges and the clear must match exactly. The
+# done and changed lines carry the time of a CCO, clock or EN edge, which
+# the cells pass 1 ns later through one flip-flop and 2 ns later through two
+# (the clear by start), so their time may lag the RTL's by exactly that.
 proc readout_test::same {rtl gates} {
+    variable cell_delay
     if {[llength $rtl] != [llength $gates]} {
         return "[llength $gates] lines against the RTL's [llength $rtl]"
     }
     foreach a $rtl b $gates {
+        if {[lindex $a 0] in {done changed}} {
+            set lag [expr {[lindex $b 2] - [lindex $a 2]}]
+            if {[lreplace $a 2 2] eq [lreplace $b 2 2] && $lag in [list $cell_delay [expr {2 * $cell_delay}]]} {
+                continue
+            }
+        }
         if {$a ne $b} {
             return "gates \"$b\" against RTL \"$a\""
         }
@@ -186,25 +208,59 @@ proc readout_test::final {trace} {
     return [lrange [lindex $trace end] 4 5]
 }
 
-# Find the rising edge after which DONE first reads high, and DONE just before it
-proc readout_test::done_edge {trace} {
-    foreach line $trace {
-        lassign $line kind index time en word done
-        if {$kind eq "rise"} {
-            set before($index) $done
-        }
-        if {$kind eq "fall" && $done eq "1"} {
-            return [list $before($index) $index]
-        }
-    }
-    return none
-}
-
 # Give the first rising clock edge after a time
 proc readout_test::rising_after {times moment} {
     dict with times {}
     set edges [expr {$moment < $clock_first ? 0 : ($moment - $clock_first) / $clock_period + 1}]
     return [expr {$clock_first + $edges * $clock_period}]
+}
+
+# Name a moment by the edge it falls on
+#
+# Rising clock edges are r1, r2 and so on from the first EN rise. CCO edges
+# are c1, c2 and so on after r(2 + M), the edge on or last before r(2 + M)
+# being c0 and earlier ones c-1, c-2 and so on.
+proc readout_test::edge_name {times periods moment} {
+    set period [dict get $times clock_period]
+    set first [rising_after $times [dict get $times en_rise]]
+    set close [expr {$first + (1 + $periods) * $period}]
+    set edges [cco_edges $times]
+    if {$moment in $edges} {
+        set number 0
+        foreach edge $edges {
+            if {$edge > $close && $edge <= $moment} {
+                incr number
+            } elseif {$edge > $moment && $edge <= $close} {
+                incr number -1
+            }
+        }
+        return c$number
+    }
+    if {$moment >= $first && ($moment - $first) % $period == 0} {
+        return r[expr {($moment - $first) / $period + 1}]
+    }
+    return [format "%.3f ns, on no edge" [expr {$moment / 1000.0}]]
+}
+
+# Name the edges on which DONE first rose and the word last changed before it, less a delay in ps
+proc readout_test::done_timing {trace name periods delay} {
+    set times [stimulus $name]
+    set rise [lsearch -index 0 -inline $trace done]
+    if {$rise eq ""} {
+        return "no DONE"
+    }
+    set change [lsearch -index 0 -inline $trace changed]
+    return [list [edge_name $times $periods [expr {[lindex $rise 2] - $delay}]] \
+        [edge_name $times $periods [expr {[lindex $change 2] - $delay}]]]
+}
+
+# Give DONE's first rise in ns, with EN and the word at that moment
+proc readout_test::done_line {trace} {
+    set rise [lsearch -index 0 -inline $trace done]
+    if {$rise eq ""} {
+        return "no DONE"
+    }
+    return [list [format %.3f [expr {[lindex $rise 2] / 1000.0}]] [lindex $rise 3] [lindex $rise 4]]
 }
 
 # Count what the counter should hold: every CCO edge in (r2, r(2+M)], or up to EN falling,
@@ -276,6 +332,7 @@ proc readout_test::read_file {path} {
 
 file delete -force $readout_test::scratch
 set readout_test::netlist [file join $readout_test::root build readout readout_gates.v]
+set readout_test::netlist_m3 [file join $readout_test::scratch m3 build readout readout_gates.v]
 
 # Sizes and synthesis
 test readout-sizes {the cases' hand figures are worked for the sizes file's W = 8 and M = 1} -body {
@@ -292,8 +349,9 @@ test readout-synth-m3 {two syntheses at M = 3 give the same netlist, byte for by
 # Exactly M periods
 #
 # Hand check: a 12.5 MHz CCO (80 ns) in one 6 us clock period gives 6000 / 80 = 75
-# edges, and in three periods 225. The CCO edges sit at 40 ns + k 80 ns and the
-# gate opens on r2 at 9 us, so no edge meets a gate edge.
+# edges, and in three periods 225. The CCO edges at 40 ns + k 80 ns fall on both
+# gate edges, so the count rests on the rule that an edge on r2 (9 us) is outside
+# the window and one on r(2 + M) (15 us, or 27 us at M = 3) inside it.
 test readout-periods-rtl {the RTL counts 75 CCO edges in one clock period} -body {
     set trace [readout_test::run [readout_test::rtl 1] periods]
     list {*}[readout_test::final $trace] [readout_test::expected periods 1]
@@ -310,27 +368,37 @@ test readout-periods-m3-rtl {the RTL at M = 3 counts 225 edges in three periods}
 } -result {225 1 225}
 
 test readout-periods-m3-gates {a gate netlist synthesised at M = 3 counts the same 225, line for line} -body {
-    set netlist [file join $readout_test::scratch m3 build readout readout_gates.v]
-    set trace [readout_test::run [readout_test::gates $netlist] periods]
+    set trace [readout_test::run [readout_test::gates $readout_test::netlist_m3] periods]
     list {*}[readout_test::final $trace] [readout_test::same [readout_test::run [readout_test::rtl 3] periods] $trace]
 } -result {225 1 same}
 
-# DONE
-test readout-done-rtl {DONE is low before r5 and high after it, at r(2 + M + 2) for M = 1} -body {
-    readout_test::done_edge [readout_test::run [readout_test::rtl 1] periods]
-} -result {0 5}
+# DONE one CCO edge after the last count
+#
+# Hand check: c0 lies on r3 at 15 us. The synchronised gate falls on c2 at
+# 15.16 us, which takes the last count, and ready raises DONE on c3 at
+# 15.24 us. At M = 3 the same edges follow r5 at 27 us, so DONE rises at
+# 27.24 us. The kit's functional models give each flip-flop the unit delay
+# of 1 ns and the logic none, so the gate netlist's DONE and word come
+# exactly 1 ns after the CCO edge that moves them.
+test readout-done-rtl {DONE rises on c3 at 15.24 us, the CCO edge after c2, where the word last changed} -body {
+    set trace [readout_test::run [readout_test::rtl 1] periods]
+    list {*}[readout_test::done_timing $trace periods 1 0] {*}[readout_test::done_line $trace]
+} -result {c3 c2 15240.000 1 75}
 
-test readout-done-gates {the gate netlist raises DONE at r5 too} -body {
-    readout_test::done_edge [readout_test::run [readout_test::gates $readout_test::netlist] periods]
-} -result {0 5}
+test readout-done-gates {the gate netlist raises DONE 1 ns after c3} -body {
+    set trace [readout_test::run [readout_test::gates $readout_test::netlist] periods]
+    list {*}[readout_test::done_timing $trace periods 1 $readout_test::cell_delay] {*}[readout_test::done_line $trace]
+} -result {c3 c2 15241.000 1 75}
 
-test readout-done-m3-rtl {at M = 3 DONE rises at r7} -body {
-    readout_test::done_edge [readout_test::run [readout_test::rtl 3] periods]
-} -result {0 7}
+test readout-done-m3-rtl {at M = 3 DONE rises on c3 after r5, at 27.24 us} -body {
+    set trace [readout_test::run [readout_test::rtl 3] periods]
+    list {*}[readout_test::done_timing $trace periods 3 0] {*}[readout_test::done_line $trace]
+} -result {c3 c2 27240.000 1 225}
 
-test readout-done-m3-gates {the M = 3 gate netlist raises DONE at r7 too} -body {
-    readout_test::done_edge [readout_test::run [readout_test::gates [file join $readout_test::scratch m3 build readout readout_gates.v]] periods]
-} -result {0 7}
+test readout-done-m3-gates {the M = 3 gate netlist raises DONE 1 ns after that c3} -body {
+    set trace [readout_test::run [readout_test::gates $readout_test::netlist_m3] periods]
+    list {*}[readout_test::done_timing $trace periods 3 $readout_test::cell_delay] {*}[readout_test::done_line $trace]
+} -result {c3 c2 27241.000 1 225}
 
 # Clear on EN rise
 proc readout_test::clear_check {view} {
@@ -353,14 +421,19 @@ test readout-clear-gates {the gate netlist clears them too, line for line with t
 } -result {75 1 0 0 same}
 
 # Blanked first period
-test readout-blanked-rtl {CCO edges between r1 and r2, the last on r2, are not counted, and the timeout raises DONE at r7} -body {
-    list {*}[readout_test::final [readout_test::run [readout_test::rtl 1] blanked]] [readout_test::expected blanked 1]
-} -result {0 1 0}
+#
+# Hand check: with no CCO edge after r2 at 9 us the gate never falls in the
+# CCO domain, so only the timeout raises DONE, on r7 at 39 us.
+test readout-blanked-rtl {CCO edges between r1 and r2, the last on r2, are not counted, and the timeout raises DONE on r7} -body {
+    set trace [readout_test::run [readout_test::rtl 1] blanked]
+    list {*}[readout_test::final $trace] [readout_test::expected blanked 1] [lindex [readout_test::done_timing $trace blanked 1 0] 0]
+} -result {0 1 0 r7}
 
 test readout-blanked-gates {the gate netlist counts none of them either} -body {
     set trace [readout_test::run [readout_test::gates $readout_test::netlist] blanked]
-    list {*}[readout_test::final $trace] [readout_test::same [readout_test::run [readout_test::rtl 1] blanked] $trace]
-} -result {0 1 same}
+    list {*}[readout_test::final $trace] [readout_test::same [readout_test::run [readout_test::rtl 1] blanked] $trace] \
+        [lindex [readout_test::done_timing $trace blanked 1 $readout_test::cell_delay] 0]
+} -result {0 1 same r7}
 
 # Hold through EN low
 proc readout_test::held {trace} {
@@ -382,90 +455,198 @@ test readout-hold-gates {the gate netlist holds them too} -body {
     list {*}[readout_test::held $trace] [readout_test::same [readout_test::run [readout_test::rtl 1] hold] $trace]
 } -result {1 {{75 1}} same}
 
-# DONE behind the last count
+# CCO slower than the clock
 #
-# A CCO slower than the clock carries its last count through the
-# synchronizer later than two clock periods after the gate closes. DONE
-# waits for it, so the word read at DONE is the final one.
+# Ready raises DONE on c3 when that edge comes before r(2 + M + CAP), and the
+# timeout raises it on r(2 + M + CAP) otherwise. The last count lands on c2,
+# so the word is final at DONE whenever two CCO periods are shorter than CAP
+# clock periods. Hand check, each with one edge in the window:
+#
+#   slow_cco: 150 kHz against 160 kHz, c0 at 15.433 us, 67 ns before r3. The
+#   count lands on c2 at 28.767 us and DONE rises on c3 at 35.434 us, before
+#   r7 at 40.5 us.
+#
+#   slower_cco: a 9 us CCO against a 6 us clock, c0 at 14 us. The count lands
+#   on c2 at 32 us, and c3 at 41 us comes after r7 at 39 us, so the timeout
+#   raises DONE there with the word final.
+#
+#   slowest_cco: a 13 us CCO against a 6 us clock, under half its frequency,
+#   c0 at 14.5 us. The timeout raises DONE on r7 at 39 us with the word still
+#   0, and the count lands on c2 at 40.5 us, after DONE.
 proc readout_test::word_at_done {trace} {
-    foreach line $trace {
-        if {[lindex $line 5] eq "1"} {
-            return [lindex $line 4]
-        }
+    set rise [lsearch -index 0 -inline $trace done]
+    if {$rise eq ""} {
+        return "no DONE"
     }
-    return "no DONE"
+    return [lindex $rise 4]
 }
 
-test readout-done-final-slow-cco {with the slowest CCO and the fastest clock the word is final when DONE rises} -body {
-    set trace [readout_test::run [readout_test::rtl 1] slow_cco]
-    list [readout_test::word_at_done $trace] [lindex [readout_test::final $trace] 0]
-} -result {1 1}
+foreach {name raised word} {slow_cco c3 1 slower_cco r7 1 slowest_cco r7 0} {
+    test readout-done-[string map {_ -} $name]-rtl "DONE rises on $raised with the word $word, and the final word is 1" -body {
+        set trace [readout_test::run [readout_test::rtl 1] $name]
+        list [readout_test::word_at_done $trace] [lindex [readout_test::final $trace] 0] [readout_test::expected $name 1] \
+            [lindex [readout_test::done_timing $trace $name 1 0] 0]
+    } -result [list $word 1 1 $raised]
 
-test readout-done-final-slow-cco-gates {the gate netlist waits for the last count too} -body {
-    set trace [readout_test::run [readout_test::gates $readout_test::netlist] slow_cco]
-    list [readout_test::word_at_done $trace] [lindex [readout_test::final $trace] 0] \
-        [readout_test::same [readout_test::run [readout_test::rtl 1] slow_cco] $trace]
-} -result {1 1 same}
+    test readout-done-[string map {_ -} $name]-gates "the gate netlist raises DONE on $raised too, line for line with the RTL" -body {
+        set trace [readout_test::run [readout_test::gates $readout_test::netlist] $name]
+        list [readout_test::word_at_done $trace] [lindex [readout_test::final $trace] 0] \
+            [lindex [readout_test::done_timing $trace $name 1 $readout_test::cell_delay] 0] \
+            [readout_test::same [readout_test::run [readout_test::rtl 1] $name] $trace]
+    } -result [list $word 1 $raised same]
+}
+
+test readout-done-slow-last {with the slow and the slower CCO the word last changed on c2, before DONE} -body {
+    lmap name {slow_cco slower_cco} {
+        lindex [readout_test::done_timing [readout_test::run [readout_test::rtl 1] $name] $name 1 0] 1
+    }
+} -result {c2 c2}
 
 # CCO stopping inside the window
 #
-# Hand check: the edges from 9.04 to 11.96 us are 37, and the last two of
-# them are still in the synchronizer when the CCO stops, so the word is 35.
-test readout-stalled-rtl {a CCO that stops inside the window leaves 35 counts, and the timeout raises DONE at r7} -body {
+# Hand check: the edges from 9.08 to 11.96 us are 37, and the last two of
+# them are still in the synchronizer when the CCO stops, so the word is 35
+# and the timeout raises DONE on r7 at 39 us. At M = 3 the CCO stops at
+# 20 us, the edges from 9.08 to 19.96 us are 137, the word is 135, and the
+# timeout raises DONE on r9 at 51 us.
+test readout-stalled-rtl {a CCO that stops inside the window leaves 35 counts, and the timeout raises DONE on r7} -body {
     set trace [readout_test::run [readout_test::rtl 1] stalled]
-    list [lindex [readout_test::final $trace] 0] [readout_test::expected stalled 1] [readout_test::done_edge $trace]
-} -result {35 35 {0 7}}
+    list [lindex [readout_test::final $trace] 0] [readout_test::expected stalled 1] \
+        [lindex [readout_test::done_timing $trace stalled 1 0] 0]
+} -result {35 35 r7}
 
 test readout-stalled-gates {the gate netlist gives the same, line for line with the RTL} -body {
     set trace [readout_test::run [readout_test::gates $readout_test::netlist] stalled]
-    list [lindex [readout_test::final $trace] 0] [readout_test::done_edge $trace] \
+    list [lindex [readout_test::final $trace] 0] [lindex [readout_test::done_timing $trace stalled 1 $readout_test::cell_delay] 0] \
         [readout_test::same [readout_test::run [readout_test::rtl 1] stalled] $trace]
-} -result {35 {0 7} same}
+} -result {35 r7 same}
+
+test readout-stalled-m3-rtl {at M = 3 a CCO that stops leaves 135 counts, and the timeout raises DONE on r9} -body {
+    set trace [readout_test::run [readout_test::rtl 3] stalled_m3]
+    list [lindex [readout_test::final $trace] 0] [readout_test::expected stalled_m3 3] \
+        [lindex [readout_test::done_timing $trace stalled_m3 3 0] 0]
+} -result {135 135 r9}
+
+test readout-stalled-m3-gates {the M = 3 gate netlist gives the same, line for line with the RTL} -body {
+    set trace [readout_test::run [readout_test::gates $readout_test::netlist_m3] stalled_m3]
+    list [lindex [readout_test::final $trace] 0] [lindex [readout_test::done_timing $trace stalled_m3 3 $readout_test::cell_delay] 0] \
+        [readout_test::same [readout_test::run [readout_test::rtl 3] stalled_m3] $trace]
+} -result {135 r9 same}
 
 # EN falling inside a window
 #
-# Hand check: EN falls at 12.02 us, 3.02 us after the gate opened, and the CCO
-# edges from 9.04 to 11.96 us are 37.
+# The window never sets finished, so the gate's fall in the CCO domain must
+# not raise DONE however long the CCO runs on. Hand check, each stimulus
+# running the CCO to 70 us:
+#
+#   abort: EN falls at 12.02 us, 3.02 us after the gate opened. The CCO edges
+#   from 9.08 to 11.96 us are 37, and 725 more come after EN falls.
+#
+#   abort_late: EN falls at 14.97 us, 30 ns before r3. The edges from 9.08 to
+#   14.92 us are 74, and 688 more come after.
+#
+#   abort_m3: at M = 3 EN falls at 26.97 us, 30 ns before r5. The edges from
+#   9.08 to 26.92 us are 224, and 538 more come after.
 proc readout_test::aborted {trace} {
     set highs [lsearch -all -index 5 $trace 1]
     return [list [lindex [final $trace] 0] [llength $highs]]
 }
 
-test readout-abort-rtl {EN low inside the window keeps the partial word of 37 and DONE low} -body {
-    list {*}[readout_test::aborted [readout_test::run [readout_test::rtl 1] abort]] [readout_test::expected abort 1]
-} -result {37 0 37}
+proc readout_test::edges_after {name key} {
+    set times [stimulus $name]
+    set moment [dict get $times $key]
+    return [llength [lmap edge [cco_edges $times] {expr {$edge > $moment ? $edge : [continue]}}]]
+}
 
-test readout-abort-gates {the gate netlist keeps the same partial word with DONE low} -body {
-    set trace [readout_test::run [readout_test::gates $readout_test::netlist] abort]
-    list {*}[readout_test::aborted $trace] [readout_test::same [readout_test::run [readout_test::rtl 1] abort] $trace]
-} -result {37 0 same}
+foreach {name periods word edges} {abort 1 37 725 abort_late 1 74 688 abort_m3 3 224 538} {
+    test readout-[string map {_ -} $name]-rtl "EN low inside the window keeps the partial word of $word and DONE low through $edges more CCO edges" -body {
+        list {*}[readout_test::aborted [readout_test::run [readout_test::rtl $periods] $name]] \
+            [readout_test::expected $name $periods] [readout_test::edges_after $name en_fall]
+    } -result [list $word 0 $word $edges]
+
+    test readout-[string map {_ -} $name]-gates "the gate netlist keeps the same partial word of $word with DONE low" -body {
+        set view [readout_test::gates [expr {$periods == 1 ? $readout_test::netlist : $readout_test::netlist_m3}]]
+        set trace [readout_test::run $view $name]
+        list {*}[readout_test::aborted $trace] [readout_test::same [readout_test::run [readout_test::rtl $periods] $name] $trace]
+    } -result [list $word 0 same]
+}
+
+# EN falling after the gate closed but before DONE
+#
+# The window ran its M periods, so finished is set on r(2 + M) and EN falling
+# does not clear it, and no clock edge is needed after that. The CCO domain
+# goes on as if EN were high: the last count lands on c2 and DONE rises on c3
+# with EN already low, and then holds until the next EN rise. Hand check:
+#
+#   after_close: EN falls at 15.04 us, 40 ns after r3, with the CCO running
+#   on. DONE rises on c3 at 15.24 us with the whole word of 75.
+#
+#   after_close_m3: at M = 3 EN falls at 27.04 us, 40 ns after r5, and DONE
+#   rises on c3 at 27.24 us with 225.
+#
+#   after_close_stop: the pair stops the CCO with EN, so its last edge is c0
+#   on r3 at 15 us. The edges c-1 and c0 never pass the synchronizer, the
+#   word reads 73, and with no c2 and no timeout while EN is low DONE stays
+#   low. A read cut short this way is lost, and DONE says so.
+foreach {name periods view done word} {after_close 1 netlist 15240.000 75 after_close_m3 3 netlist_m3 27240.000 225} {
+    test readout-[string map {_ -} $name]-rtl "EN low after r(2 + M) still raises DONE on c3, with EN low and the whole word of $word" -body {
+        set trace [readout_test::run [readout_test::rtl $periods] $name]
+        list {*}[readout_test::done_timing $trace $name $periods 0] {*}[readout_test::done_line $trace] \
+            [readout_test::expected $name $periods] [readout_test::held $trace]
+    } -result [list c3 c2 $done 0 $word $word [list 1 [list [list $word 1]]]]
+
+    test readout-[string map {_ -} $name]-gates "the gate netlist raises DONE 1 ns after c3 too, line for line with the RTL" -body {
+        set trace [readout_test::run [readout_test::gates [set readout_test::$view]] $name]
+        list {*}[readout_test::done_timing $trace $name $periods $readout_test::cell_delay] \
+            [readout_test::same [readout_test::run [readout_test::rtl $periods] $name] $trace]
+    } -result {c3 c2 same}
+}
+
+test readout-after-close-stop-rtl {EN low after r3 with the CCO stopping with it leaves 73 counts and DONE low} -body {
+    list {*}[readout_test::aborted [readout_test::run [readout_test::rtl 1] after_close_stop]] [readout_test::expected after_close_stop 1]
+} -result {73 0 73}
+
+test readout-after-close-stop-gates {the gate netlist leaves the same 73 with DONE low, line for line with the RTL} -body {
+    set trace [readout_test::run [readout_test::gates $readout_test::netlist] after_close_stop]
+    list {*}[readout_test::aborted $trace] [readout_test::same [readout_test::run [readout_test::rtl 1] after_close_stop] $trace]
+} -result {73 0 same}
 
 # Saturation
-foreach {name edges word} {wrap 300 255 over 256 255 full 255 255 below 254 254} {
-    test readout-$name-rtl "$edges CCO edges in the window read $word" -body {
-        list [readout_test::expected $name 1] [lindex [readout_test::final [readout_test::run [readout_test::rtl 1] $name]] 0]
-    } -result [list $edges $word]
+#
+# Hand check: the 255th edge of the window is counted two CCO edges after
+# it, which with 300 edges is c-43 and with 256 edges c1, so the word stops
+# there. DONE still rises on c3, one CCO edge after c2, where the last edge
+# of the window would have been counted.
+foreach {name edges word changed} {wrap 300 255 c-43 over 256 255 c1 full 255 255 c2 below 254 254 c2} {
+    test readout-$name-rtl "$edges CCO edges in the window read $word, and DONE rises on c3" -body {
+        set trace [readout_test::run [readout_test::rtl 1] $name]
+        list [readout_test::expected $name 1] [lindex [readout_test::final $trace] 0] {*}[readout_test::done_timing $trace $name 1 0]
+    } -result [list $edges $word c3 $changed]
 
     test readout-$name-gates "the gate netlist reads $word for $edges edges too" -body {
         set trace [readout_test::run [readout_test::gates $readout_test::netlist] $name]
-        list [lindex [readout_test::final $trace] 0] [readout_test::same [readout_test::run [readout_test::rtl 1] $name] $trace]
-    } -result [list $word same]
+        list [lindex [readout_test::final $trace] 0] [readout_test::same [readout_test::run [readout_test::rtl 1] $name] $trace] \
+            {*}[readout_test::done_timing $trace $name 1 $readout_test::cell_delay]
+    } -result [list $word same c3 $changed]
 }
 
 # CCO edges on and beside the gate's edges
 #
 # An 81 ns CCO gives 6000 / 81 = 74.07 edges a period, so the word must be 74
-# or 75. An edge on r2 falls outside the window and one on r3 inside it.
+# or 75. An edge on r2 falls outside the window and one on r3 inside it, and
+# DONE rises on c3 in every case.
 foreach {name word} {open_on 74 open_before 74 open_after 75 close_on 75 close_before 75 close_after 74} {
     test readout-[string map {_ -} $name]-rtl "the RTL reads $word" -body {
-        set word [lindex [readout_test::final [readout_test::run [readout_test::rtl 1] $name]] 0]
-        list $word [readout_test::expected $name 1] [readout_test::bounded $name 1 $word]
-    } -result [list $word $word within]
+        set trace [readout_test::run [readout_test::rtl 1] $name]
+        set word [lindex [readout_test::final $trace] 0]
+        list $word [readout_test::expected $name 1] [readout_test::bounded $name 1 $word] {*}[readout_test::done_timing $trace $name 1 0]
+    } -result [list $word $word within c3 c2]
 
     test readout-[string map {_ -} $name]-gates "the gate netlist reads $word too" -body {
         set trace [readout_test::run [readout_test::gates $readout_test::netlist] $name]
-        list [lindex [readout_test::final $trace] 0] [readout_test::same [readout_test::run [readout_test::rtl 1] $name] $trace]
-    } -result [list $word same]
+        list [lindex [readout_test::final $trace] 0] [readout_test::same [readout_test::run [readout_test::rtl 1] $name] $trace] \
+            {*}[readout_test::done_timing $trace $name 1 $readout_test::cell_delay]
+    } -result [list $word same c3 c2]
 }
 
 # Missing and garbled netlists
@@ -481,6 +662,17 @@ test readout-netlist-garbled {a gate netlist with a broken instance fails to com
     close $channel
     readout_test::gates $broken
 } -returnCodes error -match glob -result {iverilog failed on gates_*}
+
+# Combinational loops
+test readout-loop-refused {a gate netlist with a loop through three cells is refused before it runs} -body {
+    readout_test::gates [file join $readout_test::cases loop.v]
+} -returnCodes error -result {gate netlist loop.v refused: netlist line 37: a combinational loop runs through _5_ (sky130_fd_sc_hd__nand2_1), _6_ (sky130_fd_sc_hd__clkinv_1) and _7_ (sky130_fd_sc_hd__clkinv_1)}
+
+test readout-loop-none {the netlists synthesised at M = 1 and M = 3 pass the loop check} -body {
+    lmap netlist [list $readout_test::netlist $readout_test::netlist_m3] {
+        expr {[riot::gates::check $netlist] > 0 ? "passed" : "no arc"}
+    }
+} -result {passed passed}
 
 file delete -force $readout_test::scratch
 ::tcltest::cleanupTests

@@ -5,6 +5,7 @@ namespace eval riot::gates {
     variable supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
     variable tie sky130_fd_sc_hd__conb_1
     variable inputs {en clk cco}
+    variable arcs_read
 }
 
 proc riot::gates::refuse {message} {
@@ -433,15 +434,225 @@ proc riot::gates::subcircuit {parsed kit width header} {
     return [join $lines \n]\n
 }
 
+# Read each cell's pin directions and the arcs that carry a change from an input to an output without a clock edge
+#
+# The asynchronous clear and preset arcs are kept, because a flip-flop whose
+# output clears it through logic switches with no clock edge. Only the lines
+# that open or close a group or give a direction, a related pin or a timing
+# type are read, which brings the kit's 13 MB liberty down to about 1.4 s.
+proc riot::gates::liberty_arcs {path} {
+    variable arcs_read
+    if {[info exists arcs_read($path)]} {
+        return $arcs_read($path)
+    }
+    set text [read_text $path "the kit's liberty"]
+    set passing {combinational combinational_rise combinational_fall three_state_enable three_state_disable
+        three_state_enable_rise three_state_enable_fall three_state_disable_rise three_state_disable_fall clear preset}
+    set cells [dict create]
+    set groups {}
+    set cell ""
+    set pin ""
+    set comment 0
+    set lines [split $text \n]
+    foreach index [lsearch -all -regexp $lines {[{}]|direction|related_pin|timing_type|/\*|\*/}] {
+        set line [lindex $lines $index]
+        set number [expr {$index + 1}]
+
+        # Drop comments
+        if {$comment} {
+            set end [string first */ $line]
+            if {$end < 0} {
+                continue
+            }
+            set line [string range $line $end+2 end]
+            set comment 0
+        }
+        regsub -all {/\*.*?\*/} $line {} line
+        if {[regexp {^(.*?)/\*} $line -> line]} {
+            set comment 1
+        }
+
+        # Open a group, close one, or take an attribute of the group open
+        if {[regexp {^\s*(\w+)\s*\(([^)]*)\)\s*\{\s*$} $line -> kind names]} {
+            set names [regexp -all -inline {[^\s",]+} $names]
+            switch -- $kind {
+                cell {
+                    if {$cell ne ""} {
+                        refuse "$path line $number: cell [lindex $names 0] opens inside cell $cell"
+                    }
+                    set cell [lindex $names 0]
+                    dict set cells $cell [dict create pins {} arcs {}]
+                }
+                pin {
+                    if {$cell eq ""} {
+                        refuse "$path line $number: a pin group outside a cell"
+                    }
+                    set pin $names
+                }
+                timing {
+                    set related {}
+                    set type combinational
+                }
+            }
+            lappend groups [list $kind $number]
+        } elseif {[regexp {^\s*\}\s*$} $line]} {
+            if {![llength $groups]} {
+                refuse "$path line $number: a closing brace with no group open"
+            }
+            set kind [lindex $groups end 0]
+            set groups [lrange $groups 0 end-1]
+            switch -- $kind {
+                cell {
+                    set cell ""
+                }
+                pin {
+                    set pin ""
+                }
+                timing {
+                    if {$pin ne "" && $type in $passing} {
+                        set arcs [dict get $cells $cell arcs]
+                        foreach output $pin {
+                            foreach input $related {
+                                lappend arcs [list $input $output]
+                            }
+                        }
+                        dict set cells $cell arcs $arcs
+                    }
+                }
+            }
+        } elseif {[regexp {^\s*(\w+)\s*:\s*"?([^";]*?)"?\s*;\s*$} $line -> name value]} {
+            set kind [lindex $groups end 0]
+            if {$kind eq "pin" && $name eq "direction"} {
+                foreach each $pin {
+                    dict set cells $cell pins $each $value
+                }
+            } elseif {$kind eq "timing" && $name eq "related_pin"} {
+                set related [regexp -all -inline {\S+} $value]
+            } elseif {$kind eq "timing" && $name eq "timing_type"} {
+                set type $value
+            }
+        } elseif {[regexp {[{}]} $line]} {
+            refuse "$path line $number: cannot read \"[string trim $line]\""
+        }
+    }
+    if {[llength $groups]} {
+        lassign [lindex $groups end] kind number
+        refuse "$path ends inside the $kind group opened on line $number"
+    }
+    if {![dict size $cells]} {
+        refuse "$path has no cell group"
+    }
+    dict for {name cell} $cells {
+        dict set cells $name arcs [lsort -unique [dict get $cell arcs]]
+    }
+    set arcs_read($path) $cells
+    return $cells
+}
+
+# Refuse a netlist whose cells close a combinational loop, naming the loop's instances
+#
+# Every arc of an instance joins the net on its input to the net on its
+# output, and a depth-first search over these joins looks for a net that is
+# reached again while it is still on the search path.
+proc riot::gates::check_loops {parsed cells} {
+    set instances [dict get $parsed instances]
+    set fanout [dict create]
+    set arcs 0
+    set index 0
+    foreach instance $instances {
+        set cell [dict get $instance cell]
+        set where "netlist line [dict get $instance line]: [dict get $instance name]"
+        if {![dict exists $cells $cell]} {
+            refuse "$where: the kit's liberty has no cell $cell"
+        }
+        set connections [dict filter [dict get $instance connections] value ?*]
+        set pins [dict get $cells $cell pins]
+        foreach pin [dict keys $connections] {
+            if {![dict exists $pins $pin]} {
+                refuse "$where: $cell has no pin $pin in the kit's liberty"
+            }
+        }
+        foreach arc [dict get $cells $cell arcs] {
+            lassign $arc input output
+            if {[dict exists $connections $input] && [dict exists $connections $output]} {
+                dict lappend fanout [dict get $connections $input] [list $index [dict get $connections $output]]
+                incr arcs
+            }
+        }
+        incr index
+    }
+
+    # Search from every net in turn, keeping the path as arcs taken and the nets on it
+    set done [dict create]
+    foreach start [dict keys $fanout] {
+        if {[dict exists $done $start]} {
+            continue
+        }
+        set stack [list [list $start 0]]
+        set path {}
+        set onPath [dict create $start 0]
+        while {[llength $stack]} {
+            lassign [lindex $stack end] net next
+            set edges [expr {[dict exists $fanout $net] ? [dict get $fanout $net] : {}}]
+            if {$next >= [llength $edges]} {
+                dict set done $net 1
+                dict unset onPath $net
+                set stack [lrange $stack 0 end-1]
+                set path [lrange $path 0 end-1]
+                continue
+            }
+            lset stack end 1 [expr {$next + 1}]
+            lassign [lindex $edges $next] instance target
+            if {[dict exists $onPath $target]} {
+                set loop [concat [lrange $path [dict get $onPath $target] end] $instance]
+                refuse [loop_message $instances $loop]
+            }
+            if {[dict exists $done $target]} {
+                continue
+            }
+            lappend path $instance
+            dict set onPath $target [llength $path]
+            lappend stack [list $target 0]
+        }
+    }
+    return $arcs
+}
+
+# Name a loop from the instance the netlist gives first
+proc riot::gates::loop_message {instances loop} {
+    set first [lsearch -exact $loop [tcl::mathfunc::min {*}$loop]]
+    set loop [concat [lrange $loop $first end] [lrange $loop 0 $first-1]]
+    set names [lmap index $loop {
+        set instance [lindex $instances $index]
+        string cat [dict get $instance name] " ([dict get $instance cell])"
+    }]
+    set start [lindex $instances [lindex $loop 0]]
+    if {[llength $names] == 1} {
+        set through [lindex $names 0]
+    } else {
+        set through "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+    }
+    return "netlist line [dict get $start line]: a combinational loop runs through $through"
+}
+
+# Read a gate netlist and check it for loops against the kit's liberty
+proc riot::gates::check {netlistPath} {
+    variable liberty
+    set parsed [parse [read_text $netlistPath "the gate netlist"]]
+    return [check_loops $parsed [liberty_arcs [kit_file $liberty]]]
+}
+
 # Convert a Yosys gate netlist into the readout's SPICE view, writing nothing on a refusal
 proc riot::gates::spice {sizesPath netlistPath outputPath} {
     variable kit_cells
+    variable liberty
     set sizes [sizes $sizesPath]
     set parsed [parse [read_text $netlistPath "the gate netlist"]]
     set kit [kit_pins [kit_file $kit_cells]]
     set width [dict get $sizes width]
     set header "* Generated by make readout from rtl/readout.v for W = $width and M = [dict get $sizes periods] ($sizesPath); do not edit"
     set text [subcircuit $parsed $kit $width $header]
+    check_loops $parsed [liberty_arcs [kit_file $liberty]]
     set partial $outputPath.partial
     set channel [open $partial w]
     puts -nonewline $channel $text

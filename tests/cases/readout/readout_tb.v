@@ -10,6 +10,7 @@ module readout_tb;
 
     longint clock_first, clock_period, cco_first, cco_period, cco_last;
     longint en_rise, en_fall, en_again, stop;
+    longint changed = 0;
     integer index;
 
 `ifdef GATES
@@ -26,8 +27,8 @@ module readout_tb;
         end
     endtask
 
-    task automatic show(input string kind);
-        $display("%0s %0d %0d %b %0d %b", kind, index, $time, en, word, done);
+    task automatic show(input string kind, input longint moment);
+        $display("%0s %0d %0d %b %0d %b", kind, index, moment, en, word, done);
     endtask
 
     initial begin
@@ -91,20 +92,28 @@ module readout_tb;
     // before a clock edge.
     always @(posedge clk) begin
         index = index + 1;
-        show("rise");
+        show("rise", $time);
     end
 
-    always @(negedge clk) show("fall");
+    always @(negedge clk) show("fall", $time);
 
     // Print them 20 ns after EN rises, before any clock edge
     always @(posedge en) begin
         index = 0;
-        #20000 show("clear");
+        #20000 show("clear", $time);
+    end
+
+    // Print DONE's rise at its own time, and the time the word last changed before it
+    always @(word) changed = $time;
+
+    always @(posedge done) begin
+        show("done", $time);
+        show("changed", changed);
     end
 
     initial begin
         #2;
-        #(stop - $time) show("end");
+        #(stop - $time) show("end", $time);
         $finish(0);
     end
 endmodule

@@ -48,7 +48,8 @@ temperature, outside CI, and writes `build/crossings.txt`.
 
 `make readout` runs Yosys on `rtl/readout.v` with the W and M of
 `views/readout_sizes.txt` and writes the gate netlist into `build/readout/`
-and its SPICE view into `views/readout.spice`. CI rebuilds that view and
+and its SPICE view into `views/readout.spice`. The SPICE writer refuses a
+netlist whose cells close a combinational loop. CI rebuilds that view and
 fails when it differs from the committed one.
 
 `make count-table` measures the CCO at 5 uA and the clock on their extracted
