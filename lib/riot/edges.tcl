@@ -87,7 +87,7 @@ proc riot::edges::read_data {path} {
         }
         set index 0
         foreach value $values {
-            if {![string is double -strict $value]} {
+            if {![regexp $number $value]} {
                 close $channel
                 fail "$path line $row: \"$value\" is not a number"
             }
@@ -148,15 +148,42 @@ proc riot::edges::crossings {times values vdd} {
 }
 
 # Make a record of a run: the supply, each node's edges and its last value
-proc riot::edges::record {data vdd} {
-    if {![string is double -strict $vdd] || $vdd <= 0} {
+#
+# With a start time, the edges before it are left out and every node must
+# lie beyond a rail there. The readout's power-up state comes from whatever
+# operating point a setting finds, so runs at two settings can be compared
+# only from a time after EN has cleared it.
+proc riot::edges::record {data vdd {from ""}} {
+    variable number
+    variable rail
+    if {![regexp $number $vdd] || $vdd <= 0} {
         fail "the supply must be a positive voltage, not \"$vdd\""
     }
     set times [dict get $data time]
+    set first 0
+    if {$from ne ""} {
+        if {![regexp $number $from]} {
+            fail "the start time must be a number, not \"$from\""
+        }
+        while {$first < [llength $times] && [lindex $times $first] < $from} {
+            incr first
+        }
+        if {$first >= [llength $times] - 1} {
+            fail "the run ends at [lindex $times end] s, too soon for a record from $from s"
+        }
+        set times [lrange $times $first end]
+    }
     set record [dict create vdd $vdd end [lindex $times end] edges {} final {}]
     dict for {name values} $data {
         if {$name eq "time"} {
             continue
+        }
+        set values [lrange $values $first end]
+
+        # Refuse a node that has not settled at the start time
+        set value [lindex $values 0]
+        if {$from ne "" && $value > $rail * $vdd && $value < (1.0 - $rail) * $vdd} {
+            fail "$name is at [format %.3f $value] V at [format %.4g [lindex $times 0]] s, between the rails"
         }
         dict set record edges $name [crossings $times $values $vdd]
         dict set record final $name [lindex $values end]
@@ -216,7 +243,13 @@ proc riot::edges::read_record {path} {
                 if {[llength $words] != 4 || [lindex $words 2] ni {rise fall} || ![regexp $number [lindex $words 3]]} {
                     fail "$path line $row: cannot read \"$line\""
                 }
-                dict lappend record edges [lindex $words 1] [list [lindex $words 2] [expr {double([lindex $words 3])}]]
+                set name [lindex $words 1]
+                set edges {}
+                if {[dict exists $record edges $name]} {
+                    set edges [dict get $record edges $name]
+                }
+                lappend edges [list [lindex $words 2] [expr {double([lindex $words 3])}]]
+                dict set record edges $name $edges
             }
             default {
                 fail "$path line $row: cannot read \"$line\""
