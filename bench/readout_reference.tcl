@@ -15,6 +15,9 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-o"} {
 }
 
 # Run the readout at the reference setting
+#
+# The stimulus and the pair's edge rates, with the run that measured them,
+# are in readout_edges.tcl.
 set folder [bench::scratch readout_reference]
 puts "readout_reference: reference setting, [riot::top::option_line reference], started"
 lassign [readout_edges::run reference $folder] record seconds

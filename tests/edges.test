@@ -112,6 +112,16 @@ test edges-record-from-between {a node between the rails at the start time fails
     riot::edges::record [riot::edges::read_data [edges_test::path run.txt]] 1.2 2.5e-9
 } -returnCodes error -result {start is at 0.700 V at 3e-09 s, between the rails}
 
+test edges-record-from-rail-inside {a node 0.119 V above VSS at the start time passes} -body {
+    set data {time {0 1e-9 2e-9} gate {0.119 0.119 1.2}}
+    edges_test::rounded [dict get [riot::edges::record $data 1.2 0] edges gate]
+} -result {{rise 1.445e-09}}
+
+test edges-record-from-rail-past {a node 0.121 V above VSS at the start time fails} -body {
+    set data {time {0 1e-9 2e-9} gate {0.121 0.121 1.2}}
+    riot::edges::record $data 1.2 0
+} -returnCodes error -result {gate is at 0.121 V at 0 s, between the rails}
+
 test edges-record-from-late {a start time at the end of the run fails} -body {
     riot::edges::record [riot::edges::read_data [edges_test::path run.txt]] 1.2 7.5e-9
 } -returnCodes error -result {the run ends at 8.00000000e-09 s, too soon for a record from 7.5e-9 s}
