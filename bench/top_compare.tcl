@@ -18,9 +18,23 @@ proc top_compare::record {folder vdd} {
     if {[file exists $path] && [file mtime $path] >= [file mtime [file join $folder edges.txt]]} {
         return [riot::edges::read_record $path]
     }
-    set record [riot::edges::record [riot::edges::read_data [file join $folder edges.txt]] $vdd]
+    set data [riot::edges::read_data [file join $folder edges.txt]]
+    set record [riot::edges::record $data $vdd [start_time $data $vdd]]
     bench::write_file $path [riot::edges::format_record $record "# Edges of [file tail $folder], written by bench/top_compare.tcl"]
     return $record
+}
+
+# Start the record 25 ns after EN rises
+#
+# The flip-flops' state with EN low comes from the operating point, which
+# differs between settings, and the clear of every flop ends within a few
+# ns of EN while the CCO's first edge comes about 40 ns after it.
+proc top_compare::start_time {data vdd} {
+    set rises [lsearch -all -inline -index 0 [riot::edges::crossings [dict get $data time] [dict get $data en] $vdd] rise]
+    if {![llength $rises]} {
+        error "EN never rises"
+    }
+    return [expr {[lindex $rises 0 1] + 25e-9}]
 }
 
 # Read a run's cost: wall seconds, simulated seconds and the timepoints ngspice counted

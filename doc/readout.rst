@@ -90,9 +90,11 @@ ring starts with EN, so r1 comes about half a clock period after it.
 
 EN low is the only reset of the readout, so three rules apply to it:
 
-* Hold EN low while VDD ramps and for a few microseconds after. With EN
-  high at power-up the flip-flops keep their power-up state, and the word
-  and DONE mean nothing before the first EN rise.
+* Hold EN low while VDD ramps and for a few microseconds after. EN low
+  resets only the sequencer, so the word and DONE keep their power-up state
+  and mean nothing before the first EN rise, whatever EN does while VDD
+  ramps. With EN high at power-up the sequencer keeps its power-up state
+  too.
 * Drive EN from a flip-flop of your logic, with no decoding or gating in
   front of it. A glitch of 1 ns on a low EN clears the held word.
 * Hold EN low for at least 36 us before every rise, 1.2 times the slowest

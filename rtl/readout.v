@@ -68,8 +68,9 @@ module readout #(
 
     // Give up waiting for the CCO domain CAP periods after the gate closed
     //
-    // This only decides DONE when the CCO has stopped or runs at under
-    // half the clock frequency, far below the input range.
+    // This decides DONE only when three CCO periods exceed CAP clock
+    // periods, far below the input range, and the word is final then unless
+    // two do as well.
     always @(posedge clk or posedge start)
         if (start)
             timeout <= 1'b0;

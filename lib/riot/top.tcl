@@ -11,6 +11,10 @@ namespace eval riot::top {
         trap1_klu {method trap step 1e-9 reltol 1e-4 trtol 1 extra {klu}}
         trap2_klu {method trap step 2e-9 reltol 1e-4 trtol 1 extra {klu}}
         trap5_klu {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu}}
+        trap10_klu {method trap step 10e-9 reltol 1e-4 trtol 1 extra {klu}}
+        trap20_klu {method trap step 20e-9 reltol 1e-4 trtol 1 extra {klu}}
+        trap5_klu_trtol3 {method trap step 5e-9 reltol 1e-4 trtol 3 extra {klu}}
+        trap10_klu_trtol3 {method trap step 10e-9 reltol 1e-4 trtol 3 extra {klu}}
         trap5_klu_trtol7 {method trap step 5e-9 reltol 1e-4 trtol 7 extra {klu}}
         gear5_klu {method gear step 5e-9 reltol 1e-4 trtol 1 extra {klu}}
         gear10_klu_trtol7 {method gear step 10e-9 reltol 1e-4 trtol 7 extra {klu}}
