@@ -82,7 +82,7 @@ proc top_study::main {arguments} {
     set begun [clock milliseconds]
     set ::env(SPICE_USERINIT_DIR) $folder
     cd $folder
-    set status [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} message]
+    set status [catch {exec /usr/bin/time -f "%U" -o cpu.txt ngspice -b deck.sp > ngspice.log 2>@1} message]
     set seconds [expr {([clock milliseconds] - $begun) / 1000.0}]
     bench::write_file wall.txt "$seconds\n"
     if {$status} {

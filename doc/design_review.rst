@@ -641,11 +641,13 @@ on with the second version.
        42 and 75 at 0.8 (M = 1 and 3). The slowest CCO against the fastest
        clock changed the word from 0 to 1, 767 ns after DONE.
      - serious
-     - DONE is raised by a handshake. The CCO domain raises ``closed`` on its
-       last count, and two clock flip-flops bring it back as DONE. A timeout
-       4 periods after the gate closes raises DONE for a stopped CCO. The
-       word is final at DONE for ratios down to 0.52 in the reviewer's
-       sweeps.
+     - DONE was first raised by a handshake through two clock flip-flops.
+       Since the shorter read (D9 to D14) it is raised in the CCO domain:
+       ``closed`` rises on the last count of a window that ``finished``
+       marks as run to its end, and ``ready`` follows it one CCO edge later.
+       A timeout 4 periods after the gate closes raises DONE for a stopped
+       CCO. The word was final at DONE for ratios down to 0.52 in the first
+       reviewer's sweeps and down to 0.5 in the second's.
      - ``tests/readout.test`` (done-final-slow-cco, on the RTL and the gate
        netlist, and stalled). Fixed.
    * - D2
@@ -707,3 +709,87 @@ on with the second version.
      - minor
      - It names the timeout of 4 periods now.
      - ``views/readout_sizes.txt``. Fixed.
+
+Review of the shorter read
+--------------------------
+
+The readout was changed to raise DONE in the CCO domain, one CCO edge after
+the last counted edge, instead of bringing ``closed`` back through two clock
+flip-flops. A helper with no part in the change read ``rtl/readout.v`` and
+worked concrete cases through it under Icarus Verilog on the RTL, on the old
+handshake RTL and on gate netlists at M = 1 and 3, with the kit's functional
+models and with a flip-flop model of its own that checks setup, hold,
+recovery and removal at the figures of dfrtp_1 at ss, -40 C and 1.28 V and
+resolves a failed check at random. About 9000 random-phase runs at CCO to
+clock ratios of 50, 2, 1.1, 0.9 and 0.5 gave no DONE for a window cut short
+by EN, no word that moved after DONE above a ratio of 0.5, and no count
+other than the edges expected. Those testbenches were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - D9
+     - The change left four tests of ``tests/readout.test`` expecting DONE
+       at r5 and r7. DONE now rises on the third CCO edge after r(2 + M),
+       because the edge on r(2 + M) is still counted (15.24 us against r3 at
+       15.00 us on the periods stimulus).
+     - minor
+     - The testbench prints the time DONE rises and the time the word last
+       changed, and the tests expect DONE on the CCO edge after the last
+       change (1 ns later on the unit-delay gates).
+     - ``tests/readout.test`` (the done, done-m3, done-slow-cco,
+       stalled, abort and after-close cases, on the RTL and the gates).
+       Fixed.
+   * - D10
+     - DONE can rise while EN is low. EN falling after r(2 + M) but before
+       DONE leaves ``finished`` set, and a CCO that runs on raises DONE up
+       to three CCO edges later with the whole word (0.64 us after EN fell
+       at a ratio of 50, 41.6 us at 0.9). The handshake never raised DONE
+       once EN was low.
+     - minor
+     - Documented. The word is final whenever DONE rises, and the pair
+       stops its CCO when EN falls, so in the block DONE stays low and the
+       read is lost. Clearing ``closed`` on EN low would keep the old
+       behaviour, but it changes the netlist that the settings study ran.
+     - ``tests/readout.test`` (after-close and after-close-m3) and the
+       readout guide. Open
+       as documented behaviour.
+   * - D11
+     - EN falling within 3 ns of r(2 + M) breaks setup or hold of
+       ``finished``, so DONE can rise for a window short by up to the setup
+       time (0.017 counts at 5 MHz) or stay low after a full one.
+     - none
+     - An asynchronous EN always races the clock, and the word stays within
+       the crossing's rounding.
+     - The reviewer's timed gate runs. Not a fault.
+   * - D12
+     - EN low at power-up clears neither the word nor DONE. In 200 random
+       power-up states with EN held low, DONE read high before the first EN
+       rise in 105 with the CCO running. The first read after EN rose was
+       right in all 200.
+     - minor
+     - The readout guide says that the word and DONE mean nothing before the
+       first EN rise, whatever EN does while VDD ramps.
+     - The reviewer's run. Documented.
+   * - D13
+     - The guide's cell count, its Tests section and D1's fix still
+       described the handshake.
+     - minor
+     - Brought up to date (71 cells, 774.5 um2 at M = 1).
+     - ``make readout`` and this table. Fixed.
+   * - D14
+     - The energy saved holds at 5 uA. ``ready`` costs one CCO period a
+       read, about 20% of a read at a ratio of 1.04 and 40 kHz. The read
+       ends 1.6 to 1.98 clock periods earlier than with the handshake at
+       M = 1 and 5 uA, 35.6 to 44.0% of the read, and 9.3 to 32.8% at
+       200 nA.
+     - none
+     - DONE taken from ``closed`` would save that CCO period, but it rises
+       on the same edge as the last increment.
+     - The reviewer's energy runs (40 CCO phases each). Not a fault.
