@@ -15,7 +15,7 @@ source [file join $top_study::here ngspice.tcl]
 source [file join $top_study::root lib riot top.tcl]
 
 proc top_study::usage {} {
-    puts stderr "usage: tclsh bench/top_study.tcl -netlist FILE -corner NAME -temp C -setting NAME -stop S -o DIR \[-vdd V\]"
+    puts stderr "usage: tclsh bench/top_study.tcl -netlist FILE -corner NAME -temp C -setting NAME -stop S -o DIR \[-vdd V\] \[-current A\] \[-cap F\]"
     exit 2
 }
 
@@ -34,9 +34,8 @@ proc top_study::vectors {} {
 }
 
 # Write the deck of one run
-proc top_study::deck {netlist corner temperature vdd setting stop folder} {
+proc top_study::deck {netlist corner temperature vdd setting stop folder current capacitance} {
     variable root
-    variable current
     variable enable_delay
     variable load
     set kit $::env(PDK_ROOT)/sky130A
@@ -53,16 +52,20 @@ proc top_study::deck {netlist corner temperature vdd setting stop folder} {
         "XRO vdd 0 en clk_out cco_out done $words readout" \
         "CCCO cco_out 0 $load" \
         "CCLK clk_out 0 $load"]
+    if {$capacitance > 0} {
+        lappend lines "CIIN iin 0 $capacitance"
+    }
     lappend lines [riot::top::option_line $setting] .control "save [join [vectors]]"
     lappend lines [riot::top::tran_line $setting $stop] "rusage all" \
         "set wr_singlescale" "set wr_vecnames" "wrdata edges.txt [join [vectors]]" .endc
-    bench::write_deck $folder "top: osc_pair and the readout at 5 uA, setting $setting" $corner $temperature $lines
+    bench::write_deck $folder "top: osc_pair and the readout at $current A, setting $setting" $corner $temperature $lines
 }
 
 proc top_study::main {arguments} {
-    set options [dict create -vdd 1.2]
+    variable current
+    set options [dict create -vdd 1.2 -current $current -cap 0]
     foreach {key value} $arguments {
-        if {$key ni {-netlist -corner -temp -setting -stop -o -vdd}} {
+        if {$key ni {-netlist -corner -temp -setting -stop -o -vdd -current -cap}} {
             usage
         }
         dict set options $key $value
@@ -75,7 +78,8 @@ proc top_study::main {arguments} {
     set folder [dict get $options -o]
     file delete -force $folder
     deck [dict get $options -netlist] [dict get $options -corner] [dict get $options -temp] \
-        [dict get $options -vdd] [dict get $options -setting] [dict get $options -stop] $folder
+        [dict get $options -vdd] [dict get $options -setting] [dict get $options -stop] $folder \
+        [dict get $options -current] [dict get $options -cap]
 
     # Run ngspice on one thread and keep its wall time
     puts "top_study: [dict get $options -setting] at [dict get $options -corner], [dict get $options -temp] C started"
