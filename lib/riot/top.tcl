@@ -23,6 +23,12 @@ namespace eval riot::top {
         trap5_klu_reltol3 {method trap step 5e-9 reltol 1e-3 trtol 1 extra {klu}}
         gear20_reltol3 {method gear step 20e-9 reltol 1e-3 trtol 1 extra {}}
         trap5_klu_chgtol {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu chgtol=1e-15}}
+        trap5_klu_chgtol13 {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu chgtol=1e-13}}
+        trap5_klu_chgtol12 {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu chgtol=1e-12}}
+        trap5_klu_trtol2 {method trap step 5e-9 reltol 1e-4 trtol 2 extra {klu}}
+        trap5_klu_bypass {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu bypass=1}}
+        trap5_klu_reltol3e4_bypass {method trap step 5e-9 reltol 3e-4 trtol 1 extra {klu bypass=1}}
+        trap5_klu_reltol3e4 {method trap step 5e-9 reltol 3e-4 trtol 1 extra {klu}}
         trap5_klu_abstol {method trap step 5e-9 reltol 1e-4 trtol 1 extra {klu abstol=1e-10 vntol=1e-5}}
     }
 }
