@@ -492,10 +492,13 @@ as IIN reaches 0 V, so the sink cannot pull IIN below ground. EN rises at
 100 ns. Each bench waits 1.5 us for the bias to start and then counts
 periods on the rising edges of OUT at half the supply. It lets 2 periods
 settle and measures the next 5, and the frequency is 5 divided by their
-length. Each run lasts 1.5 us plus 18 periods at the slowest frequency that
-the sizer predicts for that current over every corner, temperature and supply. A CCO
-that stalls never reaches its seventh edge, so its measurement fails and the
-run fails with it.
+length. Each run lasts 1.5 us plus 9 periods at the slowest frequency that
+the sizer predicts for that current over every corner, temperature and supply,
+which leaves two periods beyond the last measured edge. At ss, 1.3 V and
+-40 C, the slowest crossing, the 200 nA point reached its last measured edge
+at 52.7 us of its 71.0 us run (``signoff sim`` of the extracted CCO, 24 Dec
+2026). A CCO that stalls never reaches its seventh edge, so its measurement
+fails and the run fails with it.
 
 cco_sweep runs 9 currents spaced evenly in log(I) from 200 nA to 5 uA, both
 ends included, and restarts from power-down at each one. Its post step

@@ -118,16 +118,16 @@ each output with 50 fF.
      - Prints
    * - supply
      - operating points with EN low and the sink on at 1 uA and at 5 uA,
-       then a transient at 1 uA to the third rising edge of CLK_OUT after EN
-       rises
+       then a transient at 1 uA to the second rising edge of CLK_OUT after
+       EN rises
      - ``power_down_na`` and ``power_down_iin_v`` from the operating point,
        ``power_down_iin_v`` again from a second one at 5 uA, and
-       ``active_ua``, the charge drawn from VDD between the second and
-       third rising edge of CLK_OUT over their distance in time
+       ``active_ua``, the charge drawn from VDD between the first and
+       second rising edge of CLK_OUT over their distance in time
    * - pair
      - a transient at 200 nA
      - ``cco_over_clock``, four CCO periods after two settling ones over the
-       second clock period, both from the same run
+       first whole clock period, both from the same run
 
 Each figure is worked out by a post step (``bench/supply_post.tcl`` and
 ``bench/pair_post.tcl``) that refuses a run whose output did not swing
@@ -136,6 +136,16 @@ window in which CCO_OUT did not rise, and a block that returns current to
 VDD. The supply bench's stop time covers the slowest clock at 1.2 V only, so
 a run at 1.1 V at the slow corners needs a longer stop. The pair bench's stop
 time covers the whole supply range.
+
+Both benches measure the first whole clock period after EN rises, because a
+settling clock period would lengthen every run by half. On the extracted
+pair that period was 2.3% shorter than the next at tt and 27 C, 2.7% longer
+at ss and -40 C, and 1.5% shorter at ss, -40 C and 1.1 V, and it moved
+``active_ua`` by 0.15 uA at most and ``cco_over_clock`` by 0.065 at most
+(``signoff sim`` at those points and at fs and 125 C and ff and -40 C,
+24 Dec 2026). At ss, -40 C and 1.1 V, the slowest clock, the pair run ends
+0.33 clock periods after its last measured edge, and at ss and -40 C, the
+slowest clock at 1.2 V, the supply run ends 0.28 periods after its own.
 
 ``tests/pair.test`` checks the figures on synthetic output just past each
 limit and on a real run, and compares the active current at tt and 27 C on

@@ -155,9 +155,11 @@ and raises it at 1 us. It skips the first two periods of CLK after EN rises
 and measures the next five on the rising edges at half the supply. It also
 takes the times at which the last measured period passes 90% and 10% of the
 supply. The levels are taken from the run's own supply, so the same deck
-serves the runs at 1.1 and 1.3 V. The run lasts 1 us plus 18 periods at the slowest prediction over
-every supply, corner and passive corner, with a step of a 400th of that
-period.
+serves the runs at 1.1 and 1.3 V. The run lasts 1 us plus 9 periods at the
+slowest prediction over every supply, corner and passive corner, with a step
+of a 400th of that period. At ss, 1.1 V and -40 C, where the clock runs at
+33.95 kHz, the last measured edge came at 235.5 us of the 273.3 us run
+(``signoff sim`` of the extracted ring, 24 Dec 2026).
 
 The post step (``bench/clock_post.tcl``) prints
 

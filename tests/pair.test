@@ -99,7 +99,7 @@ test pair-ratio-garbled {a garbled clock line gives no ratio} -body {
 
 test pair-post {the pair post prints the ratio of a real run at tt and 27 C} -body {
     pair_test::run_post pair_post.tcl [pair_test::case_text pair_tt.txt]
-} -result {0 {cco_over_clock = 1.9019}}
+} -result {0 {cco_over_clock = 1.9016}}
 
 test pair-post-missing {the pair post fails without a log} -body {
     lindex [pair_test::run_post pair_post.tcl ""] 0
@@ -161,7 +161,7 @@ test supply-off-garbled {a power-down line without the IIN voltage fails} -body 
 
 test supply-post {the supply post prints every figure of a real run at tt and 27 C} -body {
     pair_test::run_post supply_post.tcl [pair_test::case_text supply_tt.txt]
-} -result {0 {active_ua = 7.0145
+} -result {0 {active_ua = 7.0348
 power_down_na = 27.3653
 power_down_iin_v = -0.00342
 power_down_iin_v = -0.01692}}

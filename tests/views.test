@@ -378,6 +378,123 @@ test views-sweep-counts {every sweep point settles and measures the same number 
     list [llength $shapes] [llength [lsort -unique $shapes]] [lindex $shapes 0]
 } -match glob -result {9 1 {1 [1-9] [1-9]* [1-9]* * 1}}
 
+# Return the slowest predicted CCO period at one current over every supply, corner and temperature
+proc views_test::cco_period {current} {
+    set table [apply {{path} {source $path; return $cco_predict}} [file join $views_test::scratch first cco_predict.tcl]]
+    set slowest Inf
+    dict for {supply corners} $table {
+        dict for {corner temperatures} $corners {
+            dict for {temperature points} $temperatures {
+                foreach {at frequency} $points {
+                    if {abs($at / $current - 1.0) < 1e-5} {
+                        set slowest [expr {min($slowest, $frequency)}]
+                    }
+                }
+            }
+        }
+    }
+    if {$slowest == Inf} {
+        error "no CCO prediction at $current A"
+    }
+    return [expr {1.0 / $slowest}]
+}
+
+# Return the slowest predicted clock period over some supplies, every corner, passive corner and temperature
+proc views_test::clock_period {supplies} {
+    set table [apply {{path} {source $path; return $ring_predict}} [file join $views_test::scratch first ring_predict.tcl]]
+    set slowest Inf
+    dict for {supply corners} $table {
+        if {[lsearch -real $supplies $supply] < 0} continue
+        dict for {corner passives} $corners {
+            dict for {passive temperatures} $passives {
+                dict for {temperature frequency} $temperatures {
+                    set slowest [expr {min($slowest, $frequency)}]
+                }
+            }
+        }
+    }
+    if {$slowest == Inf} {
+        error "no clock prediction at $supplies V"
+    }
+    return [expr {1.0 / $slowest}]
+}
+
+# List the edge measures of one run that its stop time cannot reach at the given periods
+#
+# Periods maps each measured node to its slowest predicted period. A measure
+# counted from a fixed delay needs the delay plus its count of periods.
+proc views_test::short_measures {lines periods} {
+    set stop ""
+    set short {}
+    set measured 0
+    foreach line $lines {
+        if {[regexp {^tran\s+\S+\s+(\S+)$} $line -> value]} {
+            set stop $value
+        } elseif {[regexp {^meas tran (\w+) when v\((\w+)\)=\S+ rise=(\d+) td=([0-9.e+-]+)$} $line -> name node count delay]} {
+            if {$stop eq ""} {
+                error "$name is measured before the run"
+            }
+            incr measured
+            set need [expr {$delay + $count * [dict get $periods $node]}]
+            if {$stop < $need} {
+                lappend short [format "%s needs %.4g s, the run stops at %.4g s" $name $need $stop]
+            }
+        }
+    }
+    if {$stop eq "" || !$measured} {
+        error "no run with an edge measure"
+    }
+    return $short
+}
+
+# Return the control lines of a deck
+proc views_test::control {name} {
+    set text [view $name]
+    set start [string first ".control\n" $text]
+    set end [string first ".endc" $text]
+    return [split [string range $text [expr {$start + 9}] [expr {$end - 1}]] \n]
+}
+
+test views-sweep-stop {every sweep point runs past its last measured edge at the slowest predicted frequency} -body {
+    set short {}
+    foreach point [views_test::sweep_points] {
+        regexp {iin=(\S+)} [lindex $point 0] -> current
+        lappend short {*}[views_test::short_measures $point [dict create out [views_test::cco_period $current]]]
+    }
+    set short
+} -result {}
+
+test views-sweep-stop-just-short {a sweep point that stops 0.1% before its last measured edge at the slowest prediction is caught} -body {
+    set point [lindex [views_test::sweep_points] 0]
+    regexp {iin=(\S+)} [lindex $point 0] -> current
+    set period [views_test::cco_period $current]
+    regexp {rise=(\d+) td=(\S+)} [lsearch -inline $point {meas tran edge_last *}] -> count delay
+    set index [lsearch $point {tran *}]
+    lset point $index "tran [lindex [lindex $point $index] 1] [expr {0.999 * ($delay + $count * $period)}]"
+    llength [views_test::short_measures $point [dict create out $period]]
+} -result 1
+
+test views-clock-stop {the clock run passes its last measured edge at the slowest prediction over every supply} -body {
+    views_test::short_measures [views_test::control clock.sp] [dict create clk [views_test::clock_period {1.1 1.2 1.3}]]
+} -result {}
+
+test views-pair-stop {the pair run passes its last clock and CCO edges at the slowest predictions over every supply} -body {
+    views_test::short_measures [views_test::control pair.sp] \
+        [dict create clk_out [views_test::clock_period {1.1 1.2 1.3}] cco_out [views_test::cco_period 2e-7]]
+} -result {}
+
+test views-supply-stop {the supply run passes its last clock edge at the slowest prediction at 1.2 V} -body {
+    views_test::short_measures [views_test::control supply.sp] [dict create clk_out [views_test::clock_period 1.2]]
+} -result {}
+
+test views-stop-no-run {a control block without its tran line fails} -body {
+    views_test::short_measures {{meas tran edge_last when v(out)=0.6 rise=7 td=1.5e-06}} {out 1e-6}
+} -returnCodes error -result {edge_last is measured before the run}
+
+test views-stop-no-measure {a run without an edge measure fails} -body {
+    views_test::short_measures {{tran 1e-09 1e-05} {let freq = 1}} {out 1e-6}
+} -returnCodes error -result {no run with an edge measure}
+
 # List each operating point of a deck with the figures it prints and their expressions
 proc views_test::operating_points {text} {
     set points {}

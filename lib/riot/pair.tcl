@@ -7,6 +7,9 @@ namespace eval riot::pair {
     # The clock Schmitt stage is long so its crowbar current stays small
     # while the ring's slow edges cross it. Its stacked PMOS are lvt: with
     # standard ones the lower trip point fell to 70 mV at sf, -40 C, 1.1 V.
+    # The benches measure the first whole clock period after EN rises, which
+    # differs from the next by a few percent at most, so they settle no clock
+    # period first.
     variable settings {
         enable_first   {0.42 0.84 0.15}
         enable_second  {1 2 0.15}
@@ -17,7 +20,7 @@ namespace eval riot::pair {
         sink           1e-6
         pair_current   200e-9
         enable_delay   1e-6
-        clock_settle   1
+        clock_settle   0
         clock_measure  1
         cco_settle     2
         cco_measure    4

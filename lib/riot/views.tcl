@@ -233,15 +233,17 @@ proc riot::views::pair_layout {devices specName} {
 
 # Write the bench lines that run one current: a fixed count of periods
 #
-# The run lasts twice the settle and measure periods at the slowest
-# predicted frequency over every corner and temperature.
+# The run lasts the settle and measure periods and two more at the slowest
+# predicted frequency over every corner, temperature and supply. The two
+# spare periods cover the phase of the first edge after the settle time and
+# a CCO slower than the sizer predicts.
 proc riot::views::count_periods {sizes spec current result} {
     variable settle_time
     variable settle_periods
     variable measure_periods
     set half [number [expr {0.5 * [dict get $spec vdd]}]]
     set period [expr {1.0 / [riot::cco::slowest $sizes $spec $current [riot::cco::supplies $spec]]}]
-    set stop [expr {$settle_time + 2.0 * ($settle_periods + $measure_periods + 2) * $period}]
+    set stop [expr {$settle_time + ($settle_periods + $measure_periods + 2) * $period}]
     set last [expr {$settle_periods + $measure_periods}]
     set lines [list "tran [number [expr {$period / 400.0}]] [number $stop]"]
     lappend lines "meas tran edge_first when v(out)=$half rise=$settle_periods td=[number $settle_time]"
@@ -360,15 +362,16 @@ proc riot::views::supply_levels {} {
 
 # Write the clock bench: EN rises from a DC state, then a fixed count of periods
 #
-# The run lasts twice the settle and measure periods at the slowest
-# prediction. The swing times prove that the last measured period still
-# reaches both rails, so a ring that stalls mid-supply cannot pass.
+# The run lasts the settle and measure periods and two more at the slowest
+# prediction over every supply, corner and passive corner. The swing times
+# prove that the last measured period still reaches both rails, so a ring
+# that stalls mid-supply cannot pass.
 proc riot::views::clock_bench {sizes spec specName} {
     variable settle_periods
     variable measure_periods
     variable enable_delay
     set period [expr {1.0 / [riot::ring::slowest $sizes $spec [riot::ring::supplies $spec]]}]
-    set stop [expr {$enable_delay + 2.0 * ($settle_periods + $measure_periods + 2) * $period}]
+    set stop [expr {$enable_delay + ($settle_periods + $measure_periods + 2) * $period}]
     set first [expr {$settle_periods + 1}]
     set last [expr {$first + $measure_periods}]
     set delay [number $enable_delay]

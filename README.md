@@ -113,3 +113,27 @@ for power_down_current), and each planted fault's row again on its patched
 copy. The later commits added a second operating point at 5 uA to each
 supply run and the leakage-weak-node case to the known-miss run, which were
 not timed on 2 cores.
+
+### Shortened benches
+
+After that run the CCO and clock benches were cut to stop two periods after
+their last measured edge at the slowest prediction, where they ran to twice
+that length. The supply and pair benches now measure the first whole clock
+period after EN rises in place of the second. The times below are single
+ngspice runs of the decks that `signoff sim` writes on the extracted
+netlists, before and after the cuts, on a shared 8-core machine on 24 Dec
+2026. At these points the CCO and clock figures did not change in any printed
+digit, active_ua moved by 0.15 uA at most and cco_over_clock by 0.065 at
+most.
+
+| Bench | Point | Before | After |
+|---|---|---|---|
+| cco_sweep | ss, -40 C | 141 s | 81 s |
+| cco_sweep | tt, 27 C | 167 s | 86 s |
+| cco_point | tt, 27 C, two mismatch samples | 17 and 18 s | 10 and 9 s |
+| clock | ss at 1.1 V, tt and ff, -40 to 27 C | 1.2 to 2.7 s | 0.9 to 1.5 s |
+| supply | fs, 125 C | 64 s | 43 s |
+| supply | ss, -40 C | 56 s | 43 s |
+| supply | tt, 27 C | 70 s | 49 s |
+| pair | ff, -40 C | 36 s | 23 s |
+| pair | ss, -40 C, 1.1 V | 26 s | 16 s |
