@@ -614,6 +614,71 @@ keeps each finding with the test or run that covers it.
      - The system bench judges the model's word against its own frequencies.
      - The models bench. Open, on the pending list.
 
+Fourth round of the plan
+------------------------
+
+Measured runs showed that the transistor-level readout gives wrong words at
+plausible simulator settings, so the plan moved DONE into the CCO domain and
+made a setting something that must be admitted. A reviewer with no part in
+the change read the plan, the readout and the two work items drafted from
+it, and worked concrete cases through them without simulating. The table
+keeps each finding with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - 19
+     - At the cost of the only correct setting then measured (25.6 s per
+       simulated microsecond), the top runs cannot fit the CI time.
+     - serious
+     - The settings study looked for a cheaper admitted setting and for the
+       floor that holds the cost, and the other benches were shortened by
+       count.
+     - The settings study and its cost table in the top bench guide. The
+       floor is about an order of magnitude above the 4 s target, so the
+       top rows do not fit CI at the admitted setting. Open, on the pending
+       list.
+   * - 20
+     - A rule that compares every flip-flop edge's absolute time within
+       1 ns rejects every setting, because two tolerances already differ by
+       0.17% in frequency, 56 ns at the last counted edge.
+     - serious
+     - Each edge is compared with the clock, CCO or clear edge that caused
+       it, in count, order and delay within 1 ns, with the word and both
+       frequencies within 0.02%.
+     - ``lib/riot/edges.tcl``, ``tests/edges.test`` and the settings study.
+       Fixed.
+   * - 21
+     - A steady reference taken from another run at other settings shifts
+       the real-valued count by up to 0.18 LSB.
+     - serious
+     - The steady reference comes from later periods of the same run.
+     - The top bench rows. Open, on the pending list.
+   * - 22
+     - A kept test of the pair and readout that fits 120 s sees little of
+       the sequence, while both wrong-word modes come after the first clock
+       edge.
+     - serious
+     - The kept test drives the readout alone from sources with the pair's
+       edge rates and a 1.2 us clock, so the whole sequence fits in 4 us.
+     - ``tests/settings.test``, which also runs a rejected setting and
+       expects differences. The study found a setting (trtol 3 at a 5 ns
+       step) that the test passes and the whole pair rejects, so the test
+       guards an admitted setting and cannot admit one by itself. Fixed.
+   * - 23
+     - At 200 nA the window can hold one CCO edge and no whole period, so a
+       frequency measured inside it cannot be taken.
+     - serious
+     - At 200 nA the CCO frequency is measured over the CCO edges on either
+       side of the window.
+     - The 200 nA top rows. Open, on the pending list.
+
 Review of the readout
 ---------------------
 

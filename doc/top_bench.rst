@@ -1,0 +1,228 @@
+Top bench
+=========
+
+The top bench runs the extracted ``osc_pair`` and the synthesised readout
+(``views/readout.spice`` on the kit's ``sky130_fd_sc_hd`` cell subcircuits)
+in one ngspice run, so that the word is read from transistor-level
+flip-flops counting the real oscillator outputs. The readout's flip-flops
+decide on every CCO edge, and plausible simulator settings make them switch
+on the wrong clock edge and give a wrong word without any error. The top
+bench therefore runs only at a setting admitted against a fine reference
+run, and a short test keeps that setting honest in every CI run.
+
+Deck
+----
+
+``tclsh bench/top_study.tcl`` writes and runs the deck of one study run
+into a folder of its own, with one ngspice thread. The deck holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Element
+     - Value
+   * - XDUT
+     - ``osc_pair`` from the netlist given (``build/extracted/osc_pair.spice``
+       after ``make all`` and ``signoff extract signoff/osc_pair.toml
+       osc_pair``)
+   * - XRO
+     - ``readout`` from ``views/readout.spice`` (W = 8, M = 1), EN, CLK_OUT
+       and CCO_OUT of the pair, supplied from VDD
+   * - VDD
+     - 1.2 V
+   * - VEN
+     - 0 V, rising to VDD from 1 us to 1.01 us
+   * - ISINK
+     - 5 uA out of IIN (200 nA with 5 pF on IIN for the low-end run)
+   * - CCCO, CCLK
+     - 50 fF on CCO_OUT and on CLK_OUT
+
+The deck saves only EN, CLK_OUT, CCO_OUT, DONE, WORD0 to WORD7 and the
+readout's twelve inner flip-flop outputs, and writes them with ``wrdata``.
+``tclsh bench/top_compare.tcl -vdd 1.2 REFERENCE CANDIDATE ...`` reads those
+files and compares each candidate with the reference. The simulator
+settings are the table in ``lib/riot/top.tcl``.
+
+Admitting a setting
+-------------------
+
+``lib/riot/edges.tcl`` takes every edge of a node where it crosses half the
+supply, once it has gone on past 60% of the supply (rising) or 40%
+(falling). Each edge is given a cause, the latest edge before it among the
+clock, CCO or clear edges that can move that node. A setting agrees with the
+reference when all of the following hold:
+
+* Every flip-flop output and DONE has the same edges in count and order, each
+  after the same cause (the same node, sense and edge number).
+* The delay of each edge from its cause differs by at most 1 ns.
+* The word is the same, and every bit ends within 10% of a rail.
+* The frequencies of CCO_OUT and CLK_OUT over the counted part of the run
+  differ by at most 0.02%.
+
+Absolute edge times are not compared, because a 0.17% frequency difference
+between two tolerances is already 56 ns at the last counted edge. The record
+of a top run starts 25 ns after EN rises. The readout's state with EN low
+comes from whichever operating point a setting finds, and EN's clear makes
+it the same, while the CCO's first edge comes about 40 ns after EN.
+
+A setting is admitted only when it agrees with the reference at tt, 27 C
+and at ss (passives high), -40 C, the fastest and the slowest clock of the
+study.
+
+Settings study
+--------------
+
+The reference is gear with a largest step of 1 ns, reltol 1e-4 and trtol 1.
+Every run below is one run of ``bench/top_study.tcl`` on the extracted
+``osc_pair`` of commit "Raise DONE in the CCO domain one CCO edge after the
+last counted edge", at 5 uA, EN rising at 1 us, up to 46 us at tt and 76 us
+at ss. The runs shared an 8-core machine with 10 to 13 other ngspice runs,
+so the wall times are about twice those of an idle core. The CPU time was
+taken for the later runs only.
+
+STUDY_TABLE
+
+Three settings with trtol 7 flipped flip-flops at tt: the clock-domain
+flip-flops switched on falling edges of CLK_OUT, the gate opened and closed
+at the wrong periods, and DONE rose near 8 us instead of 38.3 us, with words
+of 17, 166 and 255 where 48 is right. The readout alone (see the kept test
+below) rejected the same settings and also ``trap5_klu_reltol3``,
+``gear20_reltol3``, ``trap10_klu_trtol3``, ``trap5_klu_chgtol12`` and
+``trap5_klu_chgtol13``, so none of them was run on the whole pair.
+
+Cost of a simulated microsecond
+-------------------------------
+
+The target of about 4 s per simulated microsecond on the extracted pair at
+5 uA is not reached. The floor of an admitted setting is set by two things
+that the settings cannot change.
+
+* The pair sets the count of timepoints. The pair alone (the same deck
+  without the readout, ``trap5_klu``, tt, 27 C, 16 us) took 2375 timepoints
+  a microsecond, 31% of them rejected, against 2577 for the pair with the
+  readout. Of the 434 accepted timepoints of one CCO period, about 85% lie
+  in two windows of about 25 ns around the CCO's switching events, where the
+  steps fall to 0.02 to 0.08 ns. With trtol 7 the pair alone still took 1260
+  a microsecond, and every setting with trtol 7 gave wrong words.
+* The readout sets the cost of a timepoint. Each Newton iteration loads
+  every device, and the readout's 850 transistors are six times the pair's
+  133. The pair alone cost 0.31 ms of device loading an iteration and the
+  pair with the readout 4.2 ms, both under the study's load.
+
+KLU and trap against gear give the only safe gains seen, about 1.3 times
+each. A larger largest step gives nothing once trtol is 1, because the
+truncation error and not the step limit sets the step: on the readout alone
+``trap10_klu`` and ``trap20_klu`` cost as much as ``trap5_klu``. Looser
+charge tolerances (chgtol 1e-13 and 1e-12) and trtol 3 with a 10 ns step
+flipped flip-flops. reltol 3e-4 gave no difference on the readout alone
+and about 11% less time. ``bypass=1`` changed nothing in the time.
+
+COST_TABLE
+
+Kept test of the setting
+------------------------
+
+``tests/settings.test`` keeps the admitted setting honest in every CI run.
+It drives the readout alone from sources with the pair's edge rates, runs
+it at the admitted setting and compares its flip-flop edges with a committed
+record of the reference run. The setting under test is the variable
+``setting`` at the top of the file. The same file names ``rejected``, a
+coarse setting that the test also runs to show that the comparison fails on
+it.
+
+The deck holds ``views/readout.spice`` with the kit's cells at tt, 27 C and
+1.2 V, as instance XRO. EN, CLK_OUT and CCO_OUT are PWL sources that ramp
+linearly through each edge at the pair's 10-90% times. The clock is scaled
+down to a 1.2 us period so that the whole sequence fits in 4 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 32
+
+   * - Source
+     - Edges (50% points)
+     - 10-90% rise and fall
+   * - EN
+     - rises at 50 ns
+     - 0.963 and 0.571 ns
+   * - CLK_OUT
+     - high at the start, falls at 200 ns, rises at 0.35, 1.55, 2.75 and
+       3.95 us (r1 to r4), high for 0.4 of each period
+     - 3.28 and 9.62 ns
+   * - CCO_OUT
+     - 3.962 MHz from a first rise at 131 ns, high for 0.491 of each period
+     - 0.963 and 0.571 ns
+
+With M = 1 the gate is open from r2 to r3 and holds 5 CCO rises, against a
+real-valued count of 4.754. Every CCO rise lies at least 33 ns from every
+clock rise, so no CCO edge meets a gate edge. DONE rises at 3.413 us, on the
+CCO rise after the one that takes the last count. The record starts 100 ns
+into the run, 50 ns after EN rises.
+
+The rates and the CCO frequency come from a one-off run of the extracted
+pair at tt, 27 C, 1.2 V with a 5 uA sink on IIN, EN rising at 1 us and
+50 fF on each output, over 21 us at gear, 0.1 ns largest step, reltol 1e-4
+and trtol 1. The CCO figures are means over the 78 CCO edges after 1.5 us
+and the frequency is taken from 10 to 21 us. That run held one clock rise
+and two clock falls, and the clock's high time was 4.885 us of a period of
+about 12.1 us.
+
+``tclsh bench/readout_reference.tcl`` runs the deck at the reference
+setting and writes ``tests/cases/settings/readout_reference.rec``. Run it
+again whenever ``views/readout.spice``, the stimulus in
+``bench/readout_edges.tcl`` or the kit changes, and commit the new record
+with its cause. The test also checks the reference and the candidate
+against the stimulus. The word must equal the count of CCO rises between r2
+and r3 and be the real-valued count rounded down or up. DONE must rise
+exactly once, after the CCO rise that takes the last count and within 5 ns
+of the next one.
+
+Each setting below was run once on this deck, two to five runs at a time on
+the shared machine, so the times are wall times under load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 50
+
+   * - Setting
+     - Wall time
+     - Per simulated us
+     - Against the reference
+   * - reference
+     - 85.6 s
+     - 21.4 s
+     -
+   * - trap1_klu
+     - 69.3 s
+     - 17.3 s
+     - agrees
+   * - trap5_klu
+     - 47.7 s
+     - 11.9 s
+     - agrees
+   * - trap5_klu_trtol7
+     - 26.4 s
+     - 6.6 s
+     - the gate opens on the falling clock edge after r1 and the word
+       reads 8
+   * - trap10_klu_trtol7
+     - 25.6 s
+     - 6.4 s
+     - ``periods_1`` and the gate switch on the falling clock edge after
+       r1, the word reads 3 and DONE never rises
+   * - trap5_klu_reltol3
+     - 22.6 s
+     - 5.6 s
+     - the gate closes on the falling clock edge after r2 and the word
+       reads 2
+   * - gear20_reltol3
+     - 32.0 s
+     - 8.0 s
+     - the whole clock domain switches one falling clock edge early
+
+Because CLK_OUT and CCO_OUT are ideal sources here, the frequency rule
+cannot fail in this test and is exercised only by the comparison's own
+tests in ``tests/edges.test``.
+
+CI_PLAN

@@ -24,9 +24,17 @@ exactly M periods, and a W-bit counter of CCO edges that saturates at
 the counts and the resolution at each corner and supply, into
 `views/readout_sizes.txt`. `make readout` synthesises the readout onto the
 kit's `sky130_fd_sc_hd` cells and writes its SPICE netlist to
-`views/readout.spice`. The top bench that counts the extracted pair with
-that netlist, the drift bench and the other parts of the plan that are not
-built yet are listed in `signoff/pending`.
+`views/readout.spice`. DONE rises in the CCO domain, one CCO edge after the
+last counted edge.
+
+The readout's flip-flops give wrong words at plausible ngspice settings, so
+a transistor-level run of the pair with the readout uses only a setting
+admitted against a fine reference run. `doc/top_bench.rst` holds that
+settings study, the cost of a simulated microsecond and the test
+`tests/settings.test`, which checks the admitted setting on the readout
+alone in every CI run. The top bench rows in `signoff run`, the drift bench
+and the other parts of the plan that are not built yet are listed in
+`signoff/pending`.
 
 ## Setting up and running
 
@@ -51,6 +59,12 @@ temperature, outside CI, and writes `build/crossings.txt`.
 and its SPICE view into `views/readout.spice`. The SPICE writer refuses a
 netlist whose cells close a combinational loop. CI rebuilds that view and
 fails when it differs from the committed one.
+
+`tclsh bench/top_study.tcl` runs the extracted pair with the readout at one
+corner and simulator setting (outside CI), and `tclsh bench/top_compare.tcl`
+compares such runs with a reference run. `tclsh bench/readout_reference.tcl`
+writes the committed reference record that `tests/settings.test` compares
+with.
 
 `make count-table` measures the CCO at 5 uA and the clock on their extracted
 netlists at every crossing of process, passive corner, supply and
