@@ -81,7 +81,11 @@ proc top_study::main {arguments} {
         [dict get $options -vdd] [dict get $options -setting] [dict get $options -stop] $folder \
         [dict get $options -current] [dict get $options -cap]
 
-    # Run ngspice on one thread and keep its wall time
+    # Run ngspice on one thread and keep its wall and CPU times
+    if {![file executable /usr/bin/time]} {
+        puts stderr "top_study: /usr/bin/time is missing (Debian package time)"
+        exit 1
+    }
     puts "top_study: [dict get $options -setting] at [dict get $options -corner], [dict get $options -temp] C started"
     set begun [clock milliseconds]
     set ::env(SPICE_USERINIT_DIR) $folder
