@@ -17,6 +17,7 @@ namespace eval riot::top {
         trap10_klu_trtol3 {method trap step 10e-9 reltol 1e-4 trtol 3 extra {klu}}
         trap5_klu_trtol7 {method trap step 5e-9 reltol 1e-4 trtol 7 extra {klu}}
         gear5_klu {method gear step 5e-9 reltol 1e-4 trtol 1 extra {klu}}
+        gear10_klu {method gear step 10e-9 reltol 1e-4 trtol 1 extra {klu}}
         gear10_klu_trtol7 {method gear step 10e-9 reltol 1e-4 trtol 7 extra {klu}}
         trap10_klu_trtol7 {method trap step 10e-9 reltol 1e-4 trtol 7 extra {klu}}
         trap20_klu_trtol7 {method trap step 20e-9 reltol 1e-4 trtol 7 extra {klu}}
