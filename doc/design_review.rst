@@ -668,9 +668,10 @@ keeps each finding with the run that covers it.
      - The kept test drives the readout alone from sources with the pair's
        edge rates and a 1.2 us clock, so the whole sequence fits in 4 us.
      - ``tests/settings.test``, which also runs a rejected setting and
-       expects differences. The study found a setting (trtol 3 at a 5 ns
-       step) that the test passes and the whole pair rejects, so the test
-       guards an admitted setting and cannot admit one by itself. Fixed.
+       expects differences. The study found two settings (trap at a 5 ns
+       step with trtol 3, and with reltol 3e-4) that the test passes and
+       the whole pair rejects with a word of 255, so the test guards an
+       admitted setting and cannot admit one by itself. Fixed.
    * - 23
      - At 200 nA the window can hold one CCO edge and no whole period, so a
        frequency measured inside it cannot be taken.
