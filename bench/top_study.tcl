@@ -7,30 +7,14 @@ namespace eval top_study {
     variable enable_delay 1e-06
     variable load 5e-14
 
-    # Nodes whose edges the study compares: the oscillator outputs, EN, DONE and every flip-flop output
-    variable flops {start seen periods_0 periods_1 periods_2 gate finished timeout sync1 sync2 closed ready}
-    variable ports {done word0 word1 word2 word3 word4 word5 word6 word7}
 }
 source [file join $top_study::here ngspice.tcl]
 source [file join $top_study::root lib riot top.tcl]
+source [file join $top_study::root lib riot edges.tcl]
 
 proc top_study::usage {} {
     puts stderr "usage: tclsh bench/top_study.tcl -netlist FILE -corner NAME -temp C -setting NAME -stop S -o DIR \[-vdd V\] \[-current A\] \[-cap F\]"
     exit 2
-}
-
-# Name the saved vectors in the order the data file holds them
-proc top_study::vectors {} {
-    variable flops
-    variable ports
-    set names {v(en) v(clk_out) v(cco_out)}
-    foreach port $ports {
-        lappend names v($port)
-    }
-    foreach flop $flops {
-        lappend names v(xro.$flop)
-    }
-    return $names
 }
 
 # Write the deck of one run
@@ -55,9 +39,9 @@ proc top_study::deck {netlist corner temperature vdd setting stop folder current
     if {$capacitance > 0} {
         lappend lines "CIIN iin 0 $capacitance"
     }
-    lappend lines [riot::top::option_line $setting] .control "save [join [vectors]]"
+    lappend lines [riot::top::option_line $setting] .control "save [join [riot::edges::vectors]]"
     lappend lines [riot::top::tran_line $setting $stop] "rusage all" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata edges.txt [join [vectors]]" .endc
+        "set wr_singlescale" "set wr_vecnames" "wrdata edges.txt [join [riot::edges::vectors]]" .endc
     bench::write_deck $folder "top: osc_pair and the readout at $current A, setting $setting" $corner $temperature $lines
 }
 

@@ -81,7 +81,134 @@ at ss. The runs shared an 8-core machine with 10 to 13 other ngspice runs,
 so the wall times are about twice those of an idle core. The CPU time was
 taken for the later runs only.
 
-STUDY_TABLE
+The first table holds the runs at tt, 27 C (46 us, the sequence ends near
+38.3 us), the second those at ss with high passives, -40 C (76 us, the
+sequence ends near 62.9 us). Each names the setting, its word, the time
+DONE rose, the timepoints ngspice counted (rejected ones in brackets), the
+Newton iterations, and the verdict with the first differences. KLU is
+ngspice's ``klu`` option. The words at tt and ss agree with the count table
+(47.8 and 68.9 predicted with the measured error).
+
+.. list-table:: tt, 27 C
+   :header-rows: 1
+   :widths: 16 22 6 8 14 9 25
+
+   * - Setting
+     - Method, step, reltol, trtol
+     - Word
+     - DONE
+     - Timepoints
+     - Iterations
+     - Verdict
+   * - reference
+     - gear, 1 ns, 1e-4, 1
+     - 48
+     - 38.328 us
+     - 173794 (43428)
+     - 544065
+     - reference (f_cco 3.96614 MHz, f_clk 82.6216 kHz)
+   * - gear5_klu
+     - gear, 5 ns, 1e-4, 1, KLU
+     - 48
+     - 38.333 us
+     - 160885 (48920)
+     - 543820
+     - admitted
+   * - gear10_klu
+     - gear, 10 ns, 1e-4, 1, KLU
+     - 48
+     - 38.337 us
+     - 161618 (49691)
+     - 561870
+     - rejected: every edge agrees, f_cco 0.0239% low
+   * - trap1_klu
+     - trap, 1 ns, 1e-4, 1, KLU
+     - 48
+     - 38.342 us
+     - 137259 (32534)
+     - 445318
+     - rejected: every edge agrees, f_cco 0.0389% and f_clk 0.0290% low
+   * - trap5_klu
+     - trap, 5 ns, 1e-4, 1, KLU
+     - 48
+     - 38.336 us
+     - 118541 (36815)
+     - 435473
+     - rejected: every edge agrees, f_cco 0.0215% low
+   * - trap5_klu_trtol3
+     - trap, 5 ns, 1e-4, 3, KLU
+     - 255
+     - 23.300 us
+     - 80905 (23998)
+     - 355169
+     - rejected: sync1 and sync2 toggle 8 and 12 times, ``closed`` rises
+       after CCO edge 90 instead of 148
+   * - trap5_klu_reltol3e4
+     - trap, 5 ns, 3e-4, 1, KLU
+     - 255
+     - 17.755 us
+     - 80254 (23798)
+     - 344360
+     - rejected: sync1 and sync2 toggle 6 times each, ``closed`` rises
+       after CCO edge 67
+   * - trap5_klu_trtol7
+     - trap, 5 ns, 1e-4, 7, KLU
+     - 255
+     - 18.503 us
+     - 60382 (17924)
+     - 305093
+     - rejected: the gate falls on r2, sync1 and sync2 toggle 10 and 16
+       times
+   * - trap10_klu_trtol7
+     - trap, 10 ns, 1e-4, 7, KLU
+     - 166
+     - 8.419 us
+     - 60643 (18889)
+     - 324961
+     - rejected: ``seen`` rises before any clock edge, the gate opens on r1
+   * - trap20_klu_trtol7
+     - trap, 20 ns, 1e-4, 7, KLU
+     - 17
+     - 8.164 us
+     - 60296 (18996)
+     - 335027
+     - rejected: ``seen`` rises before any clock edge, the gate never opens
+
+.. list-table:: ss (passives high), -40 C
+   :header-rows: 1
+   :widths: 16 22 6 8 14 9 25
+
+   * - Setting
+     - Method, step, reltol, trtol
+     - Word
+     - DONE
+     - Timepoints
+     - Iterations
+     - Verdict
+   * - reference
+     - gear, 1 ns, 1e-4, 1
+     - 70
+     - 62.925 us
+     - 271059 (67577)
+     - 845658
+     - reference (f_cco 3.42785 MHz, f_clk 49.5806 kHz)
+GEAR5_SS_ROW
+   * - trap5_klu
+     - trap, 5 ns, 1e-4, 1, KLU
+     - 70
+     - 62.925 us
+     - 180394 (54372)
+     - 696056
+     - agrees
+
+Only ``gear5_klu`` agreed with the reference at both corners, and it is the
+admitted setting. It differs from the reference only in its largest step
+and in KLU, and it takes about as many iterations, because with trtol 1 the
+truncation error and not the step limit sets the step. ``trap5_klu``
+flipped no flip-flop at either corner, but its CCO ran 0.0215% slow at tt,
+just past the 0.02% rule, so it is not admitted. The other trap settings
+show the same small shift of the oscillators' frequencies against gear.
+Settings that were already rejected at tt were stopped at ss.
 
 Three settings with trtol 7 flipped flip-flops at tt: the clock-domain
 flip-flops switched on falling edges of CLK_OUT, the gate opened and closed
@@ -118,7 +245,67 @@ charge tolerances (chgtol 1e-13 and 1e-12) and trtol 3 with a 10 ns step
 flipped flip-flops. reltol 3e-4 gave no difference on the readout alone
 and about 11% less time. ``bypass=1`` changed nothing in the time.
 
-COST_TABLE
+The table gives the cost of each run in CPU seconds of ngspice (user time)
+per simulated microsecond, with the run's Newton iterations per simulated
+microsecond, which do not depend on the machine's load. The short
+``gear5_klu`` runs ran 11 us (EN rising at 1 us) while the machine carried
+six other ngspice runs on its eight cores, so no core was shared. The others
+are the study's runs above, which shared the machine with 10 to 13 runs and
+read high in CPU time. The iterations give the better comparison, at about
+3.5 to 4 ms each on an unshared core of this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 14
+
+   * - Run
+     - Simulated
+     - CPU time
+     - Per simulated us
+     - Iterations per us
+   * - gear5_klu, tt, 27 C, 5 uA
+     - 11 us
+     - 467 s
+     - 42.5 s
+     - 10640
+   * - gear5_klu, ff (passives low), -40 C, 5 uA
+     - 11 us
+     - 518 s
+     - 47.1 s
+     - 13305
+   * - gear5_klu, tt, 27 C, 5 uA
+     - 46 us
+     - 1881 s
+     - 40.9 s
+     - 11822
+GEAR5_SS_COST
+   * - reference, tt, 27 C, 5 uA
+     - 46 us
+     - not taken
+     -
+     - 11828
+   * - trap5_klu, ss, -40 C, 5 uA, shared
+     - 76 us
+     - 2852 s
+     - 37.5 s
+     - 9159
+   * - trap5_klu, tt, 27 C, 200 nA and 5 pF on IIN, shared
+     - 46 us
+     - 191 s
+     - 4.1 s
+     - 1002
+   * - pair alone, trap5_klu, tt, 27 C, 5 uA, shared
+     - 16 us
+     - 49 s
+     - 3.1 s
+     - 8550
+
+At the admitted setting a simulated microsecond of the pair with the
+readout at 5 uA therefore costs 41 to 47 CPU seconds on this machine, about
+ten times the target of 4 s. The admitted setting is the cheapest one that
+agrees with the reference, and it takes as many iterations as the reference
+itself, so KLU is its only gain. At 200 nA the CCO switches 25 times less
+often and a microsecond costs about a tenth.
 
 Kept test of the setting
 ------------------------
@@ -225,4 +412,69 @@ Because CLK_OUT and CCO_OUT are ideal sources here, the frequency rule
 cannot fail in this test and is exercised only by the comparison's own
 tests in ``tests/edges.test``.
 
-CI_PLAN
+Top runs in CI
+--------------
+
+The top rows need the sequence and M more clock periods in each run: the
+blank from EN to r2, the counted window r2 to r(2 + M) and the steady
+window r(2 + M) to r(2 + 2M). The study's runs at tt and ss put r1 about
+one clock period after EN (DONE at 38.3 us against a period of 12.1 us at
+tt), so with M = 1 a run lasts about 1 us of EN low, four clock periods and
+1 us of margin. The table takes the period from the sizer's prediction at
+1.2 V (``views/ring_predict.tcl``, each corner with its passives) with 10%
+of margin, because the extracted clock ran up to 14.8% off its prediction.
+At 200 nA DONE comes three CCO periods after r3 and can fall after r4, so
+those runs last up to the later of the two. The cost is taken at 41 to
+47 CPU seconds a simulated microsecond at 5 uA (the ``gear5_klu`` rows
+above) and at about 4 to 5 at 200 nA (the shared ``trap5_klu`` run; no
+``gear5_klu`` run was made at 200 nA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 20 20
+
+   * - Top work
+     - Runs
+     - Simulated
+     - CPU time
+   * - 5 uA, tt, ss, ff, sf, fs and ss with low passives at -40, 27 and
+       125 C
+     - 18
+     - 1120 us, from 38 us (ff, -40 C) to 88 us (ss, -40 C)
+     - 46000 to 52600 s
+   * - 200 nA with 5 pF on IIN, tt, ss and ff at -40 and 125 C
+     - 6
+     - 402 us, from 48 us (ff, -40 C) to 91 us (ss, -40 C)
+     - 1600 to 2000 s
+   * - planted count fault, rerun at tt, 27 C
+     - 1
+     - 57 us
+     - 2300 to 2700 s
+   * - all
+     - 25
+     - 1579 us
+     - 49900 to 57300 s
+
+The fastest point, ff with low passives at -40 C, costs about 1800 s at
+47.1 s a microsecond, and the slowest, ss with high passives at -40 C,
+SLOWEST_POINT.
+
+The ``.ci/run`` of this commit took CI_TIME_HERE on this 8-core
+machine. Held to 2 cores it was not timed. From the 2-core run in the
+README (2796 s), less half of the 1600 core-seconds that the bench cuts
+save, plus about 150 s for the new tests, it comes to about 2150 s. The top
+work would add about 25000 to 28700 s on 2 cores, for about 27000 to
+31000 s in all. On 8 cores the top work alone would take about 6200 to
+7200 s. Both are far past the 6000 s held to 2 cores and the 60 minutes on
+the machine that runs CI.
+
+No shortening of the other benches can close this. With those benches at
+about 2700 core-seconds after the cuts (see the README) and the tests and
+builds at about 800, a 6000 s run on 2 cores leaves about 8500 core-seconds
+for the top work, and the 3600 s aim about 3700. The top work needs about
+six times that at the least, and 13 to 15 times for the aim. A cheaper
+microsecond needs fewer device evaluations per timepoint, since the readout
+makes 93% of the load of each iteration, or fewer timepoints, which the
+CCO's switching events set at trtol 1. Neither is reached by a simulator
+setting that agrees with the reference. The top rows therefore stay open,
+with this cost as the reason, in ``signoff/pending``.

@@ -35,9 +35,29 @@ namespace eval riot::edges {
         done {{ready rise} {timeout rise} {start rise}}
     }
 
+    # Nodes that a run saves: the oscillator outputs and EN, the readout's ports and its inner flip-flops
+    variable inputs {en clk_out cco_out}
+    variable ports {done word0 word1 word2 word3 word4 word5 word6 word7}
+    variable flops {start seen periods_0 periods_1 periods_2 gate finished timeout sync1 sync2 closed ready}
+
     # Largest difference of an edge's delay from its cause, and of either frequency
     variable delay_tolerance 1e-9
     variable frequency_tolerance 2e-4
+}
+
+# Name the vectors a run saves, with the readout as instance XRO
+proc riot::edges::vectors {} {
+    variable inputs
+    variable ports
+    variable flops
+    set names {}
+    foreach node [concat $inputs $ports] {
+        lappend names v($node)
+    }
+    foreach flop $flops {
+        lappend names v(xro.$flop)
+    }
+    return $names
 }
 
 proc riot::edges::fail {message} {
