@@ -7,6 +7,7 @@ namespace eval riot::top {
     # reference's at every corner the study runs.
     variable settings {
         reference {method gear step 1e-9 reltol 1e-4 trtol 1 extra {}}
+        reference_fine {method gear step 0.2e-9 reltol 1e-4 trtol 1 extra {}}
         gear2 {method gear step 2e-9 reltol 1e-4 trtol 1 extra {}}
         trap1_klu {method trap step 1e-9 reltol 1e-4 trtol 1 extra {klu}}
         trap2_klu {method trap step 2e-9 reltol 1e-4 trtol 1 extra {klu}}
