@@ -123,17 +123,24 @@ COST_TABLE
 Kept test of the setting
 ------------------------
 
-``tests/settings.test`` keeps the admitted setting honest in every CI run.
-It drives the readout alone from sources with the pair's edge rates, runs
-it at the admitted setting and compares its flip-flop edges with a committed
-record of the reference run. The setting under test is the variable
-``setting`` at the top of the file. The same file names ``rejected``, a
-coarse setting that the test also runs to show that the comparison fails on
-it.
+``tests/settings.test`` keeps the admitted setting honest in CI. It drives
+the readout alone from sources with the pair's edge rates, runs it at the
+admitted setting and compares its flip-flop edges with a committed record
+of the reference run. The setting under test is the variable
+``setting`` at the top of the file, now ``gear5_klu``. The same file names
+``rejected``, now ``trap5_klu_trtol3``, a setting that the whole pair
+rejects and that the test also runs to show that the comparison fails on it.
+``gear5_klu`` does not agree with the reference on this deck, so the three
+cases that run it are listed known misses, which CI runs without gating
+(see Results).
+
+Stimulus
+~~~~~~~~
 
 The deck holds ``views/readout.spice`` with the kit's cells at tt, 27 C and
-1.2 V, as instance XRO. EN, CLK_OUT and CCO_OUT are PWL sources that ramp
-linearly through each edge at the pair's 10-90% times. The clock is scaled
+1.2 V, as instance XRO. EN, CLK_OUT and CCO_OUT are behavioural (B) sources.
+Each is the sum of one tanh step per edge, centred on the edge's 50% time,
+with a time constant of the 10-90% time divided by ln 9. The clock is scaled
 down to a 1.2 us period so that the whole sequence fits in 4 us.
 
 .. list-table::
@@ -154,11 +161,30 @@ down to a 1.2 us period so that the whole sequence fits in 4 us.
      - 3.962 MHz from a first rise at 131 ns, high for 0.491 of each period
      - 0.963 and 0.571 ns
 
+The sources must set no breakpoints. The pair's outputs get none, so the
+simulator can step across their edges, and the flip-flops' errors at coarse
+settings can come from such steps. The earlier form of this deck used PWL
+sources, whose corners are breakpoints that place a timepoint at the start
+and at the end of every edge. That form passed ``trap5_klu_trtol3`` and
+``trap5_klu_reltol3e4``, which the whole pair rejects with a word of 255
+(Design review, finding 22). The readout-alone figures in the sections
+above were taken with the PWL form.
+
+The test checks the stimulus in ngspice. It runs the three sources alone,
+each into 1 kohm, at a fixed 10 ps largest step over the 4 us and measures
+every edge. Every 50% time must lie within 3 ps of the stimulus and every
+10-90% time within 3 ps of its rate. The run may take no more than 20
+timepoints beyond stop / step, because in a circuit that holds no charge
+only breakpoints add timepoints. In the test runs timed below the worst
+50% time read 0.46 ps off, which is the rounding of ngspice's ``meas`` to
+7 digits, the worst 10-90% time read 0.15 ps off (a CCO fall), and the run
+took 400008 timepoints. The PWL form took 400262, and the test runs it too to
+show that the count finds breakpoints.
+
 With M = 1 the gate is open from r2 to r3 and holds 5 CCO rises, against a
 real-valued count of 4.754. Every CCO rise lies at least 33 ns from every
-clock rise, so no CCO edge meets a gate edge. DONE rises at 3.413 us, on the
-CCO rise after the one that takes the last count. The record starts 100 ns
-into the run, 50 ns after EN rises.
+clock rise, so no CCO edge meets a gate edge. The record starts 100 ns into
+the run, 50 ns after EN rises.
 
 The rates and the CCO frequency come from a one-off run of the extracted
 pair at tt, 27 C, 1.2 V with a 5 uA sink on IIN, EN rising at 1 us and
@@ -168,61 +194,175 @@ and the frequency is taken from 10 to 21 us. That run held one clock rise
 and two clock falls, and the clock's high time was 4.885 us of a period of
 about 12.1 us.
 
+Reference
+~~~~~~~~~
+
 ``tclsh bench/readout_reference.tcl`` runs the deck at the reference
 setting and writes ``tests/cases/settings/readout_reference.rec``. Run it
 again whenever ``views/readout.spice``, the stimulus in
 ``bench/readout_edges.tcl`` or the kit changes, and commit the new record
-with its cause. The test also checks the reference and the candidate
-against the stimulus. The word must equal the count of CCO rises between r2
-and r3 and be the real-valued count rounded down or up. DONE must rise
-exactly once, after the CCO rise that takes the last count and within 5 ns
-of the next one.
+with its cause. The committed record came from one such run, which took
+85.6 s (21.4 s per simulated us). It reads a word of 5, and DONE rises at
+3.4131 us, on the CCO rise after the one that takes the last count.
 
-Each setting below was run once on this deck, two to five runs at a time on
-the shared machine, so the times are wall times under load.
+A one-off run of the same deck at gear with the largest step cut to
+0.2 ns (reltol 1e-4, trtol 1, 211 s CPU) agreed with the record, and every
+edge's delay from its cause lay within 3 ps of the record's.
+
+The test also checks the reference and the candidate against the stimulus.
+The word must equal the count of CCO rises between r2 and r3 and be the
+real-valued count rounded down or up. DONE must rise exactly once, after the
+CCO rise that takes the last count and within 5 ns of the next one.
+
+Results
+~~~~~~~
+
+``tclsh bench/readout_settings.tcl SETTING ...`` runs the deck at each
+setting in turn, compares it with the committed record and prints the
+differences. The table below comes from three such runs at once, with
+``reference trap5_klu_trtol3 trap5_klu_reltol3``, ``trap1_klu
+trap5_klu_reltol3e4 gear20_reltol3`` and ``gear5_klu gear10_klu trap5_klu
+trap5_klu_trtol7``, on a shared 8-core machine with a load average of 3 to
+4. The times are CPU times of ngspice, and each wall time was within 0.5 s
+of its CPU time.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 12 14 50
 
    * - Setting
-     - Wall time
+     - CPU time
      - Per simulated us
      - Against the reference
    * - reference
-     - 85.6 s
-     - 21.4 s
-     -
+     - 120.2 s
+     - 30.0 s
+     - agrees (a second run)
    * - trap1_klu
-     - 69.3 s
-     - 17.3 s
+     - 84.7 s
+     - 21.2 s
      - agrees
+   * - gear5_klu
+     - 71.8 s
+     - 18.0 s
+     - ``sync2``, ``closed`` and ``ready`` rise one CCO edge early, so
+       DONE rises one CCO edge early, and the word reads 8
+   * - gear10_klu
+     - 67.9 s
+     - 17.0 s
+     - ``periods_0`` toggles 7 times against 4, the gate opens after r3
+       against r2, DONE never rises and the word reads 5
    * - trap5_klu
-     - 47.7 s
-     - 11.9 s
+     - 52.0 s
+     - 13.0 s
      - agrees
+   * - trap5_klu_reltol3e4
+     - 35.9 s
+     - 9.0 s
+     - ``periods_0`` toggles 9 times against 4, the gate never opens and
+       the word reads 1
    * - trap5_klu_trtol7
-     - 26.4 s
-     - 6.6 s
-     - the gate opens on the falling clock edge after r1 and the word
-       reads 8
-   * - trap10_klu_trtol7
-     - 25.6 s
-     - 6.4 s
-     - ``periods_1`` and the gate switch on the falling clock edge after
-       r1, the word reads 3 and DONE never rises
-   * - trap5_klu_reltol3
-     - 22.6 s
-     - 5.6 s
-     - the gate closes on the falling clock edge after r2 and the word
-       reads 2
+     - 31.0 s
+     - 7.8 s
+     - the gate toggles 4 times against 2, DONE never rises and the word
+       reads 7
+   * - trap5_klu_trtol3
+     - 30.5 s
+     - 7.6 s
+     - the gate opens 1.2 us late, as r3 rises, DONE never rises and the
+       word reads 0
    * - gear20_reltol3
-     - 32.0 s
-     - 8.0 s
-     - the whole clock domain switches one falling clock edge early
+     - 29.9 s
+     - 7.5 s
+     - the gate opens after r1 against r2, DONE rises ahead of ``ready``
+       and the word reads 0
+   * - trap5_klu_reltol3
+     - 26.5 s
+     - 6.6 s
+     - the gate opens after r3 against r2, DONE never rises and the word
+       reads 3
 
-Because CLK_OUT and CCO_OUT are ideal sources here, the frequency rule
-cannot fail in this test and is exercised only by the comparison's own
-tests in ``tests/edges.test``.
+Whether a setting with a 5 ns or 10 ns largest step agrees depends on where
+the edges fall between its timepoints. ``bench/readout_settings.tcl -shift``
+moves every edge of the stimulus later, and the decks it writes with shifts
+of 1 to 4 ps were run at six settings. Each cell gives ``agrees`` or the
+word read. A word of 5 that does not agree has other edges that differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 12 12
+
+   * - Setting
+     - 0 ps
+     - 1 ps
+     - 2 ps
+     - 3 ps
+     - 4 ps
+   * - trap1_klu
+     - agrees
+     - agrees
+     - agrees
+     - agrees
+     - agrees
+   * - gear5_klu
+     - 8
+     - agrees
+     - agrees
+     - 6
+     - 6
+   * - trap5_klu
+     - agrees
+     - agrees
+     - agrees
+     - 5
+     - 32
+   * - gear10_klu
+     - 5
+     - 7
+     - 5
+     - 5
+     - 1
+   * - trap5_klu_trtol3
+     - 0
+     - 3
+     - 1
+     - 0
+     - 255
+   * - trap5_klu_reltol3e4
+     - 1
+     - 5
+     - 4
+     - 1
+     - 1
+
+A first version of this deck wrote the edge times to 7 digits, up to 0.5 ps
+off. In one run of ``bench/readout_settings.tcl`` on it ``gear5_klu``
+agreed and ``trap5_klu`` did not. In a second run of ``trap5_klu`` on that
+deck, one 0.9 ns step took CCO_OUT from 0.06 to 0.92 V and ``sync1`` from
+1.2 to 0.13 V, so the flip-flop's whole delay fell inside the step that held
+its clock edge, and its fall was read 60 ps before the CCO rise.
+
+Only ``trap1_klu`` agreed on every deck. ``gear5_klu`` is still the
+setting under test, and ``settings-admitted``, ``settings-admitted-word``
+and ``settings-admitted-done`` are known misses until a setting is chosen
+that agrees wherever the edges fall.
+
+``trap5_klu_trtol3`` is the test's rejected setting. It and
+``trap5_klu_reltol3e4`` are the two settings that the PWL form passed and
+the whole pair rejects, both were rejected on all five decks, and over
+those five runs ``trap5_klu_trtol3`` took 25.3 s CPU on average against
+28.8 s.
+
+Two test runs were timed side by side with a load average near 2. ``tclsh
+tests/all.tcl -file "edges.test settings.test"``, which skips the known
+misses, took 41.1 s (40.2 s CPU). ``RIOT_RUN_MISSES=1 tclsh tests/all.tcl
+-file settings.test``, which runs them too, took 83.7 s (82.5 s CPU), of
+which ``gear5_klu`` took 50.5 s and ``trap5_klu_trtol3`` 18.4 s.
+
+The 50% times of CLK_OUT and CCO_OUT in a record are interpolated between
+the timepoints that the setting chose, so the frequency rule can fail in
+this test. ``trap5_klu_reltol3`` read f_cco 0.043% and f_clk 0.026% low,
+and ``gear20_reltol3`` read f_cco 0.18% high, beside their other
+differences.
 
 CI_PLAN

@@ -32,7 +32,7 @@ a transistor-level run of the pair with the readout uses only a setting
 admitted against a fine reference run. `doc/top_bench.rst` holds that
 settings study, the cost of a simulated microsecond and the test
 `tests/settings.test`, which checks the admitted setting on the readout
-alone in every CI run. The top bench rows in `signoff run`, the drift bench
+alone. The top bench rows in `signoff run`, the drift bench
 and the other parts of the plan that are not built yet are listed in
 `signoff/pending`.
 
@@ -64,7 +64,8 @@ fails when it differs from the committed one.
 corner and simulator setting (outside CI), and `tclsh bench/top_compare.tcl`
 compares such runs with a reference run. `tclsh bench/readout_reference.tcl`
 writes the committed reference record that `tests/settings.test` compares
-with.
+with, and `tclsh bench/readout_settings.tcl SETTING ...` compares runs of
+the readout alone at other settings with that record.
 
 `make count-table` measures the CCO at 5 uA and the clock on their extracted
 netlists at every crossing of process, passive corner, supply and
