@@ -5,9 +5,11 @@ namespace import ::tcltest::test
 namespace eval settings_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Setting the top bench is admitted to use, and one the comparison must reject
-    variable setting gear5_klu
+    # Setting the top bench uses, one the comparison must reject, and one
+    # that agreed with the reference on the whole pair but not on this deck
+    variable setting trap1_klu
     variable rejected trap5_klu_trtol3
+    variable candidate gear5_klu
 
     variable reference [file join $root tests cases settings readout_reference.rec]
     variable scratch /tmp/riot-tests-[pid]-settings
@@ -188,20 +190,34 @@ test settings-reference-done {the reference DONE rises one CCO edge after the la
 } -result {1 1 1}
 
 # Compare the admitted setting with the reference
-#
-# gear5_klu reads a word of 8 on this deck and raises DONE one CCO edge
-# early. These three are listed misses until a setting is chosen that agrees
-# wherever the edges fall between its timepoints.
-test settings-admitted {the admitted setting gives the reference's flip-flop edges, word and frequencies} -constraints knownMiss -body {
+test settings-admitted {the admitted setting gives the reference's flip-flop edges, word and frequencies} -body {
     settings_test::differences $settings_test::setting
 } -result {}
 
-test settings-admitted-word {the admitted setting's word counts the CCO rises while the gate is open} -constraints knownMiss -body {
+test settings-admitted-word {the admitted setting's word counts the CCO rises while the gate is open} -body {
     settings_test::word_check [settings_test::run $settings_test::setting]
 } -result {0 1}
 
-test settings-admitted-done {the admitted setting's DONE rises one CCO edge after the last count} -constraints knownMiss -body {
+test settings-admitted-done {the admitted setting's DONE rises one CCO edge after the last count} -body {
     settings_test::done_check [settings_test::run $settings_test::setting]
+} -result {1 1 1}
+
+# Compare the candidate that agreed on the whole pair
+#
+# gear5_klu agreed with the reference on the extracted pair at tt, 27 C and
+# at ss, -40 C, but reads a word of 8 on this deck and raises DONE one CCO
+# edge early. These three stay listed misses, because a 5 ns step decides
+# the flip-flops on where the edges fall between its timepoints.
+test settings-candidate {the candidate gives the reference's flip-flop edges, word and frequencies} -constraints knownMiss -body {
+    settings_test::differences $settings_test::candidate
+} -result {}
+
+test settings-candidate-word {the candidate's word counts the CCO rises while the gate is open} -constraints knownMiss -body {
+    settings_test::word_check [settings_test::run $settings_test::candidate]
+} -result {0 1}
+
+test settings-candidate-done {the candidate's DONE rises one CCO edge after the last count} -constraints knownMiss -body {
+    settings_test::done_check [settings_test::run $settings_test::candidate]
 } -result {1 1 1}
 
 # Show that the comparison rejects a coarse setting
