@@ -668,10 +668,16 @@ keeps each finding with the run that covers it.
      - The kept test drives the readout alone from sources with the pair's
        edge rates and a 1.2 us clock, so the whole sequence fits in 4 us.
      - ``tests/settings.test``, which also runs a rejected setting and
-       expects differences. The study found two settings (trap at a 5 ns
-       step with trtol 3, and with reltol 3e-4) that the test passes and
-       the whole pair rejects with a word of 255, so the test guards an
-       admitted setting and cannot admit one by itself. Fixed.
+       expects differences. With PWL sources the test passed two settings
+       (trap at a 5 ns step with trtol 3, and with reltol 3e-4) that the
+       whole pair rejects with a word of 255, because PWL corners are
+       breakpoints that place timepoints on every edge. The sources are now
+       tanh steps with no breakpoints, and the test rejects both. It also
+       rejects ``gear5_klu``, which agreed with the reference on the whole
+       pair at both corners, and moving the edges by 1 to 4 ps showed that a
+       5 ns step decides the flip-flops on where the edges fall, so the test
+       runs ``trap1_klu``, the one setting that agreed on every placement,
+       and keeps ``gear5_klu``'s cases as listed misses. Fixed.
    * - 23
      - At 200 nA the window can hold one CCO edge and no whole period, so a
        frequency measured inside it cannot be taken.

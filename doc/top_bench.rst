@@ -192,7 +192,13 @@ ngspice's ``klu`` option. The words at tt and ss agree with the count table
      - 271059 (67577)
      - 845658
      - reference (f_cco 3.42785 MHz, f_clk 49.5806 kHz)
-GEAR5_SS_ROW
+   * - gear5_klu
+     - gear, 5 ns, 1e-4, 1, KLU
+     - 70
+     - 62.921 us
+     - 250717 (77273)
+     - 875472
+     - agrees
    * - trap5_klu
      - trap, 5 ns, 1e-4, 1, KLU
      - 70
@@ -201,29 +207,29 @@ GEAR5_SS_ROW
      - 696056
      - agrees
 
-Only ``gear5_klu`` agreed with the reference at both corners, and it is the
-admitted setting. It differs from the reference only in its largest step
-and in KLU, and it takes about as many iterations, because with trtol 1 the
-truncation error and not the step limit sets the step. ``trap5_klu``
-flipped no flip-flop at either corner, but its CCO ran 0.0215% slow at tt,
-just past the 0.02% rule, so it is not admitted. The other trap settings
-show the same small shift of the oscillators' frequencies against gear.
-Settings that were already rejected at tt were stopped at ss.
+Only ``gear5_klu`` agreed with the reference on the whole pair at both
+corners. It differs from the reference only in its largest step and in KLU,
+and it takes about as many iterations, because with trtol 1 the truncation
+error and not the step limit sets the step. The kept test below then
+rejected it: on the readout deck driven without breakpoints it reads a word
+of 8 against 5, and with the edges moved by 1 to 4 ps it agreed on only two
+of five decks. Its agreement on the pair therefore says only where two runs
+happened to put their timepoints, and it is not used. ``trap1_klu`` agreed
+on every one of those decks and flipped no flip-flop on the pair at tt, but
+its CCO ran 0.0389% and its clock 0.0290% slow against the reference, past
+the 0.02% rule. ``trap5_klu`` flipped no flip-flop at either corner and ran
+0.0215% slow at tt. The trap settings show the same small shift of both
+oscillators against gear, so the rule is in part a question of which
+integration method the reference uses. FINE_REFERENCE
 
-Three settings with trtol 7 flipped flip-flops at tt: the clock-domain
-flip-flops switched on falling edges of CLK_OUT, the gate opened and closed
-at the wrong periods, and DONE rose near 8 us instead of 38.3 us, with words
-of 17, 166 and 255 where 48 is right. The readout alone (see the kept test
-below) rejected the same settings and also ``trap5_klu_reltol3``,
-``gear20_reltol3``, ``trap10_klu_trtol3``, ``trap5_klu_chgtol12`` and
-``trap5_klu_chgtol13``, so none of them was run on the whole pair.
+Settings that were already rejected at tt were stopped at ss.
 
 Cost of a simulated microsecond
 -------------------------------
 
 The target of about 4 s per simulated microsecond on the extracted pair at
-5 uA is not reached. The floor of an admitted setting is set by two things
-that the settings cannot change.
+5 uA is not reached. The floor of a setting that keeps the flip-flops right
+is set by two things that the settings cannot change.
 
 * The pair sets the count of timepoints. The pair alone (the same deck
   without the readout, ``trap5_klu``, tt, 27 C, 16 us) took 2375 timepoints
@@ -278,7 +284,11 @@ read high in CPU time. The iterations give the better comparison, at about
      - 1881 s
      - 40.9 s
      - 11822
-GEAR5_SS_COST
+   * - gear5_klu, ss (passives high), -40 C, 5 uA
+     - 76 us
+     - 3257 s
+     - 42.9 s
+     - 11519
    * - reference, tt, 27 C, 5 uA
      - 46 us
      - not taken
@@ -300,12 +310,13 @@ GEAR5_SS_COST
      - 3.1 s
      - 8550
 
-At the admitted setting a simulated microsecond of the pair with the
-readout at 5 uA therefore costs 41 to 47 CPU seconds on this machine, about
-ten times the target of 4 s. The admitted setting is the cheapest one that
-agrees with the reference, and it takes as many iterations as the reference
-itself, so KLU is its only gain. At 200 nA the CCO switches 25 times less
-often and a microsecond costs about a tenth.
+A simulated microsecond of the pair with the readout at 5 uA therefore
+costs 41 to 47 CPU seconds at ``gear5_klu`` on this machine. ``trap1_klu``
+took 9681 iterations a microsecond at tt against the reference's 11828,
+about 34 to 39 s at 3.5 to 4 ms an iteration. Both are about ten times the
+target of 4 s, and no setting that flipped no flip-flop took fewer
+iterations. At 200 nA the CCO switches 25 times less often and a
+microsecond costs about a tenth.
 
 Kept test of the setting
 ------------------------
@@ -314,12 +325,12 @@ Kept test of the setting
 the readout alone from sources with the pair's edge rates, runs it at the
 admitted setting and compares its flip-flop edges with a committed record
 of the reference run. The setting under test is the variable
-``setting`` at the top of the file, now ``gear5_klu``. The same file names
+``setting`` at the top of the file, now ``trap1_klu``. The same file names
 ``rejected``, now ``trap5_klu_trtol3``, a setting that the whole pair
-rejects and that the test also runs to show that the comparison fails on it.
-``gear5_klu`` does not agree with the reference on this deck, so the three
-cases that run it are listed known misses, which CI runs without gating
-(see Results).
+rejects and that the test also runs to show that the comparison fails on it,
+and ``candidate``, now ``gear5_klu``, which agreed with the reference on the
+whole pair but not on this deck. The three cases that run the candidate are
+listed known misses, which CI runs without gating (see Results).
 
 Stimulus
 ~~~~~~~~
@@ -529,10 +540,9 @@ deck, one 0.9 ns step took CCO_OUT from 0.06 to 0.92 V and ``sync1`` from
 1.2 to 0.13 V, so the flip-flop's whole delay fell inside the step that held
 its clock edge, and its fall was read 60 ps before the CCO rise.
 
-Only ``trap1_klu`` agreed on every deck. ``gear5_klu`` is still the
-setting under test, and ``settings-admitted``, ``settings-admitted-word``
-and ``settings-admitted-done`` are known misses until a setting is chosen
-that agrees wherever the edges fall.
+Only ``trap1_klu`` agreed on every deck, so it is the setting under test,
+and ``settings-candidate``, ``settings-candidate-word`` and
+``settings-candidate-done`` keep ``gear5_klu``'s failure as known misses.
 
 ``trap5_klu_trtol3`` is the test's rejected setting. It and
 ``trap5_klu_reltol3e4`` are the two settings that the PWL form passed and
@@ -540,7 +550,11 @@ the whole pair rejects, both were rejected on all five decks, and over
 those five runs ``trap5_klu_trtol3`` took 25.3 s CPU on average against
 28.8 s.
 
-Two test runs were timed side by side with a load average near 2. ``tclsh
+With ``trap1_klu`` as the setting, ``tclsh tests/all.tcl -file
+settings.test`` took 83.9 s (82.8 s CPU) on the shared machine with two
+study runs beside it, of which ``trap1_klu`` took 51.0 s and
+``trap5_klu_trtol3`` 18.4 s. Before that change, with ``gear5_klu`` as the
+setting, two test runs were timed side by side with a load average near 2. ``tclsh
 tests/all.tcl -file "edges.test settings.test"``, which skips the known
 misses, took 41.1 s (40.2 s CPU). ``RIOT_RUN_MISSES=1 tclsh tests/all.tcl
 -file settings.test``, which runs them too, took 83.7 s (82.5 s CPU), of
