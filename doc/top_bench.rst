@@ -611,11 +611,14 @@ above) and at about 4 to 5 at 200 nA (the shared ``trap5_klu`` run; no
 
 The fastest point, ff with low passives at -40 C, costs about 1800 s at
 47.1 s a microsecond, and the slowest, ss with high passives at -40 C,
-SLOWEST_POINT.
+costs about 3800 s at the 42.9 s a microsecond of its own ``gear5_klu`` run.
 
-The ``.ci/run`` of this commit took CI_TIME_HERE on this 8-core
-machine. Held to 2 cores it was not timed. From the 2-core run in the
-README (2796 s), less half of the 1600 core-seconds that the bench cuts
+The ``.ci/run`` of a clean clone of commit "Run the settings test at
+trap1_klu, the one setting that agreed on every placement of the edges"
+took 1165 s on this 8-core machine, with two study runs beside it
+(``signoff run`` 609 s). Held to 2 cores it was not timed. From the
+clean-clone 2-core run of main before the readout's shorter read (2796 s),
+less half of the 1600 core-seconds that the bench cuts
 save, plus about 150 s for the new tests, it comes to about 2150 s. The top
 work would add about 25000 to 28700 s on 2 cores, for about 27000 to
 31000 s in all. On 8 cores the top work alone would take about 6200 to

@@ -153,3 +153,14 @@ most.
 | supply | tt, 27 C | 70 s | 49 s |
 | pair | ff, -40 C | 36 s | 23 s |
 | pair | ss, -40 C, 1.1 V | 26 s | 16 s |
+
+### Latest run
+
+The `.ci/run` of a clean clone of commit "Run the settings test at
+trap1_klu, the one setting that agreed on every placement of the edges"
+took 1165 s on 8 cores, with two other ngspice runs on the machine:
+`make test` passed 549 tests with 6 known misses skipped, and
+`signoff run` took 609 s. It was not timed on 2 cores. The readout's tests
+now include `tests/settings.test`, whose two transistor-level runs of the
+readout alone took 52.2 s and 17.4 s in that CI run. The transistor-level
+top bench is not in CI: its cost is in `doc/top_bench.rst`.
