@@ -49,9 +49,6 @@ namespace eval readout_edges {
     # stimulus, and timepoints beyond stop / step at a fixed largest step
     variable edge_tolerance 3e-12
     variable point_slack 20
-
-    variable flops {start seen periods_0 periods_1 periods_2 gate finished timeout sync1 sync2 closed ready}
-    variable ports {done word0 word1 word2 word3 word4 word5 word6 word7}
 }
 source [file join $readout_edges::here ngspice.tcl]
 source [file join $readout_edges::root lib riot top.tcl]
@@ -178,20 +175,6 @@ proc readout_edges::sources {form} {
     return $lines
 }
 
-# Name the saved vectors in the order the data file holds them
-proc readout_edges::vectors {} {
-    variable flops
-    variable ports
-    set names {v(en) v(clk_out) v(cco_out)}
-    foreach port $ports {
-        lappend names v($port)
-    }
-    foreach flop $flops {
-        lappend names v(xro.$flop)
-    }
-    return $names
-}
-
 # Write the deck of one run at a simulator setting
 proc readout_edges::deck {setting folder {form smooth}} {
     variable root
@@ -215,9 +198,9 @@ proc readout_edges::deck {setting folder {form smooth}} {
         "VDD vdd 0 $vdd" \
         {*}[sources $form] \
         "XRO vdd 0 en clk_out cco_out done $words readout"]
-    lappend lines [riot::top::option_line $setting] .control "save [join [vectors]]"
+    lappend lines [riot::top::option_line $setting] .control "save [join [riot::edges::vectors]]"
     lappend lines [riot::top::tran_line $setting $stop] \
-        "set wr_singlescale" "set wr_vecnames" "wrdata edges.txt [join [vectors]]" .endc
+        "set wr_singlescale" "set wr_vecnames" "wrdata edges.txt [join [riot::edges::vectors]]" .endc
     bench::write_deck $folder "readout alone on the pair's edge rates, setting $setting, $form sources" $corner $temperature $lines
 }
 
