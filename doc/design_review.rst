@@ -675,9 +675,10 @@ keeps each finding with the run that covers it.
        tanh steps with no breakpoints, and the test rejects both. It also
        rejects ``gear5_klu``, which agreed with the reference on the whole
        pair at both corners, and moving the edges by 1 to 4 ps showed that a
-       5 ns step decides the flip-flops on where the edges fall, so the test
-       runs ``trap1_klu``, the one setting that agreed on every placement,
-       and keeps ``gear5_klu``'s cases as listed misses. Fixed.
+       5 ns step decides the flip-flops on where the edges fall. No cheaper
+       setting is admitted, so the test runs the reference setting and
+       keeps ``gear5_klu``'s cases as listed misses. It takes about 135 s
+       against its share of 120 s, which is listed. Fixed, over its time.
    * - 23
      - At 200 nA the window can hold one CCO edge and no whole period, so a
        frequency measured inside it cannot be taken.

@@ -199,6 +199,15 @@ ngspice's ``klu`` option. The words at tt and ss agree with the count table
      - 250717 (77273)
      - 875472
      - agrees
+   * - trap1_klu
+     - trap, 1 ns, 1e-4, 1, KLU
+     - 69
+     - 62.662 us
+     - 211028 (47394)
+     - 680907
+     - rejected: the gate's fall reaches the CCO domain one CCO edge
+       earlier (``closed`` after CCO edge 211 against 212), so the word
+       reads 69
    * - trap5_klu
      - trap, 5 ns, 1e-4, 1, KLU
      - 70
@@ -207,20 +216,24 @@ ngspice's ``klu`` option. The words at tt and ss agree with the count table
      - 696056
      - agrees
 
-Only ``gear5_klu`` agreed with the reference on the whole pair at both
-corners. It differs from the reference only in its largest step and in KLU,
-and it takes about as many iterations, because with trtol 1 the truncation
-error and not the step limit sets the step. The kept test below then
-rejected it: on the readout deck driven without breakpoints it reads a word
-of 8 against 5, and with the edges moved by 1 to 4 ps it agreed on only two
-of five decks. Its agreement on the pair therefore says only where two runs
-happened to put their timepoints, and it is not used. ``trap1_klu`` agreed
-on every one of those decks and flipped no flip-flop on the pair at tt, but
-its CCO ran 0.0389% and its clock 0.0290% slow against the reference, past
-the 0.02% rule. ``trap5_klu`` flipped no flip-flop at either corner and ran
-0.0215% slow at tt. The trap settings show the same small shift of both
-oscillators against gear, so the rule is in part a question of which
-integration method the reference uses. FINE_REFERENCE
+No setting cheaper than the reference is admitted, so the top bench must
+run at the reference setting itself. ``gear5_klu`` agreed with the
+reference on the whole pair at both corners. It differs from the reference
+only in its largest step and in KLU, and it takes about as many iterations,
+because with trtol 1 the truncation error and not the step limit sets the
+step. The kept test below then rejected it: on the readout deck driven
+without breakpoints it reads a word of 8 against 5, and with the edges
+moved by 1 to 4 ps it agreed on only two of five decks. Its agreement on the
+pair therefore says only where two runs happened to put their timepoints.
+``trap1_klu`` agreed on every one of those decks and flipped no flip-flop on
+the pair at tt, but its CCO ran 0.0389% and its clock 0.0290% slow there,
+past the 0.02% rule, and at ss the shift of both oscillators over 62 us
+moved the CCO edge nearest the gate's close to its other side, so the word
+read 69 against 70. Both words are the real-valued count rounded down or
+up, but the rule compares the word. ``trap5_klu`` flipped no flip-flop at
+either corner on the pair, ran 0.0215% slow at tt and agreed on three of
+the five readout decks. The trap settings show the same small shift of both
+oscillators against gear. FINE_REFERENCE
 
 Settings that were already rejected at tt were stopped at ss.
 
@@ -310,13 +323,15 @@ read high in CPU time. The iterations give the better comparison, at about
      - 3.1 s
      - 8550
 
-A simulated microsecond of the pair with the readout at 5 uA therefore
-costs 41 to 47 CPU seconds at ``gear5_klu`` on this machine. ``trap1_klu``
-took 9681 iterations a microsecond at tt against the reference's 11828,
-about 34 to 39 s at 3.5 to 4 ms an iteration. Both are about ten times the
-target of 4 s, and no setting that flipped no flip-flop took fewer
-iterations. At 200 nA the CCO switches 25 times less often and a
-microsecond costs about a tenth.
+The reference took 11828 iterations a microsecond at tt and 11127 at ss,
+and ``gear5_klu``, with as many iterations, cost 41 to 47 CPU seconds a
+microsecond at 5 uA on this machine. The reference's own CPU time was not
+taken, and without KLU each iteration costs somewhat more. A simulated
+microsecond at the setting the top bench must use therefore costs about 40
+to 50 CPU seconds, about ten times the target of 4 s. ``trap1_klu``, the
+cheapest setting that flipped no flip-flop on any deck, took 9681
+iterations a microsecond at tt, only 18% fewer. At 200 nA the CCO switches
+25 times less often and a microsecond costs about a tenth.
 
 Kept test of the setting
 ------------------------
@@ -325,7 +340,8 @@ Kept test of the setting
 the readout alone from sources with the pair's edge rates, runs it at the
 admitted setting and compares its flip-flop edges with a committed record
 of the reference run. The setting under test is the variable
-``setting`` at the top of the file, now ``trap1_klu``. The same file names
+``setting`` at the top of the file, now ``reference``, because no cheaper
+setting is admitted. The same file names
 ``rejected``, now ``trap5_klu_trtol3``, a setting that the whole pair
 rejects and that the test also runs to show that the comparison fails on it,
 and ``candidate``, now ``gear5_klu``, which agreed with the reference on the
@@ -540,8 +556,8 @@ deck, one 0.9 ns step took CCO_OUT from 0.06 to 0.92 V and ``sync1`` from
 1.2 to 0.13 V, so the flip-flop's whole delay fell inside the step that held
 its clock edge, and its fall was read 60 ps before the CCO rise.
 
-Only ``trap1_klu`` agreed on every deck, so it is the setting under test,
-and ``settings-candidate``, ``settings-candidate-word`` and
+Only ``trap1_klu`` agreed on every deck, and the whole pair rejected it at
+ss. ``settings-candidate``, ``settings-candidate-word`` and
 ``settings-candidate-done`` keep ``gear5_klu``'s failure as known misses.
 
 ``trap5_klu_trtol3`` is the test's rejected setting. It and
@@ -550,10 +566,10 @@ the whole pair rejects, both were rejected on all five decks, and over
 those five runs ``trap5_klu_trtol3`` took 25.3 s CPU on average against
 28.8 s.
 
-With ``trap1_klu`` as the setting, ``tclsh tests/all.tcl -file
-settings.test`` took 83.9 s (82.8 s CPU) on the shared machine with two
-study runs beside it, of which ``trap1_klu`` took 51.0 s and
-``trap5_klu_trtol3`` 18.4 s. Before that change, with ``gear5_klu`` as the
+With ``reference`` as the setting, ``tclsh tests/all.tcl -file
+settings.test`` took 135.3 s (133.8 s CPU) with a load average near 2, of
+which the reference took 92.0 s and ``trap5_klu_trtol3`` 28.0 s, past the
+CI share of 120 s. With ``trap1_klu`` as the setting it had taken 83.9 s. Before that change, with ``gear5_klu`` as the
 setting, two test runs were timed side by side with a load average near 2. ``tclsh
 tests/all.tcl -file "edges.test settings.test"``, which skips the known
 misses, took 41.1 s (40.2 s CPU). ``RIOT_RUN_MISSES=1 tclsh tests/all.tcl
@@ -580,7 +596,7 @@ of margin, because the extracted clock ran up to 14.8% off its prediction.
 At 200 nA DONE comes three CCO periods after r3 and can fall after r4, so
 those runs last up to the later of the two. The cost is taken at 41 to
 47 CPU seconds a simulated microsecond at 5 uA (the ``gear5_klu`` rows
-above) and at about 4 to 5 at 200 nA (the shared ``trap5_klu`` run; no
+above, which take as many iterations as the reference) and at about 4 to 5 at 200 nA (the shared ``trap5_klu`` run; no
 ``gear5_klu`` run was made at 200 nA).
 
 .. list-table::

@@ -7,7 +7,11 @@ namespace eval settings_test {
 
     # Setting the top bench uses, one the comparison must reject, and one
     # that agreed with the reference on the whole pair but not on this deck
-    variable setting trap1_klu
+    #
+    # No setting cheaper than the reference agreed with it both on the whole
+    # pair at both corners and on this deck, so the top bench runs at the
+    # reference setting itself and this test holds it to its recorded run.
+    variable setting reference
     variable rejected trap5_klu_trtol3
     variable candidate gear5_klu
 
