@@ -640,10 +640,10 @@ keeps each finding with the run that covers it.
      - The settings study looked for a cheaper admitted setting and for the
        floor that holds the cost, and the other benches were shortened by
        count.
-     - The settings study and its cost table in the top bench guide. The
-       floor is about an order of magnitude above the 4 s target, so the
-       top rows do not fit CI at the admitted setting. Open, on the pending
-       list.
+     - The settings study and its cost table in the top bench guide. No
+       setting cheaper than the reference is admitted, and its cost is
+       about ten times the 4 s target, so the top rows do not fit CI. Open,
+       on the pending list.
    * - 20
      - A rule that compares every flip-flop edge's absolute time within
        1 ns rejects every setting, because two tolerances already differ by
