@@ -107,6 +107,14 @@ ngspice's ``klu`` option. The words at tt and ss agree with the count table
      - 173794 (43428)
      - 544065
      - reference (f_cco 3.96614 MHz, f_clk 82.6216 kHz)
+   * - reference_fine
+     - gear, 0.2 ns, 1e-4, 1 (40 us)
+     - 48
+     - 38.360 us
+     - 287482 (33365)
+     - 719817
+     - every edge agrees with the reference; f_cco 0.088% low and f_clk
+       0.50% high against it
    * - gear5_klu
      - gear, 5 ns, 1e-4, 1, KLU
      - 48
@@ -233,7 +241,20 @@ read 69 against 70. Both words are the real-valued count rounded down or
 up, but the rule compares the word. ``trap5_klu`` flipped no flip-flop at
 either corner on the pair, ran 0.0215% slow at tt and agreed on three of
 the five readout decks. The trap settings show the same small shift of both
-oscillators against gear. FINE_REFERENCE
+oscillators against gear.
+
+A finer reference, gear with a 0.2 ns largest step (reltol 1e-4, trtol 1,
+40 us at tt, 3290 s CPU), gave every flip-flop edge and the word of the
+1 ns reference, but its clock ran 0.50% faster and its CCO 0.088% slower.
+Against it every setting of the table that flipped no flip-flop, the 1 ns
+reference included, differs by 0.05 to 0.09% in f_cco and 0.50 to 0.52% in
+f_clk, while no edge differs. The ring clock is not converged at a 1 ns
+step, so the frequency part of the rule measures the reference's own step
+error more than the candidate's. Whether 0.2 ns is converged was not
+checked. The edges, their causes
+and the word separate the settings. The count is M * f_cco / f_clk inside
+one run, so a 0.5% error of both frequencies' ratio moves a count of 48 by
+about 0.24.
 
 Settings that were already rejected at tt were stopped at ss.
 
