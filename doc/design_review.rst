@@ -653,7 +653,10 @@ keeps each finding with the run that covers it.
        it, in count, order and delay within 1 ns, with the word and both
        frequencies within 0.02%.
      - ``lib/riot/edges.tcl``, ``tests/edges.test`` and the settings study.
-       Fixed.
+       Fixed. A gear run at a 0.2 ns step then gave every edge of the 1 ns
+       reference but a clock 0.50% faster, so the frequency part of the
+       rule is judged against a reference that is not converged. Open, on
+       the pending list.
    * - 21
      - A steady reference taken from another run at other settings shifts
        the real-valued count by up to 0.18 LSB.
