@@ -680,8 +680,8 @@ keeps each finding with the run that covers it.
        pair at both corners, and moving the edges by 1 to 4 ps showed that a
        5 ns step decides the flip-flops on where the edges fall. No cheaper
        setting is admitted, so the test runs the reference setting and
-       keeps ``gear5_klu``'s cases as listed misses. It takes about 135 s
-       against its share of 120 s, which is listed. Fixed, over its time.
+       keeps ``gear5_klu``'s cases as listed misses. It took 110 s on an
+       idle machine against its share of 120 s. Fixed.
    * - 23
      - At 200 nA the window can hold one CCO edge and no whole period, so a
        frequency measured inside it cannot be taken.

@@ -588,9 +588,12 @@ those five runs ``trap5_klu_trtol3`` took 25.3 s CPU on average against
 28.8 s.
 
 With ``reference`` as the setting, ``tclsh tests/all.tcl -file
-settings.test`` took 135.3 s (133.8 s CPU) with a load average near 2, of
-which the reference took 92.0 s and ``trap5_klu_trtol3`` 28.0 s, past the
-CI share of 120 s. With ``trap1_klu`` as the setting it had taken 83.9 s. Before that change, with ``gear5_klu`` as the
+settings.test`` took 110.3 s (109.2 s CPU) on an otherwise idle machine in
+a clean clone of commit "Note the unconverged reference clock under finding
+20", of which the reference took 77.6 s and ``trap5_klu_trtol3`` 18.0 s.
+That is within the CI share of 120 s with little room, and with a load
+average near 2 the same file took 135.3 s. With ``trap1_klu`` as the
+setting it had taken 83.9 s. Before that change, with ``gear5_klu`` as the
 setting, two test runs were timed side by side with a load average near 2. ``tclsh
 tests/all.tcl -file "edges.test settings.test"``, which skips the known
 misses, took 41.1 s (40.2 s CPU). ``RIOT_RUN_MISSES=1 tclsh tests/all.tcl
@@ -650,10 +653,9 @@ The fastest point, ff with low passives at -40 C, costs about 1800 s at
 47.1 s a microsecond, and the slowest, ss with high passives at -40 C,
 costs about 3800 s at the 42.9 s a microsecond of its own ``gear5_klu`` run.
 
-The ``.ci/run`` of a clean clone of commit "Run the settings test at
-trap1_klu, the one setting that agreed on every placement of the edges"
-took 1165 s on this 8-core machine, with two study runs beside it
-(``signoff run`` 609 s). Held to 2 cores it was not timed. From the
+The ``.ci/run`` of a clean clone of commit "Note the unconverged reference
+clock under finding 20" took 1039 s on this 8-core machine (``signoff run``
+457 s). Held to 2 cores it was not timed. From the
 clean-clone 2-core run of main before the readout's shorter read (2796 s),
 less half of the 1600 core-seconds that the bench cuts
 save, plus about 150 s for the new tests, it comes to about 2150 s. The top

@@ -156,11 +156,11 @@ most.
 
 ### Latest run
 
-The `.ci/run` of a clean clone of commit "Run the settings test at
-trap1_klu, the one setting that agreed on every placement of the edges"
-took 1165 s on 8 cores, with two other ngspice runs on the machine:
-`make test` passed 549 tests with 6 known misses skipped, and
-`signoff run` took 609 s. It was not timed on 2 cores. The readout's tests
-now include `tests/settings.test`, whose two transistor-level runs of the
-readout alone took 52.2 s and 17.4 s in that CI run. The transistor-level
-top bench is not in CI: its cost is in `doc/top_bench.rst`.
+The `.ci/run` of a clean clone of commit "Note the unconverged reference
+clock under finding 20" took 1039 s on 8 cores: `make test` passed 549
+tests with 6 known misses skipped, and `signoff run` took 457 s. It was
+not timed on 2 cores. `tests/settings.test` runs the readout alone at
+transistor level twice; its reference-setting run took 74.0 s and its
+rejected-setting run 17.2 s in that CI run, and the whole file took 110 s on
+the idle machine afterwards. The transistor-level top bench is not in CI:
+its cost is in `doc/top_bench.rst`.
