@@ -170,9 +170,9 @@ proc riot::edges::crossings {times values vdd} {
 # Make a record of a run: the supply, each node's edges and its last value
 #
 # With a start time, the edges before it are left out and every node must
-# lie within a tenth of the supply of a rail there. The readout's power-up state comes from whatever
-# operating point a setting finds, so runs at two settings can be compared
-# only from a time after EN has cleared it.
+# lie within a tenth of the supply of a rail there. The readout's power-up
+# state comes from whatever operating point a setting finds, so runs at two
+# settings can be compared only from a time after EN has cleared it.
 proc riot::edges::record {data vdd {from ""}} {
     variable number
     variable rail
