@@ -3,7 +3,7 @@ namespace eval riot {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {spec devices netlist measure area cco ring pair leakage readout views} {
+foreach part {spec devices netlist measure area cco ring pair leakage readout top views} {
     source [file join $riot::root lib riot $part.tcl]
 }
 

@@ -57,3 +57,103 @@ proc riot::top::tran_line {name stop} {
     set step [dict get [setting $name] step]
     return "tran $step $stop 0 $step"
 }
+
+# Top bench decks
+namespace eval riot::top {
+    # The run stops by itself once DONE has risen and the steady periods
+    # have passed, so the stop time of the transient is only a bound for a
+    # run whose DONE never comes.
+    variable bench_settings {
+        setting        reference
+        enable_delay   1e-6
+        output_load    50e-15
+        clear_time     2e-6
+        done_share     0.6
+        steady_margin  0.1
+        cco_margin     3
+        bound_margin   1.2
+        iin_capacitance 5e-12
+    }
+}
+
+proc riot::top::bench_setting {name} {
+    variable bench_settings
+    return [dict get $bench_settings $name]
+}
+
+# Name the vectors that the top bench writes
+proc riot::top::bench_vectors {width} {
+    set names {v(vdd) v(en) v(clk_out) v(cco_out) v(done)}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend names v(word$bit)
+    }
+    lappend names v(xro.timeout)
+    return $names
+}
+
+# Write the top bench: the pair and the transistor-level readout from EN rising
+#
+# The run first halts once EN has cleared the readout, then at DONE, and is
+# then resumed for M more clock periods and a few CCO periods, so that the
+# steady count after the window is timed in the same run. The bound is the
+# timeout's last clock edge at the slowest clock over the supply range.
+proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
+    set width [dict get $readout width]
+    set periods [dict get $readout periods]
+    set timeout [dict get $readout timeout]
+    set delay [bench_setting enable_delay]
+    set load [riot::views::number [bench_setting output_load]]
+    set clock [expr {1.0 / [riot::ring::slowest $ring_sizes $spec [riot::ring::supplies $spec]]}]
+    set bound [expr {$delay + [bench_setting bound_margin] * (2 + 2 * $periods + $timeout) * $clock}]
+    set setting [bench_setting setting]
+    set step [dict get [setting $setting] step]
+    set words {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend words word$bit
+    }
+    set words [join $words]
+    set vectors [join [bench_vectors $width]]
+
+    set title "top: osc_pair counted by the readout at [riot::views::number $current] A"
+    if {$capacitance > 0} {
+        append title " with [riot::views::number $capacitance] F on IIN"
+    }
+    set lines [list "* $title" [riot::views::stamp * $specName]]
+    lappend lines {VDD vdd 0 {vdd}}
+    lappend lines "VEN en 0 pwl(0 0 [riot::views::number $delay] 0 [riot::views::number [expr {$delay + 10e-9}]] {vdd})"
+    lappend lines "* Sink the input current as the sensing device does, also below 0 V"
+    lappend lines "ISINK iin 0 [riot::views::number $current]"
+    if {$capacitance > 0} {
+        lappend lines "CIIN iin 0 [riot::views::number $capacitance]"
+    }
+    lappend lines {XDUT vdd 0 en iin cco_out clk_out osc_pair}
+    lappend lines "XRO vdd 0 en clk_out cco_out done $words readout"
+    lappend lines "CCCO cco_out 0 $load" "CCLK clk_out 0 $load"
+    lappend lines "* The [string map {_ " "} $setting] simulator setting of the top bench study" [option_line $setting]
+    lappend lines .control "save $vectors"
+
+    # Halt once EN has cleared the readout
+    lappend lines "stop when time > [riot::views::number [bench_setting clear_time]]"
+    lappend lines "tran [riot::views::number $step] [riot::views::number $bound] 0 [riot::views::number $step]"
+    lappend lines {*}[riot::views::supply_levels]
+    lappend lines "let level_done = [bench_setting done_share]*mean(v(vdd))"
+
+    # Halt at DONE
+    lappend lines "delete all" {stop when v(done) > $&level_done} resume
+
+    # Run M more clock periods and a few CCO periods past DONE
+    set td [riot::views::number [bench_setting clear_time]]
+    lappend lines "meas tran done_at when v(done)=\$&level_done rise=1 td=$td"
+    lappend lines "meas tran clock_open when v(clk_out)=\$&level_half rise=2 td=[riot::views::number $delay]"
+    lappend lines "meas tran clock_close when v(clk_out)=\$&level_half rise=[expr {2 + $periods}] td=[riot::views::number $delay]"
+    lappend lines {meas tran cco_rise when v(cco_out)=$&level_half rise=last}
+    lappend lines {meas tran cco_fall when v(cco_out)=$&level_half fall=last}
+    lappend lines "let clock_period = (clock_close - clock_open) / $periods"
+    lappend lines "let steady_end = done_at + [expr {$periods + [bench_setting steady_margin]}] * clock_period + [expr {2 * [bench_setting cco_margin]}] * abs(cco_rise - cco_fall)"
+    lappend lines "delete all" {stop when time > $&steady_end} resume
+
+    # Write the waveforms for the post script
+    lappend lines {set wr_singlescale} {set wr_vecnames} "wrdata edges.txt $vectors"
+    lappend lines {.endc} {.end}
+    return [join $lines \n]\n
+}

@@ -429,6 +429,11 @@ proc riot::views::build {spec specName} {
     # Readout
     set readout [riot::readout::size $sizes $ring $spec]
     dict set views readout_sizes.txt [riot::readout::report $readout $spec $specName]
+
+    # Top benches at both ends of the input range, the low end with the port's capacitance on IIN
+    lassign [dict get $spec input_current] low high
+    dict set views top.sp [riot::top::bench $ring $spec $specName $readout $high 0]
+    dict set views top_low.sp [riot::top::bench $ring $spec $specName $readout $low [riot::top::bench_setting iin_capacitance]]
     return $views
 }
 
