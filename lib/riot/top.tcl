@@ -70,7 +70,7 @@ namespace eval riot::top {
         clear_time     2e-6
         done_share     0.6
         steady_margin  0.1
-        cco_margin     3
+        cco_margin     2
         bound_margin   1.2
         iin_capacitance 5e-12
     }
@@ -94,8 +94,9 @@ proc riot::top::bench_vectors {width} {
 # Write the top bench: the pair and the transistor-level readout from EN rising
 #
 # The run first halts once EN has cleared the readout, then at DONE, and is
-# then resumed for M more clock periods and a few CCO periods, so that the
-# steady count after the window is timed in the same run. The bound is the
+# then resumed until both DONE and M more clock periods have passed, and two
+# CCO periods after that, so that the steady count after the window is timed
+# in the same run. The bound is the
 # timeout's last clock edge at the slowest clock over the supply range.
 proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
     set width [dict get $readout width]
@@ -141,7 +142,7 @@ proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
     # Halt at DONE
     lappend lines "delete all" {stop when v(done) > $&level_done} resume
 
-    # Run M more clock periods and a few CCO periods past DONE
+    # Run past DONE and M more clock periods, then two CCO periods
     set td [riot::views::number [bench_setting clear_time]]
     lappend lines "meas tran done_at when v(done)=\$&level_done rise=1 td=$td"
     lappend lines "meas tran clock_open when v(clk_out)=\$&level_half rise=2 td=[riot::views::number $delay]"
@@ -149,7 +150,9 @@ proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
     lappend lines {meas tran cco_rise when v(cco_out)=$&level_half rise=last}
     lappend lines {meas tran cco_fall when v(cco_out)=$&level_half fall=last}
     lappend lines "let clock_period = (clock_close - clock_open) / $periods"
-    lappend lines "let steady_end = done_at + [expr {$periods + [bench_setting steady_margin]}] * clock_period + [expr {2 * [bench_setting cco_margin]}] * abs(cco_rise - cco_fall)"
+    lappend lines "let steady_close = clock_close + [expr {$periods + [bench_setting steady_margin]}] * clock_period"
+    lappend lines "let steady_from = (done_at gt steady_close) * done_at + (done_at le steady_close) * steady_close"
+    lappend lines "let steady_end = steady_from + [expr {2 * [bench_setting cco_margin]}] * abs(cco_rise - cco_fall)"
     lappend lines "delete all" {stop when time > $&steady_end} resume
 
     # Write the waveforms for the post script
