@@ -869,3 +869,180 @@ other than the edges expected. Those testbenches were not committed.
      - DONE taken from ``closed`` would save that CCO period, but it rises
        on the same edge as the last increment.
      - The reviewer's energy runs (40 CCO phases each). Not a fault.
+
+Review of the top bench
+-----------------------
+
+A helper with no part in the top bench read ``rtl/readout.v``, both top
+decks, the bench writer at the end of ``lib/riot/top.tcl``,
+``bench/top_post.tcl``, ``lib/riot/window.tcl`` and the parts of
+``lib/riot/edges.tcl`` that they use. Concrete cases were worked through
+``riot::window::figures`` on records built by hand. The control sections of
+``views/top.sp`` and ``views/top_low.sp`` were run in ngspice-45 with the
+pair and the readout replaced by PWL sources for CLK_OUT, CCO_OUT, DONE, the
+word and the timeout flip-flop, and ``bench/top_post.tcl`` read each of
+those runs. The top bench itself was not run. The cases are kept in
+``tests/top_review.test``, where T1 to T5 each have a case marked as a
+known miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - T1
+     - A saturated word passes both count rows when the real-valued count
+       lies within 1 LSB of 2^W - 1. A word of 255 against a count of 255.4
+       reads 0.4 LSB. The plan asks the runs at the supply ends for a word
+       below 2^W - 1, and the figures do not check it.
+     - minor. The largest bound at W = 8 is 131.3, so no run of today's
+       sizing comes near full scale.
+     - Open. ``riot::window::figures`` should fail a word of 2^W - 1, since
+       it is given W already.
+     - top-review-full-scale, a known miss. top-review-saturated-far (1.5
+       LSB at a count of 256.5) and top-review-below-full-scale pass. Open.
+   * - T2
+     - done_by_timeout is read from the last level of the timeout
+       flip-flop, which rises on r(2 + M + CAP) whether or not ``ready``
+       raised DONE first. A 200 nA run can last past that edge. In the
+       stand-in of ``views/top_low.sp`` with 1.38 CCO periods a window, DONE
+       rose at 54.2 us and the run ended at 93.5 us, past r7 at 77 us, so
+       the post printed done_by_timeout = 1. A run without the timeout
+       vector reports 0 instead of failing.
+     - minor. No row judges the figure, but a true timeout at 200 nA
+       cannot be told from a normal read.
+     - Open. Take the cause from the edges, so that the timeout raised DONE
+       only when it rose before DONE's first rise, and fail a run without
+       the timeout node.
+     - top-review-timeout-after-ready and top-review-timeout-missing, known
+       misses. top-review-timeout-raised passes, and top-review-deck-low-end
+       prints the stand-in's end time. Open.
+   * - T3
+     - No row of the project's sign-off files judges startup_error_lsb or
+       any figure of ``top_low``. signoff runs only the benches that rows
+       name, so ``top_low`` in ``signoff/osc_pair.toml`` never runs. The
+       start-up bar of 0.25 LSB and the first count at 200 nA are therefore
+       held nowhere.
+     - serious. Plan findings 17 and 23 name these rows as their cover.
+     - Open. Rows of the project's own for startup_error_lsb (at most
+       0.25 LSB) and for the figures of ``top_low``.
+     - top-review-rows-startup and top-review-rows-low-end, known misses.
+       Open.
+   * - T4
+     - A DONE that falls after its first rise and rises again passes,
+       because the figures look only at DONE's first rise and its last
+       level.
+     - minor. The readout holds DONE until the next EN rise, so a drop
+       means a fault or a flip-flop that switched on a wrong edge.
+     - Open. Fail a run in which DONE falls after its first rise.
+     - top-review-done-drops, a known miss. Open.
+   * - T5
+     - A DONE raised on the same CCO edge as the last count passes when the
+       bits settle before DONE crosses half the supply (0.5 ns before it in
+       the case). The readout raises DONE one CCO edge after the last
+       count, and the figures check only that no bit moves after DONE.
+     - minor
+     - Open. Require the last bit edge to lie at least half a CCO period
+       before DONE.
+     - top-review-done-on-last-count, a known miss.
+       top-review-done-after-last-count passes. Open.
+   * - T6
+     - The full sign-off file gives the top bench 120 minutes against about
+       63 CPU minutes for its longest run (ss, -40 C, 88 us at 42.9 s a
+       simulated microsecond in the top bench guide), and on the study's
+       shared machine a run took about twice as long as on an idle core. A
+       run whose DONE never rises goes on to the bound of 291.4 us, about
+       12000 to 13700 CPU seconds, so it ends by signoff's time-out.
+     - minor. A time-out fails the run, so no wrong design passes, but a
+       right one can fail on a loaded machine.
+     - Open. Set minutes from a timed run at ss, -40 C, as the plan asks of
+       every bench.
+     - Hand figures from the cost table. top-review-deck-no-done shows the
+       failed measure of ``done_at`` and the post's failure on a stand-in.
+       Open.
+   * - T7
+     - CCO edges exactly on r2 and r3 give a window of exactly 48 periods,
+       and a word of 49 then reads 1.0000 LSB, the whole limit. Moving the
+       CCO 1 ps either way across r2 and r3 changes no real-valued count by
+       1e-5.
+     - none. The word can take both edges only when each lies inside the
+       first synchronizer flip-flop's aperture (finding D7).
+     - none
+     - top-review-edge-on-gate, top-review-edge-across-open and
+       top-review-edge-on-close pass. Not a fault.
+   * - T8
+     - Runs that cannot be judged fail. A CCO that stops inside the window,
+       with DONE from the timeout at r7, leaves no CCO rise after r3. A
+       DONE that never rises fails the measure of ``done_at``, which the
+       next line uses. A steady clock period 20% longer than the window's
+       ends the run before r4. In each case ``bench/top_post.tcl`` exits
+       with an error.
+     - none. The run ends at DONE plus 1.1 clock periods and six CCO high
+       or low times, which leaves at least about a tenth of a clock period
+       and five CCO periods after r4 for a steady clock.
+     - none
+     - top-review-stall-in-window, top-review-deck-stall,
+       top-review-deck-no-done and top-review-deck-short-steady pass. Not a
+       fault.
+   * - T9
+     - DONE high at power-up and cleared by EN, CLK_OUT high when EN rises,
+       supplies of 1.1 and 1.3 V read from ``v(vdd)``, and one or no CCO
+       edge inside a 200 nA window all give the right figures.
+     - none
+     - none
+     - top-review-deck-steady, top-review-deck-done-at-power-up,
+       top-review-deck-supply-ends, top-review-supply-ends,
+       top-review-low-single-edge, top-review-low-no-edge and
+       top-review-deck-low-end pass. Not a fault.
+
+The plan's findings that bear on the top bench stand as follows on this
+branch. Each is a section of "Design review of the plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 20
+
+   * - Plan finding
+     - Covered now by
+     - Status
+   * - 14, CI time
+     - The top rows are not in the CI sign-off, and
+       ``riot:study:top_bench_cost`` in ``signoff/pending`` keeps the cost.
+     - Open, on the pending list.
+   * - 16, M chosen from predictions that miss
+     - The sizer takes the measured error of the count table
+       (``tests/periods.test``). No run of the top bench at the supply ends
+       is configured, and the figures do not refuse a word of 2^W - 1 (T1).
+     - Open.
+   * - 17, the first count judged against an integer
+     - ``riot::window::figures`` compares the word with the real-valued
+       steady count and works out startup_error_lsb from edge times, with
+       the cases of ``tests/top_review.test``. No row holds the start-up
+       figure (T3). The ring has no bias reference yet, so the bias
+       settling check has nothing to hold.
+     - Open.
+   * - 19, the CI time cannot close at today's cost
+     - The cost table of the top bench guide.
+     - Open, on the pending list.
+   * - 20, an admission rule that rejects every setting
+     - ``riot::edges::compare`` and ``tests/edges.test``, which passed in
+       this review (51 cases).
+     - Fixed. The reference's own step error is open on the pending list
+       (``riot:study:top_reference_step``).
+   * - 21, a steady reference from another run is biased
+     - The deck runs on past DONE for M clock periods, and the figures take
+       the steady count from r(2 + M) to r(2 + 2M) of the same run.
+       top-review-deck-steady runs that sequence on a stand-in.
+     - Built. Open until the top rows run on the pair.
+   * - 22, a kept settings test that sees little of the sequence
+     - ``tests/settings.test``, not run in this review.
+     - Fixed, as the fourth-round table states.
+   * - 23, count_error unmeasurable at 200 nA
+     - ``riot::window::frequency`` takes the nearest CCO edges on either
+       side of the window, and top-review-low-single-edge and
+       top-review-low-no-edge pass. No row judges ``top_low`` (T3).
+     - Open.
