@@ -882,7 +882,7 @@ decks, the bench writer at the end of ``lib/riot/top.tcl``,
 pair and the readout replaced by PWL sources for CLK_OUT, CCO_OUT, DONE, the
 word and the timeout flip-flop, and ``bench/top_post.tcl`` read each of
 those runs. The top bench itself was not run. The cases are kept in
-``tests/top_review.test``, where T1 to T5 each have a case marked as a
+``tests/top_review.test``, where B1 to B5 each have a case marked as a
 known miss.
 
 .. list-table::
@@ -894,7 +894,7 @@ known miss.
      - Severity
      - Fix or reason for none
      - Covering test or run, status
-   * - T1
+   * - B1
      - A saturated word passes both count rows when the real-valued count
        lies within 1 LSB of 2^W - 1. A word of 255 against a count of 255.4
        reads 0.4 LSB. The plan asks the runs at the supply ends for a word
@@ -905,7 +905,7 @@ known miss.
        it is given W already.
      - top-review-full-scale, a known miss. top-review-saturated-far (1.5
        LSB at a count of 256.5) and top-review-below-full-scale pass. Open.
-   * - T2
+   * - B2
      - done_by_timeout is read from the last level of the timeout
        flip-flop, which rises on r(2 + M + CAP) whether or not ``ready``
        raised DONE first. A 200 nA run can last past that edge. In the
@@ -921,7 +921,7 @@ known miss.
      - top-review-timeout-after-ready and top-review-timeout-missing, known
        misses. top-review-timeout-raised passes, and top-review-deck-low-end
        prints the stand-in's end time. Open.
-   * - T3
+   * - B3
      - No row of the project's sign-off files judges startup_error_lsb or
        any figure of ``top_low``. signoff runs only the benches that rows
        name, so ``top_low`` in ``signoff/osc_pair.toml`` never runs. The
@@ -932,7 +932,7 @@ known miss.
        0.25 LSB) and for the figures of ``top_low``.
      - top-review-rows-startup and top-review-rows-low-end, known misses.
        Open.
-   * - T4
+   * - B4
      - A DONE that falls after its first rise and rises again passes,
        because the figures look only at DONE's first rise and its last
        level.
@@ -940,7 +940,7 @@ known miss.
        means a fault or a flip-flop that switched on a wrong edge.
      - Open. Fail a run in which DONE falls after its first rise.
      - top-review-done-drops, a known miss. Open.
-   * - T5
+   * - B5
      - A DONE raised on the same CCO edge as the last count passes when the
        bits settle before DONE crosses half the supply (0.5 ns before it in
        the case). The readout raises DONE one CCO edge after the last
@@ -950,7 +950,7 @@ known miss.
        before DONE.
      - top-review-done-on-last-count, a known miss.
        top-review-done-after-last-count passes. Open.
-   * - T6
+   * - B6
      - The full sign-off file gives the top bench 120 minutes against about
        63 CPU minutes for its longest run (ss, -40 C, 88 us at 42.9 s a
        simulated microsecond in the top bench guide), and on the study's
@@ -964,7 +964,7 @@ known miss.
      - Hand figures from the cost table. top-review-deck-no-done shows the
        failed measure of ``done_at`` and the post's failure on a stand-in.
        Open.
-   * - T7
+   * - B7
      - CCO edges exactly on r2 and r3 give a window of exactly 48 periods,
        and a word of 49 then reads 1.0000 LSB, the whole limit. Moving the
        CCO 1 ps either way across r2 and r3 changes no real-valued count by
@@ -974,7 +974,7 @@ known miss.
      - none
      - top-review-edge-on-gate, top-review-edge-across-open and
        top-review-edge-on-close pass. Not a fault.
-   * - T8
+   * - B8
      - Runs that cannot be judged fail. A CCO that stops inside the window,
        with DONE from the timeout at r7, leaves no CCO rise after r3. A
        DONE that never rises fails the measure of ``done_at``, which the
@@ -988,7 +988,7 @@ known miss.
      - top-review-stall-in-window, top-review-deck-stall,
        top-review-deck-no-done and top-review-deck-short-steady pass. Not a
        fault.
-   * - T9
+   * - B9
      - DONE high at power-up and cleared by EN, CLK_OUT high when EN rises,
        supplies of 1.1 and 1.3 V read from ``v(vdd)``, and one or no CCO
        edge inside a 200 nA window all give the right figures.
@@ -1016,13 +1016,13 @@ branch. Each is a section of "Design review of the plan".
    * - 16, M chosen from predictions that miss
      - The sizer takes the measured error of the count table
        (``tests/periods.test``). No run of the top bench at the supply ends
-       is configured, and the figures do not refuse a word of 2^W - 1 (T1).
+       is configured, and the figures do not refuse a word of 2^W - 1 (B1).
      - Open.
    * - 17, the first count judged against an integer
      - ``riot::window::figures`` compares the word with the real-valued
        steady count and works out startup_error_lsb from edge times, with
        the cases of ``tests/top_review.test``. No row holds the start-up
-       figure (T3). The ring has no bias reference yet, so the bias
+       figure (B3). The ring has no bias reference yet, so the bias
        settling check has nothing to hold.
      - Open.
    * - 19, the CI time cannot close at today's cost
@@ -1044,5 +1044,5 @@ branch. Each is a section of "Design review of the plan".
    * - 23, count_error unmeasurable at 200 nA
      - ``riot::window::frequency`` takes the nearest CCO edges on either
        side of the window, and top-review-low-single-edge and
-       top-review-low-no-edge pass. No row judges ``top_low`` (T3).
+       top-review-low-no-edge pass. No row judges ``top_low`` (B3).
      - Open.

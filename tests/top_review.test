@@ -273,14 +273,13 @@ test top-review-below-full-scale {a word of 254 against a count of 254.4 reads 0
     top_review_test::rounded $figures {count_error_lsb first_count_error_lsb}
 } -result {0.4000 0.4000}
 
-test top-review-saturated-far {a saturated word of 255 against a count of 256.5 reads 1.5 LSB} -body {
+test top-review-saturated-far {a saturated word of 255 against a count of 256.5 fails} -body {
     set period [expr {12e-6 / 256.5}]
     set cco [top_review_test::times 1.05e-6 $period 48e-6]
-    set figures [riot::window::figures [top_review_test::run -cco $cco -word 255] 1 8]
-    top_review_test::rounded $figures {count_error_lsb first_count_error_lsb}
-} -result {1.5000 1.5000}
+    riot::window::figures [top_review_test::run -cco $cco -word 255] 1 8
+} -returnCodes error -result {the word is saturated at 255}
 
-test top-review-full-scale {a word of 255 against a count of 255.4 fails, since the word must stay below 2^W - 1} -constraints knownMiss -body {
+test top-review-full-scale {a word of 255 against a count of 255.4 fails, since the word must stay below 2^W - 1} -body {
     set period [expr {12e-6 / 255.4}]
     set cco [top_review_test::times 1.05e-6 $period 48e-6]
     riot::window::figures [top_review_test::run -cco $cco -word 255] 1 8
@@ -298,13 +297,13 @@ test top-review-timeout-raised {DONE that rises with the timeout is reported as 
     dict get [riot::window::figures $run 1 8] done_by_timeout
 } -result 1
 
-test top-review-timeout-after-ready {at 200 nA a timeout that rises at r7 after ready raised DONE is not reported as DONE's cause} -constraints knownMiss -body {
+test top-review-timeout-after-ready {at 200 nA a timeout that rises at r7 after ready raised DONE is not reported as DONE's cause} -body {
     set cco [top_review_test::times 2e-6 8.7e-6 100e-6]
     set run [top_review_test::run -cco $cco -word 1 -word_at 45.51e-6 -done {{rise 54.21e-6}} -timeout {{rise 77e-6}}]
     dict get [riot::window::figures $run 1 8] done_by_timeout
 } -result 0
 
-test top-review-timeout-missing {a run without the timeout node fails} -constraints knownMiss -body {
+test top-review-timeout-missing {a run without the timeout node fails} -body {
     set run [top_review_test::run]
     dict unset run edges timeout
     dict unset run final timeout
@@ -333,11 +332,11 @@ test top-review-done-after-last-count {the last bit edge a CCO period before DON
     dict get [riot::window::figures [top_review_test::run -word_at 29.05e-6] 1 8] word
 } -result 48
 
-test top-review-done-on-last-count {a DONE that rises 0.5 ns after the last bit edge, on the same CCO edge, fails} -constraints knownMiss -body {
+test top-review-done-on-last-count {a DONE that rises 0.5 ns after the last bit edge, on the same CCO edge, fails} -body {
     riot::window::figures [top_review_test::run -word_at 29.2995e-6] 1 8
 } -returnCodes error -match glob -result {*DONE*}
 
-test top-review-done-drops {a DONE that falls after rising and rises again fails} -constraints knownMiss -body {
+test top-review-done-drops {a DONE that falls after rising and rises again fails} -body {
     riot::window::figures [top_review_test::run -done {{rise 29.3e-6} {fall 30e-6} {rise 31e-6}}] 1 8
 } -returnCodes error -match glob -result {*DONE*}
 
@@ -397,7 +396,7 @@ test top-review-deck-low-end {the 200 nA deck with 1.38 CCO periods a window rea
 } -result {ok 0 0.3793 0.3793}
 
 # Rows that judge the bench's own figures
-test top-review-rows-startup {a row of the sign-off files holds startup_error_lsb at 0.25 LSB} -constraints knownMiss -body {
+test top-review-rows-startup {a row of the sign-off files holds startup_error_lsb at 0.25 LSB} -body {
     set found 0
     foreach row [top_review_test::row_figures] {
         lassign $row figure limit
@@ -408,7 +407,7 @@ test top-review-rows-startup {a row of the sign-off files holds startup_error_ls
     set found
 } -result 1
 
-test top-review-rows-low-end {a row of the sign-off files judges a figure of the 200 nA bench} -constraints knownMiss -body {
+test top-review-rows-low-end {a row of the sign-off files judges a figure of the 200 nA bench} -body {
     llength [lmap row [top_review_test::row_figures] {
         if {![string match top_low.* [lindex $row 0]]} continue
         set row

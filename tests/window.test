@@ -27,7 +27,7 @@ proc window_test::times {first period last} {
 # 17 to 29 us and the steady periods from 29 to 41 us hold 48 CCO periods.
 proc window_test::run {args} {
     set options [dict create -vdd 1.2 -en {1e-6} -clock [times 5e-6 12e-6 53e-6] \
-        -cco [times 1.05e-6 0.25e-6 48e-6] -done {29.3e-6} -word 48 -done_final 1.2 -timeout 0 -bits 8]
+        -cco [times 1.05e-6 0.25e-6 48e-6] -done {29.3e-6} -word 48 -done_final 1.2 -timeout {} -bits 8]
     dict for {key value} $args {
         dict set options $key $value
     }
@@ -47,8 +47,8 @@ proc window_test::run {args} {
     }
     dict set record edges done [lmap time [dict get $options -done] {list rise $time}]
     dict set record final done [dict get $options -done_final]
-    dict set record edges timeout {}
-    dict set record final timeout [expr {[dict get $options -timeout] ? $vdd : 0.0}]
+    dict set record edges timeout [lmap time [dict get $options -timeout] {list rise $time}]
+    dict set record final timeout [expr {[llength [dict get $options -timeout]] ? $vdd : 0.0}]
     for {set bit 0} {$bit < [dict get $options -bits]} {incr bit} {
         set high [expr {([dict get $options -word] >> $bit) & 1}]
         dict set record edges word$bit {}
@@ -129,8 +129,18 @@ test window-two-periods {at M = 2 the window runs from r2 to r4 and the steady p
 
 # DONE and the word
 test window-timeout {DONE raised by the timeout is reported} -body {
-    dict get [riot::window::figures [window_test::run -timeout 1] 1 8] done_by_timeout
+    dict get [riot::window::figures [window_test::run -timeout {29.2e-6}] 1 8] done_by_timeout
 } -result 1
+
+test window-timeout-later {a timeout that rises after DONE is not DONE's cause} -body {
+    dict get [riot::window::figures [window_test::run -timeout {77e-6}] 1 8] done_by_timeout
+} -result 0
+
+test window-timeout-missing {a run without the timeout flip-flop fails} -body {
+    set run [window_test::run]
+    dict unset run edges timeout
+    riot::window::figures $run 1 8
+} -returnCodes error -result {the run has no node timeout}
 
 test window-done-time {DONE's rise time is reported in microseconds} -body {
     format %.4f [dict get [riot::window::figures [window_test::run] 1 8] done_us]
@@ -186,9 +196,31 @@ test window-bit-just-past {a low bit just past a tenth of the supply fails} -bod
     riot::window::figures $run 1 8
 } -returnCodes error -result {word2 ends at 0.121 V, between the rails of a 1.2 V supply}
 
-test window-full-scale {a word of 255 is read as it is} -body {
-    dict get [riot::window::figures [window_test::run -word 255] 1 8] first_count_error_lsb
-} -result 207.0
+test window-full-scale {a saturated word of 255 fails} -body {
+    riot::window::figures [window_test::run -word 255] 1 8
+} -returnCodes error -result {the word is saturated at 255}
+
+test window-below-full-scale {a word of 254 is read as it is} -body {
+    dict get [riot::window::figures [window_test::run -word 254] 1 8] first_count_error_lsb
+} -result 206.0
+
+test window-done-drops {a DONE that falls after it rose fails} -body {
+    set run [window_test::run]
+    dict set run edges done {{rise 29.3e-6} {fall 30e-6} {rise 31e-6}}
+    riot::window::figures $run 1 8
+} -returnCodes error -result {DONE falls at 3e-05 s, after it rose at 2.93e-05 s}
+
+test window-word-late {a word bit that settles less than half a CCO period before DONE fails} -body {
+    set run [window_test::run]
+    dict set run edges word4 {{rise 29.2e-6}}
+    riot::window::figures $run 1 8
+} -returnCodes error -result {word4 moves at 2.92e-05 s, less than half a CCO period before DONE rose at 2.93e-05 s}
+
+test window-word-settled {a word bit that settles just over half a CCO period before DONE passes} -body {
+    set run [window_test::run]
+    dict set run edges word4 {{rise 29.17e-6}}
+    dict get [riot::window::figures $run 1 8] word
+} -result 48
 
 test window-own-supply {the word is read at the run's own supply of 1.1 V} -body {
     set run [window_test::run -vdd 1.1 -done_final 1.1]

@@ -73,7 +73,9 @@ proc riot::window::frequency {rises from to} {
 # later. The steady count is the real-valued count of CCO periods over the
 # next M clock periods, and the frequency count is M times the CCO
 # frequency over the clock frequency, both measured inside the window.
-# DONE must rise after EN, and the word must not move once it has.
+# DONE must rise after EN and stay high, and the word must have settled
+# half a CCO period before it rises and must not be saturated. The timeout
+# raised DONE when the timeout flip-flop rose first.
 proc riot::window::figures {record periods width} {
     variable settle
     if {![string is integer -strict $periods] || $periods < 1} {
@@ -95,35 +97,49 @@ proc riot::window::figures {record periods width} {
     set close [lindex $clock [expr {1 + $periods}]]
     set end [lindex $clock [expr {1 + 2 * $periods}]]
 
-    # DONE and the word
+    # DONE and its cause
     set done [lmap time [rises $record done] {if {$time <= $from} continue; set time}]
     if {![llength $done]} {
         fail "DONE does not rise after EN"
     }
     set done_at [lindex $done 0]
     set vdd [dict get $record vdd]
+    foreach edge [dict get $record edges done] {
+        lassign $edge sense time
+        if {$sense eq "fall" && $time > $done_at} {
+            fail [format "DONE falls at %.6g s, after it rose at %.6g s" $time $done_at]
+        }
+    }
     if {[dict get $record final done] < 0.9 * $vdd} {
         fail [format "DONE ends at %.3f V, not high" [dict get $record final done]]
     }
+    set timeout [lmap time [rises $record timeout] {if {$time <= $from || $time > $done_at} continue; set time}]
+    set timeout [expr {[llength $timeout] > 0}]
+
+    # Read the word, which must have settled half a CCO period before DONE
+    set cco [rises $record cco_out]
+    set cco_frequency [frequency $cco $open $close]
     set word [riot::edges::word $record $width]
+    if {$word == (1 << $width) - 1} {
+        fail "the word is saturated at [expr {(1 << $width) - 1}]"
+    }
+    set settled [expr {$done_at - 0.5 / $cco_frequency}]
     for {set bit 0} {$bit < $width} {incr bit} {
         foreach edge [dict get $record edges word$bit] {
-            if {[lindex $edge 1] > $done_at} {
-                fail [format "word%d moves at %.6g s, after DONE rose at %.6g s" $bit [lindex $edge 1] $done_at]
+            set time [lindex $edge 1]
+            if {$time > $done_at} {
+                fail [format "word%d moves at %.6g s, after DONE rose at %.6g s" $bit $time $done_at]
+            }
+            if {$time > $settled} {
+                fail [format "word%d moves at %.6g s, less than half a CCO period before DONE rose at %.6g s" $bit $time $done_at]
             }
         }
     }
-    set timeout 0
-    if {[dict exists $record final timeout] && [dict get $record final timeout] > 0.5 * $vdd} {
-        set timeout 1
-    }
 
     # Real-valued counts and the frequencies inside the window
-    set cco [rises $record cco_out]
     set window_count [expr {[phase $cco $close] - [phase $cco $open]}]
     set steady_count [expr {[phase $cco $end] - [phase $cco $close]}]
     set clock_frequency [expr {$periods / ($close - $open)}]
-    set cco_frequency [frequency $cco $open $close]
     set frequency_count [expr {$periods * $cco_frequency / $clock_frequency}]
 
     return [dict create \
