@@ -74,6 +74,24 @@ namespace eval riot::top {
         bound_margin   1.2
         iin_capacitance 5e-12
     }
+
+    # Pulse sources of the readout count bench, with the edge rates and the
+    # CCO frequency of the pair's run at tt that bench/readout_edges.tcl
+    # records
+    variable readout_source {
+        enable_rise    50e-9
+        clear_after    100e-9
+        clock_first    350e-9
+        clock_period   1.2e-6
+        clock_high     0.4
+        clock_rise     3.28e-9
+        clock_fall     9.62e-9
+        cco_frequency  3.962e6
+        cco_first      131e-9
+        cco_high       0.491
+        cco_rise       0.963e-9
+        cco_fall       0.571e-9
+    }
 }
 
 proc riot::top::bench_setting {name} {
@@ -91,13 +109,60 @@ proc riot::top::bench_vectors {width} {
     return $names
 }
 
-# Write the top bench: the pair and the transistor-level readout from EN rising
+# Write the control section that runs a readout from EN to the steady periods
 #
 # The run first halts once EN has cleared the readout, then at DONE, and is
 # then resumed until both DONE and M more clock periods have passed, and two
 # CCO periods after that, so that the steady count after the window is timed
-# in the same run. The bound is the
-# timeout's last clock edge at the slowest clock over the supply range.
+# in the same run. The stop time of the transient is only a bound for a run
+# whose DONE never comes.
+proc riot::top::control {width periods delay clear bound} {
+    set setting [bench_setting setting]
+    set step [dict get [setting $setting] step]
+    set vectors [join [bench_vectors $width]]
+    set lines [list "* The [string map {_ " "} $setting] simulator setting of the top bench study" [option_line $setting]]
+    lappend lines .control "save $vectors"
+
+    # Halt once EN has cleared the readout
+    lappend lines "stop when time > [riot::views::number $clear]"
+    lappend lines "tran [riot::views::number $step] [riot::views::number $bound] 0 [riot::views::number $step]"
+    lappend lines {*}[riot::views::supply_levels]
+    lappend lines "let level_done = [bench_setting done_share]*mean(v(vdd))"
+
+    # Halt at DONE
+    lappend lines "delete all" {stop when v(done) > $&level_done} resume
+
+    # Run past DONE and M more clock periods, then two CCO periods
+    lappend lines "meas tran done_at when v(done)=\$&level_done rise=1 td=[riot::views::number $clear]"
+    lappend lines "meas tran clock_open when v(clk_out)=\$&level_half rise=2 td=[riot::views::number $delay]"
+    lappend lines "meas tran clock_close when v(clk_out)=\$&level_half rise=[expr {2 + $periods}] td=[riot::views::number $delay]"
+    lappend lines {meas tran cco_rise when v(cco_out)=$&level_half rise=last}
+    lappend lines {meas tran cco_fall when v(cco_out)=$&level_half fall=last}
+    lappend lines "let clock_period = (clock_close - clock_open) / $periods"
+    lappend lines "let steady_close = clock_close + [expr {$periods + [bench_setting steady_margin]}] * clock_period"
+    lappend lines "let steady_from = (done_at gt steady_close) * done_at + (done_at le steady_close) * steady_close"
+    lappend lines "let steady_end = steady_from + [expr {2 * [bench_setting cco_margin]}] * abs(cco_rise - cco_fall)"
+    lappend lines "delete all" {stop when time > $&steady_end} resume
+
+    # Write the waveforms for the post script
+    lappend lines {set wr_singlescale} {set wr_vecnames} "wrdata edges.txt $vectors"
+    lappend lines {.endc} {.end}
+    return $lines
+}
+
+# Name the readout's word ports
+proc riot::top::words {width} {
+    set words {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend words word$bit
+    }
+    return [join $words]
+}
+
+# Write the top bench: the pair and the transistor-level readout from EN rising
+#
+# The bound is the timeout's last clock edge at the slowest clock over the
+# supply range.
 proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
     set width [dict get $readout width]
     set periods [dict get $readout periods]
@@ -106,14 +171,6 @@ proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
     set load [riot::views::number [bench_setting output_load]]
     set clock [expr {1.0 / [riot::ring::slowest $ring_sizes $spec [riot::ring::supplies $spec]]}]
     set bound [expr {$delay + [bench_setting bound_margin] * (2 + 2 * $periods + $timeout) * $clock}]
-    set setting [bench_setting setting]
-    set step [dict get [setting $setting] step]
-    set words {}
-    for {set bit 0} {$bit < $width} {incr bit} {
-        lappend words word$bit
-    }
-    set words [join $words]
-    set vectors [join [bench_vectors $width]]
 
     set title "top: osc_pair counted by the readout at [riot::views::number $current] A"
     if {$capacitance > 0} {
@@ -128,35 +185,36 @@ proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
         lappend lines "CIIN iin 0 [riot::views::number $capacitance]"
     }
     lappend lines {XDUT vdd 0 en iin cco_out clk_out osc_pair}
-    lappend lines "XRO vdd 0 en clk_out cco_out done $words readout"
+    lappend lines "XRO vdd 0 en clk_out cco_out done [words $width] readout"
     lappend lines "CCCO cco_out 0 $load" "CCLK clk_out 0 $load"
-    lappend lines "* The [string map {_ " "} $setting] simulator setting of the top bench study" [option_line $setting]
-    lappend lines .control "save $vectors"
+    lappend lines {*}[control $width $periods $delay [bench_setting clear_time] $bound]
+    return [join $lines \n]\n
+}
 
-    # Halt once EN has cleared the readout
-    lappend lines "stop when time > [riot::views::number [bench_setting clear_time]]"
-    lappend lines "tran [riot::views::number $step] [riot::views::number $bound] 0 [riot::views::number $step]"
-    lappend lines {*}[riot::views::supply_levels]
-    lappend lines "let level_done = [bench_setting done_share]*mean(v(vdd))"
+# Write the readout count bench: the transistor-level readout counting pulse sources
+#
+# The sources stand for the pair at tt and 27 C at 5 uA, with the clock
+# period cut to 1.2 us so that the whole sequence takes about 5 us. The
+# CCO's first rise keeps every CCO rise at least 30 ns from every clock rise.
+proc riot::top::readout_bench {spec specName readout} {
+    variable readout_source
+    set width [dict get $readout width]
+    set periods [dict get $readout periods]
+    set timeout [dict get $readout timeout]
+    dict with readout_source {}
+    set bound [expr {$clock_first + (2 + 2 * $periods + $timeout) * $clock_period}]
+    set cco_period [expr {1.0 / $cco_frequency}]
+    set number riot::views::number
 
-    # Halt at DONE
-    lappend lines "delete all" {stop when v(done) > $&level_done} resume
-
-    # Run past DONE and M more clock periods, then two CCO periods
-    set td [riot::views::number [bench_setting clear_time]]
-    lappend lines "meas tran done_at when v(done)=\$&level_done rise=1 td=$td"
-    lappend lines "meas tran clock_open when v(clk_out)=\$&level_half rise=2 td=[riot::views::number $delay]"
-    lappend lines "meas tran clock_close when v(clk_out)=\$&level_half rise=[expr {2 + $periods}] td=[riot::views::number $delay]"
-    lappend lines {meas tran cco_rise when v(cco_out)=$&level_half rise=last}
-    lappend lines {meas tran cco_fall when v(cco_out)=$&level_half fall=last}
-    lappend lines "let clock_period = (clock_close - clock_open) / $periods"
-    lappend lines "let steady_close = clock_close + [expr {$periods + [bench_setting steady_margin]}] * clock_period"
-    lappend lines "let steady_from = (done_at gt steady_close) * done_at + (done_at le steady_close) * steady_close"
-    lappend lines "let steady_end = steady_from + [expr {2 * [bench_setting cco_margin]}] * abs(cco_rise - cco_fall)"
-    lappend lines "delete all" {stop when time > $&steady_end} resume
-
-    # Write the waveforms for the post script
-    lappend lines {set wr_singlescale} {set wr_vecnames} "wrdata edges.txt $vectors"
-    lappend lines {.endc} {.end}
+    set lines [list "* readout_count: the readout counting a [$number [expr {$cco_frequency / 1e6}]] MHz CCO over [$number [expr {$clock_period * 1e6}]] us clock periods" \
+        [riot::views::stamp * $specName]]
+    lappend lines {VDD vdd 0 {vdd}}
+    lappend lines "VEN en 0 pwl(0 0 [$number $enable_rise] 0 [$number [expr {$enable_rise + 10e-9}]] {vdd})"
+    lappend lines "VCLK clk_out 0 pulse(0 {vdd} [$number $clock_first] [$number $clock_rise] [$number $clock_fall] [$number [expr {$clock_high * $clock_period}]] [$number $clock_period])"
+    lappend lines "VCCO cco_out 0 pulse(0 {vdd} [$number $cco_first] [$number $cco_rise] [$number $cco_fall] [$number [expr {$cco_high * $cco_period}]] [$number $cco_period])"
+    lappend lines "XRO vdd 0 en clk_out cco_out done [words $width] readout"
+    lappend lines "* Sign-off runs only decks that hold the cell, so the pair sits beside the readout with EN low"
+    lappend lines {XDUT vdd 0 0 pair_iin pair_cco pair_clk osc_pair}
+    lappend lines {*}[control $width $periods $enable_rise [expr {$enable_rise + $clear_after}] $bound]
     return [join $lines \n]\n
 }
