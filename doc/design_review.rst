@@ -882,8 +882,8 @@ decks, the bench writer at the end of ``lib/riot/top.tcl``,
 pair and the readout replaced by PWL sources for CLK_OUT, CCO_OUT, DONE, the
 word and the timeout flip-flop, and ``bench/top_post.tcl`` read each of
 those runs. The top bench itself was not run. The cases are kept in
-``tests/top_review.test``, where B1 to B5 each have a case marked as a
-known miss.
+``tests/top_review.test``. B1 to B5 each had a case that failed, and they
+pass since the fixes below.
 
 .. list-table::
    :header-rows: 1
@@ -901,10 +901,10 @@ known miss.
        below 2^W - 1, and the figures do not check it.
      - minor. The largest bound at W = 8 is 131.3, so no run of today's
        sizing comes near full scale.
-     - Open. ``riot::window::figures`` should fail a word of 2^W - 1, since
-       it is given W already.
-     - top-review-full-scale, a known miss. top-review-saturated-far (1.5
-       LSB at a count of 256.5) and top-review-below-full-scale pass. Open.
+     - ``riot::window::figures`` fails a word of 2^W - 1.
+     - top-review-full-scale, top-review-saturated-far,
+       top-review-below-full-scale, window-full-scale and
+       window-below-full-scale pass. Fixed.
    * - B2
      - done_by_timeout is read from the last level of the timeout
        flip-flop, which rises on r(2 + M + CAP) whether or not ``ready``
@@ -915,12 +915,11 @@ known miss.
        vector reports 0 instead of failing.
      - minor. No row judges the figure, but a true timeout at 200 nA
        cannot be told from a normal read.
-     - Open. Take the cause from the edges, so that the timeout raised DONE
-       only when it rose before DONE's first rise, and fail a run without
-       the timeout node.
-     - top-review-timeout-after-ready and top-review-timeout-missing, known
-       misses. top-review-timeout-raised passes, and top-review-deck-low-end
-       prints the stand-in's end time. Open.
+     - The timeout is DONE's cause only when it rose before DONE's first
+       rise, and a run without the timeout node fails.
+     - top-review-timeout-after-ready, top-review-timeout-missing,
+       top-review-timeout-raised, window-timeout, window-timeout-later and
+       window-timeout-missing pass. Fixed.
    * - B3
      - No row of the project's sign-off files judges startup_error_lsb or
        any figure of ``top_low``. signoff runs only the benches that rows
@@ -928,28 +927,27 @@ known miss.
        start-up bar of 0.25 LSB and the first count at 200 nA are therefore
        held nowhere.
      - serious. Plan findings 17 and 23 name these rows as their cover.
-     - Open. Rows of the project's own for startup_error_lsb (at most
-       0.25 LSB) and for the figures of ``top_low``.
-     - top-review-rows-startup and top-review-rows-low-end, known misses.
-       Open.
+     - Rows of the project's own: startup_error (at most 0.25 LSB) at tt
+       and first_count_low_end at ss and 125 C in CI, and both at every
+       corner in ``signoff/osc_pair_full.toml``.
+     - top-review-rows-startup and top-review-rows-low-end pass. Fixed.
    * - B4
      - A DONE that falls after its first rise and rises again passes,
        because the figures look only at DONE's first rise and its last
        level.
      - minor. The readout holds DONE until the next EN rise, so a drop
        means a fault or a flip-flop that switched on a wrong edge.
-     - Open. Fail a run in which DONE falls after its first rise.
-     - top-review-done-drops, a known miss. Open.
+     - A run in which DONE falls after its first rise fails.
+     - top-review-done-drops and window-done-drops pass. Fixed.
    * - B5
      - A DONE raised on the same CCO edge as the last count passes when the
        bits settle before DONE crosses half the supply (0.5 ns before it in
        the case). The readout raises DONE one CCO edge after the last
        count, and the figures check only that no bit moves after DONE.
      - minor
-     - Open. Require the last bit edge to lie at least half a CCO period
-       before DONE.
-     - top-review-done-on-last-count, a known miss.
-       top-review-done-after-last-count passes. Open.
+     - A bit edge less than half a CCO period before DONE fails the run.
+     - top-review-done-on-last-count, top-review-done-after-last-count,
+       window-word-late and window-word-settled pass. Fixed.
    * - B6
      - The full sign-off file gives the top bench 120 minutes against about
        63 CPU minutes for its longest run (ss, -40 C, 88 us at 42.9 s a

@@ -32,9 +32,14 @@ a transistor-level run of the pair with the readout uses only a setting
 admitted against a fine reference run. `doc/top_bench.rst` holds that
 settings study, the cost of a simulated microsecond and the test
 `tests/settings.test`, which checks the admitted setting on the readout
-alone. The top bench rows in `signoff run`, the drift bench
-and the other parts of the plan that are not built yet are listed in
-`signoff/pending`.
+alone. The top bench (`views/top.sp` at 5 uA, `views/top_low.sp` at 200 nA
+with 5 pF on IIN) runs the extracted pair with the transistor-level readout
+at that setting and prints the word's error against the steady count and
+against the measured frequencies. A run costs 20 to 70 minutes of one core,
+so CI runs it at tt and 27 C (and the low end at ss and 125 C), and
+`signoff/osc_pair_full.toml` runs the specification's count rows at every
+corner outside CI. The drift bench and the other parts of the plan that are
+not built yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -73,6 +78,12 @@ temperature, outside CI, and writes `tech/count_table.tcl`. The sizer takes
 the measured error of its count prediction at each crossing from that table
 when it chooses M. After a change to either oscillator, run it again: a test
 fails while the table was measured against other predictions.
+
+To run the top bench at one corner outside CI, for example the slowest
+clock, use `signoff sim signoff/osc_pair_full.toml top --corner ss --at
+temp=-40`, and for the supply ends `signoff sim signoff/osc_pair_ends.toml
+top_ends`. Each `signoff sim` of one bench uses one folder, so run two at
+once only from two clones.
 
 `make signoff` runs `signoff run signoff/osc_pair.toml` on what was just
 built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
