@@ -155,7 +155,7 @@ test views-deck-title {each SPICE deck starts with a title comment naming its be
         if {[file extension $name] ne ".sp"} continue
         string match "\\* [file rootname $name]: *" [lindex [split [views_test::view $name] \n] 0]
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test views-ports {the cco subcircuit has the ports VDD VSS EN IIN OUT in that order} -body {
     set views_test::ports

@@ -163,7 +163,7 @@ proc riot::top::words {width} {
 #
 # The bound is the timeout's last clock edge at the slowest clock over the
 # supply range.
-proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
+proc riot::top::bench {name ring_sizes spec specName readout current capacitance} {
     set width [dict get $readout width]
     set periods [dict get $readout periods]
     set timeout [dict get $readout timeout]
@@ -172,7 +172,7 @@ proc riot::top::bench {ring_sizes spec specName readout current capacitance} {
     set clock [expr {1.0 / [riot::ring::slowest $ring_sizes $spec [riot::ring::supplies $spec]]}]
     set bound [expr {$delay + [bench_setting bound_margin] * (2 + 2 * $periods + $timeout) * $clock}]
 
-    set title "top: osc_pair counted by the readout at [riot::views::number $current] A"
+    set title "$name: osc_pair counted by the readout at [riot::views::number $current] A"
     if {$capacitance > 0} {
         append title " with [riot::views::number $capacitance] F on IIN"
     }

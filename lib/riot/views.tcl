@@ -432,8 +432,8 @@ proc riot::views::build {spec specName} {
 
     # Top benches at both ends of the input range, the low end with the port's capacitance on IIN
     lassign [dict get $spec input_current] low high
-    dict set views top.sp [riot::top::bench $ring $spec $specName $readout $high 0]
-    dict set views top_low.sp [riot::top::bench $ring $spec $specName $readout $low [riot::top::bench_setting iin_capacitance]]
+    dict set views top.sp [riot::top::bench top $ring $spec $specName $readout $high 0]
+    dict set views top_low.sp [riot::top::bench top_low $ring $spec $specName $readout $low [riot::top::bench_setting iin_capacitance]]
     dict set views readout_count.sp [riot::top::readout_bench $spec $specName $readout]
     return $views
 }
