@@ -927,9 +927,9 @@ pass since the fixes below.
        start-up bar of 0.25 LSB and the first count at 200 nA are therefore
        held nowhere.
      - serious. Plan findings 17 and 23 name these rows as their cover.
-     - Rows of the project's own: startup_error (at most 0.25 LSB) at tt
-       and first_count_low_end at ss and 125 C in CI, and both at every
-       corner in ``signoff/osc_pair_full.toml``.
+     - Rows of the project's own, startup_error_corners (at most 0.25 LSB)
+       and first_count_low_end_corners, at every corner in
+       ``signoff/osc_pair_full.toml``, outside CI.
      - top-review-rows-startup and top-review-rows-low-end pass. Fixed.
    * - B4
      - A DONE that falls after its first rise and rises again passes,
@@ -997,8 +997,9 @@ pass since the fixes below.
        top-review-low-single-edge, top-review-low-no-edge and
        top-review-deck-low-end pass. Not a fault.
 
-The plan's findings that bear on the top bench stand as follows on this
-branch. Each is a section of "Design review of the plan".
+The plan's findings that bear on the top bench stand as follows after the
+review's fixes and the first top runs. Each is a section of "Design review
+of the plan".
 
 .. list-table::
    :header-rows: 1
@@ -1008,23 +1009,27 @@ branch. Each is a section of "Design review of the plan".
      - Covered now by
      - Status
    * - 14, CI time
-     - The top rows are not in the CI sign-off, and
-       ``riot:study:top_bench_cost`` in ``signoff/pending`` keeps the cost.
+     - The top bench runs outside CI only, from
+       ``signoff/osc_pair_full.toml``, and CI keeps the readout count bench.
+       The README's run-time table holds the 2-core time.
      - Open, on the pending list.
    * - 16, M chosen from predictions that miss
      - The sizer takes the measured error of the count table
-       (``tests/periods.test``). No run of the top bench at the supply ends
-       is configured, and the figures do not refuse a word of 2^W - 1 (B1).
-     - Open.
+       (``tests/periods.test``), the figures refuse a word of 2^W - 1 (B1),
+       and ``signoff/osc_pair_ends.toml`` holds the supply-end runs. Of its
+       four points only ff with high passives at 1.3 V and -40 C was run to
+       the end (word 25, 0.41 LSB).
+     - Open, on the pending list.
    * - 17, the first count judged against an integer
-     - ``riot::window::figures`` compares the word with the real-valued
-       steady count and works out startup_error_lsb from edge times, with
-       the cases of ``tests/top_review.test``. No row holds the start-up
-       figure (B3). The ring has no bias reference yet, so the bias
-       settling check has nothing to hold.
-     - Open.
+     - The figures take the real-valued steady count, and
+       startup_error_corners holds the start-up error at 0.25 LSB at every
+       corner outside CI. It misses at ff and fs at -40 C, where the clock's period
+       walks with the CCO's phase (X1). The ring has no bias reference yet,
+       so the bias settling check has nothing to hold.
+     - Open, on the pending list.
    * - 19, the CI time cannot close at today's cost
-     - The cost table of the top bench guide.
+     - The top bench guide's cost section and the README's run times. A top
+       run at 5 uA takes about an hour of one core.
      - Open, on the pending list.
    * - 20, an admission rule that rejects every setting
      - ``riot::edges::compare`` and ``tests/edges.test``, which passed in
@@ -1033,14 +1038,61 @@ branch. Each is a section of "Design review of the plan".
        (``riot:study:top_reference_step``).
    * - 21, a steady reference from another run is biased
      - The deck runs on past DONE for M clock periods, and the figures take
-       the steady count from r(2 + M) to r(2 + 2M) of the same run.
-       top-review-deck-steady runs that sequence on a stand-in.
-     - Built. Open until the top rows run on the pair.
+       the steady count from r(2 + M) to r(2 + 2M) of the same run, in
+       every top run of the top bench guide.
+     - Fixed.
    * - 22, a kept settings test that sees little of the sequence
      - ``tests/settings.test``, not run in this review.
      - Fixed, as the fourth-round table states.
    * - 23, count_error unmeasurable at 200 nA
      - ``riot::window::frequency`` takes the nearest CCO edges on either
-       side of the window, and top-review-low-single-edge and
-       top-review-low-no-edge pass. No row judges ``top_low`` (B3).
-     - Open.
+       side of the window. The six 200 nA runs of the top bench guide
+       measured count_error_lsb at every point, from 0.0112 to 0.7620 LSB.
+     - Fixed for the measure. The 200 nA row runs outside CI.
+
+Findings of the top bench runs
+------------------------------
+
+The first runs of the top bench on the extracted pair found one fault of
+the pair itself. The clock of the extracted ``osc_pair`` does not keep a
+steady period while the CCO runs, so the first window and the steady
+periods after it count different real-valued numbers of CCO periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covering test or run, status
+   * - X1
+     - At ff, -40 C and 5 uA the clock periods of the extracted pair run
+       8.115, 8.124 and 7.988 us one after another, while the CCO keeps
+       4.3028 MHz to within 0.002% in each. The extracted ring clock alone
+       runs 8.0124 us in every period (at 1 ns and at 0.1 ns largest step),
+       and the schematic pair 7.1748 us in every period, so the period moves
+       only where the layout's parasitic capacitance couples the CCO into
+       the ring. The CCO's phase at each slow ring edge walks from period to
+       period (34.37 CCO periods a clock period), and so does the period.
+       At ff, 125 C the count is 38.998, the phase repeats, and the three
+       periods agree to 0.1 ns. The window then counts up to 0.79 LSB more
+       or less than the steady periods after it (startup_error_lsb 0.5466
+       at tt, -40 C, 0.4905 at tt, 125 C, 0.5825 at ff, -40 C, 0.4988 at ff, 27 C, 0.7867 at fs, -40 C and 0.3489 at
+       ff with high passives, 1.3 V, -40 C), against the project's own
+       0.25 LSB. first_count still holds, at 0.9242 LSB at fs, -40 C. The
+       same walk moves every read by that much, so it is a noise floor of
+       the count, not a start-up error.
+     - serious. The first count's margin at fs, -40 C is 0.08 LSB.
+     - Open. Keep the ring's timing nodes away from the CCO's switching
+       nets in the layout, or shield them, and make the ring's edges less
+       sensitive to injected charge. The run of the pair alone shows the
+       period's movement, so a cheap bench of the pair at 5 uA that prints
+       the spread of several clock periods can cover the mend.
+     - The top runs of the results table in the top bench guide, the
+       pair runs of this finding (one ngspice run of the pair bench's deck
+       at 5 uA with five clock rises, extracted and schematic, ff, -40 C)
+       and the clock bench's deck with seven clock rises. Open, on the
+       pending list.
+

@@ -606,71 +606,307 @@ this test. ``trap5_klu_reltol3`` read f_cco 0.043% and f_clk 0.026% low,
 and ``gear20_reltol3`` read f_cco 0.18% high, beside their other
 differences.
 
-Top runs in CI
---------------
+The top bench in sign-off
+-------------------------
 
-The top rows need the sequence and M more clock periods in each run: the
-blank from EN to r2, the counted window r2 to r(2 + M) and the steady
-window r(2 + M) to r(2 + 2M). The study's runs at tt and ss put r1 about
-one clock period after EN (DONE at 38.3 us against a period of 12.1 us at
-tt), so with M = 1 a run lasts about 1 us of EN low, four clock periods and
-1 us of margin. The table takes the period from the sizer's prediction at
-1.2 V (``views/ring_predict.tcl``, each corner with its passives) with 10%
-of margin, because the extracted clock ran up to 14.8% off its prediction.
-At 200 nA DONE comes three CCO periods after r3 and can fall after r4, so
-those runs last up to the later of the two. The cost is taken at 41 to
-47 CPU seconds a simulated microsecond at 5 uA (the ``gear5_klu`` rows
-above, which take as many iterations as the reference) and at about 4 to 5 at 200 nA (the shared ``trap5_klu`` run; no
-``gear5_klu`` run was made at 200 nA).
+The sizer writes two top decks, ``views/top.sp`` at 5 uA and
+``views/top_low.sp`` at 200 nA with the port table's 5 pF on IIN. Each holds
+the study's deck at the reference setting, with ``osc_pair`` taken from
+signoff's extracted netlist and the readout and the kit's cells given
+through the ``[spice]`` include list of ``signoff/osc_pair.toml``. The
+control section halts the transient once EN has cleared the readout (2 us),
+again when DONE crosses 60% of the supply, and then resumes it until DONE
+and M more clock periods have passed (from the window's own clock period,
+with 10% to spare) and two CCO periods after that. The stop time of the
+transient itself is only a bound for a run whose DONE never comes. The run
+writes its outputs with ``wrdata``, and ``bench/top_post.tcl`` reads them at
+the run's own supply and prints these figures:
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 20 20
+   :widths: 24 60
 
-   * - Top work
-     - Runs
-     - Simulated
-     - CPU time
-   * - 5 uA, tt, ss, ff, sf, fs and ss with low passives at -40, 27 and
-       125 C
-     - 18
-     - 1120 us, from 38 us (ff, -40 C) to 88 us (ss, -40 C)
-     - 46000 to 52600 s
-   * - 200 nA with 5 pF on IIN, tt, ss and ff at -40 and 125 C
-     - 6
-     - 402 us, from 48 us (ff, -40 C) to 91 us (ss, -40 C)
-     - 1600 to 2000 s
-   * - planted count fault, rerun at tt, 27 C
-     - 1
-     - 57 us
-     - 2300 to 2700 s
-   * - all
+   * - Figure
+     - Meaning
+   * - first_count_error_lsb
+     - The word against the steady count, the real-valued count of CCO
+       periods from r(2 + M) to r(2 + 2M) of the same run
+   * - count_error_lsb
+     - The word against M * f_cco / f_clk, both measured inside the window
+       r2 to r(2 + M). With fewer than two CCO rises inside, the CCO is
+       timed over the nearest rise on either side as well.
+   * - startup_error_lsb
+     - The real-valued count of the window against the steady count
+   * - word, steady_count, window_count, frequency_count
+     - The word and the three real-valued counts
+   * - f_cco_mhz, f_clk_khz, done_us, done_by_timeout
+     - Both frequencies in the window, the time DONE rose, and whether the
+       timeout flip-flop rose before it
+
+Clock rises are counted from EN's rise. The run fails, and gives no figure,
+when EN does not rise exactly once, when fewer than 2 + 2M clock rises
+follow it, when DONE does not rise, falls again or ends below 90% of the
+supply, when a bit ends between a tenth of the supply and nine tenths, when
+the word is 2^W - 1, when a bit moves after DONE or less than half a CCO
+period before it, and when the CCO's rises do not bracket the clock edges
+that the counts need.
+
+The readout count bench ``views/readout_count.sp`` runs the readout alone
+at the same setting, counting pulse sources with the pair's edge rates at
+tt and 5 uA (3.962 MHz) over clock periods cut to 1.2 us, so that a run
+lasts about 5 us. Sign-off runs only decks that hold the cell, so the pair
+sits beside the readout with EN low. The same post script reads it.
+
+Where each row runs
+~~~~~~~~~~~~~~~~~~~
+
+A top run at 5 uA takes about an hour of one core. signoff starts its
+benches in the order of the rows, so a top run in CI would start after the
+other benches and, with the tests before sign-off, end past CI's hour. The
+top bench therefore runs outside CI only. ``signoff/osc_pair_full.toml`` adds the
+bench ``top`` and the rows below to the CI configuration, and
+``signoff/osc_pair_ends.toml`` adds the supply-end runs. Run one corner at
+a time with ``signoff sim``, each from its own clone, because one bench
+keeps one run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 12 30
+
+   * - Configuration, bench
+     - Rows
+     - Limit
+     - Points
+   * - ``osc_pair.toml``, ``readout_count``
+     - readout_count_tt
+     - 1 LSB
+     - tt, 27 C (CI), the planted count fault's row
+   * - ``osc_pair_full.toml``, ``top``
+     - first_count, count_matches_frequencies and startup_error_corners
+     - 1, 1 and 0.25 LSB
+     - tt, ss, ff, sf, fs and ss with low passives at -40, 27 and 125 C
+   * - ``osc_pair_full.toml``, ``top_low``
+     - first_count_low_end_corners
+     - 1 LSB
+     - the same 18 points
+   * - ``osc_pair_ends.toml``, ``top_ends``
+     - count_supply_ends, word_below_full_scale
+     - 1 LSB, at most 254
+     - sf and ff with high passives, -40 C, at 1.1 and 1.3 V
+
+Results at 5 uA
+~~~~~~~~~~~~~~~
+
+Each row is one ``signoff sim`` run of the bench ``top`` of
+``signoff/osc_pair_full.toml`` (``top_ends`` of ``signoff/osc_pair_ends.toml``
+for the supply end) on commit "Fail a saturated word, a DONE that falls
+again or comes with the last count, and report the timeout only when it
+raised DONE", on 24 Dec 2026. The deck and post script of those runs are
+those of the final commit. Every run's DONE came from ``ready``, never from
+the timeout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 11 11 11 11 11
+
+   * - Point
+     - Word
+     - Steady count
+     - first_count_error_lsb
+     - count_error_lsb
+     - startup_error_lsb
+     - f_cco (MHz)
+     - f_clk (kHz)
+   * - tt, -40 C
+     - 47
+     - 47.797
+     - 0.7969
+     - 0.2503
+     - 0.5466
+     - 3.8365
+     - 81.20
+   * - tt, 27 C
+     - 48
+     - 48.003
+     - 0.0034
+     - 0.0036
+     - 0.0003
+     - 3.9661
+     - 82.62
+   * - tt, 125 C
+     - 49
+     - 48.328
+     - 0.6723
+     - 0.1817
+     - 0.4905
+     - 4.0819
+     - 83.61
+   * - ff, -40 C
+     - 35
+     - 34.372
+     - 0.6282
+     - 0.0456
+     - 0.5825
+     - 4.3029
+     - 123.10
+   * - ff, 27 C
+     - 37
+     - 36.275
+     - 0.7251
+     - 0.2263
+     - 0.4988
+     - 4.4200
+     - 120.19
+   * - ff, 125 C
+     - 39
+     - 38.998
+     - 0.0023
+     - 0.0019
+     - 0.0001
+     - 4.5471
+     - 116.60
+   * - fs, -40 C
+     - 40
+     - 39.076
+     - 0.9242
+     - 0.1376
+     - 0.7867
+     - 3.9253
+     - 98.47
+   * - fs, 27 C
+     - 41
+     - 41.594
+     - 0.5943
+     - 0.4643
+     - 0.1303
+     - 3.9694
+     - 95.73
+   * - fs, 125 C
+     - 45
+     - 44.965
+     - 0.0355
+     - 0.0395
+     - 0.0040
+     - 4.0751
+     - 90.64
+   * - ff (passives high), 1.3 V, -40 C, top ends
      - 25
-     - 1579 us
-     - 49900 to 57300 s
+     - 25.760
+     - 0.7603
+     - 0.4114
+     - 0.3489
+     - 3.2825
+     - 129.18
 
-The fastest point, ff with low passives at -40 C, costs about 1800 s at
-47.1 s a microsecond, and the slowest, ss with high passives at -40 C,
-costs about 3800 s at the 42.9 s a microsecond of its own ``gear5_klu`` run.
+The other eight points of the count rows (ss at -40, 27 and 125 C, sf and
+ss with low passives at every temperature) and three of the four supply
+ends (sf with high passives at 1.1 and 1.3 V, ff with high passives at
+1.1 V) were started and stopped for time before they reached DONE, so
+they have no figures. The ends' rows count_supply_ends and
+word_below_full_scale hold at the one end that was run: a word of 25, far
+below 255, within 0.41 LSB of the count from the frequencies.
 
-The ``.ci/run`` of a clean clone of commit "Note the unconverged reference
-clock under finding 20" took 1039 s on this 8-core machine (``signoff run``
-457 s). Held to 2 cores it was not timed. From the
-clean-clone 2-core run of main before the readout's shorter read (2796 s),
-less half of the 1600 core-seconds that the bench cuts
-save, plus about 150 s for the new tests, it comes to about 2150 s. The top
-work would add about 25000 to 28700 s on 2 cores, for about 27000 to
-31000 s in all. On 8 cores the top work alone would take about 6200 to
-7200 s. Both are far past the 6000 s held to 2 cores and the 60 minutes on
-the machine that runs CI.
+In the runs that pass, the word lies within one LSB of both counts, as a
+whole-number count of a real-valued one must. The start-up figure misses
+the project's 0.25 LSB at six of the ten points. There the clock period
+of the extracted pair moves from one period to the next with the CCO's
+phase, which the design review keeps as finding X1, so the window and the
+steady periods after it differ by up to 0.79 LSB. At tt, 27 C, ff, 125 C
+and fs, 125 C the count per clock period is close to a whole number, the
+phase repeats, and the figure reads below 0.005 LSB.
 
-No shortening of the other benches can close this. With those benches at
-about 2700 core-seconds after the cuts (see the README) and the tests and
-builds at about 800, a 6000 s run on 2 cores leaves about 8500 core-seconds
-for the top work, and the 3600 s aim about 3700. The top work needs about
-six times that at the least, and 13 to 15 times for the aim. A cheaper
-microsecond needs fewer device evaluations per timepoint, since the readout
-makes 93% of the load of each iteration, or fewer timepoints, which the
-CCO's switching events set at trtol 1. Neither is reached by a simulator
-setting that agrees with the reference. The top rows therefore stay open,
-with this cost as the reason, in ``signoff/pending``.
+Results at 200 nA
+~~~~~~~~~~~~~~~~~
+
+The six points below are one ``signoff sim`` run of the bench ``top_low``
+on the same commit. The steady count lies between 1.42 and 2.76, and the
+word is 2 at every point. The other twelve points of
+first_count_low_end_corners were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 11 11 11 11 11
+
+   * - Point
+     - Word
+     - Steady count
+     - first_count_error_lsb
+     - count_error_lsb
+     - startup_error_lsb
+     - f_cco (MHz)
+     - f_clk (kHz)
+   * - tt, -40 C
+     - 2
+     - 1.929
+     - 0.0708
+     - 0.0691
+     - 0.0018
+     - 0.1558
+     - 80.68
+   * - tt, 125 C
+     - 2
+     - 2.011
+     - 0.0113
+     - 0.0112
+     - 0.0000
+     - 0.1688
+     - 83.95
+   * - ss, -40 C
+     - 2
+     - 2.762
+     - 0.7623
+     - 0.7620
+     - 0.0004
+     - 0.1370
+     - 49.59
+   * - ss, 125 C
+     - 2
+     - 2.560
+     - 0.5602
+     - 0.5602
+     - 0.0001
+     - 0.1495
+     - 58.38
+   * - ff, -40 C
+     - 2
+     - 1.424
+     - 0.5759
+     - 0.5761
+     - 0.0002
+     - 0.1763
+     - 123.79
+   * - ff, 125 C
+     - 2
+     - 1.746
+     - 0.2540
+     - 0.2540
+     - 0.0000
+     - 0.2036
+     - 116.60
+
+Readout count and the planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt and 27 C the readout count bench reads a word of 5 against 4.7544
+periods a window (0.2456 LSB), with DONE at 3.414 us. The planted fault
+``tests/faults/window_one_period_long.patch`` holds the gate open for
+M + 1 clock periods. By hand the word then reads 9 or 10 against the same
+steady count, 4.25 to 5.25 LSB. One ``signoff sim`` run of the bench on a
+patched copy read a word of 10 and 5.2456 LSB, with DONE at 4.676 us. On
+the top bench the same fault would read about 48 LSB at tt, but its rerun
+would be a second top run after the spec's own, which does not fit CI's
+hour, so the fault entry points at the readout count row. Its top run
+outside CI was stopped for time.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``tests/top.test`` reads the edge record of the top run at tt and 27 C
+(``tests/cases/top/top_tt.rec``, written by ``tclsh bench/top_record.tcl``
+from the run's waveforms) and compares it with runs of other benches:
+M * f_cco / f_clk from inside the window against the 5 uA point of
+cco_sweep over the clock bench's frequency (both ``signoff sim`` at tt and
+27 C), and the word against the sizer's predicted window count in
+``views/readout_sizes.txt``. Each must agree within 3%, which a factor of 2
+or a window one clock period long fails by far. The separate runs give
+3.96584 MHz over 83.117 kHz, 47.71 periods.

@@ -35,10 +35,11 @@ settings study, the cost of a simulated microsecond and the test
 alone. The top bench (`views/top.sp` at 5 uA, `views/top_low.sp` at 200 nA
 with 5 pF on IIN) runs the extracted pair with the transistor-level readout
 at that setting and prints the word's error against the steady count and
-against the measured frequencies. A run costs 20 to 70 minutes of one core,
-so CI runs it at tt and 27 C (and the low end at ss and 125 C), and
-`signoff/osc_pair_full.toml` runs the specification's count rows at every
-corner outside CI. The drift bench and the other parts of the plan that are
+against the measured frequencies. A run at 5 uA takes about an hour of one
+core, so CI runs no top bench, and `signoff/osc_pair_full.toml` runs the
+specification's count rows at every corner outside CI. CI runs the readout
+count bench instead, the transistor-level readout counting pulse sources,
+and the planted count fault on it. The drift bench and the other parts of the plan that are
 not built yet are listed in `signoff/pending`.
 
 ## Setting up and running
