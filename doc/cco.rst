@@ -141,13 +141,15 @@ Ports
 
 The sensing device may add up to 5 pF on IIN. With 5 pF on IIN and 200 nA
 drawn, the CCO periods settle to within 2% of their final value no later than
-12.5 us after EN rises, one period of the 80 kHz design-centre clock, which is
-the period the window controller blanks. ``bench/iin_capacity.tcl`` showed
-this at tt, ss and ff at -40 and 125 C on the extracted netlist (23 Dec 2026),
-and ``tests/iin_cap.test`` keeps the 5 pF case at ss and both temperatures.
+12.5 us after EN rises, one period of the 80 kHz design-centre clock. The
+window controller opens its gate about two clock periods after EN (12.8 us
+at the fastest clock; readout guide, section Sequence).
+``bench/iin_capacity.tcl`` showed this at tt, ss and ff at -40 and 125 C on
+the extracted netlist (23 Dec 2026), and ``tests/iin_cap.test`` keeps the
+5 pF case at ss and both temperatures.
 At 10 pF the periods are still off by more than 2% after 12.5 us at tt and
-ss at 125 C and at ff and -40 C, so the first counting window can read wrong.
-Where the clock runs near 160 kHz, the blanked period is only 6.25 us.
+ss at 125 C and at ff and -40 C, so the first counting window can read wrong
+where the clock runs near 160 kHz.
 
 The limit comes from the loop of the mirror gate, the replica and IIN. The
 replica makes the cascode copy the mirror current, so a step of IIN moves
@@ -1037,6 +1039,15 @@ The two cases that missed before the mend (ss and ss with passives low, both
 at 1.1 V and -40 C) are kept as the row cco_linearity_low_supply of the
 project's configuration, with the corner ss_crossed for the passive crossing.
 
+At ss, -40 C and 1.1 V, with either passive corner, the sweep times the
+5 uA point (rises 2 to 7 counted from 1.4 us after EN) while the cascode gate
+is still settling (design review, section Review of the mended CCO, R12), so
+the 5 uA point and the linearity figures of those two rows read low. In two
+ngspice runs of the sweep's 5 uA point alone, carried on to 30 us, on the
+extracted CCO of the cco_sweep run at ss, 1.1 V and -40 C (24 Dec 2026), the
+cascode gate stood at 0.27 V in the sweep's window against 0.40 V at 29 us
+with passives high, and at 0.30 V against 0.39 V with passives low.
+
 Running the tests and benches
 -----------------------------
 
@@ -1112,9 +1123,11 @@ with the sizes above.
 The cco_linearity row (at most 3%) is met at every point, with the worst
 figure at ss and -40 C. cco_prediction reads 4.02% at tt and 27 C (at most
 10%). The row cco_linearity_low_supply reads 1.06% at ss and 0.98% at
-ss_crossed, both at 1.1 V and -40 C. The input operating point keeps V(IIN)
-between 0.158 V (sf, -40 C, 200 nA) and 0.242 V, and the cascode at least
-0.222 V (sf, -40 C, 5 uA). cco_sigma reads 0.0183 over 30 mismatch samples at
-tt (stretch row, at most 0.03). The layout area is 4997 um2 (figure
-cco.area_um2).
+ss_crossed, both at 1.1 V and -40 C; these read low, because the sweep times
+the 5 uA point there while the cascode gate is still settling (section
+Crossings of supply, process and passives). The input operating point keeps
+V(IIN) between 0.158 V (sf, -40 C, 200 nA) and 0.242 V, and the cascode at
+least 0.222 V (sf, -40 C, 5 uA). cco_sigma reads 0.0183 over 30 mismatch
+samples at tt (stretch row, at most 0.03). The layout area is 4997 um2
+(figure cco.area_um2).
 

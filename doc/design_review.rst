@@ -748,14 +748,16 @@ on with the second version.
        36 us of EN low before every rise.
      - The reviewer's gate-level runs. Documented.
    * - D4
-     - The blank is one clock period. At 160 kHz the gate opens 9.4 to
-       12.5 us after EN, while the CCO's input takes up to 12.5 us to settle
-       with 5 pF on IIN, and 2% of a 5 uA count of 25.6 is half an LSB.
+     - The blank is one clock period. The gate opens at r2, 2.02 to 2.06
+       clock periods after EN (12.8 us at the fastest clock, ff, 1.3 V,
+       -40 C), while the CCO's input takes up to 12.5 us to settle with 5 pF
+       on IIN, and 2% of a 5 uA count of 25.6 is half an LSB.
      - minor
      - Not fixed. A blank of two periods would cover it at the cost of one
        clock period a read. The top bench's first_count rows and the
        sensing-transistor repair will show whether it is needed.
-     - Open, on the pending list.
+     - The pair bench at 45 points (readout guide, section Sequence). Open,
+       on the pending list.
    * - D5
      - A CCO that stops inside the window leaves two counts in the
        synchronizer, and if it starts again while EN is high the word moves
@@ -869,6 +871,12 @@ other than the edges expected. Those testbenches were not committed.
      - DONE taken from ``closed`` would save that CCO period, but it rises
        on the same edge as the last increment.
      - The reviewer's energy runs (40 CCO phases each). Not a fault.
+   * - D15
+     - The guides put r1 half a clock period after EN, and took the CCO's
+       low-supply linearity at ss before the cascode settled.
+     - minor
+     - Guides corrected.
+     - Pair bench at 45 points; one 5 uA run to 30 us. Fixed.
 
 Review of the top bench
 -----------------------

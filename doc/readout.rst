@@ -54,8 +54,15 @@ Sequence
 --------
 
 Rising edges of CLK_OUT after EN rises are numbered r1, r2 and so on, and
-rising edges of CCO_OUT after r(2 + M) are numbered c1, c2 and so on. The
-ring starts with EN, so r1 comes about half a clock period after it.
+rising edges of CCO_OUT after r(2 + M) are numbered c1, c2 and so on.
+CLK_OUT is high while EN is low and first falls about half a clock period
+after EN rises, so r1 comes about one clock period after EN, and the gate
+opens at r2, about two clock periods after EN. On the extracted pair r1 came
+1.02 to 1.06 clock periods after EN and r2 2.02 to 2.06 periods after it,
+12.8 us at the fastest clock (ff, 1.3 V, -40 C, a 6.34 us period) and 59.9 us
+at the slowest (ss, 1.1 V, -40 C) (``signoff sim signoff/osc_pair.toml pair``
+at tt, ss, ff, sf and fs, -40, 27 and 125 C, 1.1, 1.2 and 1.3 V, 200 nA,
+24 Dec 2026).
 
 .. list-table::
    :header-rows: 1
