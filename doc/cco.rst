@@ -142,8 +142,8 @@ Ports
 The sensing device may add up to 5 pF on IIN. With 5 pF on IIN and 200 nA
 drawn, the CCO periods settle to within 2% of their final value no later than
 12.5 us after EN rises, one period of the 80 kHz design-centre clock. The
-window controller opens its gate about two clock periods after EN (12.8 us
-at the fastest clock; readout guide, section Sequence).
+window controller opens its gate about two clock periods after EN (readout
+guide, section Sequence).
 ``bench/iin_capacity.tcl`` showed this at tt, ss and ff at -40 and 125 C on
 the extracted netlist (23 Dec 2026), and ``tests/iin_cap.test`` keeps the
 5 pF case at ss and both temperatures.

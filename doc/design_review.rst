@@ -876,7 +876,7 @@ other than the edges expected. Those testbenches were not committed.
        low-supply linearity at ss before the cascode settled.
      - minor
      - Guides corrected.
-     - Pair bench at 45 points; one 5 uA run to 30 us. Fixed.
+     - Pair bench at 45 points; two 5 uA runs to 30 us. Fixed.
 
 Review of the top bench
 -----------------------
