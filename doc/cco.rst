@@ -141,12 +141,11 @@ Ports
 
 The sensing device may add up to 5 pF on IIN. With 5 pF on IIN and 200 nA
 drawn, the CCO periods settle to within 2% of their final value no later than
-12.5 us after EN rises, one period of the 80 kHz design-centre clock. The
-window controller opens its gate about two clock periods after EN (readout
-guide, section Sequence).
+12.5 us after EN rises, one period of the 80 kHz design-centre clock.
 ``bench/iin_capacity.tcl`` showed this at tt, ss and ff at -40 and 125 C on
 the extracted netlist (23 Dec 2026), and ``tests/iin_cap.test`` keeps the
-5 pF case at ss and both temperatures.
+5 pF case at ss and both temperatures. The window controller opens its gate
+about two clock periods after EN (readout guide, section Sequence).
 At 10 pF the periods are still off by more than 2% after 12.5 us at tt and
 ss at 125 C and at ff and -40 C, so the first counting window can read wrong
 where the clock runs near 160 kHz.
